@@ -1,0 +1,3 @@
+from seacdac.cli import main
+
+raise SystemExit(main())

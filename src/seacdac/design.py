@@ -1,0 +1,66 @@
+"""Reading and checking the design file that `seacdac size` writes."""
+
+import math
+import tomllib
+from pathlib import Path
+
+from seacdac.comparator import DEVICES
+from seacdac.errors import SeacdacError
+
+MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+
+
+def _number(value, where, integer=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SeacdacError(f"{where} must be a positive number, not {value!r}")
+    if integer and value != int(value):
+        raise SeacdacError(f"{where} must be a whole number, not {value!r}")
+    return int(value) if integer else float(value)
+
+
+def check(table, path="design"):
+    """The design as a dict, or SeacdacError naming the first fault."""
+    design = table.get("design")
+    if not isinstance(design, dict):
+        raise SeacdacError(f"{path}: no [design] table")
+    if not isinstance(design.get("name"), str) or not design["name"]:
+        raise SeacdacError(f"{path}: [design] has no name")
+    for key in ("vdd", "ibias_ua"):
+        _number(design.get(key), f"{path}: design.{key}")
+
+    devices = table.get("device")
+    if not isinstance(devices, dict):
+        raise SeacdacError(f"{path}: no [device] tables")
+    missing = sorted(set(DEVICES) - set(devices))
+    if missing:
+        raise SeacdacError(f"{path}: no size for device {', '.join(missing)}")
+    unknown = sorted(set(devices) - set(DEVICES))
+    if unknown:
+        raise SeacdacError(f"{path}: unknown device {', '.join(unknown)}")
+    for role, device in devices.items():
+        where = f"{path}: device.{role}"
+        if device.get("model") not in MODELS:
+            raise SeacdacError(f"{where}.model must be one of {', '.join(MODELS)}, not {device.get('model')!r}")
+        for key in ("w", "l"):
+            _number(device.get(key), f"{where}.{key}")
+        _number(device.get("nf"), f"{where}.nf", integer=True)
+        if not isinstance(device.get("matched"), bool):
+            raise SeacdacError(f"{where}.matched must be true or false")
+        if device["l"] < 0.5:
+            raise SeacdacError(f"{where}.l is {device['l']} um, under the 0.5 um of {device['model']}")
+        if device["w"] / device["nf"] / (2 if device["matched"] else 1) < 0.42:
+            raise SeacdacError(f"{where}: a finger is narrower than the 0.42 um of {device['model']}")
+    return table
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SeacdacError(f"{path}: cannot read the design file ({error.strerror})") from None
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SeacdacError(f"{path}: not a TOML file ({error})") from None
+    return check(table, str(path))

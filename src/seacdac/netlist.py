@@ -1,0 +1,41 @@
+"""Rendering the cell templates into SPICE netlists."""
+
+import os
+from pathlib import Path
+
+import jinja2
+
+from seacdac.errors import SeacdacError
+
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
+CELLS = ("comparator",)
+
+
+def render(cell, design, templates=TEMPLATES):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(templates)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+    try:
+        template = environment.get_template(f"{cell}.spice.j2")
+        return template.render(design=design["design"], device=design["device"])
+    except jinja2.TemplateNotFound:
+        raise SeacdacError(f"no template for cell {cell} in {templates}") from None
+    except jinja2.UndefinedError as error:
+        raise SeacdacError(f"template {cell}.spice.j2: {error.message}") from None
+
+
+def write(cells, design, folder):
+    """Render every cell first, then write them, so that a failure writes nothing."""
+    texts = {cell: render(cell, design) for cell in cells}
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, text in texts.items():
+        path = folder / f"{cell}.spice"
+        partial = path.with_suffix(".spice.partial")
+        partial.write_text(text)
+        os.replace(partial, path)
+    return [folder / f"{cell}.spice" for cell in cells]
