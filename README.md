@@ -1,0 +1,44 @@
+# seacdac
+
+seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s SAR ADC on SKY130's thick-oxide devices, and proves them in ngspice and in layout. Sizing decisions are recorded as code. The tool measures device mismatch on the kit's models, picks sizes from it, renders SPICE netlists from Jinja2 templates, and draws the layout with Magic's device generators.
+
+## Status
+
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. The CDAC, the block `sar_core`, the planner and the code mapping come in later issues. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints.
+
+## Setting up
+
+On a fresh machine, from the project's root:
+
+| Purpose | Command |
+|---|---|
+| main job on the default design (match, size, netlists, layout) | `make setup all` |
+| tests and sign-off | `make setup check` |
+
+`make setup` installs the Python package and its dependencies (numpy, scipy, jinja2, spicelib, matplotlib, and pytest for the tests) into the current Python. `.ci/run` does the same in a fresh virtual environment and then runs `make check`.
+
+## Tools
+
+The flow uses the tools installed on the machine. Nothing here installs or changes them.
+
+| Tool | Used for |
+|---|---|
+| ngspice | matching benches and the comparator benches |
+| Magic | drawing the layout with the kit's device generators, and extraction |
+| Netgen | LVS |
+| KLayout | the kit's DRC deck |
+| SKY130 kit under `PDK_ROOT` | models, device generators and rule decks of sky130A |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/sar_core.toml` is the sign-off. It runs DRC, LVS and extraction on each cell, simulates the benches in `benches/` on the extracted netlists at the corners of the specification, and plants the faults listed in `signoff/sar_core.toml`. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Commands
+
+| Command | Reads | Writes |
+|---|---|---|
+| `seacdac match` | the kit's models | `data/matching.json` |
+| `seacdac size` | `data/matching.json` | `design/sar10.toml` |
+| `seacdac netlist` | `design/sar10.toml`, `templates/` | `build/netlists/{cell}.spice` |
+| `seacdac layout` | `design/sar10.toml` | `build/tcl`, `build/mag`, `build/gds` |
+
+`data/matching.json` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
