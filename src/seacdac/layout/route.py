@@ -19,6 +19,7 @@ WIRE = 380        # width of stubs (metal3) and tracks (metal4)
 SPACE = 300       # metal3 and metal4 spacing
 MIN_LENGTH = 700  # metal3 and metal4 pieces of at least 0.24 um2
 EDGE = 200        # from a pin bar's end to the nearest via stack
+ATTEMPTS = 40
 
 
 def _span(a, b):
@@ -53,9 +54,15 @@ class Router:
                 raise SeacdacError(f"the pin of {pin.net} on {pin.owner} is too short for a via")
             nets[pin.net].append(pin)
         order = sorted(nets, key=lambda net: (-len(nets[net]), -(max(p.x1 for p in nets[net]) - min(p.x0 for p in nets[net])), net))
-        for net in order:
-            self._one(net, nets[net])
-        return self.routes
+        # A net that finds no track goes first on the next attempt, with all routes taken up.
+        for _ in range(ATTEMPTS):
+            self.tracks, self.stubs, self.routes = defaultdict(list), defaultdict(list), {}
+            failed = next((net for net in order if not self._one(net, nets[net])), None)
+            if failed is None:
+                return self.routes
+            order.remove(failed)
+            order.insert(0, failed)
+        raise SeacdacError(f"the router found no track for net {failed} ({len(nets[failed])} pins) in {ATTEMPTS} attempts")
 
     def _one(self, net, pins):
         target = statistics.median(pin.y for pin in pins)
@@ -77,8 +84,8 @@ class Router:
                 for x, spans in taken.items():
                     self.stubs[x] += spans
                 self.routes[net] = (y, chosen)
-                return
-        raise SeacdacError(f"the router found no track for net {net} ({len(pins)} pins)")
+                return True
+        return False
 
     def draw(self, drawing):
         """Paint stubs, tracks and vias; return {net: the track's rectangle} for labels."""
