@@ -1,0 +1,188 @@
+"""Tests of the layout generator; those marked magic run Magic for a few seconds."""
+
+import argparse
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from seacdac import design, netlist
+from seacdac.errors import SeacdacError
+from seacdac.layout import magic, main, mos
+from seacdac.layout.comparator import PORTS
+from seacdac.layout.geometry import Rect
+from seacdac.layout.route import SPACE, Router
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "design" / "sar10.toml"
+
+
+def arguments(design_path, out, cells=("comparator",)):
+    return argparse.Namespace(cells=list(cells), design=str(design_path), out=str(out))
+
+
+def committed():
+    return design.load(DESIGN)
+
+
+# The Tcl writer
+
+def test_script_names_every_device_of_the_netlist(tmp_path):
+    table = committed()
+    text, _ = main.script("comparator", table, tmp_path)
+    wanted = [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
+    placed = re.findall(r"^seacdac_place \S+ (\S+) ", text, re.M)
+    assert len(wanted) == 35
+    assert sorted(placed) == sorted(wanted)
+
+
+def test_script_labels_every_port_on_metal_and_the_probes(tmp_path):
+    text, _ = main.script("comparator", committed(), tmp_path)
+    labels = re.findall(r"^label (\S+) c (metal\d)\n(?:port make (\d+))?", text, re.M)
+    ports = {name: int(index) for name, layer, index in labels if index}
+    assert ports == {name: index for index, name in enumerate(PORTS, 1)}
+    assert {"pre_p", "pre_n"} <= {name for name, _, index in labels if not index}
+
+
+def test_script_draws_the_pairs_abba():
+    _, drawing = main.script("comparator", committed(), "build")
+    order = [one.name for one in drawing.instances]
+    for a, b in (("Xinput_p", "Xinput_n"), ("Xlatch_input_p", "Xlatch_input_n"), ("Xlatch_ncross_p", "Xlatch_ncross_n")):
+        at = order.index(a + "a")
+        assert order[at:at + 4] == [a + "a", b + "a", b + "b", a + "b"]
+        xs = [next(one.x for one in drawing.instances if one.name == name) for name in order[at:at + 4]]
+        assert xs == sorted(xs)
+
+
+def test_script_follows_the_design_sizes():
+    table = committed()
+    table["device"]["input"] |= {"w": 36.0, "l": 0.8, "nf": 6}
+    _, drawing = main.script("comparator", table, "build")
+    half = next(one for one in drawing.instances if one.name == "Xinput_pa")
+    assert (half.params["w"], half.params["l"], half.params["nf"]) == ("3", "0.8", 6)
+
+
+# Sizes on the layout grid
+
+def test_a_size_just_inside_the_grid_tolerance_is_taken():
+    assert mos.on_grid("X", "l", 1.004) == 1000
+
+
+def test_a_size_just_past_the_grid_tolerance_is_refused():
+    with pytest.raises(SeacdacError, match="off the 0.01 um grid"):
+        mos.on_grid("X", "l", 0.506)
+
+
+# Failures write nothing
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the design file"),
+    ("[design\nname = ", "not a TOML file"),
+    ('[design]\nname = "x"\nvdd = 3.3\nibias_ua = 2.5\n', "no \\[device\\] tables"),
+])
+def test_a_missing_or_garbled_design_fails_and_writes_nothing(tmp_path, text, message):
+    path = tmp_path / "design.toml"
+    if text is not None:
+        path.write_text(text)
+    out = tmp_path / "build"
+    with pytest.raises(SeacdacError, match=message):
+        main.main(arguments(path, out))
+    assert not out.exists()
+
+
+def test_an_unknown_cell_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "build"
+    with pytest.raises(SeacdacError, match="no layout generator for nocell"):
+        main.main(arguments(DESIGN, out, ["nocell"]))
+    assert not out.exists()
+
+
+def test_a_missing_magic_fails_clearly_and_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SEACDAC_MAGIC", str(tmp_path / "no" / "magic"))
+    out = tmp_path / "build"
+    with pytest.raises(SeacdacError, match="cannot run Magic: no executable"):
+        main.main(arguments(DESIGN, out))
+    assert not out.exists()
+
+
+def test_a_magic_that_fails_is_reported(tmp_path):
+    fake = tmp_path / "magic"
+    fake.write_text("#!/bin/sh\necho 'Error: no such layer' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    out = tmp_path / "build"
+    with pytest.raises(SeacdacError, match="Magic failed .*no such layer"):
+        main.main(arguments(DESIGN, out), executable=str(fake))
+    assert not (out / "gds" / "comparator.gds").exists()
+
+
+def test_a_magic_that_writes_no_gds_is_reported(tmp_path):
+    fake = tmp_path / "magic"
+    fake.write_text("#!/bin/sh\necho 'SEACDAC DONE'\n")
+    fake.chmod(0o755)
+    with pytest.raises(SeacdacError, match="wrote no GDS"):
+        main.main(arguments(DESIGN, tmp_path / "build"), executable=str(fake))
+
+
+# The router
+
+def pin(net, x0, x1, y):
+    return mos.Pin(net, "metal1", x0, x1, y, "test")
+
+
+@pytest.mark.parametrize("first", ["a", "b"])
+def test_stubs_of_two_nets_in_one_place_keep_apart(first):
+    pins = {"a": [pin("a", 0, 2500, 1000), pin("a", 0, 2500, 5000)],
+            "b": [pin("b", 0, 2500, 3000), pin("b", 5000, 7500, 3000)]}
+    router = Router(Rect(0, 0, 10_000, 10_000))
+    router.route(pins[first] + pins["b" if first == "a" else "a"])
+    assert set(router.routes) == {"a", "b"}
+    for spans in router.stubs.values():
+        for low, high, net in spans:
+            assert all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other in spans)
+
+
+def test_a_pin_too_short_for_a_via_is_refused():
+    with pytest.raises(SeacdacError, match="too short for a via"):
+        Router(Rect(0, 0, 10_000, 10_000)).route([pin("a", 1000, 1300, 0)])
+
+
+# With Magic
+
+needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+
+
+@pytest.mark.magic
+@needs_magic
+@pytest.mark.parametrize("model, w, l, nf", [("nfet_g5v0d10v5", 5000, 1000, 3), ("pfet_g5v0d10v5", 420, 500, 1),
+                                             ("pfet_g5v0d10v5", 4000, 4000, 2)])
+def test_the_generator_draws_what_the_model_expects(tmp_path, model, w, l, nf):
+    device = mos.Mos("Xprobe", model, w, l, nf, {"d": "d", "g": "g", "s": "s"})
+    params = " ".join(f"{key} {value}" for key, value in device.params().items())
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"set g [magic::gencell_makecell sky130::sky130_fd_pr__{model} {params}]\n"
+                      "puts \"CELL $g\"\nwriteall force\nquit -noprompt\n")
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic.rcfile()), str(script)],
+                          cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    cell = re.search(r"^CELL (\S+)", done.stdout, re.M)[1]
+    text = (tmp_path / f"{cell}.mag").read_text()
+    layer = "mvndiff" if model.startswith("n") else "mvpdiff"
+    section = re.search(rf"<< {layer} >>\n((?:rect.*\n)+)", text)[1]
+    rects = [tuple(5 * int(v) for v in line.split()[1:]) for line in section.splitlines()]
+    diffusion = device.diffusion
+    assert min(r[1] for r in rects) == diffusion.y0 and max(r[3] for r in rects) == diffusion.y1
+    assert min(r[0] for r in rects) == diffusion.x0 and max(r[2] for r in rects) == diffusion.x1
+    contacts = re.search(r"<< polycont >>\n((?:rect.*\n)+)", text)[1].splitlines()
+    centres = sorted(5 * (int(line.split()[1]) + int(line.split()[3])) // 2 for line in contacts)
+    assert centres == device.fingers()
+    assert {5 * (int(line.split()[2]) + int(line.split()[4])) // 2 for line in contacts} == {device.gate_y}
+
+
+@pytest.mark.magic
+@needs_magic
+def test_magic_draws_the_comparator(tmp_path):
+    main.main(arguments(DESIGN, tmp_path))
+    assert (tmp_path / "gds" / "comparator.gds").stat().st_size > 0
+    assert (tmp_path / "mag" / "comparator.mag").is_file()
+    assert list((tmp_path / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
