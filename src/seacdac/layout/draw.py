@@ -79,7 +79,6 @@ class Drawing:
     def tcl(self, gds_path):
         """The Magic script: draw, check, save the cell and its devices in the working folder, write the GDS."""
         out = [
-            f"# {self.cell}: written by seacdac layout; edit the generator, not this file.",
             "crashbackups stop",
             "drc off",
             "snap internal",
@@ -140,7 +139,7 @@ class Drawing:
             "drc off",
             f"save {tcl_word(self.cell)}",
             "writeall force",
-            f"gds write {gds_path}",
+            f"gds write {{{gds_path}}}",
             "puts \"SEACDAC DONE\"",
             "quit -noprompt",
             "",

@@ -5,6 +5,7 @@ and build/gds/CELL.gds. Magic is $SEACDAC_MAGIC, else magic on the PATH.
 """
 
 import os
+import sys
 from pathlib import Path
 
 from seacdac import design as designs
@@ -15,16 +16,21 @@ CELLS = {"comparator": comparator}
 
 
 def script(cell, table, out):
-    """The Magic Tcl that draws cell into out (build/mag, build/gds); nothing is written here."""
+    """The Magic Tcl that draws cell into out/mag and out/gds, and its Drawing; nothing is written here."""
     out = Path(out).resolve()
     drawing = CELLS[cell].build(table)
-    text = drawing.tcl(gds_path=f"{{{out / 'gds' / (cell + '.gds')}}}")
-    mag = out / "mag"
-    header = (f"# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc {out / 'tcl' / (cell + '.tcl')}\n"
-              f"file mkdir {{{mag}}} {{{out / 'gds'}}}\n"
-              f"file delete -force {{{mag / (cell + '.mag')}}}\n"
-              f"cd {{{mag}}}\n")
-    return header + text, drawing
+    mag, tcl = out / "mag", out / "tcl" / f"{cell}.tcl"
+    header = [
+        f"# {cell}: written by seacdac layout for design {table['design']['name']}; edit the generator, not this file.",
+        f"# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc {tcl}",
+        f"file mkdir {{{mag}}} {{{out / 'gds'}}}",
+        "",
+        "# The cell is drawn anew, never loaded from an earlier run.",
+        f"file delete -force {{{mag / (cell + '.mag')}}}",
+        f"cd {{{mag}}}",
+        "",
+    ]
+    return "\n".join(header) + drawing.tcl(gds_path=out / "gds" / f"{cell}.gds"), drawing
 
 
 def main(arguments, executable=None):
@@ -46,4 +52,4 @@ def main(arguments, executable=None):
         print(f"{out / 'gds' / (cell + '.gds')}: {len(drawing.instances)} devices, {seconds:.1f} s in Magic, "
               f"Magic DRC {'not run' if drc is None else f'{drc} errors'}")
         for line in why[:20]:
-            print(f"  drc: {line}")
+            print(f"seacdac layout: warning: {cell}: Magic DRC: {line}", file=sys.stderr)
