@@ -76,8 +76,8 @@ class Drawing:
     def label(self, text, layer, rect, port=None):
         self.labels.append(Label(text, layer, rect, port))
 
-    def tcl(self, gds_path):
-        """The Magic script: draw, check, save the cell and its devices in the working folder, write the GDS."""
+    def tcl(self, gds_path, lef_path):
+        """The Magic script: draw, check, save the cell and its devices in the working folder, write GDS and LEF."""
         out = [
             "crashbackups stop",
             "drc off",
@@ -140,6 +140,7 @@ class Drawing:
             f"save {tcl_word(self.cell)}",
             "writeall force",
             f"gds write {{{gds_path}}}",
+            f"lef write {{{lef_path}}}",
             "puts \"SEACDAC DONE\"",
             "quit -noprompt",
             "",

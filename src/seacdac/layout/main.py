@@ -23,14 +23,14 @@ def script(cell, table, out):
     header = [
         f"# {cell}: written by seacdac layout for design {table['design']['name']}; edit the generator, not this file.",
         f"# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc {tcl}",
-        f"file mkdir {{{mag}}} {{{out / 'gds'}}}",
+        f"file mkdir {{{mag}}} {{{out / 'gds'}}} {{{out / 'lef'}}}",
         "",
         "# The cell is drawn anew, never loaded from an earlier run.",
         f"file delete -force {{{mag / (cell + '.mag')}}}",
         f"cd {{{mag}}}",
         "",
     ]
-    return "\n".join(header) + drawing.tcl(gds_path=out / "gds" / f"{cell}.gds"), drawing
+    return "\n".join(header) + drawing.tcl(gds_path=out / "gds" / f"{cell}.gds", lef_path=out / "lef" / f"{cell}.lef"), drawing
 
 
 def main(arguments, executable=None):
@@ -48,7 +48,11 @@ def main(arguments, executable=None):
         partial = path.with_suffix(".tcl.partial")
         partial.write_text(text)
         os.replace(partial, path)
+        lef = out / "lef" / f"{cell}.lef"
+        lef.unlink(missing_ok=True)
         drc, why, seconds = magic.run(program, path, path.with_suffix(".log"), out / "gds" / f"{cell}.gds")
+        if not lef.is_file() or lef.stat().st_size == 0:
+            raise SeacdacError(f"Magic wrote no LEF to {lef}; see {path.with_suffix('.log')}")
         print(f"{out / 'gds' / (cell + '.gds')}: {len(drawing.instances)} devices, {seconds:.1f} s in Magic, "
               f"Magic DRC {'not run' if drc is None else f'{drc} errors'}")
         for line in why[:20]:
