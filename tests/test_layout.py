@@ -184,5 +184,6 @@ def test_the_generator_draws_what_the_model_expects(tmp_path, model, w, l, nf):
 def test_magic_draws_the_comparator(tmp_path):
     main.main(arguments(DESIGN, tmp_path))
     assert (tmp_path / "gds" / "comparator.gds").stat().st_size > 0
+    assert "MACRO comparator" in (tmp_path / "lef" / "comparator.lef").read_text()
     assert (tmp_path / "mag" / "comparator.mag").is_file()
     assert list((tmp_path / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
