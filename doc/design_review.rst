@@ -1,0 +1,311 @@
+Design review
+=============
+
+seacdac sizes the redundant CDAC and the comparator of a 10-bit, 3.3 V, 200 kS/s SAR ADC on SKY130's
+thick-oxide devices and proves them in ngspice and in layout. This document keeps the findings of the
+plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
+test or run that covers it.
+
+At present the project builds only the comparator. That is its template, the offset and decision
+benches, its layout, and the small_input_pair planted fault, which cuts the input pair's W to a quarter
+at the same L. The CDAC, sar_core, the planner, the code mapping, the Verilog-A view and the conversion
+benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
+stays open until the part covers it.
+
+
+Findings of the plan's review
+-----------------------------
+
+The numbers follow "Design review of the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 26 28 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 1
+     - Every bottom plate falls to vrefn before the 512 rises, so at full scale the top plate goes
+       1.6 V below ground and the sampled charge leaks away.
+     - high
+     - The first trial goes out with the hand-over. The drivers are gated by sample_d alone, so each
+       plate moves straight from vin to vrefp or vrefn.
+     - Not built. The conversion bench on the CDAC will cover it under
+       ``sar_core:spec:range_codes`` and print the top plate's lowest and highest voltage.
+     - not built
+   * - 2
+     - Without a cascode the preamplifier outputs swing as the latch fires, the pair's Cgd carries
+       that onto the top plate, and a latch small enough for the kickback limit pushes the offset
+       towards its limit.
+     - high
+     - An NMOS cascode on each input drain, with the offset split redone for a gain of 4.
+     - The comparator template has the cascode. The offset bench covers the offset
+       (``sar_core:spec:offset_sigma``), and the decision bench prints the comparator's share of the
+       kickback as kick_mv. The block's kickback waits for the CDAC under ``sar_core:spec:kickback``.
+     - see the closing table
+   * - 3
+     - The pin table and the weight list give the 16 and the 16r different bit indices, so a mapping
+       that reads the pin table turns 40.5 LSB into code 20.
+     - medium
+     - One table of weights and bit indices in the design file, read by the template, the layout
+       labels, the register, the planner and the mapping, with a test that the five agree.
+     - Not built. The design file holds no weights yet. The table comes with the CDAC template
+       (``seacdac:block:cdac``) and the planner (``seacdac:planner:proposal``).
+     - not built
+   * - 4
+     - The weights that plan proposes and the extracted weights have no writer before they are read,
+       so a clean checkout fails the conversion bench.
+     - medium
+     - The order is match, plan, size, netlist, layout. The conversion bench measures each step in
+       its own run, and ``make views`` extracts and runs ``seacdac weights`` first.
+     - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``seacdac:view:veriloga``.
+     - not built
+   * - 5
+     - The planner was asked for coverage under every joint error of up to 16, which no array has.
+     - medium
+     - The paper's claim is tested one weight at a time, and tests hold the complete missing-code
+       lists. Case 4 below replaces the r_k test of each draw.
+     - Not built. Rows ``seacdac:planner:paper_examples`` and ``seacdac:planner:proposal``.
+     - not built
+   * - 6
+     - A full-scale input sums to 1024 and over-range inputs to 1039, which wrap a 10-bit code to 0.
+     - medium
+     - The mapping clips to 0 and 1023 and flags over-range.
+     - Not built. Rows ``seacdac:mapping:traversal`` (sums of -1, 1023, 1024 and 1039) and
+       ``sar_core:spec:range_codes``.
+     - not built
+   * - 7
+     - Halving L in the small-pair fault can fall below the kit's shortest model bin. ngspice then
+       stops, and a crash is no catch.
+     - medium
+     - The fault cuts W to a quarter at the same L, and ``seacdac size`` keeps L at 1 um or more.
+     - The small_input_pair fault of the sign-off run must fail ``spec:offset_sigma``
+       (``sar_core:faults:small_input_pair``).
+     - see the closing table
+   * - 8
+     - A clocked Verilog-A model under OpenVAF follows its input instead of holding it.
+     - medium
+     - The Verilog-A view is a stateless quantizer that unrolls the search in one evaluation, and the
+       bench does the sampling.
+     - Not built. Row ``seacdac:view:veriloga``.
+     - not built
+
+
+Second review
+-------------
+
+A second review of the plan raised four cases. Case 1 is fixed in the offset bench, and its figure comes
+from the sign-off run. Cases 2 to 4 are worked below, each with the shortest calculation that shows
+whether it holds, and all three hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 26 28 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 1
+     - The plan's offset search steps the input with alterparam and reset. A reset can draw the
+       mismatch anew, so one search need not follow one device pair.
+     - high
+     - The offset bench steps its input with alter and runs no reset, so one run keeps one mismatch
+       draw.
+     - Repeat-search test of the offset bench.
+     - see the closing table
+   * - 2
+     - The slope rule credits the 16r by the previous conversion, so the same decisions at an input
+       of 130 give 130 or 114.
+     - high
+     - The mapping is the rounded and clipped sum of the kept capacitors' calibrated weights, with no
+       state between conversions. The slope rule is removed.
+     - Not built. Row ``seacdac:mapping:traversal``, tested at 134 with inputs that jump in from
+       above and from below.
+     - 16 LSB low for 128 to 133 after a higher input
+   * - 3
+     - The 512 measured alone moves the top plate by 1.62 V, where the comparator's input
+       capacitance is far from its value at vcm.
+     - medium
+     - Each weight of 32 and above is measured near vcm, raised while measured smaller capacitors of
+       nearly equal total are lowered, plus the small residual step.
+     - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``sar_core:spec:no_missing_codes``.
+     - 512 reads 2.9 LSB low
+   * - 4
+     - Nominal r_k is 0 for the five smallest steps, so judging each draw by r_k >= 0 rejects nearly
+       every draw.
+     - high
+     - One definition in the planner and the codes bench. A code is missing when no input produces it
+       after the credited sum is rounded, and r_k is only printed.
+     - Not built. Rows ``seacdac:planner:proposal``, ``seacdac:planner:paper_examples`` and
+       ``sar_core:spec:no_missing_codes``.
+     - r_k yield 0.015 %, exact 99.7 % at 0.5 %
+
+
+Case 2. The slope rule
+~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's 128 weighs 134 in this case. The set-and-down search keeps a plate when the DAC does not
+exceed the input, as the plan's full-scale case does. Section 2.2 of "A 12-Bit 2.4 GS/s Four-Channel
+Pipelined ADC with a Novel On-Chip Timing Mismatch Calibration" defines the rule for a delay-line DAC,
+so we read it for a SAR as follows. The interval code is the code divided by 16, and when it falls
+from the previous conversion the two 16s no longer stand for 32, so the 16r is not credited. The script
+runs each input after a previous input of 100 and after one of 200, and then as ramps in steps of
+1 LSB.
+
+``.venv/bin/python doc/review/slope_rule.py``::
+
+   previous input 100 (interval rises) or 200 (interval falls)
+   input  kept                      stateless  slope after lower  slope after higher
+     126  64 32 16 8 4 2                  126                126                 126
+     127  64 32 16 8 4 2 1                127                127                 127
+     128  64 32 16 16r                    128                128                 112
+     129  64 32 16 16r 1                  129                129                 113
+     130  64 32 16 16r 2                  130                130                 114
+     131  64 32 16 16r 2 1                131                131                 115
+     132  64 32 16 16r 4                  132                132                 116
+     133  64 32 16 16r 4 1                133                133                 117
+     134  128                             134                134                 134
+     135  128 1                           135                135                 135
+     136  128 2                           136                136                 136
+   rising ramp 120 to 140 in steps of 1 LSB, largest slope-rule error 0 LSB
+   falling ramp 140 to 120 in steps of 1 LSB, largest slope-rule error 0 LSB
+
+The case holds. Inputs 128 to 133 give the same decisions whatever came before, yet the slope rule
+puts them 16 LSB low after a higher input. A SAR input may jump either way between samples, and the
+stateless Verilog-A model could not reproduce a rule with memory in any case. Slow ramps do not show
+the error, because the interval code does not fall between 134 and 133, so the test must enter the
+gap from a distant input. The stateless sum gives the right code both ways.
+
+Row ``seacdac:mapping:traversal`` now reads "the stateless mapping, the rounded and clipped sum of the
+kept capacitors' calibrated weights with no slope rule, is not yet built or tested at 134 with inputs
+jumping up and down".
+
+
+Case 3. Large weights measured far from vcm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Raising the 512 alone moves the top plate, and with it the comparator's inn pin, from 1.65 V to about
+3.27 V. We simulated the comparator netlist from ``make netlists`` at tt, 3.3 V and 27 C, with the kit's
+combined library, 2.5 uA into ibias, clk low and inp at vcm. The input pair is 80 um by 1 um a side.
+The deck sweeps the small-signal capacitance of inn in steps of 10 mV, integrates it to a charge, and
+checks that charge with a 10 us ramp of inn. One LSB of charge is the unit of 9.9 pF / 1040 times
+3.3 V, 31.41 fC. The excess charge is the charge drawn beyond the capacitance at vcm times the step.
+
+``make netlists PYTHON=.venv/bin/python && .venv/bin/python doc/review/input_charge.py``::
+
+   capacitance at vcm 158.0 fF, lowest 109.0 fF, at vcm + 1.62 V 249.7 fF
+   charge over 1.62 V: 348.0 fC from the sweep, 348.0 fC from the ramp, 256.0 fC small-signal, excess +2.93 LSB
+   one LSB of charge 31.41 fC
+   weight alone  top-plate step (V)  excess charge (LSB)
+            512               1.625  +2.94
+            256               0.812  +0.62
+            128               0.406  -0.33
+             64               0.203  -0.24
+             32               0.102  -0.09
+             16               0.051  -0.02
+
+The case holds for this pair. As inn rises, the tail node climbs to the drain that the cascode holds
+still, the inn device goes into deep triode, and its gate sees the whole channel. The capacitance
+grows from 158 fF to 250 fF. The excess charge comes out of the 512's step, so the
+512 measured alone reads 2.9 LSB low, while in a conversion it acts at its full weight because the top
+plate balances at vcm. Credited at the low value, it would put a 3 LSB step back at code 512, past the
+1 LSB limit of range_codes. Measured near vcm, every residual step stays within 16 LSB, where the
+error is 0.02 LSB. The junctions of the top-plate switch add nonlinear charge of the same kind, and the
+same measurement removes it, but they are not simulated here because the CDAC is not built.
+
+Row ``seacdac:mapping:extracted_weights`` now reads "the code mapping does not yet run on extracted
+weights, each of 32 and above measured near vcm against measured smaller capacitors of nearly equal
+total plus the residual step".
+
+
+Case 4. The r_k test of a mismatch draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each weight errs with a sigma of the unit sigma times the square root of its unit count, and the
+terminating unit errs like one unit. The input spans the sampled charge, which is the binary weights
+plus the terminating unit. The r_k test passes a draw when every r_k is 0 or more and the weights add
+up to at least 1023, as the plan states. The exact test walks the search over the input on a grid of
+1/64 LSB, rounds and clips the credited sum, and passes a draw when all 1024 codes appear.
+
+``.venv/bin/python doc/review/missing_code_yield.py``::
+
+   1 at 1.003: r_k of the 1 -0.003, missing codes 0
+   r_k yield over 200000 draws at a unit sigma of 1%: 0.015%
+   4000 draws a sigma, seed 20240, input grid 0.015625 LSB
+   unit sigma  r_k yield  no-missing-code yield  draws with missing codes
+         0.1%      0.03%                 100.0%                         0
+         0.5%      0.03%                  99.7%                        12
+         1.0%      0.03%                  73.4%                      1064
+         2.0%      0.03%                  16.6%                      3335
+
+The case holds, and the r_k yield is far below the review's 8 %. The five conditions of the smallest
+steps have no margin, so their share is near 0.02 % for any unit sigma. Over the first 500 draws at
+1 % and 2 %, a grid of 1/256 LSB gives the same counts as 1/64 LSB (152 and 427 draws with missing
+codes, from ``--draws 500 --sigma 0.01 0.02`` with and without ``--grid 0.00390625``). By a hand
+calculation from the model card, the kit's MIM mismatch coefficient of 0.47 % um gives the planned
+2 um by 2 um unit about 0.24 %, between the first two rows. The no_missing_codes row needs 95 %, which the r_k
+test could never give.
+
+The new reasons are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Reason
+   * - ``seacdac:planner:proposal``
+     - the planner does not yet propose weights from resolution, redundancy and unit sigma, judging
+       each draw by missing codes after rounding and printing r_k only
+   * - ``seacdac:planner:paper_examples``
+     - the planner does not yet recompute both examples of the traversal paper with the same
+       missing-code walk that judges its proposals
+   * - ``sar_core:spec:no_missing_codes``
+     - codes bench not yet run on the extracted CDAC, with steps measured near vcm and nmc 1 only when
+       the search walked over the input gives every code 0 to 1023 after rounding
+
+The tests of the three scripts are in ``tests/test_review.py``. Among them, the walk reproduces the
+paper's missing codes 128 to 133 and 384 to 389 for the 9-bit binary array with 128 at 134.
+
+
+Closing table
+-------------
+
+These figures come from the sign-off run, ``signoff run signoff/sar_core.toml``, on the comparator.
+No run has been recorded here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 15 15
+
+   * - Figure
+     - Row or test
+     - Limit
+     - Value
+   * - Offset sigma of 40 samples, offset.vos_mv
+     - ``sar_core:spec:offset_sigma``
+     - 2.0 mV
+     - not yet recorded
+   * - Decision time at 1 mV, decision.tdec_ns
+     - ``sar_core:spec:decision_time``
+     - 20 ns
+     - not yet recorded
+   * - Comparator kickback, decision.kick_mv
+     - printed with the decision bench
+     - none of its own
+     - not yet recorded
+   * - Offset sigma with small_input_pair
+     - ``sar_core:faults:small_input_pair``
+     - must exceed 2.0 mV
+     - not yet recorded
+   * - Repeat search of one draw
+     - repeat-search test of the offset bench
+     - set by the test
+     - not yet recorded

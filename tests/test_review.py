@@ -1,0 +1,181 @@
+"""Tests of the calculations under doc/review."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REVIEW = Path(__file__).resolve().parents[1] / "doc/review"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, REVIEW / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+slope = load("slope_rule")
+yields = load("missing_code_yield")
+charge = load("input_charge")
+
+
+# slope rule
+
+def test_search_of_130_keeps_both_sixteens():
+    kept = slope.search(130)
+    assert kept == ["64", "32", "16", "16r", "2"]
+    assert slope.stateless_code(kept) == 130
+
+
+def test_slope_rule_depends_on_previous_input_in_both_orders():
+    kept = slope.search(130)
+    assert slope.slope_code(kept, previous_code=100) == 130
+    assert slope.slope_code(kept, previous_code=200) == 114
+
+
+def test_search_just_below_and_at_the_134():
+    assert slope.stateless_code(slope.search(133.99)) == 133
+    assert slope.search(133.99)[-1] == "1"
+    assert slope.search(134) == ["128"]
+
+
+@pytest.mark.parametrize("value", [-1, float("nan"), "130", None])
+def test_search_refuses_garbled_input(value):
+    with pytest.raises(slope.ReviewError, match="input must be"):
+        slope.search(value)
+
+
+def test_slope_rule_needs_the_16r():
+    weights = tuple(item for item in slope.WEIGHTS if item[0] != "16r")
+    with pytest.raises(slope.ReviewError, match="no 16r"):
+        slope.slope_code(["64"], 0, weights)
+
+
+# missing-code yield
+
+def test_nominal_redundancy():
+    assert list(yields.redundancy(yields.UNITS)) == [16] * 6 + [0] * 5
+
+
+def test_redundancy_just_past_zero_fails():
+    weights = yields.UNITS.copy()
+    assert yields.passes_redundancy(weights)
+    weights[-1] = 1.001
+    assert not yields.passes_redundancy(weights)
+
+
+def test_redundancy_fails_at_the_first_and_at_the_last_step():
+    first = yields.UNITS.copy()
+    first[0] = 528.5
+    last = yields.UNITS.copy()
+    last[-1] = 1.5
+    assert list(yields.passes_redundancy(np.array([first, last]))) == [False, False]
+    assert list(yields.passes_redundancy(np.array([yields.UNITS, last]))) == [True, False]
+    assert list(yields.passes_redundancy(np.array([last, yields.UNITS]))) == [False, True]
+
+
+def test_rounding_limit_of_a_gap():
+    assert list(yields.missing_codes([2, 1.49], 3.6, codes=4)) == []
+    assert list(yields.missing_codes([2, 1.51], 3.6, codes=4)) == [1]
+
+
+def test_paper_example_of_128_at_134():
+    weights = [256, 134, 64, 32, 16, 8, 4, 2, 1]
+    missing = yields.missing_codes(weights, 512, codes=512)
+    assert list(missing) == list(range(128, 134)) + list(range(384, 390))
+
+
+def test_rows_are_judged_alone_in_both_orders():
+    good = [2, 1.49]
+    bad = [2, 1.51]
+    forward = yields.produced_codes([good, bad], [3.6, 3.6], codes=4)
+    backward = yields.produced_codes([bad, good], [3.6, 3.6], codes=4)
+    assert forward.all(axis=1).tolist() == [True, False]
+    assert backward.all(axis=1).tolist() == [False, True]
+
+
+def test_a_weight_of_1_003_loses_no_code():
+    weights = yields.UNITS.copy()
+    weights[-1] = 1.003
+    assert not yields.passes_redundancy(weights)
+    assert len(yields.missing_codes(weights, yields.span(weights, yields.TERMINATOR))) == 0
+
+
+@pytest.mark.parametrize("weights, spans, message", [
+    ([2, -1], [3.0], "positive numbers"),
+    ([2, float("nan")], [3.0], "positive numbers"),
+    ([2, 1], [3.0, 3.0], "one positive input span"),
+    ([2, 1], [0.0], "one positive input span"),
+])
+def test_produced_codes_refuses_garbled_input(weights, spans, message):
+    with pytest.raises(yields.ReviewError, match=message):
+        yields.produced_codes(weights, spans, codes=4)
+
+
+def test_grid_must_be_finer_than_the_smallest_weight():
+    with pytest.raises(yields.ReviewError, match="finer than"):
+        yields.produced_codes([2, 1], [3.0], codes=4, grid=1.0)
+
+
+def test_negative_sigma_is_refused():
+    with pytest.raises(yields.ReviewError, match="unit sigma"):
+        yields.draw(-0.01, np.random.default_rng(1))
+
+
+# input charge
+
+def sweep_text(farads, transient=1e-13):
+    count = int(round(charge.SWEEP / charge.STEP)) + 1
+    lines = [f"capacitance {charge.VCM + charge.STEP * index:.6e} {farads(index):.6e}" for index in range(count)]
+    lines.append(f"transient_charge {transient:.6e}")
+    return "\n".join(["Circuit: inn pin", *lines, "Note: done"])
+
+
+def test_parse_reads_the_sweep():
+    volts, farads, transient = charge.parse(sweep_text(lambda index: 150e-15))
+    assert len(volts) == int(round(charge.SWEEP / charge.STEP)) + 1
+    assert farads[0] == pytest.approx(150e-15)
+    assert transient == pytest.approx(1e-13)
+
+
+def test_parse_fails_without_the_transient_line():
+    text = sweep_text(lambda index: 150e-15).replace("transient_charge", "other")
+    with pytest.raises(charge.ReviewError, match="no transient_charge"):
+        charge.parse(text)
+
+
+def test_parse_fails_on_a_short_sweep():
+    text = "\n".join(sweep_text(lambda index: 150e-15).splitlines()[2:])
+    with pytest.raises(charge.ReviewError, match="capacitance points"):
+        charge.parse(text)
+
+
+def test_parse_fails_on_a_garbled_line():
+    text = sweep_text(lambda index: 150e-15).replace("capacitance 1.650000e+00 1.500000e-13", "capacitance 1.65 abc")
+    with pytest.raises(charge.ReviewError, match="unparsed"):
+        charge.parse(text)
+
+
+def test_parse_fails_on_a_negative_capacitance():
+    with pytest.raises(charge.ReviewError, match="not positive"):
+        charge.parse(sweep_text(lambda index: -1e-15))
+
+
+def test_charge_error_of_a_linear_capacitance():
+    volts = charge.VCM + charge.STEP * np.arange(int(round(charge.SWEEP / charge.STEP)) + 1)
+    slope_per_volt = 60e-15
+    farads = 150e-15 + slope_per_volt * (volts - volts[0])
+    _, constant = charge.charge_error(volts, np.full_like(volts, 150e-15), 1.0)
+    _, rising = charge.charge_error(volts, farads, 1.0)
+    assert constant == pytest.approx(0.0, abs=1e-9)
+    assert rising == pytest.approx(slope_per_volt / 2 / charge.LSB_CHARGE, rel=1e-6)
+
+
+def test_charge_error_refuses_a_step_past_the_sweep():
+    volts = charge.VCM + charge.STEP * np.arange(int(round(charge.SWEEP / charge.STEP)) + 1)
+    farads = np.full_like(volts, 150e-15)
+    charge.charge_error(volts, farads, charge.SWEEP)
+    with pytest.raises(charge.ReviewError, match="beyond the sweep"):
+        charge.charge_error(volts, farads, charge.SWEEP + 0.01)
