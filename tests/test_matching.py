@@ -1,0 +1,227 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from seacdac import cli, matching
+from seacdac.errors import SeacdacError
+
+# A transconductor whose threshold the library draws for every instance, with a
+# pair coefficient of sqrt(2) * 10 mV um.
+RANDOM_DEVICE = """\
+.subckt sky130_fd_pr__fakefet d g s b w=1 l=1 mult=1
+Vthreshold g x dc {0.7 + 0.01 * agauss(0, 1, 1) / sqrt(w * l * mult)}
+Gchannel d s x s 1e-4
+Rleak d s 1e9
+.ends
+"""
+FIXED_DEVICE = RANDOM_DEVICE.replace("0.01 * agauss(0, 1, 1)", "0")
+BROKEN_DEVICE = RANDOM_DEVICE.replace("0.01 * agauss(0, 1, 1)", "undefined_term")
+FAKE_POINTS = ((1.0, 1.0), (4.0, 1.0), (8.0, 2.0))
+
+
+def fake_library(folder, device):
+    path = folder / "fake.lib.spice"
+    path.write_text(f"* fake kit\n.lib tt_mm\n.include \"devices.spice\"\n.endl tt_mm\n")
+    (folder / "devices.spice").write_text(device)
+    return path
+
+
+def point(width, length, sigma, pairs=500):
+    return {"w_um": width, "l_um": length, "pairs": pairs, "sigma_mv": sigma}
+
+
+def test_fit_recovers_an_exact_law():
+    points = [point(w, l, 11.6 / math.sqrt(w * l)) for w, l in ((1, 0.5), (8, 1), (80, 1))]
+    result = matching.fit(points)
+    assert result["avt_mv_um"] == pytest.approx(11.6)
+    assert result["residual_rms"] == pytest.approx(0, abs=1e-12)
+    assert result["count_error_mv_um"] == pytest.approx(11.6 / math.sqrt(2 * 3 * 499))
+
+
+def scaled(products):
+    """Points whose sigma * sqrt(W L) are the given products, at three sizes."""
+    return [point(w, l, product / math.sqrt(w * l)) for (w, l), product in zip(((1, 1), (4, 1), (16, 1)), products)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_picks_the_largest_residual_in_either_order(order):
+    result = matching.fit(scaled([10.6, 10.0, 9.7])[::order])
+    assert result["avt_mv_um"] == pytest.approx(10.1)
+    assert result["residual_largest"] == pytest.approx(10.6 / 10.1 - 1)
+    assert result["residuals"] == pytest.approx([10.6 / 10.1 - 1, 10.0 / 10.1 - 1, 9.7 / 10.1 - 1][::order])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_keeps_the_sign_of_a_larger_negative_residual(order):
+    result = matching.fit(scaled([10.3, 10.2, 9.5])[::order])
+    assert result["residual_largest"] == pytest.approx(-0.05)
+
+
+def test_fit_weights_the_points_by_their_counts():
+    points = scaled([10.6, 10.0, 9.7])
+    points[0]["pairs"] = 1001
+    result = matching.fit(points)
+    assert result["avt_mv_um"] == pytest.approx((1000 * 10.6 + 499 * 10.0 + 499 * 9.7) / 1998)
+
+
+def test_fit_refuses_a_zero_sigma_and_a_lone_point():
+    with pytest.raises(SeacdacError, match="has sigma 0"):
+        matching.fit([point(1, 1, 10.0), point(4, 1, 0.0)])
+    with pytest.raises(SeacdacError, match="too few"):
+        matching.fit([point(1, 1, 10.0)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_just_past_the_agreement_limit(order):
+    base = np.full(200, 0.3)
+    with pytest.raises(SeacdacError, match="agree within 1 uV"):
+        matching.spread((base + np.linspace(0, 0.99e-6, 200))[::order])
+    mean, sigma = matching.spread((base + np.linspace(0, 1.01e-6, 200))[::order])
+    assert sigma > 0
+
+
+def test_spread_refuses_identical_instances_and_a_single_pair():
+    with pytest.raises(SeacdacError, match="models drew no mismatch"):
+        matching.spread(np.zeros(500))
+    with pytest.raises(SeacdacError, match="too few"):
+        matching.spread([0.001])
+
+
+def raw_text(values):
+    names = [f"v(ga{i // 2})" if i % 2 == 0 else f"v(gb{i // 2})" for i in range(len(values))]
+    lines = ["Title: test", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_raw_takes_both_sides(tmp_path):
+    path = tmp_path / "pairs.raw"
+    path.write_text(raw_text(["0.75", "0.76", "0.74", "0.72"]))
+    a, b = matching.read_raw(path, 2)
+    assert list(a) == [0.75, 0.74]
+    assert list(b) == [0.76, 0.72]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read"),
+    ("garbage\n", "not an operating-point raw file"),
+    (raw_text(["0.75", "0.76", "0.74"]).replace("No. Variables: 3", "No. Variables: 4"), "where the header names 4"),
+    (raw_text(["0.75", "0.76", "0.74", "oops"]), "unparsed value"),
+    (raw_text(["0.75", "0.76"]), "no gate voltage v\\(ga1\\)"),
+    (raw_text(["0.75", "0.76", "nan", "0.72"]), "not a finite number"),
+])
+def test_read_raw_refuses_a_missing_or_garbled_file(tmp_path, text, message):
+    path = tmp_path / "pairs.raw"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SeacdacError, match=message):
+        matching.read_raw(path, 2)
+
+
+def test_missing_kit_writes_nothing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    out = tmp_path / "matching.json"
+    with pytest.raises(SeacdacError, match="model library is missing"):
+        matching.write(out, work=tmp_path / "work", jobs=1)
+    assert not out.exists()
+
+
+def test_match_command_reports_a_missing_kit(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    out = tmp_path / "matching.json"
+    arguments = ["match", "--out", str(out), "--work", str(tmp_path / "work"), "--jobs", "1"]
+    assert cli.main(arguments) == 2
+    assert capsys.readouterr().err.startswith("seacdac match: ")
+    assert not out.exists()
+
+
+def test_unset_pdk_root_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SeacdacError, match="PDK_ROOT is not set"):
+        matching.write(tmp_path / "matching.json", work=tmp_path / "work", jobs=1)
+
+
+def test_device_the_kit_lacks_writes_nothing(tmp_path):
+    out = tmp_path / "matching.json"
+    with pytest.raises(SeacdacError, match="has no device sky130_fd_pr__nokit"):
+        matching.write(out, work=tmp_path / "work", jobs=1, models=("nokit",))
+    assert not out.exists()
+
+
+def test_missing_included_kit_file_is_refused(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    (tmp_path / "devices.spice").unlink()
+    with pytest.raises(SeacdacError, match="devices.spice: cannot read the kit file"):
+        matching.kit_devices(library)
+
+
+def test_missing_section_is_refused(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    with pytest.raises(SeacdacError, match="no section ss_mm"):
+        matching.kit_devices(library, "ss_mm")
+
+
+def test_ngspice_failure_writes_nothing(tmp_path):
+    library = fake_library(tmp_path, BROKEN_DEVICE)
+    out = tmp_path / "matching.json"
+    with pytest.raises(SeacdacError, match="ngspice failed on fakefet W = 1 um, L = 1 um: Undefined parameter"):
+        matching.write(out, work=tmp_path / "work", jobs=1, models=("fakefet",), library=library,
+                       points=FAKE_POINTS, pairs=20)
+    assert not out.exists()
+
+
+def test_ngspice_unknown_device_is_an_error(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    with pytest.raises(SeacdacError, match="unknown subckt"):
+        matching.run_point("nokit", 1.0, 1.0, 1, tmp_path / "run", library, pairs=2)
+
+
+def test_missing_ngspice_is_an_error(tmp_path, monkeypatch):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SeacdacError, match="ngspice is not on PATH"):
+        matching.run_point("fakefet", 1.0, 1.0, 1, tmp_path / "run", library, pairs=2)
+
+
+def test_instances_that_all_agree_fail(tmp_path):
+    library = fake_library(tmp_path, FIXED_DEVICE)
+    out = tmp_path / "matching.json"
+    with pytest.raises(SeacdacError, match="fakefet W = 1 um, L = 1 um: all 20 pairs agree"):
+        matching.write(out, work=tmp_path / "work", jobs=1, models=("fakefet",), library=library,
+                       points=FAKE_POINTS, pairs=20)
+    assert not out.exists()
+
+
+def test_negative_jobs_are_refused(tmp_path):
+    with pytest.raises(SeacdacError, match="--jobs must be 0 or more"):
+        matching.write(tmp_path / "matching.json", work=tmp_path / "work", jobs=-1)
+
+
+def test_fake_kit_end_to_end(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    out = tmp_path / "matching.json"
+    matching.write(out, work=tmp_path / "work", jobs=2, models=("fakefet",), library=library,
+                   points=FAKE_POINTS, pairs=300)
+    table = json.loads(out.read_text())
+    assert next(iter(table)) == "generator"
+    assert table["generator"] == "seacdac match"
+    device = table["devices"]["fakefet"]
+    assert [(entry["w_um"], entry["l_um"]) for entry in device["points"]] == list(FAKE_POINTS)
+    assert len({entry["seed"] for entry in device["points"]}) == len(FAKE_POINTS)
+    error = device["pair_avt_count_error_mv_um"]
+    assert device["pair_avt_mv_um"] == pytest.approx(10 * math.sqrt(2), abs=4 * error)
+
+
+def test_rendered_deck_has_every_pair_and_the_seed():
+    deck = matching.render("nfet_g5v0d10v5", 80.0, 1.0, 5.0, 1234, "/kit/lib.spice", pairs=3)
+    assert ".option seed=1234" in deck
+    assert '.lib "/kit/lib.spice" tt_mm' in deck
+    for side in ("a", "b"):
+        for index in range(3):
+            assert (f"X{side}{index} d{side}{index} g{side}{index} 0 0 sky130_fd_pr__nfet_g5v0d10v5 "
+                    "w=80 l=1") in deck
+    assert "Ia3" not in deck
