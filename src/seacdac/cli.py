@@ -7,10 +7,9 @@ from seacdac.errors import SeacdacError
 
 
 def _netlist(arguments):
-    from seacdac import design, netlist
+    from seacdac import netlist
 
-    table = design.load(arguments.design)
-    for path in netlist.write(arguments.cells or netlist.CELLS, table, arguments.out):
+    for path in netlist.build(arguments.design, arguments.cells or netlist.CELLS, arguments.out):
         print(path)
 
 

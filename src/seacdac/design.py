@@ -9,6 +9,10 @@ from seacdac.errors import SeacdacError
 
 MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
+# Shortest gate and narrowest finger that the kit's bins of both models cover.
+MINIMUM_L_UM = 0.5
+MINIMUM_FINGER_UM = 0.42
+
 
 def _number(value, where, integer=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -39,6 +43,8 @@ def check(table, path="design"):
         raise SeacdacError(f"{path}: unknown device {', '.join(unknown)}")
     for role, device in devices.items():
         where = f"{path}: device.{role}"
+        if not isinstance(device, dict):
+            raise SeacdacError(f"{where} must be a table, not {device!r}")
         if device.get("model") not in MODELS:
             raise SeacdacError(f"{where}.model must be one of {', '.join(MODELS)}, not {device.get('model')!r}")
         for key in ("w", "l"):
@@ -46,10 +52,12 @@ def check(table, path="design"):
         _number(device.get("nf"), f"{where}.nf", integer=True)
         if not isinstance(device.get("matched"), bool):
             raise SeacdacError(f"{where}.matched must be true or false")
-        if device["l"] < 0.5:
-            raise SeacdacError(f"{where}.l is {device['l']} um, under the 0.5 um of {device['model']}")
-        if device["w"] / device["nf"] / (2 if device["matched"] else 1) < 0.42:
-            raise SeacdacError(f"{where}: a finger is narrower than the 0.42 um of {device['model']}")
+        if device["l"] < MINIMUM_L_UM:
+            raise SeacdacError(f"{where}.l is {device['l']:g} um, under the {MINIMUM_L_UM:g} um of {device['model']}")
+        finger = device["w"] / device["nf"] / (2 if device["matched"] else 1)
+        if finger < MINIMUM_FINGER_UM:
+            raise SeacdacError(f"{where}: a finger of {finger:g} um is narrower than the "
+                               f"{MINIMUM_FINGER_UM:g} um of {device['model']}")
     return table
 
 
@@ -59,6 +67,8 @@ def load(path):
         text = path.read_text()
     except OSError as error:
         raise SeacdacError(f"{path}: cannot read the design file ({error.strerror})") from None
+    except UnicodeDecodeError as error:
+        raise SeacdacError(f"{path}: not a TOML file ({error})") from None
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import jinja2
 
+from seacdac import design as design_file
 from seacdac.errors import SeacdacError
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
@@ -26,6 +27,20 @@ def render(cell, design, templates=TEMPLATES):
         raise SeacdacError(f"no template for cell {cell} in {templates}") from None
     except jinja2.UndefinedError as error:
         raise SeacdacError(f"template {cell}.spice.j2: {error.message}") from None
+
+
+def build(design_path, cells, folder):
+    """Netlists of the cells from the design file, or none at all.
+
+    A design file that cannot be read also removes the cells' netlists from an earlier
+    run, so that no later step picks up a stale one.
+    """
+    try:
+        return write(cells, design_file.load(design_path), folder)
+    except SeacdacError:
+        for cell in cells:
+            (Path(folder) / f"{cell}.spice").unlink(missing_ok=True)
+        raise
 
 
 def write(cells, design, folder):
