@@ -39,12 +39,14 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.
 {{ fet("reset_xn", "latch_xn", "clk", "vdd", "latch_reset") | trim }}
 
 * SR latch of two NAND gates, outp high when inp is above inn
+* The latch outputs drive the NMOS next to vss. On the NMOS next to the output they would
+* see a gate capacitance that depends on the held state, which the latch takes as hysteresis.
 {{ fet("nand_p_pa", "outp", "latch_p", "vdd", "gate_p") | trim }}
 {{ fet("nand_p_pb", "outp", "outn", "vdd", "gate_p") | trim }}
-{{ fet("nand_p_na", "outp", "latch_p", "nand_p_mid", "gate_n") | trim }}
-{{ fet("nand_p_nb", "nand_p_mid", "outn", "vss", "gate_n") | trim }}
+{{ fet("nand_p_na", "outp", "outn", "nand_p_mid", "gate_n") | trim }}
+{{ fet("nand_p_nb", "nand_p_mid", "latch_p", "vss", "gate_n") | trim }}
 {{ fet("nand_n_pa", "outn", "latch_n", "vdd", "gate_p") | trim }}
 {{ fet("nand_n_pb", "outn", "outp", "vdd", "gate_p") | trim }}
-{{ fet("nand_n_na", "outn", "latch_n", "nand_n_mid", "gate_n") | trim }}
-{{ fet("nand_n_nb", "nand_n_mid", "outp", "vss", "gate_n") | trim }}
+{{ fet("nand_n_na", "outn", "outp", "nand_n_mid", "gate_n") | trim }}
+{{ fet("nand_n_nb", "nand_n_mid", "latch_n", "vss", "gate_n") | trim }}
 .ends comparator
