@@ -1,0 +1,160 @@
+"""Tests of the offset and decision benches.
+
+Most cases run the decks on stand-in comparators built from ideal elements, whose
+offset, delays and kickback are known, so they take a second each. One case runs the
+offset search twice on the schematic with the kit's mismatch, to show that a run keeps
+one mismatch draw across its search steps.
+"""
+
+import re
+import tomllib
+
+import pytest
+
+from ngspice_run import ROOT, RunFailed, run, values
+from seacdac import design, netlist
+
+OFFSET = (ROOT / "benches" / "offset.sp").read_text()
+DECISION = (ROOT / "benches" / "decision.sp").read_text()
+
+
+def stand_in(offset_mv=0.0, rise_ns=1.0, fall_ns=1.0, kick_rise_mv=0.0, kick_fall_mv=0.0, decides=True, gain=4.0):
+    """A comparator of ideal elements: it samples inp - inn on the rising clock edge."""
+    # outp rises after rise_ns and falls after fall_ns: an AND of the two delayed
+    # copies takes the later edge, an OR the earlier one.
+    later_rises = rise_ns >= fall_ns
+    gate = "&&" if later_rises else "||"
+    # charge onto inn per volt of a smoothed clock edge, for the given step on 9.9 pF at 3.3 V
+    rise_farad = kick_rise_mv * 1e-3 * 9.9e-12 / 3.3
+    fall_farad = kick_fall_mv * 1e-3 * 9.9e-12 / 3.3
+    if decides:
+        outputs = (f"Boutp outp vss v = v(vdd)*((v(late_r) > 0.25*v(vdd)) {gate} (v(late_f) > 0.25*v(vdd)) ? 1 : 0)\n"
+                   "Boutn outn vss v = v(vdd) - v(outp)")
+    else:
+        outputs = "Boutp outp vss v = v(vdd)/2\nBoutn outn vss v = v(vdd)/2"
+    return f"""
+.subckt comparator vdd vss inp inn ibias clk outp outn
+Rbias ibias vss 100k
+Epre_p pre_p vss vol = {{v(vdd)/2 + {gain / 2}*(v(inp) - v(inn))}}
+Epre_n pre_n vss vol = {{v(vdd)/2 - {gain / 2}*(v(inp) - v(inn))}}
+Vtail tail vss 0.7
+Vdrain drain_p tail 0.3
+Eclock_low clock_low vss vdd clk 1
+Edifference difference vss vol = {{1000*(v(inp) - v(inn) - {offset_mv * 1e-3})}}
+Ssample difference held clock_low vss switch
+Cheld held vss 1p
+Bdecision decision vss v = v(held) > 0 ? v(vdd) : 0
+Sregister decision q clk vss switch
+Cq q vss 1p
+Ebuffer_r buffer_r vss q vss 1
+Rsource_r buffer_r line_r 1k
+Tline_r line_r vss late_r vss z0=1k td={rise_ns}n
+Rend_r late_r vss 1k
+Ebuffer_f buffer_f vss q vss 1
+Rsource_f buffer_f line_f 1k
+Tline_f line_f vss late_f vss z0=1k td={fall_ns}n
+Rend_f late_f vss 1k
+{outputs}
+Rsmooth clk smooth 1k
+Csmooth smooth vss 1p
+Bkick inn vss i = -{rise_farad:.6g}*max(ddt(v(smooth)), 0) - {fall_farad:.6g}*max(-ddt(v(smooth)), 0)
+.model switch sw vt=1.65 vh=0 ron=10 roff=1e13
+.ends comparator
+"""
+
+
+def offset_run(tmp_path, cell, searches=1):
+    deck = OFFSET.replace("set searches = 1", f"set searches = {searches}")
+    return run(deck, cell, tmp_path)
+
+
+# offset bench
+
+@pytest.mark.parametrize("offset_mv", [3.3, -7.77, 24.5, -24.5])
+def test_offset_found_within_resolution(tmp_path, offset_mv):
+    figures = offset_run(tmp_path, stand_in(offset_mv=offset_mv))
+    assert len(values(figures, "vos_mv")) == 1
+    assert values(figures, "vos_mv")[0] == pytest.approx(offset_mv, abs=0.025)
+    assert values(figures, "hysteresis_mv")[0] == pytest.approx(0.0, abs=0.025)
+
+
+@pytest.mark.parametrize("offset_mv", [25.5, -25.5])
+def test_offset_outside_range_fails(tmp_path, offset_mv):
+    with pytest.raises(RunFailed, match="outside the search range"):
+        offset_run(tmp_path, stand_in(offset_mv=offset_mv))
+
+
+def test_offset_undecided_fails(tmp_path):
+    with pytest.raises(RunFailed, match="did not decide"):
+        offset_run(tmp_path, stand_in(decides=False))
+
+
+def test_offset_without_cell_fails(tmp_path):
+    with pytest.raises(RunFailed):
+        offset_run(tmp_path, "* no comparator here\n")
+
+
+def test_offset_repeated_search_same_draw(tmp_path):
+    """On the schematic, with the kit's mismatch of seed 1: two searches in one run agree."""
+    table = design.load(ROOT / "design" / "sar10.toml")
+    cell = netlist.render("comparator", table)
+    deck = OFFSET.replace("set searches = 1", "set searches = 2")
+    first = values(run(deck, cell, tmp_path, corner_name="tt", seed=1, mismatch=True), "vos_mv")
+    assert len(first) == 2
+    assert first[0] == first[1]
+    # a second draw gives another offset, so the mismatch is on
+    other = tmp_path / "seed2"
+    other.mkdir()
+    second = values(run(OFFSET, cell, other, corner_name="tt", seed=2, mismatch=True), "vos_mv")
+    assert abs(second[0] - first[0]) > 0.1
+
+
+# decision bench
+
+@pytest.mark.parametrize("rise_ns, fall_ns", [(2.0, 5.0), (5.0, 2.0)])
+def test_decision_takes_slower_edge(tmp_path, rise_ns, fall_ns):
+    figures = run(DECISION, stand_in(rise_ns=rise_ns, fall_ns=fall_ns), tmp_path)
+    assert values(figures, "tdec_ns") == [pytest.approx(5.0, abs=0.05)]
+
+
+def test_decision_just_inside_clock_high(tmp_path):
+    figures = run(DECISION, stand_in(rise_ns=19.0), tmp_path)
+    assert values(figures, "tdec_ns") == [pytest.approx(19.0, abs=0.05)]
+
+
+def test_decision_past_clock_high_fails(tmp_path):
+    with pytest.raises(RunFailed, match="did not decide while the clock was high"):
+        run(DECISION, stand_in(rise_ns=21.0), tmp_path)
+
+
+def test_decision_undecided_fails(tmp_path):
+    with pytest.raises(RunFailed):
+        run(DECISION, stand_in(decides=False), tmp_path)
+
+
+@pytest.mark.parametrize("rise_mv, fall_mv", [(0.1, 0.4), (0.4, 0.1)])
+def test_kick_takes_larger_edge(tmp_path, rise_mv, fall_mv):
+    figures = run(DECISION, stand_in(kick_rise_mv=rise_mv, kick_fall_mv=fall_mv), tmp_path)
+    # The stand-in's ddt() injects about 10 % more charge than asked for.
+    assert values(figures, "kick_mv") == [pytest.approx(0.4, rel=0.15)]
+
+
+def test_gain_and_operating_point(tmp_path):
+    figures = run(DECISION, stand_in(gain=4.0), tmp_path)
+    assert values(figures, "gain") == [pytest.approx(4.0, rel=1e-3)]
+    assert values(figures, "vds_pair_mv") == [pytest.approx(300.0, rel=1e-3)]
+
+
+def test_decision_without_preamplifier_nodes_fails(tmp_path):
+    cell = re.sub(r"^Epre_n .*$", "", stand_in(), flags=re.M)
+    with pytest.raises(RunFailed):
+        run(DECISION, cell, tmp_path)
+
+
+# both benches bias the comparator as the design does
+
+@pytest.mark.parametrize("deck", [OFFSET, DECISION])
+def test_bench_bias_matches_design(deck):
+    table = tomllib.loads((ROOT / "design" / "sar10.toml").read_text())
+    currents = re.findall(r"^Ibias\w* vdd \w+ ([0-9.]+)u$", deck, re.M)
+    assert currents and all(float(current) == table["design"]["ibias_ua"] for current in currents)

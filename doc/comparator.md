@@ -1,0 +1,55 @@
+# Comparator
+
+## Design
+
+The comparator is a cascoded preamplifier in front of a StrongARM latch, with an SR latch of two NAND gates that holds the decision for the register. The NMOS input pair draws a 10 uA tail mirrored from `ibias`. An NMOS cascode on each input drain takes its gate `vcasc` from a wide PMOS diode fed by a 2.5 uA sink, so `vcasc` sits about one PMOS threshold below `vdd`. Diode-connected PMOS loads set a gain of 5.4 to 6.4. With the bias branch the preamplifier draws 15 uA.
+
+The sizes and the reason for each are in `src/seacdac/comparator.py`, and `seacdac size` writes them with the input pair into `design/sar10.toml`.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 3.3 V supply and ground |
+| inp, inn | input | compared inputs at about vdd/2; the CDAC top plate goes on `inn` |
+| ibias | input | 2.5 uA into the pin |
+| clk | input | high to decide, low to precharge the latch |
+| outp, outn | output | outp high when inp is above inn, held while clk is low |
+
+Each NAND gate has the latch output on the NMOS next to `vss` and the cross-coupled output on the NMOS next to its own output. In the other order the NMOS that a latch node drives has its channel formed or not depending on the held state, and the latch takes the previous decision as hysteresis. For the mismatch draw of seed 1 at tt the offset bench measures 1.29 mV of hysteresis in the other order and 0.05 mV in this one (`tests/test_comparator.py`). Over the 40 samples below it stays between 0.01 mV and 0.06 mV.
+
+## Results on the schematic
+
+The decision bench gives these figures, from `signoff sim signoff/sar_core.toml decision --schematic --corner CORNER`.
+
+| Corner | Decision at 1 mV (ns) | Kickback (mV) | Kickback (LSB of 3.22 mV) | Gain | Pair vds (mV) | Cascode vds (mV) |
+|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 1.32 | 0.018 | 0.006 | 6.00 | 382 | 674 |
+| ss, 3.0 V, 125 C | 2.23 | 0.038 | 0.012 | 5.45 | 322 | 488 |
+| ff, 3.6 V, -40 C | 0.86 | 0.025 | 0.008 | 6.42 | 473 | 824 |
+
+The model's vdsat is 42 mV to 71 mV for the input pair and 98 mV to 168 mV for the cascodes over the three corners, and `tests/test_comparator.py` holds each vds at least 100 mV above it.
+
+Over 40 mismatch samples at tt, `signoff sim -j 3 signoff/sar_core.toml offset --schematic --corner tt --samples 40` gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
+
+## Offset against a hand estimate
+
+The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV um for the pfet (8.2 and 12 mV um for one device). Loads and latch input refer to the input through the gain of 6.0 at tt.
+
+| Share | Area of one side (um2) | Sigma at the input (mV) |
+|---|---|---|
+| Input pair | 80 | 1.30 |
+| Loads | 100 | 0.28 |
+| Latch input pair | 30 | 0.35 |
+| Together | | 1.37 |
+
+The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a 40-sample sigma. The estimate leaves out the latch's cross-coupled pairs. `tests/test_offset.py` repeats this comparison from the committed samples and fails outside a factor of 1.4.
+
+## Benches
+
+`benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. Before each decision two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns. Each step alters the input sources and reruns a 12 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give 0.0854 mV, the same as sample 1 of the 40-sample run (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
+
+`benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, with 10 fF on each output, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
+
+| Bench | Time of one run |
+|---|---|
+| offset, one sample | about 4 s (40 samples in 54 s on three cores) |
+| decision, one corner | about 7 s |
