@@ -43,12 +43,12 @@ DEVICES = {
     "reset_xn": ("latch_xn", "clk", "vdd", "latch_reset"),
     "nand_p_pa": ("outp", "latch_p", "vdd", "gate_p"),
     "nand_p_pb": ("outp", "outn", "vdd", "gate_p"),
-    "nand_p_na": ("outp", "latch_p", "nand_p_mid", "gate_n"),
-    "nand_p_nb": ("nand_p_mid", "outn", "vss", "gate_n"),
+    "nand_p_na": ("outp", "outn", "nand_p_mid", "gate_n"),
+    "nand_p_nb": ("nand_p_mid", "latch_p", "vss", "gate_n"),
     "nand_n_pa": ("outn", "latch_n", "vdd", "gate_p"),
     "nand_n_pb": ("outn", "outp", "vdd", "gate_p"),
-    "nand_n_na": ("outn", "latch_n", "nand_n_mid", "gate_n"),
-    "nand_n_nb": ("nand_n_mid", "outp", "vss", "gate_n"),
+    "nand_n_na": ("outn", "outp", "nand_n_mid", "gate_n"),
+    "nand_n_nb": ("nand_n_mid", "latch_n", "vss", "gate_n"),
 }
 
 # Pairs drawn as ABBA: (A, B); A is the inp side.
