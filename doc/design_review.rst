@@ -98,9 +98,9 @@ The numbers follow "Design review of the plan".
 Second review
 -------------
 
-A second review of the plan raised four cases. Case 1 is fixed in the offset bench, and its figure comes
-from the sign-off run. Cases 2 to 4 are worked below, each with the shortest calculation that shows
-whether it holds, and all three hold.
+A second review of the plan raised four cases. Each is worked below with the shortest calculation or
+simulation that shows whether it holds. Case 1 does not hold for ngspice 45, and the offset bench avoids
+its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -113,13 +113,13 @@ whether it holds, and all three hold.
      - Covered by
      - Figure
    * - 1
-     - The plan's offset search steps the input with alterparam and reset. A reset can draw the
-       mismatch anew, so one search need not follow one device pair.
+     - The plan's offset search steps the input with alterparam and reset. A reset could draw the
+       mismatch anew, so one search would not follow one device pair.
      - high
      - The offset bench steps its input with alter and runs no reset, so one run keeps one mismatch
-       draw.
-     - Repeat-search test of the offset bench.
-     - see the closing table
+       draw whatever reset does.
+     - Repeat-search test of the offset bench, ``tests/test_benches.py``.
+     - a reset kept the draw, 0 mV change
    * - 2
      - The slope rule credits the 16r by the previous conversion, so the same decisions at an input
        of 130 give 130 or 114.
@@ -146,6 +146,26 @@ whether it holds, and all three hold.
      - Not built. Rows ``seacdac:planner:proposal``, ``seacdac:planner:paper_examples`` and
        ``sar_core:spec:no_missing_codes``.
      - r_k yield 0.015 %, exact 99.7 % at 0.5 %
+
+
+Case 1. The offset search and the mismatch draw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The case supposes that ``reset`` evaluates the kit's random mismatch parameters again. The script
+biases eight nfet_g5v0d10v5 devices of 1 um by 0.5 um at 1 uA each from the kit's tt_mm section,
+and compares their gate voltages before a reset, after it, after ``alterparam`` and a reset, and with
+another seed.
+
+``.venv/bin/python doc/review/reset_draw.py``::
+
+   seed 1, spread of the gate voltages over 8 devices: 27.141 mV
+   largest change after reset:             0.000000 mV
+   largest change after alterparam, reset: 0.000000 mV
+   largest change with seed 2 instead:     50.605 mV
+
+The case does not hold for ngspice 45, which keeps the draw of its seed across a reset. The offset
+bench does not rely on that. It steps the input sources with ``alter`` and runs no reset, and its
+test repeats the whole search within one run and gets the same offset.
 
 
 Case 2. The slope rule

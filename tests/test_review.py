@@ -179,3 +179,22 @@ def test_charge_error_refuses_a_step_past_the_sweep():
     charge.charge_error(volts, farads, charge.SWEEP)
     with pytest.raises(charge.ReviewError, match="beyond the sweep"):
         charge.charge_error(volts, farads, charge.SWEEP + 0.01)
+
+
+reset_draw = load("reset_draw")
+
+
+def test_reset_draw_fails_on_an_ngspice_that_prints_nothing(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    monkeypatch.setattr(reset_draw, "WORK", tmp_path / "work")
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        reset_draw.main()
+
+
+def test_reset_draw_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SystemExit, match="not on the PATH"):
+        reset_draw.main()
