@@ -35,6 +35,15 @@ def _layout(arguments):
     layout_main.main(arguments)
 
 
+def _symmetry(arguments):
+    from seacdac.layout import symmetry
+
+    passed, text = symmetry.check(arguments.netlist)
+    print(text)
+    if not passed:
+        raise SeacdacError(f"{arguments.netlist}: the couplings of the differential pairs are asymmetric")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="seacdac", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -61,6 +70,10 @@ def parser():
     command.add_argument("--design", default="design/sar10.toml")
     command.add_argument("--out", default="build")
     command.set_defaults(run=_layout)
+
+    command = commands.add_parser("symmetry", help="compare the couplings of the p and n sides of an extracted netlist")
+    command.add_argument("netlist")
+    command.set_defaults(run=_symmetry)
     return top
 
 
