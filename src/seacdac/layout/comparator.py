@@ -9,10 +9,9 @@ import re
 
 from seacdac import netlist
 from seacdac.errors import SeacdacError
-from seacdac.layout import mos, place
+from seacdac.layout import mos, place, symmetry
 from seacdac.layout.draw import Drawing
-from seacdac.layout.geometry import bounding
-from seacdac.layout.route import Router
+from seacdac.layout.route import PITCH, Router, Track
 
 NAME = "comparator"
 PORTS = ("vdd", "vss", "inp", "inn", "ibias", "clk", "outp", "outn")
@@ -55,14 +54,36 @@ DEVICES = {
 PAIRS = {"input": ("input_p", "input_n"), "latch_input": ("latch_input_p", "latch_input_n"),
          "latch_ncross": ("latch_ncross_p", "latch_ncross_n")}
 
+# Rows bottom to top; a row is a list of slots, a slot a stack of rings (name, members).
+# Slots at mirrored places hold mirror images: p-side devices on the left, n-side on the right.
 ROWS = [
-    [("input", "pair")],
-    [("bias", ["cascode_p", "cascode_n", "tail", "bias", "cascode_sink"]), ("latch_input", "pair")],
-    [("latch_ncross", "pair"), ("logic_n", ["latch_tail", "nand_p_na", "nand_p_nb", "nand_n_na", "nand_n_nb"])],
-    [("loads", ["load_p", "load_n", "cascode_diode"]),
-     ("latch_p", ["latch_pcross_p", "latch_pcross_n", "reset_p", "reset_n", "reset_xp", "reset_xn"]),
-     ("logic_p", ["nand_p_pa", "nand_p_pb", "nand_n_pa", "nand_n_pb"])],
+    [[("input", "pair")]],
+    [[("cascodes_p", ["cascode_p", "bias"])], [("latch_input", "pair")], [("cascodes_n", ["cascode_sink", "cascode_n"])]],
+    [[("tail", ["tail"])], [("logic_np", ["nand_p_nb", "nand_p_na"])], [("latch_ncross", "pair")],
+     [("logic_nn", ["nand_n_na", "nand_n_nb"])], [("latch_tail", ["latch_tail"])]],
+    [[("latch_pp", ["reset_p", "reset_xp", "latch_pcross_p"]), ("logic_pp", ["nand_p_pa", "nand_p_pb"])],
+     [("diode", ["cascode_diode"])],
+     [("latch_pn", ["latch_pcross_n", "reset_xn", "reset_n"]), ("logic_pn", ["nand_n_pb", "nand_n_pa"])]],
+    [[("loads", ["load_p", "load_n"])]],
 ]
+
+
+# Track rows: (ring, its edge, the grid row from that edge to start at, nets upward). A track row is
+# on the grid at or above the edge. "" leaves a row empty, "shield" is a track of the ring's supply,
+# and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
+# supply tracks, so that both of its nets see the same neighbours. Tracks between rows lie in
+# channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS).
+TRACKS = [
+    ("input", "bottom", 7, ["inp", "inn"]),
+    ("input", "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
+    ("latch_input", "bottom", 1, ["latch_s"]),
+    ("latch_input", "top", 0, ["vcasc", "ibias"]),
+    ("cascodes_p", "top", 0, ["shield", "latch_xp", "latch_xn", "vss", "pre_p", "pre_n", "shield"]),
+    ("logic_np", "bottom", 2, ["nand_p_mid|nand_n_mid"]),
+    ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk"]),
+    ("diode", "top", 0, ["outp", "outn", "vdd"]),
+]
+CHANNELS = [5, 7, 5, 3]
 
 
 def instances(design):
@@ -99,38 +120,74 @@ def check_netlist(design, found):
 def groups(found, design):
     rows = []
     for row in ROWS:
-        placed = []
-        for name, members in row:
-            if members == "pair":
-                a, b = PAIRS[name]
-                if not design["device"][name]["matched"]:
-                    raise SeacdacError(f"device.{name} must be matched for its ABBA layout")
-                members = [f"X{a}a", f"X{b}a", f"X{b}b", f"X{a}b"]
-            else:
-                members = [instance for member in members for instance in found if re.fullmatch(f"X{member}[ab]?", instance)]
-            devices = [found[m] for m in members]
-            kind = devices[0].kind
-            placed.append(place.Group(name, devices, "vss" if kind == "n" else "vdd"))
-        rows.append(placed)
+        slots = []
+        for slot in row:
+            stacked = []
+            for name, members in slot:
+                pitch = 0
+                if members == "pair":
+                    a, b = PAIRS[name]
+                    if not design["device"][name]["matched"]:
+                        raise SeacdacError(f"device.{name} must be matched for its ABBA layout")
+                    members = [f"X{a}a", f"X{b}a", f"X{b}b", f"X{a}b"]
+                    # Equal stub places on all four devices need a centre spacing on the router's grid.
+                    pitch = -(-(found[members[0]].footprint.width + place.DEVICE_GAP) // PITCH) * PITCH
+                else:
+                    members = [instance for member in members for instance in found if re.fullmatch(f"X{member}[ab]?", instance)]
+                devices = [found[m] for m in members]
+                kind = devices[0].kind
+                stacked.append(place.Group(name, devices, "vss" if kind == "n" else "vdd", pitch))
+            slots.append(stacked)
+        rows.append(slots)
     return rows
+
+
+def tracks(rows):
+    """The Track of every row that TRACKS names."""
+    rings = {group.name: group for row in rows for group in row}
+    found = []
+    for name, edge, start, nets in TRACKS:
+        ring = rings[name]
+        y = -(-(ring.outer.y0 if edge == "bottom" else ring.outer.y1) // PITCH) * PITCH + start * PITCH
+        for entry in nets:
+            if entry == "shield":
+                found.append(Track(ring.tie, y, shield=True))
+            elif "|" in entry:
+                left, right = entry.split("|")
+                found += [Track(left, y, side=-1), Track(right, y, side=1)]
+            elif entry:
+                found.append(Track(entry, y))
+            y += PITCH
+    return found
 
 
 def build(design):
     """The comparator as a Drawing."""
     found = instances(design)
     check_netlist(design, found)
-    rows = place.stack(groups(found, design))
+    table = groups(found, design)
+    half = max(place.row_width(row) for row in table) // 2 + place.WELL_OVER
+    centre = -(-half // PITCH) * PITCH
+    rows = place.stack(table, centre, [rows * PITCH for rows in CHANNELS])
     laid = [m for row in rows for group in row for m in group.devices]
     if sorted(m.name for m in laid) != sorted(found):
         raise SeacdacError("the floorplan does not hold every device once")
     drawing = Drawing(NAME)
     pins = place.draw_rows(drawing, rows)
-    area = bounding(group.outer for row in rows for group in row)
-    router = Router(area)
-    router.route(pins)
-    tracks = router.draw(drawing)
+    links = [(f"X{a}a", f"X{b}a") for a, b in PAIRS.values()]
+    singles = {name for name, members in (ring for row in ROWS for slot in row for ring in slot)
+               if members != "pair" and len(members) == 1}
+    guarded = {}
+    for group in (group for row in rows for group in row):
+        centred = group.outer.x0 + group.outer.x1 == 2 * centre
+        if group.name in PAIRS or (group.name in singles and not centred):
+            for owner in [group.name] + [device.name for device in group.devices]:
+                guarded[owner] = group.outer
+    router = Router(centre, {**dict(symmetry.PAIRS), **{n: p for p, n in symmetry.PAIRS}}, links, guarded)
+    router.route(pins, tracks(rows))
+    tracks_drawn = router.draw(drawing)
     for index, port in enumerate(PORTS, 1):
-        drawing.label(port, "metal4", tracks[port], port=index)
+        drawing.label(port, "metal4", tracks_drawn[port], port=index)
     for probe in PROBES:
-        drawing.label(probe, "metal4", tracks[probe])
+        drawing.label(probe, "metal4", tracks_drawn[probe])
     return drawing

@@ -34,6 +34,7 @@ class Pin:
     x1: int
     y: int
     owner: str = ""
+    terminal: str = ""  # g, d or s of a device, tie of a ring
 
 
 @dataclass
@@ -114,9 +115,9 @@ class Mos:
         for x in cols[1::2]:
             drawing.add("metal1", at(Rect(x - M1_STRIP // 2, source.y1 - 10, x + M1_STRIP // 2, d.y0 + 10)))
         self.pins = [
-            Pin(self.nets["g"], "metal1", self.x + f.x0, self.x + f.x1, self.y + gate.y1 - BAR // 2, self.name),
-            Pin(self.nets["d"], "metal2", self.x + f.x0, self.x + f.x1, self.y + self.shift, self.name),
-            Pin(self.nets["s"], "metal1", self.x + f.x0, self.x + f.x1, self.y + source.cy, self.name),
+            Pin(self.nets["g"], "metal1", self.x + f.x0, self.x + f.x1, self.y + gate.y1 - BAR // 2, self.name, "g"),
+            Pin(self.nets["d"], "metal2", self.x + f.x0, self.x + f.x1, self.y + self.shift, self.name, "d"),
+            Pin(self.nets["s"], "metal1", self.x + f.x0, self.x + f.x1, self.y + source.cy, self.name, "s"),
         ]
         return self.pins
 

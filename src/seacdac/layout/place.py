@@ -1,4 +1,9 @@
-"""Placement: devices side by side in guard rings, rings in rows, rows stacked; wells and taps."""
+"""Placement: devices side by side in guard rings, rings in rows, rows stacked; wells and taps.
+
+Every row is a mirror image about the cell's vertical centre line. A row is a list of slots, each a
+stack of rings, and the slots at mirrored places have the same width, so a p-side ring and its n-side
+twin sit at mirrored places.
+"""
 
 from dataclasses import dataclass, field
 
@@ -21,6 +26,7 @@ class Group:
     name: str
     devices: list
     tie: str
+    pitch: int = 0  # centre to centre of the devices, when they are equal; 0 packs them
     x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
@@ -40,7 +46,7 @@ class Group:
             f = device.footprint
             spots.append((base + cursor - f.x0, base - f.y0))
             boxes.append(Rect(base + cursor, base, base + cursor + f.width, base + f.height))
-            cursor += f.width + DEVICE_GAP
+            cursor += max(self.pitch, f.width + DEVICE_GAP) if self.pitch else f.width + DEVICE_GAP
         return bounding(boxes).grown(CLEAR), spots
 
     @property
@@ -71,7 +77,7 @@ class Group:
             for band in ring(outer, inner, inset):
                 drawing.add(layer, band)
         top = ring(outer, inner, 0)[1]
-        self.pins.append(Pin(self.tie, "metal1", top.x0 + TAP, top.x1 - TAP, top.cy, self.name))
+        self.pins.append(Pin(self.tie, "metal1", top.x0 + TAP, top.x1 - TAP, top.cy, self.name, "tie"))
         return self.pins
 
 
@@ -82,35 +88,63 @@ def ring(outer, inner, inset):
             Rect(o.x0, i.y0, i.x0, i.y1), Rect(i.x1, i.y0, o.x1, i.y1)]
 
 
-def stack(rows):
-    """Place rows of groups, bottom to top, left aligned at x = 0. Returns the groups in order."""
+def _slot_size(slot):
+    return max(group.size[0] for group in slot), sum(group.size[1] for group in slot) + GROUP_GAP * (len(slot) - 1)
+
+
+def row_width(row):
+    widths = [_slot_size(slot)[0] for slot in row]
+    return sum(max(a, b) for a, b in zip(widths, widths[::-1])) + GROUP_GAP * (len(row) - 1)
+
+
+def stack(rows, centre, channels=()):
+    """Place rows of slots, bottom to top, each row centred on x = centre. Returns the rows as lists of groups.
+
+    channels[i] widens the gap above row i, for tracks that run between the rows.
+
+    A slot is a stack of groups, bottom first, each centred in the slot's width, which is the wider
+    of the slot and its mirror.
+    """
     y, placed, last = 0, [], None
-    for row in rows:
-        if not row:
-            continue
-        kind = row[0].kind
+    channels = list(channels) + [0] * len(rows)
+    for index, row in enumerate(rows):
+        kinds = {group.kind for slot in row for group in slot}
+        if len(kinds) != 1:
+            raise ValueError("a row mixes NMOS and PMOS rings")
+        kind = kinds.pop()
+        widths = [_slot_size(slot)[0] for slot in row]
+        widths = [max(a, b) for a, b in zip(widths, widths[::-1])]
         if last is not None:
-            y += WELL_GAP + WELL_OVER if "p" in (kind, last) and kind != last else ROW_GAP
-            if kind == "p" and last == "p":
-                y += 2 * WELL_OVER
-        x, height = 0, 0
-        for group in row:
-            group.x, group.y = x, y
-            width, h = group.size
+            y += (WELL_GAP + WELL_OVER if kind != last else ROW_GAP) + channels[index - 1]
+        x = centre - row_width(row) // 2
+        height = 0
+        for slot, width in zip(row, widths):
+            up = y
+            for group in slot:
+                w, h = group.size
+                group.x, group.y = x + (width - w) // 2, up
+                up += h + GROUP_GAP
+            height = max(height, up - GROUP_GAP - y)
             x += width + GROUP_GAP
-            height = max(height, h)
         y += height
-        placed.append(row)
+        placed.append([group for slot in row for group in slot])
         last = kind
     return placed
 
 
 def draw_rows(drawing, rows):
-    """Draw the placed rows; each row of PMOS gets one n-well over all of its rings. Returns every pin."""
-    pins = []
-    for row in rows:
+    """Draw the placed rows; neighbouring rows of PMOS share one n-well over all of their rings. Returns every pin."""
+    pins, wells = [], []
+    for index, row in enumerate(rows):
         for group in row:
             pins += group.draw(drawing)
-        if row[0].kind == "p":
-            drawing.add("nwell", bounding(group.well for group in row))
+        if row[0].kind != "p":
+            continue
+        well = bounding(group.well for group in row)
+        if index and rows[index - 1][0].kind == "p":
+            wells[-1] = wells[-1].union(well)
+        else:
+            wells.append(well)
+    for well in wells:
+        drawing.add("nwell", well)
     return pins

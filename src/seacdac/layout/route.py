@@ -1,15 +1,22 @@
-"""Over-the-cell routing: each net gets one horizontal metal4 track, and each of its pins a vertical
-metal3 stub from a via stack on the pin up or down to that track.
+"""Over-the-cell routing, symmetric about the cell's vertical centre line.
+
+Each net gets a horizontal metal4 track on a row that the floorplan names, and each of its pins a
+vertical metal3 stub from a via stack on the pin to that track. The supplies may have more tracks,
+which shield the differential tracks and reach a ring's tap through stubs of their own.
+
+Stubs are chosen so that the drawing stays a mirror image: a pin and the pin at its mirrored place get
+stubs at mirrored columns, and the linked devices of an ABBA pair get their stubs at the same place in
+each device. A net and its mirror get tracks of the same span, centred on the centre line; a pair of
+nets whose pins all lie on their own sides may share a row, one on each half.
 
 Tracks lie on a grid of rows and stubs on a grid of columns, PITCH apart, so that two wires of one
-layer on neighbouring grid lines keep their spacing. A track may not come near another net's track
-on the same grid row, nor a stub near another net's stub on the same column. Devices use metal1
-and metal2 only, so metal3 and metal4 may run over anything.
+layer on neighbouring grid lines keep their spacing. Devices use metal1 and metal2 only, so metal3 and
+metal4 may run over anything.
 """
 
 import math
-import statistics
 from collections import defaultdict
+from dataclasses import dataclass
 
 from seacdac.errors import SeacdacError
 from seacdac.layout.geometry import Rect
@@ -19,7 +26,7 @@ WIRE = 380        # width of stubs (metal3) and tracks (metal4)
 SPACE = 300       # metal3 and metal4 spacing
 MIN_LENGTH = 700  # metal3 and metal4 pieces of at least 0.24 um2
 EDGE = 200        # from a pin bar's end to the nearest via stack
-ATTEMPTS = 40
+ATTEMPTS = 60
 
 
 def _span(a, b):
@@ -36,68 +43,205 @@ def _free(taken, line, low, high, net):
 
 def _columns(pin):
     first, last = math.ceil((pin.x0 + EDGE) / PITCH), math.floor((pin.x1 - EDGE) / PITCH)
-    centre = (pin.x0 + pin.x1) / 2
-    return sorted((k * PITCH for k in range(first, last + 1)), key=lambda x: abs(x - centre))
+    return [k * PITCH for k in range(first, last + 1)]
+
+
+@dataclass
+class Track:
+    net: str
+    y: int
+    side: int = 0       # 0 spans both halves; -1 the left half only, +1 the right
+    shield: bool = False
 
 
 class Router:
-    def __init__(self, area):
-        self.area = area  # the rows in which tracks may lie
-        self.tracks = defaultdict(list)  # y -> [(x0, x1, net)]
-        self.stubs = defaultdict(list)   # x -> [(y0, y1, net)]
-        self.routes = {}                 # net -> (track y, [(pin, x)])
+    def __init__(self, centre, mirror, links=(), guarded=None):
+        if centre % PITCH:
+            raise SeacdacError(f"the centre line at {centre} nm is off the router's {PITCH} nm grid")
+        self.centre = centre
+        self.mirror = dict(mirror)      # net -> its mirror net, both ways
+        self.links = [tuple(link) for link in links]  # devices whose stubs share their place in the device
+        # {owner: ring Rect} of rings that no other ring's stub may cross: ABBA pairs and off-centre single devices
+        self.guarded = dict(guarded or {})
+        self.tracks = []
+        self.stubs = defaultdict(list)  # x -> [(y0, y1, net)]
+        self.routes = defaultdict(list)  # net -> [(pin, x, track)]
 
-    def route(self, pins):
+    def flip(self, x):
+        return 2 * self.centre - x
+
+    def twin(self, net):
+        return self.mirror.get(net, net)
+
+    def route(self, pins, tracks):
+        """Stubs for every pin to its net's first track, and for every further track to a tap of its net."""
+        self.tracks = list(tracks)
         nets = defaultdict(list)
         for pin in pins:
             if not _columns(pin):
                 raise SeacdacError(f"the pin of {pin.net} on {pin.owner} is too short for a via")
             nets[pin.net].append(pin)
-        order = sorted(nets, key=lambda net: (-len(nets[net]), -(max(p.x1 for p in nets[net]) - min(p.x0 for p in nets[net])), net))
-        # A net that finds no track goes first on the next attempt, with all routes taken up.
+        rows = defaultdict(list)
+        for track in self.tracks:
+            rows[track.y].append(track)
+        for y, on_row in rows.items():
+            if len(on_row) > 1 and sorted(t.side for t in on_row) != [-1, 1]:
+                raise SeacdacError(f"the row at y = {y} holds {', '.join(t.net for t in on_row)}")
+        main = {}
+        for track in self.tracks:
+            if track.net not in nets:
+                raise SeacdacError(f"the floorplan gives net {track.net} a track, but it has no pins")
+            if track.net in main and not track.shield:
+                raise SeacdacError(f"net {track.net} has two tracks that are not shields")
+            if not track.shield:
+                main[track.net] = track
+        if missing := sorted(set(nets) - set(main)):
+            raise SeacdacError(f"the floorplan gives no track to {', '.join(missing)}")
+
+        # A set that finds no column goes first on the next attempt, with all stubs taken up.
+        order = self._sets(pins)
         for _ in range(ATTEMPTS):
-            self.tracks, self.stubs, self.routes = defaultdict(list), defaultdict(list), {}
-            failed = next((net for net in order if not self._one(net, nets[net])), None)
+            self.stubs, self.routes = defaultdict(list), defaultdict(list)
+            failed = next((group for group in order if not self._place(group, main)), None)
             if failed is None:
-                return self.routes
+                break
             order.remove(failed)
             order.insert(0, failed)
-        raise SeacdacError(f"the router found no track for net {failed} ({len(nets[failed])} pins) in {ATTEMPTS} attempts")
+        else:
+            first = failed[0][0]
+            raise SeacdacError(f"the router found no free column for the pins of {first.net} on "
+                               f"{', '.join(sorted({pin.owner for pin, _ in failed}))} in {ATTEMPTS} attempts")
+        for track in self.tracks:
+            if track.shield:
+                self._shield(track, nets[track.net])
+        return self.routes
 
-    def _one(self, net, pins):
-        target = statistics.median(pin.y for pin in pins)
-        rows = range(math.ceil(self.area.y0 / PITCH), math.floor(self.area.y1 / PITCH) + 1)
-        low, high = _span(min(p.x0 for p in pins) + EDGE, max(p.x1 for p in pins) - EDGE)
-        for y in sorted((k * PITCH for k in rows), key=lambda y: (abs(y - target), y)):
-            if not _free(self.tracks, y, low, high, net):
-                continue
-            chosen, taken = [], defaultdict(list)
-            for pin in sorted(pins, key=lambda pin: len(_columns(pin))):
-                a, b = _span(pin.y, y)
-                x = next((x for x in _columns(pin) if _free(self.stubs, x, a, b, net) and _free(taken, x, a, b, net)), None)
-                if x is None:
+    def _mirror_pin(self, pin, pins):
+        for other in pins:
+            if (other.y == pin.y and other.layer == pin.layer and other.terminal == pin.terminal
+                    and other.x0 == self.flip(pin.x1) and other.x1 == self.flip(pin.x0)
+                    and other.net in (pin.net, self.twin(pin.net))):
+                return other
+        return None
+
+    def _sets(self, pins):
+        """Lists of (left pin, its mirror or None) that take one place relative to their devices, fewest choices first."""
+        left = [pin for pin in pins if pin.x0 + pin.x1 <= 2 * self.centre]
+        pairs = {}
+        for pin in left:
+            mirror = self._mirror_pin(pin, pins)
+            pairs[id(pin)] = (pin, mirror)
+        # Pins on the right without a mirror on the left are routed on their own.
+        covered = {id(m) for _, m in pairs.values() if m is not None}
+        for pin in pins:
+            if pin.x0 + pin.x1 > 2 * self.centre and id(pin) not in covered:
+                pairs[id(pin)] = (pin, None)
+        linked = {}
+        for link in self.links:
+            for owner in link:
+                linked[owner] = link
+        groups = defaultdict(list)
+        for key, (pin, mirror) in pairs.items():
+            link = linked.get(pin.owner)
+            groups[(link, pin.terminal) if link else key].append((pin, mirror))
+        return sorted(groups.values(), key=lambda group: (len(_columns(group[0][0])), group[0][0].net))
+
+    def _target(self, pin, main):
+        return main[pin.net].y
+
+    def _place(self, group, main):
+        first = group[0][0]
+        centre_of = lambda pin: (pin.x0 + pin.x1) // 2
+        for x in sorted(_columns(first), key=lambda x: (abs(x - centre_of(first)), x)):
+            offset = x - centre_of(first)
+            chosen = []
+            for pin, mirror in group:
+                column = centre_of(pin) + offset
+                if column not in _columns(pin):
                     break
-                chosen.append((pin, x))
-                taken[x].append((a, b, net))
+                chosen.append((pin, column))
+                if mirror is not None and mirror is not pin:
+                    chosen.append((mirror, self.flip(column)))
+                elif mirror is pin and self.flip(column) != column:
+                    chosen.append((pin, self.flip(column)))
             else:
-                self.tracks[y].append((low, high, net))
-                for x, spans in taken.items():
-                    self.stubs[x] += spans
-                self.routes[net] = (y, chosen)
-                return True
+                if self._take(chosen, main):
+                    return True
         return False
 
+    def _crosses(self, pin, x, a, b):
+        own = self.guarded.get(pin.owner)
+        stub = Rect(x - WIRE // 2, a, x + WIRE // 2, b)
+        return any(ring != own and stub.overlaps(ring) for ring in self.guarded.values())
+
+    def _take(self, chosen, main):
+        taken = defaultdict(list)
+        for pin, x in chosen:
+            track = main[pin.net]
+            a, b = _span(pin.y, track.y)
+            if not (_free(self.stubs, x, a, b, pin.net) and _free(taken, x, a, b, pin.net)):
+                return False
+            if self._crosses(pin, x, a, b):
+                return False
+            taken[x].append((a, b, pin.net))
+        for x, spans in taken.items():
+            self.stubs[x] += spans
+        for pin, x in chosen:
+            self.routes[pin.net].append((pin, x, main[pin.net]))
+        return True
+
+    def _shield(self, track, pins):
+        """Stubs from a shield to the nearest tap of its net that it spans, in mirrored pairs."""
+        ties = sorted((pin for pin in pins if pin.terminal == "tie"), key=lambda pin: (abs(pin.y - track.y), pin.x0))
+        for pin in ties:
+            for x in sorted(_columns(pin), key=lambda x: (abs(x - self.centre), x)):
+                chosen = [(pin, x)] if x == self.centre else [(pin, x), (self._mirror_pin(pin, pins) or pin, self.flip(x))]
+                if any(x not in _columns(p) for p, x in chosen):
+                    continue
+                a, b = _span(pin.y, track.y)
+                if all(_free(self.stubs, x, a, b, track.net) and not self._crosses(p, x, a, b) for p, x in chosen):
+                    for p, x in chosen:
+                        self.stubs[x].append((a, b, track.net))
+                        self.routes[track.net].append((p, x, track))
+                    return
+        raise SeacdacError(f"the router found no tap for the {track.net} shield at y = {track.y}")
+
+    def spans(self):
+        """{id(track): (x0, x1)}: each track over its stubs, and a net and its mirror over the same span."""
+        reach = defaultdict(int)
+        for net, routes in self.routes.items():
+            for _, x, track in routes:
+                key = (net, track.y) if track.shield else net
+                reach[key] = max(reach[key], abs(x - self.centre) + WIRE // 2)
+        found = {}
+        for track in self.tracks:
+            if track.shield:
+                half = reach[(track.net, track.y)]
+            else:
+                half = max(reach[track.net], reach[self.twin(track.net)])
+            if not track.side:
+                found[id(track)] = _span(self.centre - half + WIRE // 2, self.centre + half - WIRE // 2)
+                continue
+            reaches = [abs(x - self.centre) for net in (track.net, self.twin(track.net))
+                       for _, x, t in self.routes[net] if t.y == track.y]
+            if any((x - self.centre) * track.side < PITCH for _, x, t in self.routes[track.net] if t is track):
+                raise SeacdacError(f"net {track.net} has a pin on the far half from its half-row track")
+            near, far = _span(min(reaches), max(reaches))
+            found[id(track)] = (self.centre + near, self.centre + far) if track.side > 0 else (self.centre - far, self.centre - near)
+        return found
+
     def draw(self, drawing):
-        """Paint stubs, tracks and vias; return {net: the track's rectangle} for labels."""
-        tracks = {}
-        for net, (y, chosen) in sorted(self.routes.items()):
-            xs = [x for _, x in chosen]
-            x0, x1 = _span(min(xs), max(xs))
-            tracks[net] = Rect(x0, y - WIRE // 2, x1, y + WIRE // 2)
-            drawing.add("metal4", tracks[net])
-            for pin, x in chosen:
-                a, b = _span(pin.y, y)
+        """Paint stubs, tracks and vias; return {net: its first track's rectangle} for labels."""
+        rects, spans = {}, self.spans()
+        for track in self.tracks:
+            x0, x1 = spans[id(track)]
+            rect = Rect(x0, track.y - WIRE // 2, x1, track.y + WIRE // 2)
+            drawing.add("metal4", rect)
+            rects.setdefault(track.net, rect)
+        for net, routes in sorted(self.routes.items()):
+            for pin, x, track in routes:
+                a, b = _span(pin.y, track.y)
                 drawing.add("metal3", Rect(x - WIRE // 2, a, x + WIRE // 2, b))
                 drawing.via(x, pin.y, pin.layer, "metal3")
-                drawing.via(x, y, "metal3", "metal4")
-        return tracks
+                drawing.via(x, track.y, "metal3", "metal4")
+        return rects
