@@ -81,9 +81,9 @@ TRACKS = [
     ("cascodes_p", "top", 0, ["shield", "latch_xp", "latch_xn", "vss", "pre_p", "pre_n", "shield"]),
     ("logic_np", "bottom", 2, ["nand_p_mid|nand_n_mid"]),
     ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk"]),
-    ("diode", "top", 0, ["outp", "outn", "vdd"]),
+    ("diode", "top", 0, ["shield", "outp", "outn", "vdd"]),
 ]
-CHANNELS = [5, 7, 5, 3]
+CHANNELS = [5, 7, 5, 4]
 
 
 def instances(design):

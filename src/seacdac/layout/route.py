@@ -213,10 +213,13 @@ class Router:
             for _, x, track in routes:
                 key = (net, track.y) if track.shield else net
                 reach[key] = max(reach[key], abs(x - self.centre) + WIRE // 2)
+        # A shield reaches as far as the widest track within two rows of it.
+        neighbours = lambda track: [other for other in self.tracks if not other.shield and abs(other.y - track.y) <= 2 * PITCH]
+        widest = lambda track: max([reach[other.net] for other in neighbours(track)] + [0])
         found = {}
         for track in self.tracks:
             if track.shield:
-                half = reach[(track.net, track.y)]
+                half = max(reach[(track.net, track.y)], widest(track) + PITCH)
             else:
                 half = max(reach[track.net], reach[self.twin(track.net)])
             if not track.side:
