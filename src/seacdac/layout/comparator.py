@@ -78,7 +78,7 @@ TRACKS = [
     ("input", "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
     ("latch_input", "bottom", 1, ["latch_s"]),
     ("latch_input", "top", 0, ["vcasc", "ibias"]),
-    ("cascodes_p", "top", 0, ["shield", "latch_xp", "latch_xn", "vss", "pre_p", "pre_n", "shield"]),
+    ("cascodes_p", "top", 0, ["shield", "pre_p", "pre_n", "vss", "latch_xp", "latch_xn", "shield"]),
     ("logic_np", "bottom", 2, ["nand_p_mid|nand_n_mid"]),
     ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk"]),
     ("diode", "top", 0, ["shield", "outp", "outn", "vdd"]),
