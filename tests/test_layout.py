@@ -55,8 +55,16 @@ def test_script_draws_the_pairs_abba():
         assert xs == sorted(xs)
 
 
-@pytest.mark.xfail(reason="the symmetric router finds no column for vcasc on the diode when the input pair is resized; "
-                          "the track plan in comparator.TRACKS fits the committed sizes only", strict=True)
+def test_script_draws_the_quarter_width_pair_of_the_planted_fault():
+    table = committed()
+    table["device"]["input"]["w"] /= 4
+    _, drawing = main.script("comparator", table, "build")
+    half = next(one for one in drawing.instances if one.name == "Xinput_pa")
+    assert float(half.params["w"]) == table["device"]["input"]["w"] / 2
+
+
+@pytest.mark.xfail(reason="the symmetric router finds no column for vcasc on the diode with a 36 um, 0.8 um, "
+                          "6-finger input pair; the track plan in comparator.TRACKS does not fit every size", strict=True)
 def test_script_follows_the_design_sizes():
     table = committed()
     table["device"]["input"] |= {"w": 36.0, "l": 0.8, "nf": 6}

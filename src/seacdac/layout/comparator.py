@@ -68,13 +68,13 @@ ROWS = [
 ]
 
 
-# Track rows: (ring, its edge, the grid row from that edge to start at, nets upward). A track row is
-# on the grid at or above the edge. "" leaves a row empty, "shield" is a track of the ring's supply,
+# Track rows: (ring, its edge or middle, the grid row from there to start at, nets upward). A track
+# row is on the grid at or above the edge, and a middle row is centred on the ring. "" leaves a row empty, "shield" is a track of the ring's supply,
 # and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
 # supply tracks, so that both of its nets see the same neighbours. Tracks between rows lie in
 # channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS).
 TRACKS = [
-    ("input", "bottom", 7, ["inp", "inn"]),
+    ("input", "middle", 0, ["inp", "inn"]),
     ("input", "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
     ("latch_input", "bottom", 1, ["latch_s"]),
     ("latch_input", "top", 0, ["vcasc", "ibias"]),
@@ -148,7 +148,10 @@ def tracks(rows):
     found = []
     for name, edge, start, nets in TRACKS:
         ring = rings[name]
-        y = -(-(ring.outer.y0 if edge == "bottom" else ring.outer.y1) // PITCH) * PITCH + start * PITCH
+        if edge == "middle":
+            y = ((ring.outer.y0 + ring.outer.y1) // 2 - (len(nets) - 1) * PITCH // 2) // PITCH * PITCH + start * PITCH
+        else:
+            y = -(-(ring.outer.y0 if edge == "bottom" else ring.outer.y1) // PITCH) * PITCH + start * PITCH
         for entry in nets:
             if entry == "shield":
                 found.append(Track(ring.tie, y, shield=True))
