@@ -60,7 +60,7 @@ def test_script_draws_the_quarter_width_pair_of_the_planted_fault():
     table["device"]["input"]["w"] /= 4
     _, drawing = main.script("comparator", table, "build")
     half = next(one for one in drawing.instances if one.name == "Xinput_pa")
-    assert float(half.params["w"]) == table["device"]["input"]["w"] / 2
+    assert float(half.params["w"]) == table["device"]["input"]["w"] / 2 / table["device"]["input"]["nf"]
 
 
 @pytest.mark.xfail(reason="the symmetric router finds no column for vcasc on the diode with a 36 um, 0.8 um, "
