@@ -8,11 +8,13 @@ Ibias vdd ibias 2.5u
 Vcm cm 0 {vdd/2}
 Vplus inp cm dc 0
 Vminus cm inn dc 0
-Vclk clk 0 pulse(0 {vdd} 1n 0.2n 0.2n 30n 60n)
+Vclk clk 0 pulse(0 {vdd} 60n 0.2n 0.2n 30n 120n)
 Xdut vdd vss inp inn ibias clk outp outn comparator
 
-* The SR latch holds the previous decision, which can move the threshold. Before the
-* clock rises, 1 mS pulls outp to 0 (state 1) or to vdd (state -1), and outn the other way.
+* The SR latch holds the previous decision, which can move the threshold. At the start,
+* 1 mS pulls outp to 0 (state 1) or to vdd (state -1), and outn the other way. The clock
+* rises 60 ns later, because a flip of the SR latch kicks the preamplifier outputs through
+* the wiring, and in the converter they have the clock's 313 ns low phase to recover.
 Vstate state 0 dc 1
 Vwindow window 0 pulse(0 1 0.1n 0.05n 0.05n 0.5n 1)
 Bpreset_p outp 0 i = 1m*v(window)*(v(outp) - v(vdd)*(1 - v(state))/2)
@@ -51,7 +53,7 @@ while search lt $searches
       * one decision at this differential input
       alter Vplus dc = differential/2
       alter Vminus dc = differential/2
-      tran 0.02n 12n 0 0.05n
+      tran 0.02n 71n 0 0.05n
       let last = length(time) - 1
       let decided = v(outp)[last] - v(outn)[last]
       let undecided = abs(decided) lt v(vdd)[last]/2

@@ -45,7 +45,7 @@ The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a
 
 ## Benches
 
-`benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. Before each decision two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns. Each step alters the input sources and reruns a 12 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give 0.0854 mV, the same as sample 1 of the 40-sample run (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
+`benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. At the start of each step two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and reruns a 71 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give 0.0854 mV, the same as sample 1 of the 40-sample run (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
 
 `benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, with 10 fF on each output, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
 
