@@ -53,7 +53,7 @@ while search lt $searches
       * one decision at this differential input
       alter Vplus dc = differential/2
       alter Vminus dc = differential/2
-      tran 0.02n 71n 0 0.05n
+      tran 0.1n 71n
       let last = length(time) - 1
       let decided = v(outp)[last] - v(outn)[last]
       let undecided = abs(decided) lt v(vdd)[last]/2
