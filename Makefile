@@ -27,7 +27,7 @@ test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
 signoff:
-	signoff run signoff/sar_core.toml
+	signoff run signoff/sar_core.toml -v
 
 check: test netlists layout signoff
 
