@@ -43,13 +43,40 @@ The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV 
 
 The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a 40-sample sigma. The estimate leaves out the latch's cross-coupled pairs. `tests/test_offset.py` repeats this comparison from the committed samples and fails outside a factor of 1.4.
 
+## Layout
+
+`seacdac layout` draws every transistor with the kit's generator and places the rows as mirror images about the cell's vertical centre line. The input pair, the latch input pair and the latch's cross-coupled NMOS pair are each interdigitated as ABBA in their own p-tap ring tied to `vss`, and the PMOS devices sit in n-wells tied to `vdd`. Each net has one metal4 track with metal3 drops to its pins. The two nets of a differential pair get tracks of equal span, stacked between supply shields so that both see the same neighbours. Every port and the preamplifier outputs `pre_p` and `pre_n` are labelled on metal4 in the top cell, and Magic writes the LEF from the finished layout.
+
+`seacdac symmetry NETLIST` compares, for each differential pair and every other net, the coupling of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they agree within 0.5 fF or 10 %. We use it while drawing. It does not gate CI.
+
+## Results after extraction
+
+These figures come from the sign-off run inside `.ci/run` at commit d12f075, on the comparator that Magic extracted with its wiring capacitance.
+
+| Figure | tt, 3.3 V, 27 C | ss, 3.0 V, 125 C | ff, 3.6 V, -40 C | Limit |
+|---|---|---|---|---|
+| Decision at 1 mV (ns) | 3.01 | 5.11 | 1.95 | 20 |
+| Kickback on 9.9 pF (mV) | 0.101 | 0.077 | 0.141 | |
+| Gain | 6.00 | 5.43 | 6.45 | |
+
+| Figure | Value |
+|---|---|
+| Offset sigma, 40 samples at tt | 1.36 mV (limit 2.0 mV) |
+| Mean offset, 40 samples at tt | +0.52 mV |
+| Largest hysteresis of a sample | 0.061 mV |
+| Offset sigma with the planted small_input_pair fault | 3.04 mV |
+| Area | 47.93 um x 64.65 um = 3,137 um2 |
+| Wiring capacitance | 496 fF |
+
+The largest kickback, 0.141 mV at ff, is 0.044 LSB of 3.22 mV, against the plan's budget of 0.05 LSB and the limit of 0.25 LSB for the whole block. The extracted comparator has a mean offset of +0.52 mV where the schematic has none. The remaining asymmetry lies at the ends of the ABBA rows, where `seacdac symmetry` finds latch_xp 0.9 fF heavier to `vss` than latch_xn. The area is 137 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
+
 ## Benches
 
-`benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. At the start of each step two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and reruns a 71 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give 0.0854 mV, the same as sample 1 of the 40-sample run (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
+`benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. At the start of each step two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and reruns a 71 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give the same offset, and seed 2 gives another (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
 
 `benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, with 10 fF on each output, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
 
 | Bench | Time of one run |
 |---|---|
-| offset, one sample | about 4 s (40 samples in 54 s on three cores) |
+| offset, one sample | about 25 s |
 | decision, one corner | about 7 s |
