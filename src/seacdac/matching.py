@@ -15,11 +15,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
+from seacdac import netlist
 from seacdac.errors import SeacdacError
-from seacdac.netlist import TEMPLATES
 
 KIT = "sky130A"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
@@ -92,14 +91,7 @@ def kit_devices(library, section=SECTION):
 
 
 def render(model, width, length, current_ua, seed, library, section=SECTION, pairs=PAIRS):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    template = environment.get_template("match_pair.spice.j2")
+    template = netlist.environment().get_template("match_pair.spice.j2")
     return template.render(
         model=model, w=f"{width:g}", l=f"{length:g}", current=f"{current_ua:.6g}",
         seed=seed, library=str(library), section=section, temperature=TEMPERATURE_C, pairs=pairs,

@@ -12,16 +12,19 @@ TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 CELLS = ("comparator",)
 
 
-def render(cell, design, templates=TEMPLATES):
-    environment = jinja2.Environment(
+def environment(templates=TEMPLATES):
+    return jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(templates)),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+
+
+def render(cell, design, templates=TEMPLATES):
     try:
-        template = environment.get_template(f"{cell}.spice.j2")
+        template = environment(templates).get_template(f"{cell}.spice.j2")
         return template.render(design=design["design"], device=design["device"])
     except jinja2.TemplateNotFound:
         raise SeacdacError(f"no template for cell {cell} in {templates}") from None
