@@ -295,6 +295,81 @@ The tests of the three scripts are in ``tests/test_review.py``. Among them, the 
 paper's missing codes 128 to 133 and 384 to 389 for the 9-bit binary array with 128 at 134.
 
 
+Review of the comparator as built
+---------------------------------
+
+A third review read the specification, the plan, and the comparator as built, and simulated the
+suspected cases on the schematic comparator. The decks are in ``doc/review/comparator/``. Each runs
+from that folder with ``ngspice -b DECK`` after ``make netlists``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 26 28 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - 1
+     - After a large step of the top plate the preamplifier needs about 100 ns at ss to recover, and
+       the plan gives the DAC 280 ns of a 333 ns cycle to settle. A top plate that settles late
+       shifts the trip point.
+     - medium
+     - The top plate must be final 100 ns before each clock at ss. That is a requirement on the CDAC's
+       settling, recorded in the rows of the conversion bench.
+     - Not built. The conversion bench at ss, rows ``sar_core:spec:carry_codes`` and
+       ``sar_core:spec:range_codes``.
+     - 0.29 mV shift at 100 ns after a 0.74 V step, 1.13 mV at 50 ns after a 16 LSB step
+   * - 2
+     - The kickback is largest when the top plate sits near vdd at the first step, where the
+       disturbance returns before the next clock. The decision bench measures near vcm only.
+     - medium
+     - None to the figure, which stays the largest disturbance of one comparison. The kickback bench
+       on sar_core must include comparisons with the top plate near vdd.
+     - Not built. Row ``sar_core:spec:kickback``.
+     - 0.183 mV near vdd, 0.026 mV near vcm, schematic at ff
+   * - 3
+     - At the operating point, before the first clock, the SR latch sits at mid-rail and draws tens of
+       microamperes.
+     - low
+     - The conversion bench averages the supply current from the first clock edge, and the register
+       ignores the outputs before the first decision.
+     - Not built. Row ``sar_core:spec:supply_current``.
+     - outputs at 1.35 V at the ss operating point
+   * - 4
+     - The offset bench costs about 20 s a sample, a large share of the CI budget on two cores.
+     - low
+     - None yet. The sign-off part of ``.ci/run`` fits the plan's budget, and the hysteresis search
+       found a real effect of the layout, so it stays.
+     - The time of ``.ci/run`` in the closing note.
+     - about 20 s a sample at tt
+   * - 5
+     - A settled large step could leave the comparator with memory.
+     - none
+     - The case does not hold. After a large step that settles 307 ns before the clock the trip point
+       moves by no more than the SR latch's hysteresis.
+     - The decks of this review.
+     - 0.038 mV at ss
+   * - 6
+     - The supply current could exceed its limit.
+     - none
+     - The case does not hold. The comparator draws 17 uA at ff with a decision every 333 ns.
+     - Row ``sar_core:spec:supply_current`` once the block is built.
+     - 17.1 uA at ff
+   * - 7
+     - The outputs could glitch during a slow decision.
+     - none
+     - The case does not hold. Each output crosses vdd/2 once a decision at ss.
+     - ``doc/review/comparator/glitch_ss.sp``
+     - one crossing
+
+The first figure of row 1 comes from ``recovery_delay_ss.sp`` and the second from
+``recovery_delay_small_ss.sp``. Row 2 comes from ``kick_extremes_ff.sp``. Rows 3 and 7 come from
+``glitch_ss.sp``. Rows 4 to 6 come from decks of the review that are not kept here.
+
+
 Closing table
 -------------
 
