@@ -321,7 +321,7 @@ from that folder with ``ngspice -b DECK`` after ``make netlists``.
        settling, recorded in the rows of the conversion bench.
      - Not built. The conversion bench at ss, rows ``sar_core:spec:carry_codes`` and
        ``sar_core:spec:range_codes``.
-     - 0.29 mV shift at 100 ns after a 0.74 V step, 1.13 mV at 50 ns after a 16 LSB step
+     - trip point +0.29 mV 100 ns after a 0.74 V step and +1.13 mV 50 ns after a 16 LSB step, -0.03 mV settled
    * - 2
      - The kickback is largest when the top plate sits near vdd at the first step, where the
        disturbance returns before the next clock. The decision bench measures near vcm only.
