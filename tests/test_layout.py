@@ -10,7 +10,7 @@ import pytest
 
 from seacdac import design, netlist
 from seacdac.errors import SeacdacError
-from seacdac.layout import magic, main, mos
+from seacdac.layout import comparator, magic, main, mos
 from seacdac.layout.comparator import PORTS
 from seacdac.layout.route import SPACE, Router, Track
 
@@ -33,8 +33,24 @@ def test_script_names_every_device_of_the_netlist(tmp_path):
     text, _ = main.script("comparator", table, tmp_path)
     wanted = [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
     placed = re.findall(r"^seacdac_place \S+ (\S+) ", text, re.M)
+    merged = [name[:-1] if name[1:-1] in comparator.SPLIT else name for name in placed]
     assert len(wanted) == 35
-    assert sorted(placed) == sorted(wanted)
+    assert sorted(set(merged)) == sorted(wanted)
+    assert len(placed) == len(wanted) + len(comparator.SPLIT)
+
+
+def test_a_split_device_is_drawn_as_two_halves_of_the_netlist_device():
+    table = committed()
+    _, drawing = main.script("comparator", table, "build")
+    at = {one.name: one.x for one in drawing.instances}
+    twice_centre = at["Xinput_pa"] + at["Xinput_pb"]
+    for name in comparator.SPLIT:
+        size = table["device"][comparator.DEVICES[name][3]]
+        halves = [one for one in drawing.instances if one.name in (f"X{name}a", f"X{name}b")]
+        assert len(halves) == 2
+        assert sum(float(one.params["w"]) * one.params["nf"] for one in halves) == pytest.approx(size["w"])
+        assert {one.params["l"] for one in halves} == {f"{size['l']:g}"}
+        assert halves[0].x + halves[1].x == twice_centre
 
 
 def test_script_labels_every_port_on_metal_and_the_probes(tmp_path):
@@ -63,8 +79,6 @@ def test_script_draws_the_quarter_width_pair_of_the_planted_fault():
     assert float(half.params["w"]) == table["device"]["input"]["w"] / 2 / table["device"]["input"]["nf"]
 
 
-@pytest.mark.xfail(reason="the symmetric router finds no column for vcasc on the diode with a 36 um, 0.8 um, "
-                          "6-finger input pair; the track plan in comparator.TRACKS does not fit every size", strict=True)
 def test_script_follows_the_design_sizes():
     table = committed()
     table["device"]["input"] |= {"w": 36.0, "l": 0.8, "nf": 6}

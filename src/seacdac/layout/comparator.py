@@ -1,8 +1,9 @@
 """The comparator: cascoded preamplifier, StrongARM latch and SR latch (templates/comparator.spice.j2).
 
-Rows, bottom to top: the input pair ABBA in its own p-tap ring; the bias and cascode devices in one
-ring beside the latch input pair ABBA in its own; the latch cross-coupled pair ABBA in its own ring
-beside the latch tail and the NAND gates' NMOS; all PMOS in one n-well row, in n-tap rings.
+Rows, bottom to top: the input pair ABBA in its own p-tap ring; the bias and cascode devices in two
+rings beside the latch input pair ABBA in its own; the latch cross-coupled pair ABBA in its own ring
+beside the tails and the NAND gates' NMOS; all PMOS in one n-well row, in n-tap rings. The layout is
+a mirror image in nets as well as in shapes, so that the extracted comparator has no systematic offset.
 """
 
 import re
@@ -54,13 +55,18 @@ DEVICES = {
 PAIRS = {"input": ("input_p", "input_n"), "latch_input": ("latch_input_p", "latch_input_n"),
          "latch_ncross": ("latch_ncross_p", "latch_ncross_n")}
 
+# Unmatched devices drawn as two halves in parallel, one on each side of the centre line, so that
+# both halves of the cell hold the same nets. LVS merges the halves into the netlist's one device.
+SPLIT = {"bias", "tail", "cascode_sink", "latch_tail"}
+
 # Rows bottom to top; a row is a list of slots, a slot a stack of rings (name, members).
 # Slots at mirrored places hold mirror images: p-side devices on the left, n-side on the right.
 ROWS = [
     [[("input", "pair")]],
-    [[("cascodes_p", ["cascode_p", "bias"])], [("latch_input", "pair")], [("cascodes_n", ["cascode_sink", "cascode_n"])]],
-    [[("tail", ["tail"])], [("logic_np", ["nand_p_nb", "nand_p_na"])], [("latch_ncross", "pair")],
-     [("logic_nn", ["nand_n_na", "nand_n_nb"])], [("latch_tail", ["latch_tail"])]],
+    [[("cascodes_p", ["cascode_p", "biasa", "cascode_sinka"])], [("latch_input", "pair")],
+     [("cascodes_n", ["cascode_sinkb", "biasb", "cascode_n"])]],
+    [[("tails_p", ["taila", "latch_taila"])], [("logic_np", ["nand_p_nb", "nand_p_na"])], [("latch_ncross", "pair")],
+     [("logic_nn", ["nand_n_na", "nand_n_nb"])], [("tails_n", ["latch_tailb", "tailb"])]],
     [[("latch_pp", ["reset_p", "reset_xp", "latch_pcross_p"]), ("logic_pp", ["nand_p_pa", "nand_p_pb"])],
      [("diode", ["cascode_diode"])],
      [("latch_pn", ["latch_pcross_n", "reset_xn", "reset_n"]), ("logic_pn", ["nand_n_pb", "nand_n_pa"])]],
@@ -72,18 +78,25 @@ ROWS = [
 # row is on the grid at or above the edge, and a middle row is centred on the ring. "" leaves a row empty, "shield" is a track of the ring's supply,
 # and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
 # supply tracks, so that both of its nets see the same neighbours. Tracks between rows lie in
-# channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS).
+# channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS). A stub that runs past
+# the end of an ABBA ring couples to the outer halves, which are all on the p side, so vcasc, which
+# comes down from the diode, has its track above the latch rather than beside the pairs' rings.
 TRACKS = [
     ("input", "middle", 0, ["inp", "inn"]),
     ("input", "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
     ("latch_input", "bottom", 1, ["latch_s"]),
-    ("latch_input", "top", 0, ["vcasc", "ibias"]),
+    ("latch_input", "top", 0, ["ibias"]),
     ("cascodes_p", "top", 0, ["shield", "pre_p", "pre_n", "vss", "latch_xp", "latch_xn", "shield"]),
     ("logic_np", "bottom", 2, ["nand_p_mid|nand_n_mid"]),
-    ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk"]),
+    ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk", "vcasc"]),
     ("diode", "top", 0, ["shield", "outp", "outn", "vdd"]),
 ]
-CHANNELS = [5, 7, 5, 4]
+CHANNELS = [5, 6, 6, 4]
+
+
+def split(design, name):
+    """Whether device name is drawn as two halves that the netlist has as one."""
+    return name in SPLIT and not design["device"][DEVICES[name][3]]["matched"]
 
 
 def instances(design):
@@ -92,7 +105,10 @@ def instances(design):
     for name, (d, g, s, role) in DEVICES.items():
         size = design["device"][role]
         nets = {"d": d, "g": g, "s": s}
-        halves = [f"X{name}a", f"X{name}b"] if size["matched"] else [f"X{name}"]
+        halves = [f"X{name}a", f"X{name}b"] if size["matched"] or split(design, name) else [f"X{name}"]
+        if split(design, name):
+            nf = size["nf"] // 2 if size["nf"] % 2 == 0 else size["nf"]
+            size = {**size, "w": size["w"] / 2, "nf": nf}
         for instance in halves:
             found[instance] = mos.from_design(instance, size, nets)
     return found
@@ -108,13 +124,22 @@ def check_netlist(design, found):
             drawn[words[0]] = words[1:5]
         elif words and words[0].lower() == ".subckt" and tuple(words[2:]) != PORTS:
             raise SeacdacError(f"the template's ports are {' '.join(words[2:])}, the layout's {' '.join(PORTS)}")
+    names = set()
     for name, device in found.items():
+        if split(design, name[1:-1]):
+            name = name[:-1]
+        names.add(name)
         body = "vss" if device.kind == "n" else "vdd"
         want = [device.nets["d"], device.nets["g"], device.nets["s"], body]
         if drawn.get(name) != want:
             raise SeacdacError(f"{name}: the template has {drawn.get(name)}, the layout {want}; update seacdac/layout/comparator.py")
-    if extra := sorted(set(drawn) - set(found)):
+    if extra := sorted(set(drawn) - names):
         raise SeacdacError(f"the template has devices that the layout lacks: {', '.join(extra)}")
+
+
+def on_grid(length):
+    """length rounded up to the router's grid."""
+    return -(-length // PITCH) * PITCH
 
 
 def groups(found, design):
@@ -124,19 +149,26 @@ def groups(found, design):
         for slot in row:
             stacked = []
             for name, members in slot:
-                pitch = 0
+                pitch, after, band = 0, 0, 0
                 if members == "pair":
                     a, b = PAIRS[name]
                     if not design["device"][name]["matched"]:
                         raise SeacdacError(f"device.{name} must be matched for its ABBA layout")
                     members = [f"X{a}a", f"X{b}a", f"X{b}b", f"X{a}b"]
-                    # Equal stub places on all four devices need a centre spacing on the router's grid.
-                    pitch = -(-(found[members[0]].footprint.width + place.DEVICE_GAP) // PITCH) * PITCH
+
+                    # Equal stub places on all four devices need centre spacings on the router's grid.
+                    width = found[members[0]].footprint.width
+                    pitch = on_grid(width + place.DEVICE_GAP)
+
+                    # A tap band between the two halves of B, as wide as the grid allows, gives B a tap
+                    # on its inner side as A has one on its outer side. Both then see the same neighbours.
+                    after = 2
+                    band = on_grid(width + 2 * place.CLEAR + place.TAP) - width - 2 * place.CLEAR
                 else:
                     members = [instance for member in members for instance in found if re.fullmatch(f"X{member}[ab]?", instance)]
                 devices = [found[m] for m in members]
                 kind = devices[0].kind
-                stacked.append(place.Group(name, devices, "vss" if kind == "n" else "vdd", pitch))
+                stacked.append(place.Group(name, devices, "vss" if kind == "n" else "vdd", pitch, after, band))
             slots.append(stacked)
         rows.append(slots)
     return rows

@@ -27,6 +27,8 @@ class Group:
     devices: list
     tie: str
     pitch: int = 0  # centre to centre of the devices, when they are equal; 0 packs them
+    split: int = 0  # the number of devices left of a tap band across the ring, 0 for none
+    band: int = 0   # that band's width
     x: int = 0
     y: int = 0
     pins: list = field(default_factory=list)
@@ -39,19 +41,23 @@ class Group:
         return kinds.pop()
 
     def _inner(self):
-        """The footprints' extent with the devices at their places relative to the ring's lower left."""
-        cursor, boxes, spots = 0, [], []
+        """The footprints' extent, the devices' places and the x span of the middle band, relative to the ring's lower left."""
+        cursor, boxes, spots, middle = 0, [], [], None
         base = TAP + CLEAR
-        for device in self.devices:
+        for index, device in enumerate(self.devices, 1):
             f = device.footprint
             spots.append((base + cursor - f.x0, base - f.y0))
             boxes.append(Rect(base + cursor, base, base + cursor + f.width, base + f.height))
-            cursor += max(self.pitch, f.width + DEVICE_GAP) if self.pitch else f.width + DEVICE_GAP
-        return bounding(boxes).grown(CLEAR), spots
+            if index == self.split:
+                middle = (base + cursor + f.width + CLEAR, base + cursor + f.width + CLEAR + self.band)
+                cursor += f.width + 2 * CLEAR + self.band
+            else:
+                cursor += max(self.pitch, f.width + DEVICE_GAP) if self.pitch else f.width + DEVICE_GAP
+        return bounding(boxes).grown(CLEAR), spots, middle
 
     @property
     def size(self):
-        inner, _ = self._inner()
+        inner, _, _ = self._inner()
         outer = inner.grown(TAP)
         return outer.width, outer.height
 
@@ -65,7 +71,7 @@ class Group:
         return self.outer.grown(WELL_OVER) if self.kind == "p" else None
 
     def draw(self, drawing):
-        inner, spots = self._inner()
+        inner, spots, middle = self._inner()
         inner = inner.moved(self.x, self.y)
         outer = inner.grown(TAP)
         self.pins = []
@@ -74,7 +80,11 @@ class Group:
             self.pins += device.draw(drawing)
         diffusion, contact = TIES[self.kind]
         for layer, inset in ((diffusion, 0), ("locali", 40), ("metal1", 60), (contact, 120), ("mcon", 120)):
-            for band in ring(outer, inner, inset):
+            bands = ring(outer, inner, inset)
+            if middle:
+                # The middle band joins the top and bottom bands, so its ends reach into them.
+                bands.append(Rect(self.x + middle[0] + inset, inner.y0 - TAP + inset, self.x + middle[1] - inset, inner.y1 + TAP - inset))
+            for band in bands:
                 drawing.add(layer, band)
         top = ring(outer, inner, 0)[1]
         self.pins.append(Pin(self.tie, "metal1", top.x0 + TAP, top.x1 - TAP, top.cy, self.name, "tie"))
