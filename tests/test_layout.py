@@ -10,9 +10,9 @@ import pytest
 
 from seacdac import design, netlist
 from seacdac.errors import SeacdacError
-from seacdac.layout import comparator, magic, main, mos
+from seacdac.layout import comparator, magic, main, mos, place, route
 from seacdac.layout.comparator import PORTS
-from seacdac.layout.route import SPACE, Router, Track
+from seacdac.layout.route import PITCH, SPACE, Router, Track
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
@@ -166,8 +166,50 @@ def test_mirrored_pins_get_mirrored_stubs_and_equal_tracks(first):
     spans = {track.net: span for track, span in zip(router.tracks, router.spans().values())}
     assert spans["a_p"] == spans["a_n"] and spans["a_p"][0] == -spans["a_p"][1]
     for spans_at in router.stubs.values():
-        for low, high, net in spans_at:
-            assert all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other in spans_at)
+        for low, high, net, _ in spans_at:
+            assert all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other, _ in spans_at)
+
+
+def columns_of(router, net):
+    return sorted(x for _, x, _ in router.routes[net])
+
+
+def side_by_side(order, end=3700, **options):
+    """Net a on a pin with one column, net b on a pin from beside it to end; b's column."""
+    pins = {"a": mos.Pin("a", "metal1", 1300, 2900, 0, "Xpair_a"), "b": mos.Pin("b", "metal1", 2300, end, 0, "Xother")}
+    router = Router(0, {}, **options)
+    router.route([pins[net] for net in order], [Track("a", 3000), Track("b", 3700)])
+    assert columns_of(router, "a") == [2100]
+    return columns_of(router, "b")
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_stubs_take_neighbouring_columns_by_default(order):
+    assert side_by_side(order) == [2800]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_nets_kept_apart_leave_free_columns_between_them(order):
+    far = 2100 + (route.APART + 1) * PITCH
+    assert side_by_side(order, end=far + 2 * PITCH) == [far - PITCH]
+    assert side_by_side(order, end=far + 2 * PITCH, apart=[("b", "a")]) == [far]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_a_stub_from_outside_an_abba_ring_keeps_off_the_columns_beside_it(order):
+    assert side_by_side(order, quiet={"Xpair_a": "pair"}) == [3500]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_stubs_of_one_abba_ring_may_lie_side_by_side(order):
+    assert side_by_side(order, quiet={"Xpair_a": "pair", "Xother": "pair"}) == [2800]
+
+
+def test_a_stub_with_no_column_away_from_a_net_kept_apart_is_refused():
+    end = 2100 + route.APART * PITCH + 200
+    pins = [mos.Pin("a", "metal1", 1300, 2900, 0, "one"), mos.Pin("b", "metal1", 2300, end, 0, "two")]
+    with pytest.raises(SeacdacError, match="no free column"):
+        Router(0, {}, apart=[("a", "b")]).route(pins, [Track("a", 3000), Track("b", 3700)])
 
 
 def test_a_net_without_a_track_is_refused():
@@ -219,3 +261,17 @@ def test_magic_draws_the_comparator(tmp_path):
     assert "MACRO comparator" in (tmp_path / "lef" / "comparator.lef").read_text()
     assert (tmp_path / "mag" / "comparator.mag").is_file()
     assert list((tmp_path / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
+
+
+# Placement
+
+def test_each_half_of_an_abba_pair_has_a_tap_as_near_on_one_side():
+    table = committed()
+    rows = comparator.groups(comparator.instances(table), table)
+    ring = next(group for row in rows for slot in row for group in slot if group.name == "latch_input")
+    inner, spots, middle = ring._inner()
+    edges = [(x + device.footprint.x0, x + device.footprint.x1) for device, (x, _) in zip(ring.devices, spots)]
+    assert edges[0][0] - inner.x0 == middle[0] - edges[1][1] == place.CLEAR
+    assert middle[1] + place.CLEAR == edges[2][0]
+    assert inner.x1 - edges[3][1] == place.CLEAR
+    assert middle[1] - middle[0] >= place.TAP

@@ -93,6 +93,9 @@ TRACKS = [
 ]
 CHANNELS = [5, 6, 6, 4]
 
+# Stubs of these nets keep apart: a flip of the SR latch would kick the preamplifier outputs.
+APART = [(pre, out) for pre in ("pre_p", "pre_n") for out in ("outp", "outn")]
+
 
 def split(design, name):
     """Whether device name is drawn as two halves that the netlist has as one."""
@@ -218,7 +221,8 @@ def build(design):
         if group.name in PAIRS or (group.name in singles and not centred):
             for owner in [group.name] + [device.name for device in group.devices]:
                 guarded[owner] = group.outer
-    router = Router(centre, {**dict(symmetry.PAIRS), **{n: p for p, n in symmetry.PAIRS}}, links, guarded)
+    quiet = {device.name: group.name for row in rows for group in row if group.name in PAIRS for device in group.devices}
+    router = Router(centre, {**dict(symmetry.PAIRS), **{n: p for p, n in symmetry.PAIRS}}, links, guarded, APART, quiet)
     router.route(pins, tracks(rows))
     tracks_drawn = router.draw(drawing)
     for index, port in enumerate(PORTS, 1):

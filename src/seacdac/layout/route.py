@@ -9,6 +9,10 @@ stubs at mirrored columns, and the linked devices of an ABBA pair get their stub
 each device. A net and its mirror get tracks of the same span, centred on the centre line; a pair of
 nets whose pins all lie on their own sides may share a row, one on each half.
 
+An ABBA pair is a mirror image in shapes but not in nets, since both of its outer halves are on the
+p side. So no stub from outside a pair's ring runs on a column beside one of the pair's stubs. Nets
+that the floorplan keeps apart never run side by side either.
+
 Tracks lie on a grid of rows and stubs on a grid of columns, PITCH apart, so that two wires of one
 layer on neighbouring grid lines keep their spacing. Devices use metal1 and metal2 only, so metal3 and
 metal4 may run over anything.
@@ -27,6 +31,7 @@ SPACE = 300       # metal3 and metal4 spacing
 MIN_LENGTH = 700  # metal3 and metal4 pieces of at least 0.24 um2
 EDGE = 200        # from a pin bar's end to the nearest via stack
 ATTEMPTS = 60
+APART = 3         # columns between the stubs of nets kept apart; Magic finds 0.9 fF at three over 26 um
 
 
 def _span(a, b):
@@ -38,7 +43,7 @@ def _span(a, b):
 
 
 def _free(taken, line, low, high, net):
-    return all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other in taken.get(line, []))
+    return all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other, _ in taken.get(line, []))
 
 
 def _columns(pin):
@@ -55,7 +60,7 @@ class Track:
 
 
 class Router:
-    def __init__(self, centre, mirror, links=(), guarded=None):
+    def __init__(self, centre, mirror, links=(), guarded=None, apart=(), quiet=None):
         if centre % PITCH:
             raise SeacdacError(f"the centre line at {centre} nm is off the router's {PITCH} nm grid")
         self.centre = centre
@@ -63,8 +68,13 @@ class Router:
         self.links = [tuple(link) for link in links]  # devices whose stubs share their place in the device
         # {owner: ring Rect} of rings that no other ring's stub may cross: ABBA pairs and off-centre single devices
         self.guarded = dict(guarded or {})
+        # pairs of nets whose stubs may not lie side by side on neighbouring columns
+        self.apart = {frozenset(pair) for pair in apart}
+        # {owner: its ring}: beside the stubs of an ABBA pair's devices runs no stub from outside their ring.
+        # The outer halves, all on one side, would couple to such a stub more than the inner halves do.
+        self.quiet = dict(quiet or {})
         self.tracks = []
-        self.stubs = defaultdict(list)  # x -> [(y0, y1, net)]
+        self.stubs = defaultdict(list)  # x -> [(y0, y1, net, owner)]
         self.routes = defaultdict(list)  # net -> [(pin, x, track)]
 
     def flip(self, x):
@@ -181,14 +191,27 @@ class Router:
             a, b = _span(pin.y, track.y)
             if not (_free(self.stubs, x, a, b, pin.net) and _free(taken, x, a, b, pin.net)):
                 return False
-            if self._crosses(pin, x, a, b):
+            if self._crosses(pin, x, a, b) or self._beside(taken, pin, x, a, b):
                 return False
-            taken[x].append((a, b, pin.net))
+            taken[x].append((a, b, pin.net, pin.owner))
         for x, spans in taken.items():
             self.stubs[x] += spans
         for pin, x in chosen:
             self.routes[pin.net].append((pin, x, main[pin.net]))
         return True
+
+    def _beside(self, taken, pin, x, a, b):
+        """Whether a stub of pin from a to b at x would lie beside a stub that must stay apart from it."""
+        for step in range(1, APART + 1):
+            for column in (x - step * PITCH, x + step * PITCH):
+                for low, high, net, owner in self.stubs.get(column, []) + taken.get(column, []):
+                    if not (low < b and a < high) or net == pin.net:
+                        continue
+                    if frozenset((net, pin.net)) in self.apart:
+                        return True
+                    if step == 1 and (pin.owner in self.quiet or owner in self.quiet) and self.quiet.get(pin.owner) != self.quiet.get(owner):
+                        return True
+        return False
 
     def _shield(self, track, pins):
         """Stubs from a shield to the nearest tap of its net that it spans, in mirrored pairs."""
@@ -199,9 +222,10 @@ class Router:
                 if any(x not in _columns(p) for p, x in chosen):
                     continue
                 a, b = _span(pin.y, track.y)
-                if all(_free(self.stubs, x, a, b, track.net) and not self._crosses(p, x, a, b) for p, x in chosen):
+                if all(_free(self.stubs, x, a, b, track.net) and not self._crosses(p, x, a, b)
+                       and not self._beside({}, p, x, a, b) for p, x in chosen):
                     for p, x in chosen:
-                        self.stubs[x].append((a, b, track.net))
+                        self.stubs[x].append((a, b, track.net, p.owner))
                         self.routes[track.net].append((p, x, track))
                     return
         raise SeacdacError(f"the router found no tap for the {track.net} shield at y = {track.y}")
