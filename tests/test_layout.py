@@ -275,3 +275,18 @@ def test_each_half_of_an_abba_pair_has_a_tap_as_near_on_one_side():
     assert middle[1] + place.CLEAR == edges[2][0]
     assert inner.x1 - edges[3][1] == place.CLEAR
     assert middle[1] - middle[0] >= place.TAP
+
+
+def test_a_split_device_that_disagrees_with_the_template_is_reported(monkeypatch):
+    table = committed()
+    monkeypatch.setitem(comparator.DEVICES, "tail", ("drain_p", "ibias", "vss", "tail"))
+    with pytest.raises(SeacdacError, match=r"Xtail: the template has \['tail', 'ibias', 'vss', 'vss'\]"):
+        comparator.check_netlist(table, comparator.instances(table))
+
+
+def test_a_template_device_that_the_layout_lacks_is_reported(monkeypatch):
+    table = committed()
+    found = comparator.instances(table)
+    del found["Xtaila"], found["Xtailb"]
+    with pytest.raises(SeacdacError, match="the template has devices that the layout lacks: Xtail"):
+        comparator.check_netlist(table, found)
