@@ -43,6 +43,31 @@ The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV 
 
 The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a 40-sample sigma. The estimate leaves out the latch's cross-coupled pairs. `tests/test_offset.py` repeats this comparison from the committed samples and fails outside a factor of 1.4.
 
+## Layout
+
+`seacdac layout` draws the comparator with the kit's device generators as a mirror image about its vertical centre line, in nets as well as in shapes. Each matched pair is ABBA in its own p-tap ring, with a tap band between the two inner halves, so that every half has a tap on one side and a half of the other device on the other. The bias, tail, cascode sink and latch tail devices are drawn as two halves in parallel, one on each side, and LVS merges each pair of halves into the netlist's one device.
+
+Both outer halves of an ABBA row are on the p side, so a stub that runs beside them couples to the p side only. The router therefore keeps stubs from outside a pair's ring off the columns beside the pair's stubs, and `vcasc`, which comes down from the diode, has its track above the latch instead of beside the pairs' rings. A flip of the SR latch kicks the preamplifier outputs through the wiring, so the stubs of `pre_p` and `pre_n` keep three columns from those of `outp` and `outn`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 49.63 um by 64.65 um, 3,247 um2 | `signoff run signoff/sar_core.toml --only drc,lvs,pex,lef -v` |
+| Worst coupling asymmetry | 0.30 fF (`pre_p` to `latch_xn` against `pre_n` to `latch_xp`), 0.6 of its bound | `seacdac symmetry build/extracted/comparator.spice` after `signoff extract signoff/sar_core.toml comparator` |
+| Offset and hysteresis at tt, extracted | 0.146 mV and 0.012 mV | `signoff sim -j 3 signoff/sar_core.toml offset --corner tt --samples 0` |
+| Offset and hysteresis at tt, schematic | 0 mV and -0.012 mV | the same with `--schematic` |
+| Offset over 40 samples at tt, extracted | sigma 1.70 mV, mean 0.13 mV | `signoff sim -j 3 signoff/sar_core.toml offset --corner tt --samples 40` |
+| Offset over 100 samples at tt, extracted | sigma 1.50 mV, mean -0.01 mV | the same with `--samples 100` |
+
+The first 40 of the 100 samples are the 40 above, so the two sigmas differ only by sampling. The extracted netlist holds the devices in another order than the schematic, so its samples are other draws than the schematic's.
+
+The decision bench on the extracted comparator gives these figures, from `signoff sim -j 3 signoff/sar_core.toml decision --corner tt,ss_3v0_125c,ff_3v6_m40c`.
+
+| Corner | Decision at 1 mV (ns) | Kickback (mV) |
+|---|---|---|
+| tt, 3.3 V, 27 C | 3.01 | 0.158 |
+| ss, 3.0 V, 125 C | 5.22 | 0.129 |
+| ff, 3.6 V, -40 C | 1.94 | 0.192 |
+
 ## Benches
 
 `benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. At the start of each step two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and reruns a 71 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give 0.0854 mV, the same as sample 1 of the 40-sample run (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
