@@ -190,7 +190,7 @@ def test_stubs_take_neighbouring_columns_by_default(order):
 
 @pytest.mark.parametrize("order", ["ab", "ba"])
 def test_nets_kept_apart_leave_free_columns_between_them(order):
-    far = 2100 + (route.APART + 1) * PITCH
+    far = 2100 + (route.APART_COLUMNS + 1) * PITCH
     assert side_by_side(order, end=far + 2 * PITCH) == [far - PITCH]
     assert side_by_side(order, end=far + 2 * PITCH, apart=[("b", "a")]) == [far]
 
@@ -206,7 +206,7 @@ def test_stubs_of_one_abba_ring_may_lie_side_by_side(order):
 
 
 def test_a_stub_with_no_column_away_from_a_net_kept_apart_is_refused():
-    end = 2100 + route.APART * PITCH + 200
+    end = 2100 + route.APART_COLUMNS * PITCH + 200
     pins = [mos.Pin("a", "metal1", 1300, 2900, 0, "one"), mos.Pin("b", "metal1", 2300, end, 0, "two")]
     with pytest.raises(SeacdacError, match="no free column"):
         Router(0, {}, apart=[("a", "b")]).route(pins, [Track("a", 3000), Track("b", 3700)])

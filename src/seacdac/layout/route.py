@@ -31,7 +31,7 @@ SPACE = 300       # metal3 and metal4 spacing
 MIN_LENGTH = 700  # metal3 and metal4 pieces of at least 0.24 um2
 EDGE = 200        # from a pin bar's end to the nearest via stack
 ATTEMPTS = 60
-APART = 3         # columns between the stubs of nets kept apart; Magic finds 0.9 fF at three over 26 um
+APART_COLUMNS = 3  # free columns between stubs of nets kept apart; Magic still finds 0.7 fF across three over 26 um
 
 
 def _span(a, b):
@@ -202,7 +202,7 @@ class Router:
 
     def _beside(self, taken, pin, x, a, b):
         """Whether a stub of pin from a to b at x would lie beside a stub that must stay apart from it."""
-        for step in range(1, APART + 1):
+        for step in range(1, APART_COLUMNS + 1):
             for column in (x - step * PITCH, x + step * PITCH):
                 for low, high, net, owner in self.stubs.get(column, []) + taken.get(column, []):
                     if not (low < b and a < high) or net == pin.net:

@@ -47,7 +47,7 @@ The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a
 
 `seacdac layout` draws the comparator with the kit's device generators as a mirror image about its vertical centre line, in nets as well as in shapes. Each matched pair is ABBA in its own p-tap ring, with a tap band between the two inner halves, so that every half has a tap on one side and a half of the other device on the other. The bias, tail, cascode sink and latch tail devices are drawn as two halves in parallel, one on each side, and LVS merges each pair of halves into the netlist's one device.
 
-Both outer halves of an ABBA row are on the p side, so a stub that runs beside them couples to the p side only. The router therefore keeps stubs from outside a pair's ring off the columns beside the pair's stubs, and `vcasc`, which comes down from the diode, has its track above the latch instead of beside the pairs' rings. A flip of the SR latch kicks the preamplifier outputs through the wiring, so the stubs of `pre_p` and `pre_n` keep three columns from those of `outp` and `outn`.
+Both outer halves of an ABBA row are on the p side, so a stub that runs beside them couples to the p side only. The router therefore keeps stubs from outside a pair's ring off the columns beside the pair's stubs, and `vcasc`, which comes down from the diode, has its track above the latch instead of beside the pairs' rings. A flip of the SR latch kicks the preamplifier outputs through the wiring, so the router leaves three free columns between the stubs of `pre_p` or `pre_n` and those of `outp` or `outn`.
 
 | Figure | Value | Run |
 |---|---|---|
