@@ -10,9 +10,9 @@ import pytest
 
 from seacdac import design, netlist
 from seacdac.errors import SeacdacError
-from seacdac.layout import magic, main, mos
+from seacdac.layout import comparator, magic, main, mos, place, route
 from seacdac.layout.comparator import PORTS
-from seacdac.layout.route import SPACE, Router, Track
+from seacdac.layout.route import PITCH, SPACE, Router, Track
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
@@ -33,8 +33,24 @@ def test_script_names_every_device_of_the_netlist(tmp_path):
     text, _ = main.script("comparator", table, tmp_path)
     wanted = [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
     placed = re.findall(r"^seacdac_place \S+ (\S+) ", text, re.M)
+    merged = [name[:-1] if name[1:-1] in comparator.SPLIT else name for name in placed]
     assert len(wanted) == 35
-    assert sorted(placed) == sorted(wanted)
+    assert sorted(set(merged)) == sorted(wanted)
+    assert len(placed) == len(wanted) + len(comparator.SPLIT)
+
+
+def test_a_split_device_is_drawn_as_two_halves_of_the_netlist_device():
+    table = committed()
+    _, drawing = main.script("comparator", table, "build")
+    at = {one.name: one.x for one in drawing.instances}
+    twice_centre = at["Xinput_pa"] + at["Xinput_pb"]
+    for name in comparator.SPLIT:
+        size = table["device"][comparator.DEVICES[name][3]]
+        halves = [one for one in drawing.instances if one.name in (f"X{name}a", f"X{name}b")]
+        assert len(halves) == 2
+        assert sum(float(one.params["w"]) * one.params["nf"] for one in halves) == pytest.approx(size["w"])
+        assert {one.params["l"] for one in halves} == {f"{size['l']:g}"}
+        assert halves[0].x + halves[1].x == twice_centre
 
 
 def test_script_labels_every_port_on_metal_and_the_probes(tmp_path):
@@ -63,8 +79,6 @@ def test_script_draws_the_quarter_width_pair_of_the_planted_fault():
     assert float(half.params["w"]) == table["device"]["input"]["w"] / 2 / table["device"]["input"]["nf"]
 
 
-@pytest.mark.xfail(reason="the symmetric router finds no column for vcasc on the diode with a 36 um, 0.8 um, "
-                          "6-finger input pair; the track plan in comparator.TRACKS does not fit every size", strict=True)
 def test_script_follows_the_design_sizes():
     table = committed()
     table["device"]["input"] |= {"w": 36.0, "l": 0.8, "nf": 6}
@@ -152,8 +166,50 @@ def test_mirrored_pins_get_mirrored_stubs_and_equal_tracks(first):
     spans = {track.net: span for track, span in zip(router.tracks, router.spans().values())}
     assert spans["a_p"] == spans["a_n"] and spans["a_p"][0] == -spans["a_p"][1]
     for spans_at in router.stubs.values():
-        for low, high, net in spans_at:
-            assert all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other in spans_at)
+        for low, high, net, _ in spans_at:
+            assert all(other == net or high + SPACE <= a or b + SPACE <= low for a, b, other, _ in spans_at)
+
+
+def columns_of(router, net):
+    return sorted(x for _, x, _ in router.routes[net])
+
+
+def side_by_side(order, end=3700, **options):
+    """Net a on a pin with one column, net b on a pin from beside it to end; b's column."""
+    pins = {"a": mos.Pin("a", "metal1", 1300, 2900, 0, "Xpair_a"), "b": mos.Pin("b", "metal1", 2300, end, 0, "Xother")}
+    router = Router(0, {}, **options)
+    router.route([pins[net] for net in order], [Track("a", 3000), Track("b", 3700)])
+    assert columns_of(router, "a") == [2100]
+    return columns_of(router, "b")
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_stubs_take_neighbouring_columns_by_default(order):
+    assert side_by_side(order) == [2800]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_nets_kept_apart_leave_free_columns_between_them(order):
+    far = 2100 + (route.APART_COLUMNS + 1) * PITCH
+    assert side_by_side(order, end=far + 2 * PITCH) == [far - PITCH]
+    assert side_by_side(order, end=far + 2 * PITCH, apart=[("b", "a")]) == [far]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_a_stub_from_outside_an_abba_ring_keeps_off_the_columns_beside_it(order):
+    assert side_by_side(order, quiet={"Xpair_a": "pair"}) == [3500]
+
+
+@pytest.mark.parametrize("order", ["ab", "ba"])
+def test_stubs_of_one_abba_ring_may_lie_side_by_side(order):
+    assert side_by_side(order, quiet={"Xpair_a": "pair", "Xother": "pair"}) == [2800]
+
+
+def test_a_stub_with_no_column_away_from_a_net_kept_apart_is_refused():
+    end = 2100 + route.APART_COLUMNS * PITCH + 200
+    pins = [mos.Pin("a", "metal1", 1300, 2900, 0, "one"), mos.Pin("b", "metal1", 2300, end, 0, "two")]
+    with pytest.raises(SeacdacError, match="no free column"):
+        Router(0, {}, apart=[("a", "b")]).route(pins, [Track("a", 3000), Track("b", 3700)])
 
 
 def test_a_net_without_a_track_is_refused():
@@ -205,3 +261,32 @@ def test_magic_draws_the_comparator(tmp_path):
     assert "MACRO comparator" in (tmp_path / "lef" / "comparator.lef").read_text()
     assert (tmp_path / "mag" / "comparator.mag").is_file()
     assert list((tmp_path / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
+
+
+# Placement
+
+def test_each_half_of_an_abba_pair_has_a_tap_as_near_on_one_side():
+    table = committed()
+    rows = comparator.groups(comparator.instances(table), table)
+    ring = next(group for row in rows for slot in row for group in slot if group.name == "latch_input")
+    inner, spots, middle = ring._inner()
+    edges = [(x + device.footprint.x0, x + device.footprint.x1) for device, (x, _) in zip(ring.devices, spots)]
+    assert edges[0][0] - inner.x0 == middle[0] - edges[1][1] == place.CLEAR
+    assert middle[1] + place.CLEAR == edges[2][0]
+    assert inner.x1 - edges[3][1] == place.CLEAR
+    assert middle[1] - middle[0] >= place.TAP
+
+
+def test_a_split_device_that_disagrees_with_the_template_is_reported(monkeypatch):
+    table = committed()
+    monkeypatch.setitem(comparator.DEVICES, "tail", ("drain_p", "ibias", "vss", "tail"))
+    with pytest.raises(SeacdacError, match=r"Xtail: the template has \['tail', 'ibias', 'vss', 'vss'\]"):
+        comparator.check_netlist(table, comparator.instances(table))
+
+
+def test_a_template_device_that_the_layout_lacks_is_reported(monkeypatch):
+    table = committed()
+    found = comparator.instances(table)
+    del found["Xtaila"], found["Xtailb"]
+    with pytest.raises(SeacdacError, match="the template has devices that the layout lacks: Xtail"):
+        comparator.check_netlist(table, found)

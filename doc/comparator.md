@@ -45,30 +45,32 @@ The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a
 
 ## Layout
 
-`seacdac layout` draws every transistor with the kit's generator and places the rows as mirror images about the cell's vertical centre line. The input pair, the latch input pair and the latch's cross-coupled NMOS pair are each interdigitated as ABBA in their own p-tap ring tied to `vss`, and the PMOS devices sit in n-wells tied to `vdd`. Each net has one metal4 track with metal3 drops to its pins. The two nets of a differential pair get tracks of equal span, stacked between supply shields so that both see the same neighbours. Every port and the preamplifier outputs `pre_p` and `pre_n` are labelled on metal4 in the top cell, and Magic writes the LEF from the finished layout.
+`seacdac layout` draws the comparator with the kit's device generators as a mirror image about its vertical centre line, in nets as well as in shapes. Each matched pair is ABBA in its own p-tap ring, with a tap band between the two inner halves, so that every half has a tap on one side and a half of the other device on the other. The bias, tail, cascode sink and latch tail devices are drawn as two halves in parallel, one on each side, and LVS merges each pair of halves into the netlist's one device.
 
-`seacdac symmetry NETLIST` compares, for each differential pair and every other net, the coupling of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they agree within 0.5 fF or 10 %. We use it while drawing. It does not gate CI.
+Both outer halves of an ABBA row are on the p side, so a stub that runs beside them couples to the p side only. The router therefore keeps stubs from outside a pair's ring off the columns beside the pair's stubs, and `vcasc`, which comes down from the diode, has its track above the latch instead of beside the pairs' rings. A flip of the SR latch kicks the preamplifier outputs through the wiring, so the router leaves three free columns between the stubs of `pre_p` or `pre_n` and those of `outp` or `outn`.
+
+`seacdac symmetry NETLIST` compares, for each differential pair and every other net, the coupling of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they agree within 0.5 fF or 10 %. We use it while drawing, and it does not gate CI. On the extracted comparator (`signoff extract signoff/sar_core.toml comparator`, then `seacdac symmetry build/extracted/comparator.spice`) the worst of its 98 comparisons is `pre_p` to `latch_xn` against `pre_n` to `latch_xp`, which differ by 0.30 fF.
 
 ## Results after extraction
 
-These figures come from the sign-off run inside `.ci/run` at commit d12f075, on the comparator that Magic extracted with its wiring capacitance.
+These figures come from `signoff sim` on the comparator that Magic extracted with its wiring capacitance.
 
-| Figure | tt, 3.3 V, 27 C | ss, 3.0 V, 125 C | ff, 3.6 V, -40 C | Limit |
-|---|---|---|---|---|
-| Decision at 1 mV (ns) | 3.01 | 5.11 | 1.95 | 20 |
-| Kickback on 9.9 pF (mV) | 0.101 | 0.077 | 0.141 | |
-| Gain | 6.00 | 5.43 | 6.45 | |
+| Figure | Value | Run |
+|---|---|---|
+| Size | 49.63 um by 64.65 um, 3,247 um2 | `signoff run signoff/sar_core.toml --only drc,lvs,pex,lef -v` |
+| Offset and hysteresis at tt, extracted | 0.146 mV and 0.012 mV | `signoff sim -j 3 signoff/sar_core.toml offset --corner tt --samples 0` |
+| Offset and hysteresis at tt, schematic | 0 mV and -0.012 mV | the same with `--schematic` |
+| Offset over 100 samples at tt, extracted | sigma 1.50 mV, mean -0.01 mV | the same with `--samples 100` |
 
-| Figure | Value |
-|---|---|
-| Offset sigma, 40 samples at tt | 1.36 mV (limit 2.0 mV) |
-| Mean offset, 40 samples at tt | +0.52 mV |
-| Largest hysteresis of a sample | 0.061 mV |
-| Offset sigma with the planted small_input_pair fault | 3.04 mV |
-| Area | 47.93 um x 64.65 um = 3,137 um2 |
-| Wiring capacitance | 496 fF |
+The extracted netlist holds the devices in another order than the schematic, so its samples are other draws than the schematic's.
 
-The largest kickback, 0.141 mV at ff, is 0.044 LSB of 3.22 mV, against the plan's budget of 0.05 LSB and the limit of 0.25 LSB for the whole block. The extracted comparator has a mean offset of +0.52 mV where the schematic has none. The remaining asymmetry lies at the ends of the ABBA rows, where `seacdac symmetry` finds latch_xp 0.9 fF heavier to `vss` than latch_xn. The area is 137 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
+| Corner | Decision at 1 mV (ns) | Kickback on 9.9 pF (mV) |
+|---|---|---|
+| tt, 3.3 V, 27 C | 3.01 | 0.158 |
+| ss, 3.0 V, 125 C | 5.22 | 0.129 |
+| ff, 3.6 V, -40 C | 1.94 | 0.192 |
+
+The decision bench gives these, from `signoff sim -j 3 signoff/sar_core.toml decision --corner tt,ss_3v0_125c,ff_3v6_m40c`. The largest kickback, 0.192 mV at ff, is 0.060 LSB of 3.22 mV. That is over the plan's budget of 0.05 LSB and well under the limit of 0.25 LSB for the whole block. The area is 247 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
 
 ## Benches
 
