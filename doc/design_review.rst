@@ -373,7 +373,7 @@ The first figure of row 1 comes from ``recovery_delay_ss.sp`` and the second fro
 Closing table
 -------------
 
-These figures come from the sign-off run inside ``.ci/run`` at commit d12f075, on the extracted
+These figures come from the sign-off run inside ``.ci/run`` at commit 19136de, on the extracted
 comparator. The repeat search comes from ``tests/test_benches.py`` on the schematic.
 
 .. list-table::
@@ -387,19 +387,19 @@ comparator. The repeat search comes from ``tests/test_benches.py`` on the schema
    * - Offset sigma of 40 samples, offset.vos_mv
      - ``sar_core:spec:offset_sigma``
      - 2.0 mV
-     - 1.36 mV
+     - 1.70 mV
    * - Decision time at 1 mV, decision.tdec_ns
      - ``sar_core:spec:decision_time``
      - 20 ns
-     - 5.11 ns at ss, 3.01 ns at tt, 1.95 ns at ff
+     - 5.22 ns at ss, 3.01 ns at tt, 1.94 ns at ff
    * - Comparator kickback, decision.kick_mv
      - printed with the decision bench
      - none of its own
-     - 0.141 mV at ff (0.044 LSB)
+     - 0.192 mV at ff (0.060 LSB)
    * - Offset sigma with small_input_pair
      - ``sar_core:faults:small_input_pair``
      - must exceed 2.0 mV
-     - 3.04 mV, caught
+     - 2.32 mV, caught
    * - Repeat search of one draw
      - repeat-search test of the offset bench
      - set by the test

@@ -14,7 +14,7 @@ The sizes and the reason for each are in `src/seacdac/comparator.py`, and `seacd
 | clk | input | high to decide, low to precharge the latch |
 | outp, outn | output | outp high when inp is above inn, held while clk is low |
 
-Each NAND gate has the latch output on the NMOS next to `vss` and the cross-coupled output on the NMOS next to its own output. In the other order the NMOS that a latch node drives has its channel formed or not depending on the held state, and the latch takes the previous decision as hysteresis. For the mismatch draw of seed 1 at tt the offset bench measures 1.29 mV of hysteresis in the other order and 0.05 mV in this one (`tests/test_comparator.py`). Over the 40 samples below it stays between 0.01 mV and 0.06 mV.
+Each NAND gate has the latch output on the NMOS next to `vss` and the cross-coupled output on the NMOS next to its own output. In the other order the NMOS that a latch node drives has its channel formed or not depending on the held state, and the latch takes the previous decision as hysteresis. For the mismatch draw of seed 1 at tt the offset bench measures over 0.5 mV of hysteresis in the other order and under 0.1 mV in this one (`tests/test_comparator.py`). Over the 40 samples below its magnitude stays under 0.03 mV.
 
 ## Results on the schematic
 
@@ -28,7 +28,7 @@ The decision bench gives these figures, from `signoff sim signoff/sar_core.toml 
 
 The model's vdsat is 42 mV to 71 mV for the input pair and 98 mV to 168 mV for the cascodes over the three corners, and `tests/test_comparator.py` holds each vds at least 100 mV above it.
 
-Over 40 mismatch samples at tt, `signoff sim -j 3 signoff/sar_core.toml offset --schematic --corner tt --samples 40` gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
+Over 40 mismatch samples at tt, `signoff sim -j 6 signoff/sar_core.toml offset --schematic --corner tt --samples 40` gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
 
 ## Offset against a hand estimate
 
@@ -53,24 +53,26 @@ Both outer halves of an ABBA row are on the p side, so a stub that runs beside t
 
 ## Results after extraction
 
-These figures come from `signoff sim` on the comparator that Magic extracted with its wiring capacitance.
+These figures come from the sign-off run inside `.ci/run` at commit 19136de, on the comparator that Magic extracted with its wiring capacitance.
 
-| Figure | Value | Run |
-|---|---|---|
-| Size | 49.63 um by 64.65 um, 3,247 um2 | `signoff run signoff/sar_core.toml --only drc,lvs,pex,lef -v` |
-| Offset and hysteresis at tt, extracted | 0.146 mV and 0.012 mV | `signoff sim -j 3 signoff/sar_core.toml offset --corner tt --samples 0` |
-| Offset and hysteresis at tt, schematic | 0 mV and -0.012 mV | the same with `--schematic` |
-| Offset over 100 samples at tt, extracted | sigma 1.50 mV, mean -0.01 mV | the same with `--samples 100` |
+| Figure | tt, 3.3 V, 27 C | ss, 3.0 V, 125 C | ff, 3.6 V, -40 C | Limit |
+|---|---|---|---|---|
+| Decision at 1 mV (ns) | 3.01 | 5.22 | 1.94 | 20 |
+| Kickback on 9.9 pF (mV) | 0.158 | 0.129 | 0.192 | |
+| Gain | 6.19 | 5.67 | 6.52 | |
 
-The extracted netlist holds the devices in another order than the schematic, so its samples are other draws than the schematic's.
+| Figure | Value |
+|---|---|
+| Offset sigma, 40 samples at tt | 1.70 mV (limit 2.0 mV) |
+| Mean offset, 40 samples at tt | +0.13 mV |
+| Largest hysteresis of a sample | 0.024 mV |
+| Offset sigma with the planted small_input_pair fault | 2.32 mV |
+| Area | 49.63 um x 64.65 um = 3,247 um2 |
+| Wiring capacitance | 531 fF |
 
-| Corner | Decision at 1 mV (ns) | Kickback on 9.9 pF (mV) |
-|---|---|---|
-| tt, 3.3 V, 27 C | 3.01 | 0.158 |
-| ss, 3.0 V, 125 C | 5.22 | 0.129 |
-| ff, 3.6 V, -40 C | 1.94 | 0.192 |
+The 40 samples of the extracted netlist are other draws than the schematic's, because the extracted netlist holds the devices in another order. Over 100 samples (`signoff sim -j 7 signoff/sar_core.toml offset --corner tt --samples 100`, at the same commit) the sigma is 1.50 mV, so the 40-sample figure lies high within its standard error of about 11 %. Without mismatch the extracted comparator has an offset of 0.146 mV and a hysteresis of 0.012 mV (`--samples 0`), where the schematic has 0 mV and -0.012 mV.
 
-The decision bench gives these, from `signoff sim -j 3 signoff/sar_core.toml decision --corner tt,ss_3v0_125c,ff_3v6_m40c`. The largest kickback, 0.192 mV at ff, is 0.060 LSB of 3.22 mV. That is over the plan's budget of 0.05 LSB and well under the limit of 0.25 LSB for the whole block. The area is 247 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
+The largest kickback, 0.192 mV at ff, is 0.060 LSB of 3.22 mV. That is over the plan's budget of 0.05 LSB and well under the limit of 0.25 LSB for the whole block. The area is 247 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
 
 ## Benches
 
