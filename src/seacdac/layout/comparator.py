@@ -3,7 +3,7 @@
 Rows, bottom to top: the input pair ABBA in its own p-tap ring; the bias and cascode devices in two
 rings beside the latch input pair ABBA in its own; the latch cross-coupled pair ABBA in its own ring
 beside the tails and the NAND gates' NMOS; all PMOS in one n-well row, in n-tap rings. The layout is
-a mirror image in nets as well as in shapes, so that the extracted comparator has no systematic offset.
+a mirror image in nets as well as in shapes, so that the wiring adds little systematic offset.
 """
 
 import re
@@ -75,8 +75,8 @@ ROWS = [
 
 
 # Track rows: (ring, its edge or middle, the grid row from there to start at, nets upward). A track
-# row is on the grid at or above the edge, and a middle row is centred on the ring. "" leaves a row empty, "shield" is a track of the ring's supply,
-# and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
+# row is on the grid at or above the edge, and a middle row is centred on the ring. "" leaves a row
+# empty, "shield" is a track of the ring's supply, and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
 # supply tracks, so that both of its nets see the same neighbours. Tracks between rows lie in
 # channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS). A stub that runs past
 # the end of an ABBA ring couples to the outer halves, which are all on the p side, so vcasc, which
