@@ -1,7 +1,7 @@
 """seacdac layout: write each cell's Magic Tcl and draw it in Magic.
 
-Writes build/tcl/CELL.tcl, which saves build/mag/CELL.mag with the generated device cells beside it
-and build/gds/CELL.gds. Magic is $SEACDAC_MAGIC, else magic on the PATH.
+Writes build/tcl/CELL.tcl, which saves build/mag/CELL.mag with the generated device cells beside it,
+build/gds/CELL.gds and build/lef/CELL.lef. Magic is $SEACDAC_MAGIC, else magic on the PATH.
 """
 
 import os
