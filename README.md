@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to signed-off layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. It passes DRC, LVS and extraction, and meets the offset and decision-time rows of the specification on its extracted netlist at every corner (see `doc/comparator.md`). The CDAC, the block `sar_core`, the planner and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification on its extracted netlist at every corner (see `doc/comparator.md`). The CDAC, the block `sar_core`, the planner and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
