@@ -299,7 +299,7 @@ Review of the comparator as built
 ---------------------------------
 
 A third review read the specification, the plan, and the comparator as built, and simulated the
-suspected cases on the schematic comparator. The decks are in ``doc/review/comparator/``. Each runs
+suspected cases on the schematic comparator. The decks are in ``doc/review/comparator/``, whose ``.spiceinit`` keeps ngspice to one thread. Each runs
 from that folder with ``ngspice -b DECK`` after ``make netlists``.
 
 .. list-table::

@@ -66,13 +66,17 @@ def run(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, 
     if shutil.which("ngspice") is None:
         raise RunFailed("ngspice is not on PATH")
     title, body = deck_text.split("\n", 1)
+    init = ""
     if corner_name is None:
         top = f".param vdd={vdd}\n"
     else:
         if not SPINIT.is_file():
             raise RunFailed(f"no kit at {PDK_ROOT}: {SPINIT} is missing")
         top = header(corner_name, seed, mismatch)
-        shutil.copy(SPINIT, Path(folder) / ".spiceinit")
+        init = SPINIT.read_text()
+
+    # One thread a run: OMP_NUM_THREADS does not bind ngspice, its num_threads does.
+    (Path(folder) / ".spiceinit").write_text(init + "set num_threads=1\n")
     deck = Path(folder) / "run.sp"
     deck.write_text(f"{title}\n{top}{cell_text}\n{body}")
     environment = dict(os.environ, OMP_NUM_THREADS="1")

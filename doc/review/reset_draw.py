@@ -39,8 +39,7 @@ def run(seed):
     WORK.mkdir(parents=True, exist_ok=True)
     deck = WORK / f"seed{seed}.sp"
     deck.write_text(DECK.format(count=DEVICES, seed=seed, library=library, devices=devices, prints=prints))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=WORK,
-                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+    done = subprocess.run(["ngspice", "-b", "-D", "num_threads=1", str(deck)], capture_output=True, text=True, cwd=WORK)
     values = [float(v) for v in re.findall(r"^gate \d+ (\S+)", done.stdout, re.M)]
     if done.returncode != 0 or len(values) != 3 * DEVICES:
         sys.exit(f"ngspice failed on {deck} (exit {done.returncode}, {len(values)} values)")
