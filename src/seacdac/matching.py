@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seacdac import netlist
+from seacdac import files, netlist
 from seacdac.errors import SeacdacError
 
 KIT = "sky130A"
@@ -146,7 +146,8 @@ def run_point(model, width, length, seed, folder, library, section=SECTION, pair
     (folder / "deck.spice").write_text(render(model, width, length, current, seed, library, section, pairs))
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # Each run is one thread, since other jobs share the machine.
+    # One thread a run, since other jobs share the machine. num_threads in .spiceinit binds
+    # ngspice itself, and OMP_NUM_THREADS the libraries it loads.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=environment,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
@@ -273,15 +274,7 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
 def write(out, work="build/match", jobs=0, **options):
     """Measure, then write the table in one step, so that a failure writes nothing."""
     table = measure(work=work, jobs=jobs, **options)
-    out = Path(out)
-    partial = out.with_name(out.name + ".partial")
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        partial.write_text(json.dumps(table, indent=2) + "\n")
-        os.replace(partial, out)
-    except OSError as error:
-        partial.unlink(missing_ok=True)
-        raise SeacdacError(f"{out}: cannot write the matching data ({error.strerror})") from None
+    files.replace(out, json.dumps(table, indent=2) + "\n", "matching data")
     return table
 
 

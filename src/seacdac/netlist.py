@@ -1,11 +1,11 @@
 """Rendering the cell templates into SPICE netlists."""
 
-import os
 from pathlib import Path
 
 import jinja2
 
 from seacdac import design as design_file
+from seacdac import files
 from seacdac.errors import SeacdacError
 
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
@@ -49,11 +49,6 @@ def build(design_path, cells, folder):
 def write(cells, design, folder):
     """Render every cell first, then write them, so that a failure writes nothing."""
     texts = {cell: render(cell, design) for cell in cells}
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for cell, text in texts.items():
-        path = folder / f"{cell}.spice"
-        partial = path.with_suffix(".spice.partial")
-        partial.write_text(text)
-        os.replace(partial, path)
-    return [folder / f"{cell}.spice" for cell in cells]
+        files.replace(Path(folder) / f"{cell}.spice", text, "netlist")
+    return [Path(folder) / f"{cell}.spice" for cell in cells]

@@ -7,10 +7,10 @@ the design file that the templates and the layout read.
 
 import json
 import math
-import os
 from pathlib import Path
 
 from seacdac import design as design_file
+from seacdac import files
 from seacdac.comparator import DEVICES, IBIAS_UA
 from seacdac.errors import SeacdacError
 
@@ -102,12 +102,5 @@ def to_toml(table, matching_path="data/matching.json"):
 def write(matching_path, design_path):
     """Size the design, then write the file in one step, so that a failure writes nothing."""
     table = design(read_matching(matching_path))
-    design_path = Path(design_path)
-    partial = design_path.with_name(design_path.name + ".partial")
-    try:
-        partial.write_text(to_toml(table, matching_path))
-        os.replace(partial, design_path)
-    except OSError as error:
-        partial.unlink(missing_ok=True)
-        raise SeacdacError(f"{design_path}: cannot write the design file ({error.strerror})") from None
+    files.replace(design_path, to_toml(table, matching_path), "design file")
     return table

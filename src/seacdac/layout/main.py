@@ -4,11 +4,11 @@ Writes build/tcl/CELL.tcl, which saves build/mag/CELL.mag with the generated dev
 build/gds/CELL.gds and build/lef/CELL.lef. Magic is $SEACDAC_MAGIC, else magic on the PATH.
 """
 
-import os
 import sys
 from pathlib import Path
 
 from seacdac import design as designs
+from seacdac import files
 from seacdac.errors import SeacdacError
 from seacdac.layout import comparator, magic
 
@@ -42,12 +42,9 @@ def main(arguments, executable=None):
     out = Path(arguments.out)
     texts = {cell: script(cell, table, out) for cell in cells}
     program = magic.executable(executable or getattr(arguments, "magic", None))
-    (out / "tcl").mkdir(parents=True, exist_ok=True)
     for cell, (text, drawing) in texts.items():
         path = out / "tcl" / f"{cell}.tcl"
-        partial = path.with_suffix(".tcl.partial")
-        partial.write_text(text)
-        os.replace(partial, path)
+        files.replace(path, text, "Magic script")
         lef = out / "lef" / f"{cell}.lef"
         lef.unlink(missing_ok=True)
         drc, why, seconds = magic.run(program, path, path.with_suffix(".log"), out / "gds" / f"{cell}.gds")

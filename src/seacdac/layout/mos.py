@@ -13,6 +13,7 @@ Straps, all in the device's own footprint:
 
 from dataclasses import dataclass, field
 
+from seacdac.design import MINIMUM_FINGER_UM, MODELS
 from seacdac.errors import SeacdacError
 from seacdac.layout.geometry import Rect, nm, snap
 
@@ -138,12 +139,12 @@ def finger_width(name, size):
     halves = 2 if size["matched"] else 1
     exact = size["w"] / size["nf"] / halves
     w = on_grid(name, "a finger", exact)
-    if w < 420:
-        raise SeacdacError(f"{name}: a finger of {exact:g} um is narrower than the 0.42 um of {size['model']}")
+    if w < MINIMUM_FINGER_UM * 1000:
+        raise SeacdacError(f"{name}: a finger of {exact:g} um is narrower than the {MINIMUM_FINGER_UM:g} um of {size['model']}")
     return w
 
 
 def from_design(name, size, nets):
-    if size["model"] not in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+    if size["model"] not in MODELS:
         raise SeacdacError(f"{name}: no generator for model {size['model']}")
     return Mos(name, size["model"], finger_width(name, size), on_grid(name, "l", size["l"]), int(size["nf"]), dict(nets))

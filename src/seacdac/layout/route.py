@@ -156,9 +156,6 @@ class Router:
             groups[(link, pin.terminal) if link else key].append((pin, mirror))
         return sorted(groups.values(), key=lambda group: (len(_columns(group[0][0])), group[0][0].net))
 
-    def _target(self, pin, main):
-        return main[pin.net].y
-
     def _place(self, group, main):
         first = group[0][0]
         centre_of = lambda pin: (pin.x0 + pin.x1) // 2

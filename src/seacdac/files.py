@@ -1,0 +1,22 @@
+"""Writing a generated file in one step."""
+
+import os
+from pathlib import Path
+
+from seacdac.errors import SeacdacError
+
+
+def replace(path, text, what):
+    """Write text beside path, then move it over path, so that a failure leaves the old file or none."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial.write_text(text)
+        os.replace(partial, path)
+    except OSError as error:
+        try:
+            partial.unlink(missing_ok=True)
+        except OSError:
+            pass
+        raise SeacdacError(f"{path}: cannot write the {what} ({error.strerror})") from None

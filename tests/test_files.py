@@ -1,0 +1,20 @@
+import pytest
+
+from seacdac import files
+from seacdac.errors import SeacdacError
+
+
+def test_replace_writes_the_new_text_and_no_partial(tmp_path):
+    path = tmp_path / "sub" / "out.txt"
+    files.replace(path, "old", "file")
+    files.replace(path, "new", "file")
+    assert path.read_text() == "new"
+    assert [p.name for p in path.parent.iterdir()] == ["out.txt"]
+
+
+def test_replace_under_a_file_fails_and_keeps_nothing(tmp_path):
+    blocker = tmp_path / "blocker"
+    blocker.write_text("")
+    with pytest.raises(SeacdacError, match="cannot write the design file"):
+        files.replace(blocker / "sar10.toml", "text", "design file")
+    assert [p.name for p in tmp_path.iterdir()] == ["blocker"]
