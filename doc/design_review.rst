@@ -99,7 +99,9 @@ Second review
 -------------
 
 A second review of the plan raised four cases. Each is worked below with the shortest calculation or
-simulation that shows whether it holds. Case 1 does not hold for ngspice 45, and the offset bench avoids
+simulation that shows whether it holds. The outputs of cases 2 and 4 were made at commit 816d528,
+that of case 1 at commit 1422761 and that of case 3 at commit d04332d. Case 1 does not hold for
+ngspice 45, and the offset bench avoids
 its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
 
 .. list-table::
@@ -136,7 +138,7 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - Each weight of 32 and above is measured near vcm, raised while measured smaller capacitors of
        nearly equal total are lowered, plus the small residual step.
      - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``sar_core:spec:no_missing_codes``.
-     - 512 reads 2.9 LSB low
+     - 512 reads 2.8 LSB low
    * - 4
      - Nominal r_k is 0 for the five smallest steps, so judging each draw by r_k >= 0 rejects nearly
        every draw.
@@ -220,21 +222,21 @@ checks that charge with a 10 us ramp of inn. One LSB of charge is the unit of 9.
 
 ``make netlists PYTHON=.venv/bin/python && .venv/bin/python doc/review/input_charge.py``::
 
-   capacitance at vcm 158.0 fF, lowest 109.0 fF, at vcm + 1.62 V 249.7 fF
-   charge over 1.62 V: 348.0 fC from the sweep, 348.0 fC from the ramp, 256.0 fC small-signal, excess +2.93 LSB
+   capacitance at vcm 160.6 fF, lowest 107.8 fF, at vcm + 1.62 V 249.6 fF
+   charge over 1.62 V: 346.4 fC from the sweep, 346.4 fC from the ramp, 260.1 fC small-signal, excess +2.75 LSB
    one LSB of charge 31.41 fC
    weight alone  top-plate step (V)  excess charge (LSB)
-            512               1.625  +2.94
-            256               0.812  +0.62
-            128               0.406  -0.33
-             64               0.203  -0.24
+            512               1.625  +2.76
+            256               0.812  +0.50
+            128               0.406  -0.39
+             64               0.203  -0.25
              32               0.102  -0.09
              16               0.051  -0.02
 
 The case holds for this pair. As inn rises, the tail node climbs to the drain that the cascode holds
 still, the inn device goes into deep triode, and its gate sees the whole channel. The capacitance
-grows from 158 fF to 250 fF. The excess charge comes out of the 512's step, so the
-512 measured alone reads 2.9 LSB low, while in a conversion it acts at its full weight because the top
+grows from 161 fF to 250 fF. The excess charge comes out of the 512's step, so the
+512 measured alone reads 2.8 LSB low, while in a conversion it acts at its full weight because the top
 plate balances at vcm. Credited at the low value, it would put a 3 LSB step back at code 512, past the
 1 LSB limit of range_codes. Measured near vcm, every residual step stays within 16 LSB, where the
 error is 0.02 LSB. The junctions of the top-plate switch add nonlinear charge of the same kind, and the
@@ -299,7 +301,9 @@ Review of the comparator as built
 ---------------------------------
 
 A third review read the specification, the plan, and the comparator as built, and simulated the
-suspected cases on the schematic comparator. The decks are in ``doc/review/comparator/``, whose ``.spiceinit`` keeps ngspice to one thread. Each runs
+suspected cases on the schematic comparator of commit 31d548e, whose netlist later commits leave
+unchanged. The decks are in ``doc/review/comparator/``, whose ``.spiceinit`` keeps ngspice to one
+thread. Each runs
 from that folder with ``ngspice -b DECK`` after ``make netlists``.
 
 .. list-table::

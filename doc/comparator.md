@@ -18,7 +18,7 @@ Each NAND gate has the latch output on the NMOS next to `vss` and the cross-coup
 
 ## Results on the schematic
 
-The decision bench gives these figures, from `signoff sim signoff/sar_core.toml decision --schematic --corner CORNER`.
+The decision bench gives these figures, from `signoff sim signoff/sar_core.toml decision --schematic --corner CORNER` at commit 01b7309. Later commits leave the netlist and this bench unchanged.
 
 | Corner | Decision at 1 mV (ns) | Kickback (mV) | Kickback (LSB of 3.22 mV) | Gain | Pair vds (mV) | Cascode vds (mV) |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The decision bench gives these figures, from `signoff sim signoff/sar_core.toml 
 
 The model's vdsat is 42 mV to 71 mV for the input pair and 98 mV to 168 mV for the cascodes over the three corners, and `tests/test_comparator.py` holds each vds at least 100 mV above it.
 
-Over 40 mismatch samples at tt, `signoff sim -j 6 signoff/sar_core.toml offset --schematic --corner tt --samples 40` gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
+Over 40 mismatch samples at tt, `signoff sim -j 6 signoff/sar_core.toml offset --schematic --corner tt --samples 40` at commit 19136de gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
 
 ## Offset against a hand estimate
 
