@@ -25,6 +25,10 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.
 {{ fet("load_p", "pre_n", "pre_n", "vdd", "load") | trim }}
 {{ fet("load_n", "pre_p", "pre_p", "vdd", "load") | trim }}
 
+* bleed currents that keep each cascode and load on when its input device is cut off
+{{ fet("bleed_p", "drain_p", "ibias", "vss", "bleed") | trim }}
+{{ fet("bleed_n", "drain_n", "ibias", "vss", "bleed") | trim }}
+
 * StrongARM latch
 {{ fet("latch_tail", "latch_s", "clk", "vss", "latch_tail") | trim }}
 {{ fet("latch_input_p", "latch_xp", "pre_p", "latch_s", "latch_input") | trim }}

@@ -19,6 +19,10 @@ DEVICES = {
     "tail": {"model": "nfet_g5v0d10v5", "w": 8.0, "l": 2.0, "nf": 2, "matched": False},
     # Diode that takes the ibias current.
     "bias": {"model": "nfet_g5v0d10v5", "w": 2.0, "l": 2.0, "nf": 1, "matched": False},
+    # Half of ibias into each input drain, so that a side whose input device is cut off by a
+    # top plate near a rail keeps its cascode and load on and recovers within 100 ns at ss.
+    # Long, so that its current mismatch adds under 0.15 mV of offset.
+    "bleed": {"model": "nfet_g5v0d10v5", "w": 4.0, "l": 8.0, "nf": 1, "matched": False},
     # Mirrors ibias one to one into the cascode diode.
     "cascode_sink": {"model": "nfet_g5v0d10v5", "w": 2.0, "l": 2.0, "nf": 1, "matched": False},
     # Wide for a Vgs near one threshold, and 160 um2 of gate that holds vcasc against the latch's kick.
@@ -39,5 +43,5 @@ DEVICES = {
 }
 
 # Current into the ibias pin, in uA. With the tail and the cascode sink the preamplifier
-# draws 15 uA, the plan's budget.
+# draws 15 uA, the plan's budget, and the two bleed devices 2.5 uA more.
 IBIAS_UA = 2.5
