@@ -1,11 +1,12 @@
-"""Tests of the offset and decision benches.
+"""Tests of the offset, decision and recovery benches.
 
 Most cases run the decks on stand-in comparators built from ideal elements, whose
-offset, delays and kickback are known, so they take a second each. One case runs the
+offset, delays, kickback and memory are known, so they take a second each. One case runs the
 offset search twice on the schematic with the kit's mismatch, to show that a run keeps
 one mismatch draw across its search steps.
 """
 
+import math
 import re
 import tomllib
 
@@ -16,10 +17,18 @@ from seacdac import design, netlist
 
 OFFSET = (ROOT / "benches" / "offset.sp").read_text()
 DECISION = (ROOT / "benches" / "decision.sp").read_text()
+RECOVERY = (ROOT / "benches" / "recovery.sp").read_text()
+
+MEMORY_TAU_NS = 30.0
 
 
-def stand_in(offset_mv=0.0, rise_ns=1.0, fall_ns=1.0, kick_rise_mv=0.0, kick_fall_mv=0.0, decides=True, gain=4.0):
-    """A comparator of ideal elements: it samples inp - inn on the rising clock edge."""
+def stand_in(offset_mv=0.0, rise_ns=1.0, fall_ns=1.0, kick_rise_mv=0.0, kick_fall_mv=0.0, decides=True, gain=4.0,
+             memory_low=0.0, memory_high=0.0):
+    """A comparator of ideal elements: it samples inp - inn on the rising clock edge.
+
+    With memory, its threshold moves by memory_low or memory_high times m, the difference
+    inn - inp passed through a first-order lag of MEMORY_TAU_NS, for m below or above zero.
+    """
     # outp rises after rise_ns and falls after fall_ns: an AND of the two delayed
     # copies takes the later edge, an OR the earlier one.
     later_rises = rise_ns >= fall_ns
@@ -40,7 +49,11 @@ Epre_n pre_n vss vol = {{v(vdd)/2 - {gain / 2}*(v(inp) - v(inn))}}
 Vtail tail vss 0.7
 Vdrain drain_p tail 0.3
 Eclock_low clock_low vss vdd clk 1
-Edifference difference vss vol = {{1000*(v(inp) - v(inn) - {offset_mv * 1e-3})}}
+Ememory_in memory_in vss inn inp 1
+Rmemory memory_in memory 1k
+Cmemory memory vss {MEMORY_TAU_NS}p
+Bshift shift vss v = {memory_low}*min(v(memory), 0) + {memory_high}*max(v(memory), 0)
+Edifference difference vss vol = {{1000*(v(inp) - v(inn) - {offset_mv * 1e-3} - v(shift))}}
 Ssample difference held clock_low vss switch
 Cheld held vss 1p
 Bdecision decision vss v = v(held) > 0 ? v(vdd) : 0
@@ -143,6 +156,8 @@ def test_gain_and_operating_point(tmp_path):
     figures = run(DECISION, stand_in(gain=4.0), tmp_path)
     assert values(figures, "gain") == [pytest.approx(4.0, rel=1e-3)]
     assert values(figures, "vds_pair_mv") == [pytest.approx(300.0, rel=1e-3)]
+    # the stand-in draws only its ibias from vdd
+    assert values(figures, "static_ua") == [pytest.approx(2.5, rel=1e-3)]
 
 
 def test_decision_without_preamplifier_nodes_fails(tmp_path):
@@ -151,9 +166,106 @@ def test_decision_without_preamplifier_nodes_fails(tmp_path):
         run(DECISION, cell, tmp_path)
 
 
-# both benches bias the comparator as the design does
+@pytest.mark.parametrize("memory_low, memory_high", [(0.01, 0.01), (0.0, 0.0)])
+def test_decision_after_excursion_within_memory(tmp_path, memory_low, memory_high):
+    """A threshold still 0.58 mV off 100 ns after the return leaves 1 mV decisions right."""
+    figures = run(DECISION, stand_in(memory_low=memory_low, memory_high=memory_high), tmp_path)
+    assert values(figures, "tdec_after_excursion_ns") == [pytest.approx(1.0, abs=0.05)]
+    assert values(figures, "tdec_ns") == [pytest.approx(1.0, abs=0.05)]
 
-@pytest.mark.parametrize("deck", [OFFSET, DECISION])
+
+@pytest.mark.parametrize("memory_low, memory_high", [(0.02, 0.0), (0.0, 0.02)])
+def test_decision_after_excursion_past_memory_fails(tmp_path, memory_low, memory_high):
+    """1.16 mV of memory after either excursion turns a 1 mV decision the wrong way."""
+    with pytest.raises(RunFailed):
+        run(DECISION, stand_in(memory_low=memory_low, memory_high=memory_high), tmp_path)
+
+
+# recovery bench
+
+LSB_MV = 1000 * 3.3 / 1024
+
+
+def expected_trip_mv(offset_mv, memory_low, memory_high, level=None, delay_ns=100.0, vdd=3.3):
+    """The stand-in's trip point in x, by bisection on its threshold condition."""
+    vcm = vdd / 2
+    # the step's midpoint is at 200.5 ns and the clock crosses vdd/2 0.1 ns after its edge
+    decay = math.exp(-(delay_ns - 0.4) / MEMORY_TAU_NS)
+
+    def margin(x):
+        memory = x if level is None else x + (level - vcm - x) * decay
+        shift = memory_low * min(memory, 0) + memory_high * max(memory, 0)
+        return -x - offset_mv * 1e-3 - shift
+
+    low, high = -0.5, 0.5
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if margin(middle) > 0 else (low, middle)
+    return 1000 * (low + high) / 2
+
+
+def expected_shifts(offset_mv, memory_low, memory_high, vdd=3.3):
+    static = expected_trip_mv(offset_mv, memory_low, memory_high, vdd=vdd)
+    shifts = {}
+    for side, level in (("low", 0.05), ("high", vdd - 0.05)):
+        for delay in (100, 75, 50):
+            shifts[f"{side}_{delay}_mv"] = expected_trip_mv(offset_mv, memory_low, memory_high, level, delay, vdd) - static
+    return static, shifts
+
+
+def test_recovery_shifts_follow_memory(tmp_path):
+    figures = run(RECOVERY, stand_in(offset_mv=1.0, memory_low=0.05, memory_high=0.05), tmp_path)
+    static, shifts = expected_shifts(1.0, 0.05, 0.05)
+    assert values(figures, "static_mv") == [pytest.approx(static, abs=0.025)]
+    for name, shift in shifts.items():
+        assert values(figures, name) == [pytest.approx(shift, rel=0.03, abs=0.05)], name
+    assert shifts["low_100_mv"] > 2.0
+    assert shifts["high_100_mv"] < -2.0
+
+
+@pytest.mark.parametrize("memory_low, memory_high", [(0.05, 0.02), (0.02, 0.05)])
+def test_recovery_takes_larger_side(tmp_path, memory_low, memory_high):
+    figures = run(RECOVERY, stand_in(memory_low=memory_low, memory_high=memory_high), tmp_path)
+    _, shifts = expected_shifts(0.0, memory_low, memory_high)
+    worst = max(abs(shifts["low_100_mv"]), abs(shifts["high_100_mv"]))
+    assert values(figures, "recovery_lsb") == [pytest.approx(worst / LSB_MV, rel=0.03)]
+
+
+@pytest.mark.parametrize("offset_mv", [-2.0, 199.0, -199.0])
+def test_recovery_without_memory(tmp_path, offset_mv):
+    figures = run(RECOVERY, stand_in(offset_mv=offset_mv), tmp_path)
+    assert values(figures, "static_mv") == [pytest.approx(-offset_mv, abs=0.025)]
+    for side in ("low", "high"):
+        for delay in (100, 75, 50):
+            assert values(figures, f"{side}_{delay}_mv") == [pytest.approx(0.0, abs=0.05)]
+    assert values(figures, "recovery_lsb")[0] < 0.05 / LSB_MV
+
+
+@pytest.mark.parametrize("offset_mv", [201.0, -201.0])
+def test_recovery_outside_range_fails(tmp_path, offset_mv):
+    with pytest.raises(RunFailed, match="outside the search range"):
+        run(RECOVERY, stand_in(offset_mv=offset_mv), tmp_path)
+
+
+def test_recovery_memory_outside_range_fails(tmp_path):
+    """A trip point 232 mV off at 50 ns is outside the search and voids the run."""
+    with pytest.raises(RunFailed, match="outside the search range"):
+        run(RECOVERY, stand_in(memory_low=2.0, memory_high=2.0), tmp_path)
+
+
+def test_recovery_undecided_fails(tmp_path):
+    with pytest.raises(RunFailed, match="did not decide"):
+        run(RECOVERY, stand_in(decides=False), tmp_path)
+
+
+def test_recovery_without_cell_fails(tmp_path):
+    with pytest.raises(RunFailed):
+        run(RECOVERY, "* no comparator here\n", tmp_path)
+
+
+# the benches bias the comparator as the design does
+
+@pytest.mark.parametrize("deck", [OFFSET, DECISION, RECOVERY])
 def test_bench_bias_matches_design(deck):
     table = tomllib.loads((ROOT / "design" / "sar10.toml").read_text())
     currents = re.findall(r"^Ibias\w* vdd \w+ ([0-9.]+)u$", deck, re.M)

@@ -64,8 +64,8 @@ def bias_deck(devices):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_pair_and_cascode_saturated(tmp_path, cell, corner):
-    devices = ["input_pa", "input_pb", "input_na", "input_nb", "cascode_p", "cascode_n"]
+def test_pair_cascode_and_bleed_saturated(tmp_path, cell, corner):
+    devices = ["input_pa", "input_pb", "input_na", "input_nb", "cascode_p", "cascode_n", "bleed_p", "bleed_n"]
     figures = run(bias_deck(devices), cell, tmp_path, corner_name=corner)
     for device in devices:
         vds = values(figures, f"{device}_vds")

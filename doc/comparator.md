@@ -4,6 +4,8 @@
 
 The comparator is a cascoded preamplifier in front of a StrongARM latch, with an SR latch of two NAND gates that holds the decision for the register. The NMOS input pair draws a 10 uA tail mirrored from `ibias`. An NMOS cascode on each input drain takes its gate `vcasc` from a wide PMOS diode fed by a 2.5 uA sink, so `vcasc` sits about one PMOS threshold below `vdd`. Diode-connected PMOS loads set a gain of 5.4 to 6.4. With the bias branch the preamplifier draws 15 uA.
 
+A long NMOS on each input drain sinks a bleed current of half of `ibias`. When the top plate sits near a rail, one input device cuts off. Without the bleed its cascode and diode load would carry no current, and the load's drain would float up by more than a volt and take over 100 ns to come back. With the bleed both stay on, so the preamplifier output moves a few hundred millivolts and returns within the time the cycle leaves it. The bleed adds 2.5 uA, and its current mismatch adds under 0.15 mV of offset.
+
 The sizes and the reason for each are in `src/seacdac/comparator.py`, and `seacdac size` writes them with the input pair into `design/sar10.toml`.
 
 | Port | Direction | Description |
@@ -78,7 +80,11 @@ The largest kickback, 0.192 mV at ff, is 0.060 LSB of 3.22 mV. That is over the 
 
 `benches/offset.sp` finds the trip point by bisection over ±25 mV to 0.025 mV, once after each held state of the SR latch, and prints their mean as `vos_mv` and half their difference as `hysteresis_mv`. At the start of each step two bench sources pull `outp` and `outn` to the chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and reruns a 71 ns transient without `reset`, so a run keeps one mismatch draw. With `searches` set to 2 the run repeats the whole search. For seed 1 both searches give the same offset, and seed 2 gives another (`tests/test_benches.py`). A run stops with an error when the offset lies outside the range or an output does not settle.
 
-`benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, with 10 fF on each output, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
+`benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
+
+`benches/recovery.sp` holds `inn` at 0.05 V or at vdd - 0.05 V from the operating point on, clocks one decision during that excursion, and steps `inn` in 1 ns to vcm plus a residual. A bisection over ±200 mV to 0.025 mV finds the trip point at a clock edge 100 ns, 75 ns or 50 ns after the step, and the bench prints each trip point's shift from the trip point without an excursion. `recovery_lsb` is the larger shift at 100 ns in LSB of vdd/1024, which the row `recovery` of `signoff/sar_core.toml` holds under 0.25 LSB. `tests/test_benches.py` runs the bench on a stand-in whose threshold follows the input through a 30 ns lag and compares each shift with the stand-in's calculated trip point.
+
+The decision bench also sends `inn` of its first comparator to 0.05 V for two cycles and brings it back 100 ns before a clock edge with an overdrive of -1 mV, then does the same from vdd - 0.05 V with +1 mV. Each of those decisions goes against the excursion, so a comparator that has not recovered decides the wrong way and the run stops. `tdec_ns` is the slowest of all six decisions, with 100 fF on each output, and the bench prints the static current of one comparator with its `ibias` as `static_ua`.
 
 | Bench | Time of one run |
 |---|---|
