@@ -4,7 +4,7 @@ SEACDAC = PYTHONPATH=src $(PYTHON) -m seacdac
 DESIGN ?= design/sar10.toml
 CELLS = comparator
 
-.PHONY: all setup match size netlists layout test signoff check clean
+.PHONY: all setup match size netlists layout plots test signoff check clean
 
 all: match size netlists layout
 
@@ -22,6 +22,10 @@ netlists:
 
 layout: netlists
 	$(SEACDAC) layout --design $(DESIGN) $(CELLS)
+
+# The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
+plots:
+	$(SEACDAC) plot
 
 test:
 	PYTHONPATH=src $(PYTHON) -m pytest -q

@@ -1,5 +1,7 @@
 import json
 import math
+import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -38,6 +40,34 @@ def test_fit_recovers_an_exact_law():
     assert result["avt_mv_um"] == pytest.approx(11.6)
     assert result["residual_rms"] == pytest.approx(0, abs=1e-12)
     assert result["count_error_mv_um"] == pytest.approx(11.6 / math.sqrt(2 * 3 * 499))
+    assert result["fit_error_mv_um"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fit_of_drawn_pairs_finds_the_coefficient_and_not_twice_it():
+    """Pairs drawn with a known coefficient, and the fit within four count errors of it."""
+    generator = np.random.default_rng(7)
+    known = 11.6
+    points = []
+    for width, length in ((1, 0.5), (2, 1), (8, 1), (16, 2), (80, 1)):
+        differences = generator.normal(0, known / math.sqrt(width * length), 500)
+        points.append(point(width, length, float(np.std(differences, ddof=1))))
+    result = matching.fit(points)
+    error = result["count_error_mv_um"]
+    assert 4 * error < 0.5 * known
+    assert abs(result["avt_mv_um"] - known) < 4 * error
+    assert not abs(2 * result["avt_mv_um"] - known) < 4 * error
+    assert not abs(result["avt_mv_um"] / 2 - known) < 4 * error
+    assert 0 < result["fit_error_mv_um"] < 4 * error
+
+
+def test_fit_error_follows_the_scatter_of_the_products():
+    points = scaled([10.6, 10.0, 9.7])
+    points[0]["pairs"] = 1001
+    weights = np.array([1000, 499, 499])
+    products = np.array([10.6, 10.0, 9.7])
+    avt = np.sum(weights * products) / np.sum(weights)
+    expected = math.sqrt(np.sum(weights * (products - avt) ** 2) / (2 * np.sum(weights)))
+    assert matching.fit(points)["fit_error_mv_um"] == pytest.approx(expected)
 
 
 def scaled(products):
@@ -106,11 +136,24 @@ def test_read_raw_takes_both_sides(tmp_path):
     assert list(b) == [0.76, 0.72]
 
 
+GOOD_RAW = raw_text(["0.75", "0.76", "0.74", "0.72"])
+
+
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read"),
+    ("", "not an operating-point raw file"),
     ("garbage\n", "not an operating-point raw file"),
-    (raw_text(["0.75", "0.76", "0.74"]).replace("No. Variables: 3", "No. Variables: 4"), "where the header names 4"),
-    (raw_text(["0.75", "0.76", "0.74", "oops"]), "unparsed value"),
+    (GOOD_RAW.partition("Values:")[0], "not an operating-point raw file"),
+    (GOOD_RAW.replace("No. Points: 1\n", ""), "not an operating-point raw file"),
+    (GOOD_RAW.replace("Plotname: Operating Point", "Plotname: Transient Analysis"), "not an operating-point"),
+    (raw_text(["0.75", "0.76", "0.74"]).replace("No. Variables: 3", "No. Variables: 4"),
+     "3 variables, where the header names 4"),
+    (raw_text(["0.75", "0.76", "0.74", "0.72", "0.71"]).replace("No. Variables: 5", "No. Variables: 4")
+     .replace("\t4\tv(ga2)\tvoltage\n", ""), "5 value lines, where the header names 4"),
+    (GOOD_RAW + "\t0.99\n", "5 value lines, where the header names 4"),
+    (GOOD_RAW.replace("No. Points: 1", "No. Points: 2"), "4 value lines, where the header names 8"),
+    (GOOD_RAW.replace("\tvoltage", " voltage"), "spicelib cannot read .*Invalid line in the Variables section"),
+    (raw_text(["0.75", "0.76", "0.74", "oops"]), "spicelib cannot read .*could not convert string to float: 'oops'"),
     (raw_text(["0.75", "0.76"]), "no gate voltage v\\(ga1\\)"),
     (raw_text(["0.75", "0.76", "nan", "0.72"]), "not a finite number"),
 ])
@@ -120,6 +163,45 @@ def test_read_raw_refuses_a_missing_or_garbled_file(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(SeacdacError, match=message):
         matching.read_raw(path, 2)
+
+
+def test_read_raw_refuses_a_header_that_names_more_variables_than_it_lists(tmp_path):
+    path = tmp_path / "pairs.raw"
+    path.write_text(GOOD_RAW.replace("No. Variables: 4", "No. Variables: 5") + "\t0.99\n")
+    with pytest.raises(SeacdacError, match="4 variables, where the header names 5"):
+        matching.read_raw(path, 2)
+
+
+def ngspice_raw(folder, library, ascii=True):
+    """The raw file of a run of 20 pairs of the fake kit, written as ASCII or binary."""
+    folder.mkdir()
+    deck = matching.render("fakefet", 1.0, 1.0, 1.0, 5, library, pairs=20)
+    if not ascii:
+        assert "set filetype=ascii\n" in deck
+        deck = deck.replace("set filetype=ascii\n", "")
+    (folder / "deck.spice").write_text(deck)
+    (folder / ".spiceinit").write_text(matching.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder / "pairs.raw"
+
+
+def test_spicelib_reads_ngspice_ascii_and_binary_alike(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    ascii = ngspice_raw(tmp_path / "ascii", library)
+    binary = ngspice_raw(tmp_path / "binary", library, ascii=False)
+    assert b"\nValues:\n" in ascii.read_bytes() and b"\nBinary:\n" in binary.read_bytes()
+    a_ascii, b_ascii = matching.read_raw(ascii, 20)
+    a_binary, b_binary = matching.read_raw(binary, 20)
+    assert np.ptp(a_ascii - b_ascii) > 1e-3
+    assert a_ascii == pytest.approx(a_binary, rel=1e-14) and b_ascii == pytest.approx(b_binary, rel=1e-14)
+
+
+def test_truncated_binary_raw_file_fails(tmp_path):
+    binary = ngspice_raw(tmp_path / "binary", fake_library(tmp_path, RANDOM_DEVICE), ascii=False)
+    binary.write_bytes(binary.read_bytes()[:-8])
+    with pytest.raises(SeacdacError, match="spicelib cannot read .*Not enough data in the binary section"):
+        matching.read_raw(binary, 20)
 
 
 def test_missing_kit_writes_nothing(tmp_path, monkeypatch):
@@ -168,10 +250,23 @@ def test_missing_section_is_refused(tmp_path):
 def test_ngspice_failure_writes_nothing(tmp_path):
     library = fake_library(tmp_path, BROKEN_DEVICE)
     out = tmp_path / "matching.json"
+    lines = []
     with pytest.raises(SeacdacError, match="ngspice failed on fakefet W = 1 um, L = 1 um: Undefined parameter"):
         matching.write(out, work=tmp_path / "work", jobs=1, models=("fakefet",), library=library,
-                       points=FAKE_POINTS, pairs=20)
+                       points=FAKE_POINTS, pairs=20, report=lines.append)
     assert not out.exists()
+    assert sorted(lines) == sorted(f"fakefet W = {w:g} um, L = {l:g} um: failed" for w, l in FAKE_POINTS)
+
+
+def test_ngspice_logs_stay_in_the_run_folder(tmp_path, monkeypatch):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    monkeypatch.chdir(elsewhere)
+    matching.run_point("fakefet", 1.0, 1.0, 1, tmp_path / "run", library, pairs=2)
+    assert list(elsewhere.iterdir()) == []
+    assert {"deck.log", "deck.exe.log", "pairs.raw"} <= {path.name for path in (tmp_path / "run").iterdir()}
+    assert "ngspice-45 done" in (tmp_path / "run" / "deck.log").read_text()
 
 
 def test_ngspice_unknown_device_is_an_error(tmp_path):
@@ -204,8 +299,13 @@ def test_negative_jobs_are_refused(tmp_path):
 def test_fake_kit_end_to_end(tmp_path):
     library = fake_library(tmp_path, RANDOM_DEVICE)
     out = tmp_path / "matching.json"
+    lines = []
     matching.write(out, work=tmp_path / "work", jobs=2, models=("fakefet",), library=library,
-                   points=FAKE_POINTS, pairs=300)
+                   points=FAKE_POINTS, pairs=300, report=lines.append)
+    assert len(lines) == len(FAKE_POINTS)
+    for width, length in FAKE_POINTS:
+        pattern = rf"fakefet W = {width:g} um, L = {length:g} um: 300 pairs, sigma \d+\.\d{{4}} mV, \d+\.\d s"
+        assert sum(bool(re.fullmatch(pattern, line)) for line in lines) == 1, lines
     table = json.loads(out.read_text())
     assert next(iter(table)) == "generator"
     assert table["generator"] == "seacdac match"

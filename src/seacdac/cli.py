@@ -44,6 +44,12 @@ def _symmetry(arguments):
         raise SeacdacError(f"{arguments.netlist}: the couplings of the differential pairs are asymmetric")
 
 
+def _plot(arguments):
+    from seacdac import plots
+
+    plots.main(arguments)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="seacdac", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -74,6 +80,16 @@ def parser():
     command = commands.add_parser("symmetry", help="compare the couplings of the p and n sides of an extracted netlist")
     command.add_argument("netlist")
     command.set_defaults(run=_symmetry)
+
+    command = commands.add_parser("plot", help="draw the Pelgrom fit and the histogram of the offset samples")
+    command.add_argument("plots", nargs="*", help="matching, offset or both (default: both)")
+    command.add_argument("--matching", default="data/matching.json",
+                         help="matching data from seacdac match (default: %(default)s)")
+    command.add_argument("--offset-runs", default="build/signoff/sar_core.sim.offset/spec",
+                         help="folder that 'signoff sim signoff/sar_core.toml offset --corner tt --samples 40' "
+                              "leaves, with values.csv and a folder per sample (default: %(default)s)")
+    command.add_argument("--out", default="build/plots", help="folder of the PNG files (default: %(default)s)")
+    command.set_defaults(run=_plot)
     return top
 
 

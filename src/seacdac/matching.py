@@ -10,12 +10,14 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
+from spicelib import RawRead
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from seacdac import files, netlist
 from seacdac.errors import SeacdacError
@@ -99,38 +101,72 @@ def render(model, width, length, current_ua, seed, library, section=SECTION, pai
     )
 
 
+def _check_values(path, data):
+    """Refuse an ASCII raw file whose variables or values are not as many as its header says.
+
+    spicelib 1.6.4 loops forever when anything but a blank line follows the last value that it
+    expects in an ASCII plot, and it expects one for each variable listed, whatever the count in
+    the header. So we count both before it reads the file. A binary file is left to it.
+    """
+    header, mark, values = data.decode("latin-1").partition("\nValues:\n")
+    if not mark:
+        return
+    variables = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", header)
+    listed = header.partition("\nVariables:\n")[2]
+    if not variables or not points or not listed:
+        raise SeacdacError(f"{path}: not an operating-point raw file of one point")
+
+    count = int(variables.group(1))
+    names = sum(1 for line in listed.splitlines() if line.strip())
+    if names != count:
+        raise SeacdacError(f"{path}: {names} variables, where the header names {count}")
+    expected = count * int(points.group(1))
+    found = sum(1 for line in values.splitlines() if line.strip())
+    if found != expected:
+        raise SeacdacError(f"{path}: {found} value lines, where the header names {expected}")
+
+
 def read_raw(path, pairs):
-    """Gate voltages of sides a and b of every pair from an ASCII operating-point raw file."""
+    """Gate voltages of sides a and b of every pair from an operating-point raw file of ngspice."""
     path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SeacdacError(f"{path}: cannot read the ngspice results ({error})") from None
+        data = path.read_bytes()
+    except OSError as error:
+        raise SeacdacError(f"{path}: cannot read the ngspice results ({error.strerror})") from None
+    _check_values(path, data)
 
-    header, values = text.partition("Values:")[::2]
-    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", header)
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", header)
-    if not values or not count or not points or points.group(1) != "1":
+    # spicelib raises many kinds of exception on a garbled file, so any of them is a failed read.
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+    except Exception as error:
+        reason = str(error).strip().splitlines()[0] if str(error).strip() else "no reason given"
+        raise SeacdacError(f"{path}: spicelib cannot read the ngspice results "
+                           f"({type(error).__name__}: {reason})") from None
+    if raw.get_nr_plots() != 1 or raw.get_plot_name() != "Operating Point" or raw.nPoints != 1:
         raise SeacdacError(f"{path}: not an operating-point raw file of one point")
-    names = re.findall(r"(?m)^\s+(\d+)\s+(\S+)\s+\S+\s*$", header.partition("Variables:")[2])
-    tokens = values.split()
-    if len(names) != int(count.group(1)) or len(tokens) != len(names) + 1:
-        raise SeacdacError(f"{path}: {len(names)} variables and {len(tokens) - 1} values, "
-                           f"where the header names {count.group(1)}")
-    try:
-        numbers = [float(token) for token in tokens[1:]]
-    except ValueError as error:
-        raise SeacdacError(f"{path}: unparsed value ({error})") from None
-    voltage = {name.lower(): value for (_, name), value in zip(names, numbers)}
+    names = {name.lower(): name for name in raw.get_trace_names()}
+    if len(names) != raw.nVariables:
+        raise SeacdacError(f"{path}: {len(names)} variables, where the header names {raw.nVariables}")
 
-    try:
-        a = np.array([voltage[f"v(ga{index})"] for index in range(pairs)])
-        b = np.array([voltage[f"v(gb{index})"] for index in range(pairs)])
-    except KeyError as error:
-        raise SeacdacError(f"{path}: no gate voltage {error.args[0]}") from None
+    voltages = []
+    for side in ("a", "b"):
+        wanted = [f"v(g{side}{index})" for index in range(pairs)]
+        missing = [name for name in wanted if name not in names]
+        if missing:
+            raise SeacdacError(f"{path}: no gate voltage {missing[0]}")
+        voltages.append(np.array([raw.get_wave(names[name])[0] for name in wanted], dtype=float))
+    a, b = voltages
     if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
         raise SeacdacError(f"{path}: a gate voltage is not a finite number")
     return a, b
+
+
+def _read_log(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SeacdacError(f"{path}: ngspice left no log ({error.strerror})") from None
 
 
 def run_point(model, width, length, seed, folder, library, section=SECTION, pairs=PAIRS):
@@ -146,18 +182,23 @@ def run_point(model, width, length, seed, folder, library, section=SECTION, pair
     (folder / "deck.spice").write_text(render(model, width, length, current, seed, library, section, pairs))
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # One thread a run, since other jobs share the machine. num_threads in .spiceinit binds
-    # ngspice itself, and OMP_NUM_THREADS the libraries it loads.
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
-    log = result.stderr + result.stdout
-    (folder / "ngspice.log").write_text(log)
+    # Run in a subclass of its own, since spicelib keeps the executable and the compatibility
+    # mode on the class. Its mode stays unset, so that the .spiceinit in the run folder sets it,
+    # together with the one thread a run.
+    simulator = type("Ngspice", (NGspiceSimulator,), {})
+    simulator.create_from(ngspice)
+    simulator.set_compatibility_mode(None)
+
+    # Give the deck by its absolute path, since spicelib puts the console log beside the path
+    # as given, relative to our folder and not to the run folder.
+    status = simulator.run(folder.resolve() / "deck.spice", cwd=folder, exe_log=True)
+
+    log = _read_log(folder / "deck.log") + _read_log(folder / "deck.exe.log")
     problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if result.returncode or problems:
-        reason = problems[0] if problems else f"exit status {result.returncode}"
+    if status or problems:
+        reason = problems[0] if problems else f"exit status {status}"
         raise SeacdacError(f"ngspice failed on {model} W = {width:g} um, L = {length:g} um: {reason} "
-                           f"(log in {folder / 'ngspice.log'})")
+                           f"(log in {folder / 'deck.log'})")
     a, b = read_raw(folder / "pairs.raw", pairs)
     return a - b
 
@@ -173,12 +214,18 @@ def spread(differences, where="run"):
     return float(differences.mean()), float(differences.std(ddof=1))
 
 
-def fit(points):
-    """Pelgrom coefficient of sigma = avt / sqrt(W L) over the points, with residuals.
+def _pelgrom(inverse_root, avt):
+    return avt * inverse_root
 
-    Every point has the same relative error for the same count, so avt is the
-    count-weighted mean of sigma * sqrt(W L), which is the least-squares fit of that
-    product to one constant. Residuals are relative to the fit.
+
+def fit(points):
+    """Pelgrom coefficient of sigma = avt / sqrt(W L) over the points, with its errors and residuals.
+
+    The standard error of each sigma is the fitted sigma over sqrt(2 (pairs - 1)). Weighting
+    by the fitted rather than the measured sigma keeps a low point from pulling the fit down,
+    and makes avt the count-weighted mean of sigma * sqrt(W L). The count error is what the
+    counts alone allow, and the fit error is scaled by the scatter of the points about the
+    fit. Residuals are relative to the fit.
     """
     if len(points) < 2:
         raise SeacdacError(f"{len(points)} points are too few for a fit with a residual")
@@ -188,13 +235,21 @@ def fit(points):
                                f"has sigma {point['sigma_mv']!r} mV of {point['pairs']} pairs")
     weights = np.array([point["pairs"] - 1 for point in points], dtype=float)
     roots = np.array([np.sqrt(point["w_um"] * point["l_um"]) for point in points])
-    sigmas = np.array([point["sigma_mv"] for point in points])
-    avt = float(np.sum(weights * sigmas * roots) / np.sum(weights))
+    sigmas = np.array([point["sigma_mv"] for point in points], dtype=float)
+
+    guess = float(sigmas[0] * roots[0])
+    (avt,), covariance = curve_fit(_pelgrom, 1 / roots, sigmas, p0=[guess],
+                                   sigma=1 / (roots * np.sqrt(weights)), absolute_sigma=False)
+    avt = float(avt)
+    if not (np.isfinite(avt) and avt > 0 and np.isfinite(covariance[0, 0])):
+        raise SeacdacError(f"the fit over {len(points)} points gave avt {avt!r} mV um")
+
     residuals = sigmas * roots / avt - 1
     largest = int(np.argmax(np.abs(residuals)))
     return {
         "avt_mv_um": avt,
         "count_error_mv_um": avt / float(np.sqrt(2 * np.sum(weights))),
+        "fit_error_mv_um": float(np.sqrt(covariance[0, 0])),
         "residuals": [float(value) for value in residuals],
         "residual_rms": float(np.sqrt(np.mean(residuals ** 2))),
         "residual_largest": float(residuals[largest]),
@@ -205,8 +260,28 @@ def _significant(value, digits=5):
     return float(f"{value:.{digits}g}")
 
 
-def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SECTION, points=POINTS, pairs=PAIRS):
-    """The matching table for every model, or SeacdacError if any run failed."""
+def _timed_point(*arguments):
+    start = time.monotonic()
+    differences = run_point(*arguments)
+    return differences, time.monotonic() - start
+
+
+def _progress(run, future, pairs):
+    model, width, length, seed, folder = run
+    where = f"{model} W = {width:g} um, L = {length:g} um"
+    if future.exception():
+        return f"{where}: failed"
+    differences, seconds = future.result()
+    sigma = np.std(differences, ddof=1) * 1e3 if differences.size > 1 else float("nan")
+    return f"{where}: {pairs} pairs, sigma {sigma:.4f} mV, {seconds:.1f} s"
+
+
+def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SECTION, points=POINTS, pairs=PAIRS,
+            report=None):
+    """The matching table for every model, or SeacdacError if any run failed.
+
+    report, if given, takes a line for each ngspice run as it finishes.
+    """
     if jobs < 0:
         raise SeacdacError(f"--jobs must be 0 or more, not {jobs}")
     library = Path(library) if library else kit_library()
@@ -221,8 +296,12 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
             folder = Path(work) / f"{model}_w{width:g}_l{length:g}"
             runs.append((model, width, length, SEED + index, folder))
     with ThreadPoolExecutor(max_workers=min(jobs or os.cpu_count() or 1, len(runs))) as pool:
-        futures = [pool.submit(run_point, model, width, length, seed, folder, library, section, pairs)
+        futures = [pool.submit(_timed_point, model, width, length, seed, folder, library, section, pairs)
                    for model, width, length, seed, folder in runs]
+        run_of = dict(zip(futures, runs))
+        for future in as_completed(futures):
+            if report:
+                report(_progress(run_of[future], future, pairs))
         errors = [future.exception() for future in futures]
     for error in errors:
         if error:
@@ -245,7 +324,7 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
         for (run_model, width, length, seed, folder), future in zip(runs, futures):
             if run_model != model:
                 continue
-            mean, sigma = spread(future.result(), f"{model} W = {width:g} um, L = {length:g} um")
+            mean, sigma = spread(future.result()[0], f"{model} W = {width:g} um, L = {length:g} um")
             entries.append({
                 "w_um": width, "l_um": length, "area_um2": width * length,
                 "current_ua": _significant(CURRENT_PER_SQUARE_UA * width / length),
@@ -264,6 +343,7 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
             "law": "sigma(Vgs difference of a pair) = pair_avt_mv_um / sqrt(W L)",
             "pair_avt_mv_um": _significant(result["avt_mv_um"]),
             "pair_avt_count_error_mv_um": _significant(result["count_error_mv_um"], 3),
+            "pair_avt_fit_error_mv_um": _significant(result["fit_error_mv_um"], 3),
             "residual_rms": _significant(result["residual_rms"], 3),
             "residual_largest": _significant(result["residual_largest"], 3),
             "points": entries,
@@ -280,13 +360,13 @@ def write(out, work="build/match", jobs=0, **options):
 
 def main(arguments):
     start = time.monotonic()
-    table = write(arguments.out, arguments.work, arguments.jobs)
+    table = write(arguments.out, arguments.work, arguments.jobs, report=lambda line: print(line, flush=True))
     for model, device in table["devices"].items():
         print(f"{model}: {'W um':>6} {'L um':>5} {'pairs':>5} {'sigma mV':>9} {'fit mV':>7} {'residual':>8}")
         for point in device["points"]:
             print(f"{'':{len(model) + 1}} {point['w_um']:6g} {point['l_um']:5g} {point['pairs']:5d} "
                   f"{point['sigma_mv']:9.4f} {point['fit_mv']:7.4f} {point['residual']:+8.3f}")
         print(f"{model}: pair Avt {device['pair_avt_mv_um']:.3f} mV um "
-              f"(count error {device['pair_avt_count_error_mv_um']:.3f}), "
+              f"(count error {device['pair_avt_count_error_mv_um']:.3f}, fit error {device['pair_avt_fit_error_mv_um']:.3f}), "
               f"residual rms {device['residual_rms']:.3f}, largest {device['residual_largest']:+.3f}")
     print(f"{arguments.out} written in {time.monotonic() - start:.1f} s")

@@ -1,0 +1,231 @@
+"""Plots of the matching fit and of the comparator's offset samples.
+
+The offset samples come from a run of signoff's offset bench. Its spec/values.csv holds only
+the sigma that signoff judged, so the samples are read from the run.log of each sample, and
+their sigma must agree with the one in values.csv.
+"""
+
+import csv
+import json
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+from matplotlib.figure import Figure
+from scipy import stats
+
+from seacdac.errors import SeacdacError
+
+OFFSET_COMMAND = "signoff sim signoff/sar_core.toml offset --corner tt --samples 40"
+OFFSET_ROW = "offset_sigma"
+OFFSET_BENCH = "offset"
+COLUMNS = ("row", "where", "value", "unit", "netlist")
+WHERE = re.compile(r"^(?P<corner>\w+), sigma of (?P<count>\d+) samples$")
+SAMPLE_LINE = re.compile(r"^vos_mv\s*=")
+SAMPLE_VALUE = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$")
+NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+
+# The run logs print six significant digits, from which signoff takes its sigma as well.
+AGREE_RELATIVE = 1e-6
+
+
+def _number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
+    if not math.isfinite(value):
+        raise SeacdacError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+def _read_run_file(path, what):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}), "
+                           f"which '{OFFSET_COMMAND}' writes") from None
+
+
+def read_matching(path):
+    try:
+        table = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise SeacdacError(f"{path}: cannot read the matching data ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise SeacdacError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    devices = table.get("devices") if isinstance(table, dict) else None
+    if not devices or not isinstance(devices, dict):
+        raise SeacdacError(f"{path}: no devices")
+
+    curves = {}
+    for model, device in devices.items():
+        where = f"{path}: {model}"
+        try:
+            avt = _number(device["pair_avt_mv_um"], f"{where} pair_avt_mv_um")
+            count_error = _number(device["pair_avt_count_error_mv_um"], f"{where} pair_avt_count_error_mv_um")
+            points = [(_number(point["area_um2"], f"{where} area_um2"),
+                       _number(point["sigma_mv"], f"{where} sigma_mv"),
+                       _number(point["sigma_count_error_mv"], f"{where} sigma_count_error_mv"))
+                      for point in device["points"]]
+        except (KeyError, TypeError) as error:
+            raise SeacdacError(f"{where}: no entry {error}") from None
+        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
+            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
+        curves[model] = {"avt": avt, "count_error": count_error, "points": np.array(points)}
+    try:
+        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves}
+    except KeyError as error:
+        raise SeacdacError(f"{path}: no entry {error}") from None
+
+
+def read_offset_samples(folder, row=OFFSET_ROW, bench=OFFSET_BENCH):
+    """Offsets in mV of every sample of one signoff run, checked against its sigma."""
+    folder = Path(folder)
+    values_path = folder / "values.csv"
+    reader = csv.DictReader(_read_run_file(values_path, "signoff values").splitlines())
+    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
+    if missing:
+        raise SeacdacError(f"{values_path}: no column {missing[0]}")
+    rows = [entry for entry in reader if entry["row"] == row]
+    if len(rows) != 1:
+        raise SeacdacError(f"{values_path}: {len(rows)} rows {row}, where one was expected")
+    entry = rows[0]
+    if None in entry.values() or None in entry:
+        raise SeacdacError(f"{values_path}: the row {row} has a wrong number of fields")
+    where = WHERE.match(entry["where"])
+    if not where:
+        raise SeacdacError(f"{values_path}: the row {row} is at {entry['where']!r}, not at a corner's sigma of samples")
+    if entry["unit"] != "mV":
+        raise SeacdacError(f"{values_path}: the row {row} is in {entry['unit']!r}, not in mV")
+    if entry["netlist"] not in NETLISTS:
+        raise SeacdacError(f"{values_path}: the row {row} is on the netlist {entry['netlist']!r}, "
+                           f"not one of {', '.join(NETLISTS)}")
+    sigma = _number(entry["value"], f"{values_path}: {row}")
+    corner, count = where["corner"], int(where["count"])
+    if count < 2:
+        raise SeacdacError(f"{values_path}: {count} samples are too few for a sigma")
+
+    runs = folder / bench
+    expected = {f"{corner}_sample_{index}" for index in range(1, count + 1)}
+    found = {path.name for path in runs.glob(f"{corner}_sample_*")}
+    if found != expected:
+        extra = sorted(found - expected)
+        lacking = sorted(expected - found, key=lambda name: int(name.rpartition("_")[2]))
+        detail = f"no folder {lacking[0]}" if lacking else f"an extra folder {extra[0]}"
+        raise SeacdacError(f"{runs}: {len(found)} sample folders for {count} samples, {detail}")
+
+    samples = []
+    for index in range(1, count + 1):
+        log = runs / f"{corner}_sample_{index}" / "run.log"
+        lines = [line for line in _read_run_file(log, "sample log").splitlines() if SAMPLE_LINE.match(line)]
+        if len(lines) != 1:
+            raise SeacdacError(f"{log}: {len(lines)} lines vos_mv, where one was expected")
+        value = SAMPLE_VALUE.match(lines[0])
+        samples.append(_number(value.group(1) if value else lines[0], f"{log}: vos_mv"))
+    samples = np.array(samples)
+
+    measured = float(np.std(samples, ddof=1))
+    if not math.isclose(measured, sigma, rel_tol=AGREE_RELATIVE):
+        raise SeacdacError(f"{folder}: the samples give sigma {measured:.6g} mV, where values.csv has {sigma:.6g} mV")
+    return {"samples": samples, "sigma_mv": sigma, "corner": corner, "netlist": NETLISTS[entry["netlist"]]}
+
+
+def _save(figure, path):
+    """Write the figure beside path, then move it over path."""
+    path = Path(path)
+    partial = path.with_name(path.name + ".partial")
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(partial, format="png", dpi=120)
+        os.replace(partial, path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise SeacdacError(f"{path}: cannot write the plot ({error.strerror})") from None
+
+
+def pelgrom(matching, out, source="data/matching.json"):
+    """sigma against 1 / sqrt(W L) with the count errors, and the fitted line, for every device."""
+    figure = Figure(figsize=(7.5, 6.5), layout="constrained")
+    top, bottom = figure.subplots(2, 1, sharex=True, height_ratios=[3, 1])
+
+    largest = 0.0
+    handles = []
+    for model, device in matching["devices"].items():
+        area, sigma, error = device["points"].T
+        inverse_root = 1 / np.sqrt(area)
+        largest = max(largest, float(inverse_root.max()))
+        points = top.errorbar(inverse_root, sigma, yerr=error, fmt="o", capsize=4,
+                              label=f"{model} in ngspice, bars of one count error")
+        line = np.linspace(0, 1.1 * inverse_root.max(), 50)
+        fitted_line, = top.plot(line, device["avt"] * line, color=points[0].get_color(), linestyle="--",
+                                label=f"fit σ = {device['avt']:.2f} mV·µm / √(W L), "
+                                      f"count error {device['count_error']:.2f}")
+        handles += [points, fitted_line]
+        for x, y, size in zip(inverse_root, sigma, area):
+            top.annotate(f"{size:g} µm²", (x, y), textcoords="offset points", xytext=(8, -12), fontsize=8)
+
+        fitted = device["avt"] * inverse_root
+        bottom.errorbar(inverse_root, 100 * (sigma / fitted - 1), yerr=100 * error / fitted, fmt="o", capsize=4,
+                        color=points[0].get_color())
+
+    top.set_xlim(0, 1.1 * largest)
+    top.set_ylim(bottom=0)
+    top.set_ylabel("σ of the pair's ΔVgs (mV)")
+    top.set_title(f"Pelgrom fit of pair mismatch, {matching['section']}, {matching['temperature_c']} °C")
+    top.grid(True, alpha=0.3)
+    top.legend(handles=handles, loc="upper left")
+    bottom.axhline(0, color="gray", linewidth=1)
+    bottom.set_xlabel("1 / √(W L) (1/µm)")
+    bottom.set_ylabel("residual of σ (%)")
+    bottom.grid(True, alpha=0.3)
+    figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
+    _save(figure, out)
+
+
+def offset_histogram(offset, out, source="a signoff run"):
+    """Histogram of the offset samples with the normal of their mean and sigma."""
+    samples = offset["samples"]
+    sigma = offset["sigma_mv"]
+    mean = float(samples.mean())
+    count = samples.size
+
+    width = 0.5
+    low = math.floor(min(samples.min(), mean - 3 * sigma) / width) * width
+    high = math.ceil(max(samples.max(), mean + 3 * sigma) / width) * width
+    bins = np.arange(low, high + width / 2, width)
+
+    figure = Figure(figsize=(7.5, 5), layout="constrained")
+    axes = figure.subplots()
+    axes.hist(samples, bins=bins, color="tab:blue", alpha=0.6, edgecolor="white",
+              label=f"{count} samples, {offset['netlist']} netlist")
+    curve = np.linspace(low, high, 200)
+    axes.plot(curve, count * width * stats.norm.pdf(curve, mean, sigma), color="tab:red",
+              label=f"normal, mean {mean:.2f} mV, σ {sigma:.3f} mV")
+    axes.set_xlabel("input-referred offset (mV)")
+    axes.set_ylabel(f"samples per {width:g} mV bin")
+    axes.set_title(f"Comparator offset at {offset['corner']}: σ = {sigma:.3f} mV over {count} samples")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper left")
+    figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
+    _save(figure, out)
+
+
+PLOTS = ("matching", "offset")
+
+
+def main(arguments):
+    out = Path(arguments.out)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        raise SeacdacError(f"no plot {unknown[0]}; choose from {', '.join(PLOTS)}")
+    for which in arguments.plots or PLOTS:
+        if which == "matching":
+            path = out / "matching.png"
+            pelgrom(read_matching(arguments.matching), path, arguments.matching)
+        else:
+            path = out / "offset.png"
+            offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
+        print(path)
