@@ -1,30 +1,38 @@
 # seacdac: the 10-bit design is the default target.
 PYTHON ?= python3
-SEACDAC = PYTHONPATH=src $(PYTHON) -m seacdac
+VENV = .venv
+# PYTHONPATH=src, so that a copy of the project (the sign-off plants faults in one) runs its own source.
+RUN = PYTHONPATH=src $(VENV)/bin/python
+SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
 CELLS = comparator
 
-.PHONY: all setup match size netlists layout test signoff check clean
+.PHONY: all setup venv match size netlists layout test signoff check clean
 
 all: match size netlists layout
 
+# A virtual environment in the project, since Debian's Python refuses pip installs outside one.
 setup:
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
 
-match:
+venv:
+	@test -x $(VENV)/bin/python || { echo "no $(VENV) in $(CURDIR): run make setup first" >&2; exit 1; }
+
+match: venv
 	$(SEACDAC) match
 
-size:
+size: venv
 	$(SEACDAC) size --design $(DESIGN)
 
-netlists:
+netlists: venv
 	$(SEACDAC) netlist --design $(DESIGN) $(CELLS)
 
 layout: netlists
 	$(SEACDAC) layout --design $(DESIGN) $(CELLS)
 
-test:
-	PYTHONPATH=src $(PYTHON) -m pytest -q
+test: venv
+	$(RUN) -m pytest -q
 
 signoff:
 	signoff run signoff/sar_core.toml -v

@@ -44,35 +44,52 @@ def _symmetry(arguments):
         raise SeacdacError(f"{arguments.netlist}: the couplings of the differential pairs are asymmetric")
 
 
+class Help(argparse.ArgumentDefaultsHelpFormatter):
+    """Each help text ends in its default, except where the argument has none."""
+
+    def _get_help_string(self, action):
+        return action.help if action.default is None else super()._get_help_string(action)
+
+
+class Parser(argparse.ArgumentParser):
+    """A parser whose subcommands show their defaults too."""
+
+    def __init__(self, **options):
+        options.setdefault("formatter_class", Help)
+        super().__init__(**options)
+
+
 def parser():
-    top = argparse.ArgumentParser(prog="seacdac", description=__doc__)
+    top = Parser(prog="seacdac", description="Sizes and draws the capacitor DAC and the comparator of a 10-bit SAR ADC "
+                 "on SKY130. Run it from the project's root: every path, given or default, is relative to the folder "
+                 "where it runs.")
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("match", help="measure device mismatch on the kit's models")
-    command.add_argument("--out", default="data/matching.json")
-    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: the cores)")
-    command.add_argument("--work", default="build/match", help="run folder")
+    command.add_argument("--out", default="data/matching.json", help="matching data to write")
+    command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once; 0 runs one for each core")
+    command.add_argument("--work", default="build/match", help="folder for the ngspice runs")
     command.set_defaults(run=_match)
 
     command = commands.add_parser("size", help="pick device sizes and write the design file")
-    command.add_argument("--matching", default="data/matching.json")
-    command.add_argument("--design", default="design/sar10.toml")
+    command.add_argument("--matching", default="data/matching.json", help="matching data to read")
+    command.add_argument("--design", default="design/sar10.toml", help="design file to write")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("netlist", help="render cell netlists from the design file")
-    command.add_argument("cells", nargs="*")
-    command.add_argument("--design", default="design/sar10.toml")
-    command.add_argument("--out", default="build/netlists")
+    command.add_argument("cells", nargs="*", help="cells to render (default: every cell)")
+    command.add_argument("--design", default="design/sar10.toml", help="design file to read")
+    command.add_argument("--out", default="build/netlists", help="folder for the netlists")
     command.set_defaults(run=_netlist)
 
     command = commands.add_parser("layout", help="write Magic Tcl and draw the cells")
-    command.add_argument("cells", nargs="*")
-    command.add_argument("--design", default="design/sar10.toml")
-    command.add_argument("--out", default="build")
+    command.add_argument("cells", nargs="*", help="cells to draw (default: every cell)")
+    command.add_argument("--design", default="design/sar10.toml", help="design file to read")
+    command.add_argument("--out", default="build", help="folder for tcl/, mag/, gds/ and lef/")
     command.set_defaults(run=_layout)
 
     command = commands.add_parser("symmetry", help="compare the couplings of the p and n sides of an extracted netlist")
-    command.add_argument("netlist")
+    command.add_argument("netlist", help="extracted netlist, such as build/extracted/comparator.spice")
     command.set_defaults(run=_symmetry)
     return top
 
@@ -80,6 +97,10 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
+        from seacdac import netlist
+
+        # A copy of the package outside the project is refused before any command writes.
+        netlist.check()
         arguments.run(arguments)
     except SeacdacError as error:
         print(f"seacdac {arguments.command}: {error}", file=sys.stderr)

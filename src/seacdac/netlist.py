@@ -8,13 +8,24 @@ from seacdac import design as design_file
 from seacdac import files
 from seacdac.errors import SeacdacError
 
+# The templates are read in place from the project's root, two folders above the package.
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 CELLS = ("comparator",)
 
 
+def check(templates=TEMPLATES):
+    """SeacdacError if the templates folder is missing, as in a copy installed by `pip install .`."""
+    templates = Path(templates)
+    if not templates.is_dir():
+        raise SeacdacError(f"no templates at {templates}: seacdac expects the project's root at {templates.parent}, "
+                           "two folders above its package, and a copy installed by `pip install .` has none. "
+                           "Install it from the project's root with `make setup`, which runs `pip install -e .`")
+    return templates
+
+
 def environment(templates=TEMPLATES):
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(templates)),
+        loader=jinja2.FileSystemLoader(str(check(templates))),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,

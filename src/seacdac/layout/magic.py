@@ -29,7 +29,8 @@ def rcfile():
                            "(set PDK_ROOT to the folder that holds sky130A)")
     path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not path.is_file():
-        raise SeacdacError(f"no Magic start-up file for sky130A at {path} (set PDK_ROOT to the folder that holds sky130A)")
+        raise SeacdacError(f"no Magic start-up file for sky130A at {path} "
+                           "(set PDK_ROOT to the folder that holds sky130A)")
     return path
 
 

@@ -29,7 +29,8 @@ def script(cell, table, out):
     drawing = CELLS[cell].build(table)
     header = [
         f"# {cell}: written by seacdac layout for design {table['design']['name']}; edit the generator, not this file.",
-        f"# Run in {Path(out).resolve()}: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/{cell}.tcl",
+        f"# Run in {Path(out).resolve()}:",
+        f"#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc tcl/{cell}.tcl",
         "file mkdir mag gds lef",
         "",
         "# The cell is drawn anew, never loaded from an earlier run.",
