@@ -3,6 +3,7 @@ PYTHON ?= python3
 VENV = .venv
 # PYTHONPATH=src, so that a copy of the project (the sign-off plants faults in one) runs its own source.
 RUN = PYTHONPATH=src $(VENV)/bin/python
+PYTHON_ID = -c 'import sys; print(sys.base_prefix, sys.version)'
 SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
 CELLS = comparator
@@ -12,8 +13,13 @@ CELLS = comparator
 all: match size netlists layout
 
 # A virtual environment in the project, since Debian's Python refuses pip installs outside one.
+# It is made anew when PYTHON names another Python than the one that made it, because venv
+# over an older one mixes the two.
 setup:
-	$(PYTHON) -m venv $(VENV)
+	@python=$$($(PYTHON) $(PYTHON_ID)) || { echo "cannot run PYTHON=$(PYTHON)" >&2; exit 1; }; \
+	if [ "$$($(VENV)/bin/python $(PYTHON_ID) 2>/dev/null)" != "$$python" ]; then \
+		echo "$(PYTHON) -m venv --clear $(VENV)" && $(PYTHON) -m venv --clear $(VENV); \
+	fi
 	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
 
 venv:
