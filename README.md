@@ -15,7 +15,30 @@ On a fresh machine, from the project's root:
 | main job on the default design (match, size, netlists, layout) | `make setup all` |
 | tests and sign-off | `make setup check` |
 
-`make setup` installs the Python package and its dependencies (numpy, scipy, jinja2, spicelib, matplotlib, and pytest for the tests) into the current Python. `.ci/run` does the same in a fresh virtual environment and then runs `make check`.
+`make setup` makes a virtual environment in `.venv` and installs the Python package there with its dependencies (numpy, scipy, jinja2, spicelib, matplotlib, and pytest for the tests). We use one because Debian's Python refuses to install packages outside a virtual environment. The environment is made with `python3`, or with the Python that `PYTHON` names, as in `make setup PYTHON=/usr/bin/python3`, and it is made anew when that Python changes. The other targets run `.venv/bin/python`. `.ci/run` runs `make setup` and `make check` with its caches in a scratch folder.
+
+The package is installed in editable mode because it reads `templates/` from the project's root. A copy installed by `pip install .` refuses to run and says so. The command line takes every path relative to the folder where it runs, which is the project's root, and `.venv/bin/seacdac -h` lists each option with its default.
+
+## Results
+
+| Result | File |
+|---|---|
+| device mismatch | `data/matching.json` |
+| sizes | `design/sar10.toml` |
+| netlists | `build/netlists/comparator.spice` |
+| Magic script and its log | `build/tcl/comparator.tcl`, `build/tcl/comparator.log` |
+| Magic cells | `build/mag/` |
+| GDS | `build/gds/comparator.gds` |
+| LEF | `build/lef/comparator.lef` |
+| sign-off report | `build/signoff/sar_core/report.json`, with each tool's script and log beside it |
+
+Magic draws into `build/partial/comparator/`, and its files move into place only when it has written a GDS and a LEF and printed its DRC count. A failed run leaves the earlier files as they were and its own files, with Magic's log, in that folder.
+
+To look at the layout with the kit's layer colours, open the GDS in KLayout:
+
+    klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/comparator.gds
+
+Then run the sign-off with `make signoff`, which takes minutes.
 
 ## Tools
 
