@@ -1,34 +1,48 @@
 # seacdac: the 10-bit design is the default target.
 PYTHON ?= python3
-SEACDAC = PYTHONPATH=src $(PYTHON) -m seacdac
+VENV = .venv
+# PYTHONPATH=src, so that a copy of the project (the sign-off plants faults in one) runs its own source.
+RUN = PYTHONPATH=src $(VENV)/bin/python
+PYTHON_ID = -c 'import sys; print(sys.base_prefix, sys.version)'
+SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
 CELLS = comparator
 
-.PHONY: all setup match size netlists layout plots test signoff check clean
+.PHONY: all setup venv match size netlists layout plots test signoff check clean
 
 all: match size netlists layout
 
+# A virtual environment in the project, since Debian's Python refuses pip installs outside one.
+# It is made anew when PYTHON names another Python than the one that made it, because venv
+# over an older one mixes the two.
 setup:
-	$(PYTHON) -m pip install --quiet -e ".[test]"
+	@python=$$($(PYTHON) $(PYTHON_ID)) || { echo "cannot run PYTHON=$(PYTHON)" >&2; exit 1; }; \
+	if [ "$$($(VENV)/bin/python $(PYTHON_ID) 2>/dev/null)" != "$$python" ]; then \
+		echo "$(PYTHON) -m venv --clear $(VENV)" && $(PYTHON) -m venv --clear $(VENV); \
+	fi
+	$(VENV)/bin/python -m pip install --quiet -e ".[test]"
 
-match:
+venv:
+	@test -x $(VENV)/bin/python || { echo "no $(VENV) in $(CURDIR): run make setup first" >&2; exit 1; }
+
+match: venv
 	$(SEACDAC) match
 
-size:
+size: venv
 	$(SEACDAC) size --design $(DESIGN)
 
-netlists:
+netlists: venv
 	$(SEACDAC) netlist --design $(DESIGN) $(CELLS)
 
 layout: netlists
 	$(SEACDAC) layout --design $(DESIGN) $(CELLS)
 
 # The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
-plots:
+plots: venv
 	$(SEACDAC) plot
 
-test:
-	PYTHONPATH=src $(PYTHON) -m pytest -q
+test: venv
+	$(RUN) -m pytest -q
 
 signoff:
 	signoff run signoff/sar_core.toml -v
