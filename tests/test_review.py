@@ -198,3 +198,23 @@ def test_reset_draw_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SystemExit, match="not on the PATH"):
         reset_draw.main()
+
+
+# recovery delays
+
+recovery = load("recovery_delays")
+
+
+def test_recovery_deck_takes_the_given_delays():
+    text = recovery.deck([95, 90, 85], "ss_3v0_125c")
+    assert "let delays[0] = 100n" in text
+    assert "let delays[1] = 95n" in text and "let delays[2] = 90n" in text and "let delays[3] = 85n" in text
+    assert " ss\n" in text and ".param vdd=3.0" in text and ".temp 125" in text
+
+
+def test_recovery_deck_without_delay_line_fails(monkeypatch, tmp_path):
+    bench = tmp_path / "recovery.sp"
+    bench.write_text(recovery.BENCH.read_text().replace("let delays[2] = 75n", ""))
+    monkeypatch.setattr(recovery, "BENCH", bench)
+    with pytest.raises(SystemExit, match="no line for delay 2"):
+        recovery.deck([95, 90, 85], "tt")

@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification on its extracted netlist at every corner (see `doc/comparator.md`). The CDAC, the block `sar_core`, the planner and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). The CDAC, the block `sar_core`, the planner and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
@@ -64,5 +64,6 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac netlist` | `design/sar10.toml`, `templates/` | `build/netlists/{cell}.spice` |
 | `seacdac layout` | `design/sar10.toml` | `build/tcl`, `build/mag`, `build/gds`, `build/lef` |
 | `seacdac symmetry` | an extracted netlist | the worst coupling asymmetry of each differential pair |
+| `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png`, `build/plots/offset.png` |
 
 `data/matching.json` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
