@@ -40,10 +40,6 @@ echo gain = $&gain
 echo vds_pair_mv = $&vds_pair_mv
 echo vds_cascode_mv = $&vds_cascode_mv
 
-* static current of one comparator with its ibias, half of what both draw from vdd
-let static_ua = -1e6*i(vdd)/2
-echo static_ua = $&static_ua
-
 tran 0.02n 1960n 0 0.1n
 let half = v(vdd)[0]/2
 
@@ -56,6 +52,12 @@ meas tran rise_after_low when v(clk)=$&half rise=5
 meas tran fall_after_low when v(clk)=$&half fall=5
 meas tran rise_after_high when v(clk)=$&half rise=7
 meas tran fall_after_high when v(clk)=$&half fall=7
+
+* static current of one comparator with its ibias, half of what both draw from vdd while
+* the clock is low between decisions; at the operating point the SR latch sits at mid-rail
+meas tran supply avg i(vdd) from=370n to=440n
+let static_ua = -1e6*supply/2
+echo static_ua = $&static_ua
 
 * decision time, until both outputs have crossed
 * A measure that finds nothing leaves late at 1, and the run stops.

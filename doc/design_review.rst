@@ -93,6 +93,52 @@ The numbers follow "Design review of the plan".
        bench does the sampling.
      - Not built. Row ``seacdac:view:veriloga``.
      - not built
+   * - 13
+     - With the top plate near a rail one input device cuts off and its diode load starves. After
+       extraction the trip point is still about 1 LSB off 100 ns after the top plate returns near
+       vcm, so a settling rule taken from the schematic does not hold.
+     - high
+     - A bleed device on each input drain sinks half of ``ibias``, so the cascode and the load of a
+       cut-off side stay on. The project's row ``recovery`` holds the shift under 0.25 LSB at 100 ns,
+       and the decision bench decides 1 mV against each excursion 100 ns after it.
+     - ``benches/recovery.sp`` under row ``recovery`` and ``benches/decision.sp`` under
+       ``decision_time``, both at every corner on the extracted comparator.
+     - see below
+
+Findings 9 to 12 are the four cases of the second review below.
+
+Finding 13 in figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The trip point's shift after the top plate returns from 0.05 V or from vdd - 0.05 V, as the larger
+of the two in LSB of vdd/1024, comes from ``signoff sim signoff/sar_core.toml recovery`` on the
+extracted comparator. The figures without the bleed come from the same bench on the extracted
+netlist of commit e7e4d33, run through ``tests/ngspice_run.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Comparator
+     - Delay
+     - tt
+     - ss
+     - ff
+   * - without the bleed
+     - 100 ns
+     - 0.55 LSB
+     - 0.98 LSB
+     - 0.38 LSB
+   * - with the bleed
+     - 100 ns
+     - RECOVERY_TT
+     - RECOVERY_SS
+     - RECOVERY_FF
+
+At ss the shift without the bleed is 2.88 mV at 100 ns and 49 mV at 50 ns after the return from
+0.05 V. With it, ``doc/review/recovery_delays.py`` finds 90 ns the shortest delay that holds at ss.
+The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the plan's row
+``settling``, and the rows of the conversion bench say so.
 
 
 Second review
@@ -322,7 +368,8 @@ from that folder with ``ngspice -b DECK`` after ``make netlists``.
        shifts the trip point.
      - medium
      - The top plate must be final 100 ns before each clock at ss. That is a requirement on the CDAC's
-       settling, recorded in the rows of the conversion bench.
+       settling, recorded in the rows of the conversion bench. The extracted comparator recovered
+       more slowly than this schematic, which finding 13 above fixes in the circuit.
      - Not built. The conversion bench at ss, rows ``sar_core:spec:carry_codes`` and
        ``sar_core:spec:range_codes``.
      - trip point +0.29 mV 100 ns after a 0.74 V step and +1.13 mV 50 ns after a 16 LSB step, -0.03 mV settled
