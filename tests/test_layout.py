@@ -1,21 +1,29 @@
 """Tests of the layout generator; those marked magic run Magic for a few seconds."""
 
 import argparse
+import copy
+import os
 import re
 import shutil
 import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from seacdac import design, netlist
+from seacdac import design, netlist, sizing
 from seacdac.errors import SeacdacError
 from seacdac.layout import comparator, magic, main, mos, place, route
 from seacdac.layout.comparator import PORTS
-from seacdac.layout.route import PITCH, SPACE, Router, Track
+from seacdac.layout.geometry import Rect
+from seacdac.layout.route import PITCH, SPACE, Crowded, Router, Track
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
+SIZES = ROOT / "tests" / "cases" / "sizes.toml"
+MAGIC_RUNS = 3  # Magic runs at once, one core each
 
 
 def arguments(design_path, out, cells=("comparator",)):
@@ -34,7 +42,7 @@ def test_script_names_every_device_of_the_netlist(tmp_path):
     wanted = [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
     placed = re.findall(r"^seacdac_place \S+ (\S+) ", text, re.M)
     merged = [name[:-1] if name[1:-1] in comparator.SPLIT else name for name in placed]
-    assert len(wanted) == 35
+    assert len(wanted) == 37
     assert sorted(set(merged)) == sorted(wanted)
     assert len(placed) == len(wanted) + len(comparator.SPLIT)
 
@@ -290,3 +298,225 @@ def test_a_template_device_that_the_layout_lacks_is_reported(monkeypatch):
     del found["Xtaila"], found["Xtailb"]
     with pytest.raises(SeacdacError, match="the template has devices that the layout lacks: Xtail"):
         comparator.check_netlist(table, found)
+
+
+# Size sets that sizing or a user may choose (tests/cases/sizes.toml)
+
+SIZE_KEYS = {"w", "l", "nf"}
+
+
+def size_cases(path=SIZES):
+    """[(name, design table, reason it cannot be drawn or None)]: each case's sizes over the committed design."""
+    try:
+        cases = tomllib.loads(Path(path).read_text())["case"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SeacdacError(f"{path}: cannot read the size cases ({error})") from None
+    found, names = [], set()
+    for case in cases:
+        name = case.get("name")
+        if not isinstance(name, str) or name in names:
+            raise SeacdacError(f"{path}: a case needs a name of its own, not {name!r}")
+        if unknown := sorted(set(case) - {"name", "device", "miss"}):
+            raise SeacdacError(f"{path}: case {name} has unknown keys {unknown}")
+        names.add(name)
+        table = committed()
+        for role, sizes in case.get("device", {}).items():
+            if role not in table["device"] or not sizes or set(sizes) - SIZE_KEYS:
+                raise SeacdacError(f"{path}: case {name} sets {role} to {sizes!r}")
+            table["device"][role] |= sizes
+        found.append((name, design.check(table, f"{path}: case {name}"), case.get("miss")))
+    return found
+
+
+CASES = size_cases()
+
+
+def as_params(cases):
+    return [pytest.param(case, id=case[0], marks=[pytest.mark.xfail(strict=True, reason=case[2])] if case[2] else [])
+            for case in cases]
+
+
+def test_the_size_cases_span_what_sizing_and_a_user_may_choose():
+    sizes = {role: set() for role in committed()["device"]}
+    for _, table, _ in CASES:
+        for role, size in table["device"].items():
+            sizes[role].add((size["w"], size["l"]))
+    assert {(w, l) for w in (20.0, 40.0, 80.0, 160.0) for l in (1.0, 2.0)} <= sizes["input"]
+    assert {(1.0, 1.0), (4.0, 4.0), (10.0, 10.0), (10.0, 1.0), (1.0, 10.0)} <= sizes["load"]
+    today = committed()["device"]
+    roles = ["tail", "bleed", "latch_input", "latch_tail", "latch_ncross", "latch_pcross", "latch_reset", "gate_n", "gate_p"]
+    for role in roles:
+        w, l = today[role]["w"], today[role]["l"]
+        assert {(w / 2, l), (w * 2, l)} <= sizes[role], role
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the size cases"),
+    ("[[case]\nname = ", "cannot read the size cases"),
+    ('[[case]]\nname = "a"\n[[case]]\nname = "a"\n', "a name of its own"),
+    ('[[case]]\nname = "a"\ndevice.nodevice = { w = 1.0 }\n', "sets nodevice"),
+    ('[[case]]\nname = "a"\ndevice.load = { width = 1.0 }\n', "sets load"),
+    ('[[case]]\nname = "a"\nmis = "typo"\n', "unknown keys"),
+    ('[[case]]\nname = "a"\ndevice.load = { w = -1.0 }\n', "must be a positive number"),
+])
+def test_a_missing_or_garbled_size_case_fails(tmp_path, text, message):
+    path = tmp_path / "sizes.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SeacdacError, match=message):
+        size_cases(path)
+
+
+@pytest.mark.parametrize("case", as_params(CASES))
+def test_every_size_case_gets_a_layout_script(case):
+    _, table, _ = case
+    _, drawing = main.script("comparator", table, "build")
+    drawn = {one.name[:-1] if one.name[1:-1] in comparator.SPLIT else one.name for one in drawing.instances}
+    assert drawn == set(netlist_devices(table))
+
+
+def netlist_devices(table):
+    return [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
+
+
+def test_narrow_loads_draw_with_two_feeder_rows(monkeypatch):
+    _, table, _ = next(case for case in CASES if case[0] == "load_1_by_1")
+    monkeypatch.setattr(comparator, "FEEDER_ROWS", 2)
+    comparator.build(table)
+
+
+def test_a_size_that_cannot_be_routed_is_refused_before_magic_runs(tmp_path, monkeypatch):
+    _, table, _ = next(case for case in CASES if case[0] == "load_1_by_1")
+    monkeypatch.setattr(comparator, "FEEDER_ROWS", 1)
+    with pytest.raises(SeacdacError, match="no free column for the pins of pre_. on Xload_. .*the 1 feeder rows that"):
+        comparator.build(table)
+
+    path = tmp_path / "design.toml"
+    path.write_text(sizing.to_toml(table))
+    marker = tmp_path / "magic ran"
+    fake = tmp_path / "magic"
+    fake.write_text(f"#!/bin/sh\ntouch '{marker}'\n")
+    fake.chmod(0o755)
+    with pytest.raises(SeacdacError, match="no free column"):
+        main.main(arguments(path, tmp_path / "build"), executable=str(fake))
+    assert not marker.exists()
+
+
+@pytest.fixture(scope="module")
+def drawn_cases(tmp_path_factory):
+    """{name: (exit code, output, out folder)} of `seacdac layout` on every size case, MAGIC_RUNS at once."""
+    folder = tmp_path_factory.mktemp("sizes")
+    environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+
+    def draw(case):
+        name, table, _ = case
+        path = folder / f"{name}.toml"
+        path.write_text(sizing.to_toml(table))
+        out = folder / name
+        done = subprocess.run([sys.executable, "-m", "seacdac", "layout", "--design", str(path), "--out", str(out), "comparator"],
+                              cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        return name, (done.returncode, done.stdout + done.stderr, out)
+
+    with ThreadPoolExecutor(max_workers=MAGIC_RUNS) as pool:
+        return dict(pool.map(draw, CASES))
+
+
+@pytest.mark.magic
+@needs_magic
+@pytest.mark.parametrize("case", as_params(CASES))
+def test_magic_draws_every_size_case_clean_with_every_device(case, drawn_cases):
+    name, table, _ = case
+    code, output, out = drawn_cases[name]
+    assert code == 0, output
+    count = re.search(r"Magic DRC (\d+) errors", output)
+    assert count and int(count[1]) == 0, output
+    used = re.findall(r"^use (\S+) +(\S+)", (out / "mag" / "comparator.mag").read_text(), re.M)
+    merged = [instance[:-1] if instance[1:-1] in comparator.SPLIT else instance for _, instance in used]
+    assert sorted(set(merged)) == sorted(netlist_devices(table))
+    assert len(used) == len(netlist_devices(table)) + len(comparator.SPLIT)
+    for cell, instance in used:
+        device = instance[1:] if instance[1:] in comparator.DEVICES else instance[1:-1]
+        assert cell.startswith(f"sky130_fd_pr__{table['device'][comparator.DEVICES[device][3]]['model']}_"), instance
+
+
+# Tracks, feeders and channels
+
+def floorplan_of(table, spare=None):
+    rows = comparator.groups(comparator.instances(table), table)
+    return comparator.floorplan(rows, comparator.centre_line(rows), spare or [0] * len(rows))
+
+
+@pytest.mark.parametrize("name", ["committed", "latch_twice", "all_largest", "all_smallest"])
+def test_each_row_starts_clear_of_the_tracks_below_it(name):
+    _, table, _ = next(case for case in CASES if case[0] == name)
+    rows, tracks = floorplan_of(table)
+    ys = [track.y for track in tracks.found]
+    assert len(set(ys)) == len({(track.y, track.side) for track in tracks.found}) - sum(track.side > 0 for track in tracks.found)
+    for row in rows[1:]:
+        bottom = min(group.outer.y0 for group in row)
+        assert all(y + comparator.CLEARANCE <= bottom for y in ys if y < bottom)
+        assert not any(bottom < y < bottom + comparator.CLEARANCE for y in ys)
+
+
+def test_spare_rows_widen_their_channel_only():
+    table = committed()
+    rows, _ = floorplan_of(table)
+    wider, _ = floorplan_of(table, [0, 0, 2, 0, 0])
+    bottoms = [min(group.outer.y0 for group in row) for row in rows]
+    moved = [min(group.outer.y0 for group in row) for row in wider]
+    assert [b - a for a, b in zip(bottoms, moved)] == [0, 0, 0, 2 * PITCH, 2 * PITCH]
+
+
+@pytest.mark.parametrize("taken, start, expected", [({1400}, 700, 2100), ({2800}, 700, 700), ({700, 2100}, 700, 2800)])
+def test_a_block_of_tracks_moves_up_whole_past_taken_rows(taken, start, expected):
+    tracks = comparator.Tracks([0])
+    tracks.taken = set(taken)
+    assert tracks.block(start, ["a", "b"]) == expected
+
+
+def blocked(order, channels=(), ring=Rect(0, 2000, 4000, 3000)):
+    """A pin on column 2100 at y = 0 whose way up to its main track at 8000 crosses a guarded ring."""
+    pins = {"a": mos.Pin("a", "metal1", 1300, 2900, 0, "Xdevice", "d"),
+            "tie": mos.Pin("a", "metal1", -9000, 9000, -2800, "ring", "tie")}
+    router = Router(0, {}, guarded={"guarded": ring}, channels=channels)
+    tracks = [Track("a", 8000)] + [Track("a", y, shield=True) for y in order]
+    router.route([pins["a"], pins["tie"]], tracks)
+    return router
+
+
+@pytest.mark.parametrize("order", [(-1400, -2100), (-2100, -1400)])
+def test_a_pin_cut_off_from_its_main_track_takes_the_nearest_other_track_of_its_net(order):
+    router = blocked(order)
+    assert [(x, track.y) for pin, x, track in router.routes["a"] if pin.owner == "Xdevice"] == [(2100, -1400)]
+
+
+def test_a_pin_with_no_other_track_goes_through_a_feeder_on_the_nearest_free_row():
+    ring = Rect(0, 3500, 4000, 4500)
+    router = blocked((), channels=[(0, 1000, 3000)], ring=ring)
+    (feeder, x0, x1), = router.feeders
+    assert feeder.y == 1400 and (x0, x1) == (2100 - route.WIRE // 2, 4200 + route.WIRE // 2)
+    legs = sorted((pin.terminal, x, track.y) for pin, x, track in router.routes["a"] if pin.terminal != "tie")
+    assert legs == [("d", 2100, 1400), ("feeder", 4200, 8000)]
+
+
+def test_mirrored_pins_get_mirrored_feeders():
+    pins = [mos.Pin("a_p", "metal1", -2900, -1300, 0, "Xleft", "d"), mos.Pin("a_n", "metal1", 1300, 2900, 0, "Xright", "d"),
+            mos.Pin("b", "metal1", -9000, 9000, -2800, "Xwide", "d")]
+    ring = Rect(-4000, 3500, 4000, 4500)
+    router = Router(0, {"a_p": "a_n", "a_n": "a_p"}, guarded={"guarded": ring}, channels=[(0, 1000, 3000)])
+    router.route(pins, [Track("a_p", 8000), Track("a_n", 8700), Track("b", -3500)])
+    spans = sorted((feeder.net, feeder.y, x0, x1) for feeder, x0, x1 in router.feeders)
+    assert spans == [("a_n", 1400, 2100 - route.WIRE // 2, 4200 + route.WIRE // 2),
+                     ("a_p", 1400, -4200 - route.WIRE // 2, -2100 + route.WIRE // 2)]
+
+
+def test_a_feeder_with_no_free_row_asks_for_a_wider_channel():
+    with pytest.raises(Crowded, match="no free column") as raised:
+        blocked((), channels=[(3, 1000, 1300)], ring=Rect(0, 3500, 4000, 4500))
+    assert raised.value.channel == 3
+
+
+def test_a_track_block_at_a_place_that_the_floorplan_lacks_is_refused(monkeypatch):
+    monkeypatch.setattr(comparator, "TRACKS", comparator.TRACKS + [("noring", "top", 0, ["vss"])])
+    with pytest.raises(SeacdacError, match="names places that the floorplan lacks: noring"):
+        floorplan_of(committed())

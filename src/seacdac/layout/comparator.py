@@ -1,8 +1,8 @@
 """The comparator: cascoded preamplifier, StrongARM latch and SR latch (templates/comparator.spice.j2).
 
 Rows, bottom to top: the input pair ABBA in its own p-tap ring; the bias and cascode devices in two
-rings beside the latch input pair ABBA in its own; the latch cross-coupled pair ABBA in its own ring
-beside the tails and the NAND gates' NMOS; all PMOS in one n-well row, in n-tap rings. The layout is
+rings beside the latch input pair ABBA in its own, over the bleed devices' ring; the latch
+cross-coupled pair ABBA in its own ring beside the tails and the NAND gates' NMOS; all PMOS in one n-well row, in n-tap rings. The layout is
 a mirror image in nets as well as in shapes, so that the wiring adds little systematic offset.
 """
 
@@ -12,7 +12,7 @@ from seacdac import netlist
 from seacdac.errors import SeacdacError
 from seacdac.layout import mos, place, symmetry
 from seacdac.layout.draw import Drawing
-from seacdac.layout.route import PITCH, Router, Track
+from seacdac.layout.route import PITCH, Crowded, Router, Track
 
 NAME = "comparator"
 PORTS = ("vdd", "vss", "inp", "inn", "ibias", "clk", "outp", "outn")
@@ -30,6 +30,8 @@ DEVICES = {
     "cascode_n": ("pre_p", "vcasc", "drain_n", "cascode"),
     "load_p": ("pre_n", "pre_n", "vdd", "load"),
     "load_n": ("pre_p", "pre_p", "vdd", "load"),
+    "bleed_p": ("drain_p", "ibias", "vss", "bleed"),
+    "bleed_n": ("drain_n", "ibias", "vss", "bleed"),
     "latch_tail": ("latch_s", "clk", "vss", "latch_tail"),
     "latch_input_p": ("latch_xp", "pre_p", "latch_s", "latch_input"),
     "latch_input_n": ("latch_xn", "pre_n", "latch_s", "latch_input"),
@@ -63,7 +65,7 @@ SPLIT = {"bias", "tail", "cascode_sink", "latch_tail"}
 # Slots at mirrored places hold mirror images: p-side devices on the left, n-side on the right.
 ROWS = [
     [[("input", "pair")]],
-    [[("cascodes_p", ["cascode_p", "biasa", "cascode_sinka"])], [("latch_input", "pair")],
+    [[("cascodes_p", ["cascode_p", "biasa", "cascode_sinka"])], [("bleeds", ["bleed_p", "bleed_n"]), ("latch_input", "pair")],
      [("cascodes_n", ["cascode_sinkb", "biasb", "cascode_n"])]],
     [[("tails_p", ["taila", "latch_taila"])], [("logic_np", ["nand_p_nb", "nand_p_na"])], [("latch_ncross", "pair")],
      [("logic_nn", ["nand_n_na", "nand_n_nb"])], [("tails_n", ["latch_tailb", "tailb"])]],
@@ -74,24 +76,27 @@ ROWS = [
 ]
 
 
-# Track rows: (ring, its edge or middle, the grid row from there to start at, nets upward). A track
-# row is on the grid at or above the edge, and a middle row is centred on the ring. "" leaves a row
-# empty, "shield" is a track of the ring's supply, and "a|b" puts a on the left half, b on the right. Each differential pair lies between shields or
-# supply tracks, so that both of its nets see the same neighbours. Tracks between rows lie in
-# channels that widen the gaps (CHANNELS, in grid rows above each row of ROWS). A stub that runs past
-# the end of an ABBA ring couples to the outer halves, which are all on the p side, so vcasc, which
-# comes down from the diode, has its track above the latch rather than beside the pairs' rings.
+# Track rows: (place, its edge or middle, the grid row from there to start at, nets upward). A place is
+# a ring, or the number of a row of ROWS for the channel above that row, whose edge is the row's top.
+# A track row is on the grid at or above the edge, and a middle row is centred on the ring. Each entry
+# is a block of rows that lies at the first free rows from there, and each channel grows to hold its
+# blocks. "" leaves a row empty, "shield" is a track of the supply of the ring or row, and "a|b" puts a
+# on the left half, b on the right. Each differential pair lies between shields or supply tracks, so
+# that both of its nets see the same neighbours. A stub that runs past the end of an ABBA ring couples
+# to the outer halves, which are all on the p side, so vcasc, which comes down from the diode, has its
+# track above the latch rather than beside the pairs' rings.
 TRACKS = [
     ("input", "middle", 0, ["inp", "inn"]),
-    ("input", "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
+    (0, "top", 0, ["shield", "drain_p", "drain_n", "shield", "tail"]),
+    ("bleeds", "top", 0, ["ibias"]),
     ("latch_input", "bottom", 1, ["latch_s"]),
-    ("latch_input", "top", 0, ["ibias"]),
-    ("cascodes_p", "top", 0, ["shield", "pre_p", "pre_n", "vss", "latch_xp", "latch_xn", "shield"]),
+    (1, "top", 0, ["shield", "pre_p", "pre_n", "vss", "latch_xp", "latch_xn", "shield"]),
     ("logic_np", "bottom", 2, ["nand_p_mid|nand_n_mid"]),
-    ("latch_ncross", "top", 3, ["shield", "latch_p", "latch_n", "shield", "clk", "vcasc"]),
-    ("diode", "top", 0, ["shield", "outp", "outn", "vdd"]),
+    (2, "top", 0, ["shield", "latch_p", "latch_n", "shield", "clk", "vcasc"]),
+    (3, "top", 0, ["shield", "outp", "outn", "vdd"]),
 ]
-CHANNELS = [5, 6, 6, 4]
+CLEARANCE = PITCH  # from the last track of a channel to the rings of the row above
+FEEDER_ROWS = 8    # rows that the router may add to the channels for feeders
 
 # Stubs of these nets keep apart: a flip of the SR latch would kick the preamplifier outputs.
 APART = [(pre, out) for pre in ("pre_p", "pre_n") for out in ("outp", "outn")]
@@ -177,26 +182,76 @@ def groups(found, design):
     return rows
 
 
-def tracks(rows):
-    """The Track of every row that TRACKS names."""
-    rings = {group.name: group for row in rows for group in row}
-    found = []
-    for name, edge, start, nets in TRACKS:
-        ring = rings[name]
-        if edge == "middle":
-            y = ((ring.outer.y0 + ring.outer.y1) // 2 - (len(nets) - 1) * PITCH // 2) // PITCH * PITCH + start * PITCH
-        else:
-            y = -(-(ring.outer.y0 if edge == "bottom" else ring.outer.y1) // PITCH) * PITCH + start * PITCH
+class Tracks:
+    """The track rows of TRACKS, laid row by row as place.stack places the rings; spare[i] adds free rows to channel i."""
+
+    def __init__(self, spare):
+        self.spare = spare
+        self.found = []
+        self.rings = {}
+        self.rows = []    # [(index, top of its rings, where the next row starts)]
+        self.taken = set()
+
+    def block(self, y, nets):
+        """The first y at or above y where the rows of nets are free."""
+        while any(y + k * PITCH in self.taken for k in range(len(nets))):
+            y += PITCH
+        return y
+
+    def lay(self, y, nets, tie):
+        y = self.block(y, nets)
         for entry in nets:
             if entry == "shield":
-                found.append(Track(ring.tie, y, shield=True))
+                self.found.append(Track(tie, y, shield=True))
             elif "|" in entry:
                 left, right = entry.split("|")
-                found += [Track(left, y, side=-1), Track(right, y, side=1)]
+                self.found += [Track(left, y, side=-1), Track(right, y, side=1)]
             elif entry:
-                found.append(Track(entry, y))
+                self.found.append(Track(entry, y))
+            self.taken.add(y)
             y += PITCH
-    return found
+
+    def __call__(self, index, groups, y):
+        """Lay the blocks of row index and the channel above it; return where the next row starts."""
+        rings = {group.name: group for group in groups}
+        self.rings |= rings
+        top = max(group.outer.y1 for group in groups)
+        blocks = []
+        for place, edge, start, nets in TRACKS:
+            if place == index:
+                blocks.append((-(-top // PITCH) * PITCH + start * PITCH, nets, groups[0].tie))
+            elif place in rings:
+                ring = rings[place]
+                if edge == "middle":
+                    low = ((ring.outer.y0 + ring.outer.y1) // 2 - (len(nets) - 1) * PITCH // 2) // PITCH * PITCH
+                else:
+                    low = -(-(ring.outer.y0 if edge == "bottom" else ring.outer.y1) // PITCH) * PITCH
+                blocks.append((low + start * PITCH, nets, ring.tie))
+        for low, nets, tie in sorted(blocks, key=lambda block: block[0]):
+            self.lay(low, nets, tie)
+        highest = max(self.taken, default=y)
+        following = max(y, highest + CLEARANCE) + self.spare[index] * PITCH
+        self.rows.append((index, top, following))
+        return following
+
+    def channels(self):
+        """[(index, y0, y1)]: the space between the rings of row index and those of the row above."""
+        return [(index, top, following) for index, top, following in self.rows]
+
+
+def floorplan(table, centre, spare):
+    """The placed rows and their tracks, with spare[i] free rows added to the channel above row i."""
+    tracks = Tracks(spare)
+    rows = place.stack(table, centre, tracks)
+    if missing := [p for p, _, _, _ in TRACKS if p not in tracks.rings and p not in range(len(rows))]:
+        raise SeacdacError(f"the track table names places that the floorplan lacks: {', '.join(map(str, missing))}")
+    return rows, tracks
+
+
+def centre_line(table):
+    """x of the centre line: half the widest row and its well, on the router's grid."""
+    half = max(place.row_width(row) for row in table) // 2 + place.WELL_OVER
+    return -(-half // PITCH) * PITCH
 
 
 def build(design):
@@ -204,26 +259,35 @@ def build(design):
     found = instances(design)
     check_netlist(design, found)
     table = groups(found, design)
-    half = max(place.row_width(row) for row in table) // 2 + place.WELL_OVER
-    centre = -(-half // PITCH) * PITCH
-    rows = place.stack(table, centre, [rows * PITCH for rows in CHANNELS])
-    laid = [m for row in rows for group in row for m in group.devices]
-    if sorted(m.name for m in laid) != sorted(found):
-        raise SeacdacError("the floorplan does not hold every device once")
-    drawing = Drawing(NAME)
-    pins = place.draw_rows(drawing, rows)
-    links = [(f"X{a}a", f"X{b}a") for a, b in PAIRS.values()]
-    singles = {name for name, members in (ring for row in ROWS for slot in row for ring in slot)
-               if members != "pair" and len(members) == 1}
-    guarded = {}
-    for group in (group for row in rows for group in row):
-        centred = group.outer.x0 + group.outer.x1 == 2 * centre
-        if group.name in PAIRS or (group.name in singles and not centred):
-            for owner in [group.name] + [device.name for device in group.devices]:
-                guarded[owner] = group.outer
-    quiet = {device.name: group.name for row in rows for group in row if group.name in PAIRS for device in group.devices}
-    router = Router(centre, {**dict(symmetry.PAIRS), **{n: p for p, n in symmetry.PAIRS}}, links, guarded, APART, quiet)
-    router.route(pins, tracks(rows))
+    centre = centre_line(table)
+    spare = [0] * len(table)
+    while True:
+        rows, laid_tracks = floorplan(table, centre, spare)
+        laid = [m for row in rows for group in row for m in group.devices]
+        if sorted(m.name for m in laid) != sorted(found):
+            raise SeacdacError("the floorplan does not hold every device once")
+        drawing = Drawing(NAME)
+        pins = place.draw_rows(drawing, rows)
+        links = [(f"X{a}a", f"X{b}a") for a, b in PAIRS.values()]
+        singles = {name for name, members in (ring for row in ROWS for slot in row for ring in slot)
+                   if members != "pair" and len(members) == 1}
+        guarded = {}
+        for group in (group for row in rows for group in row):
+            centred = group.outer.x0 + group.outer.x1 == 2 * centre
+            if group.name in PAIRS or (group.name in singles and not centred):
+                for owner in [group.name] + [device.name for device in group.devices]:
+                    guarded[owner] = group.outer
+        quiet = {device.name: group.name for row in rows for group in row if group.name in PAIRS for device in group.devices}
+        mirror = {**dict(symmetry.PAIRS), **{n: p for p, n in symmetry.PAIRS}}
+        router = Router(centre, mirror, links, guarded, APART, quiet, laid_tracks.channels())
+        try:
+            router.route(pins, laid_tracks.found)
+        except Crowded as crowded:
+            if sum(spare) >= FEEDER_ROWS:
+                raise SeacdacError(f"{crowded}; the channels already hold the {FEEDER_ROWS} feeder rows that the floorplan may add") from None
+            spare[crowded.channel] += 1
+            continue
+        break
     tracks_drawn = router.draw(drawing)
     for index, port in enumerate(PORTS, 1):
         drawing.label(port, "metal4", tracks_drawn[port], port=index)

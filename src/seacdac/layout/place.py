@@ -17,6 +17,7 @@ WELL_OVER = 330     # n-well beyond an n-tap (HV rule)
 GROUP_GAP = 1000    # between rings in a row
 ROW_GAP = 1000      # between rows of one kind
 WELL_GAP = 2000     # between an n-well and the rings of another row
+TIE_END = 60       # from a ring's tap pin to its side bands
 TIES = {"n": ("mvpsd", "mvpsc"), "p": ("mvnsd", "mvnsc")}
 
 
@@ -86,8 +87,10 @@ class Group:
                 bands.append(Rect(self.x + middle[0] + inset, inner.y0 - TAP + inset, self.x + middle[1] - inset, inner.y1 + TAP - inset))
             for band in bands:
                 drawing.add(layer, band)
+        # A via's metal1 pad is taller than the band, so it keeps TIE_END from the side bands
+        # where the notch beside it would be under the metal1 spacing.
         top = ring(outer, inner, 0)[1]
-        self.pins.append(Pin(self.tie, "metal1", top.x0 + TAP, top.x1 - TAP, top.cy, self.name, "tie"))
+        self.pins.append(Pin(self.tie, "metal1", top.x0 + TAP + TIE_END, top.x1 - TAP - TIE_END, top.cy, self.name, "tie"))
         return self.pins
 
 
@@ -107,25 +110,33 @@ def row_width(row):
     return sum(max(a, b) for a, b in zip(widths, widths[::-1])) + GROUP_GAP * (len(row) - 1)
 
 
-def stack(rows, centre, channels=()):
+def gap(below, above):
+    """Least distance from a row of kind below to the rings of a row of kind above."""
+    return WELL_GAP + WELL_OVER if below != above else ROW_GAP
+
+
+def kind_of(row):
+    kinds = {group.kind for slot in row for group in slot}
+    if len(kinds) != 1:
+        raise ValueError("a row mixes NMOS and PMOS rings")
+    return kinds.pop()
+
+
+def stack(rows, centre, channel=None):
     """Place rows of slots, bottom to top, each row centred on x = centre. Returns the rows as lists of groups.
 
-    channels[i] widens the gap above row i, for tracks that run between the rows.
+    channel(index, groups, y) gives where the row above row index starts, at y or higher, so that the
+    tracks between the two rows fit; without it the rows keep only their least gap. It is called for
+    the top row too.
 
     A slot is a stack of groups, bottom first, each centred in the slot's width, which is the wider
     of the slot and its mirror.
     """
-    y, placed, last = 0, [], None
-    channels = list(channels) + [0] * len(rows)
+    y, placed = 0, []
     for index, row in enumerate(rows):
-        kinds = {group.kind for slot in row for group in slot}
-        if len(kinds) != 1:
-            raise ValueError("a row mixes NMOS and PMOS rings")
-        kind = kinds.pop()
+        kind = kind_of(row)
         widths = [_slot_size(slot)[0] for slot in row]
         widths = [max(a, b) for a, b in zip(widths, widths[::-1])]
-        if last is not None:
-            y += (WELL_GAP + WELL_OVER if kind != last else ROW_GAP) + channels[index - 1]
         x = centre - row_width(row) // 2
         height = 0
         for slot, width in zip(row, widths):
@@ -136,9 +147,11 @@ def stack(rows, centre, channels=()):
                 up += h + GROUP_GAP
             height = max(height, up - GROUP_GAP - y)
             x += width + GROUP_GAP
-        y += height
-        placed.append([group for slot in row for group in slot])
-        last = kind
+        groups = [group for slot in row for group in slot]
+        placed.append(groups)
+        y += height + (gap(kind, kind_of(rows[index + 1])) if index + 1 < len(rows) else 0)
+        if channel is not None:
+            y = channel(index, groups, y)
     return placed
 
 

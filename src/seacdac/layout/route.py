@@ -9,6 +9,12 @@ stubs at mirrored columns, and the linked devices of an ABBA pair get their stub
 each device. A net and its mirror get tracks of the same span, centred on the centre line; a pair of
 nets whose pins all lie on their own sides may share a row, one on each half.
 
+A pin goes to its net's main track where a free column allows, else to the nearest other track of its
+net (a shield of a supply), else through a feeder: a short piece of metal4 on a free row of a channel
+between the rows of rings, from a column over the pin to a column from which a stub reaches the main
+track. A feeder that finds no free row asks for a wider channel (Crowded), and the floorplan gives it
+one more row and routes again.
+
 An ABBA pair is a mirror image in shapes but not in nets, since both of its outer halves are on the
 p side. So no stub from outside a pair's ring runs on a column beside one of the pair's stubs. Nets
 that the floorplan keeps apart never run side by side either.
@@ -24,6 +30,7 @@ from dataclasses import dataclass
 
 from seacdac.errors import SeacdacError
 from seacdac.layout.geometry import Rect
+from seacdac.layout.mos import Pin
 
 PITCH = 700
 WIRE = 380        # width of stubs (metal3) and tracks (metal4)
@@ -57,10 +64,19 @@ class Track:
     y: int
     side: int = 0       # 0 spans both halves; -1 the left half only, +1 the right
     shield: bool = False
+    feeder: bool = False
+
+
+class Crowded(SeacdacError):
+    """A feeder found no free row in the channel above row `channel`; the floorplan may widen it."""
+
+    def __init__(self, channel, message):
+        super().__init__(message)
+        self.channel = channel
 
 
 class Router:
-    def __init__(self, centre, mirror, links=(), guarded=None, apart=(), quiet=None):
+    def __init__(self, centre, mirror, links=(), guarded=None, apart=(), quiet=None, channels=()):
         if centre % PITCH:
             raise SeacdacError(f"the centre line at {centre} nm is off the router's {PITCH} nm grid")
         self.centre = centre
@@ -73,7 +89,11 @@ class Router:
         # {owner: its ring}: beside the stubs of an ABBA pair's devices runs no stub from outside their ring.
         # The outer halves, all on one side, would couple to such a stub more than the inner halves do.
         self.quiet = dict(quiet or {})
+        # [(index, y0, y1)]: the channel above row index runs from y0 to y1; feeders lie there
+        self.channels = list(channels)
         self.tracks = []
+        self.feeders = []  # [(Track, x0, x1)]
+        self.wanted = None  # a channel whose lack of free rows stopped a feeder
         self.stubs = defaultdict(list)  # x -> [(y0, y1, net, owner)]
         self.routes = defaultdict(list)  # net -> [(pin, x, track)]
 
@@ -108,19 +128,30 @@ class Router:
         if missing := sorted(set(nets) - set(main)):
             raise SeacdacError(f"the floorplan gives no track to {', '.join(missing)}")
 
+        # Each pin tries its net's main track first, then the others of its net, nearest first.
+        self.choices = {}
+        for pin in pins:
+            others = sorted((t for t in self.tracks if t.net == pin.net and t is not main[pin.net]),
+                            key=lambda t: (abs(t.y - pin.y), t.y))
+            self.choices[id(pin)] = [main[pin.net]] + others
+        self.edges = (min(pin.x0 for pin in pins), max(pin.x1 for pin in pins))
+
         # A set that finds no column goes first on the next attempt, with all stubs taken up.
         order = self._sets(pins)
         for _ in range(ATTEMPTS):
-            self.stubs, self.routes = defaultdict(list), defaultdict(list)
-            failed = next((group for group in order if not self._place(group, main)), None)
+            self.stubs, self.routes, self.feeders, self.wanted = defaultdict(list), defaultdict(list), [], None
+            failed = next((group for group in order if not self._place(group)), None)
             if failed is None:
                 break
             order.remove(failed)
             order.insert(0, failed)
         else:
             first = failed[0][0]
-            raise SeacdacError(f"the router found no free column for the pins of {first.net} on "
-                               f"{', '.join(sorted({pin.owner for pin, _ in failed}))} in {ATTEMPTS} attempts")
+            message = (f"the router found no free column for the pins of {first.net} on "
+                       f"{', '.join(sorted({pin.owner for pin, _ in failed}))} in {ATTEMPTS} attempts")
+            if self.wanted is not None:
+                raise Crowded(self.wanted, message)
+            raise SeacdacError(message)
         for track in self.tracks:
             if track.shield:
                 self._shield(track, nets[track.net])
@@ -156,35 +187,98 @@ class Router:
             groups[(link, pin.terminal) if link else key].append((pin, mirror))
         return sorted(groups.values(), key=lambda group: (len(_columns(group[0][0])), group[0][0].net))
 
-    def _place(self, group, main):
+    def _place(self, group):
+        """Stubs for a set of pins at one place in their devices: to the first tracks that allow it, else through feeders."""
         first = group[0][0]
         centre_of = lambda pin: (pin.x0 + pin.x1) // 2
-        for x in sorted(_columns(first), key=lambda x: (abs(x - centre_of(first)), x)):
-            offset = x - centre_of(first)
-            chosen = []
-            for pin, mirror in group:
-                column = centre_of(pin) + offset
-                if column not in _columns(pin):
-                    break
-                chosen.append((pin, column))
+        for rank in range(max(len(self.choices[id(pin)]) for pin, _ in group)):
+            for x in sorted(_columns(first), key=lambda x: (abs(x - centre_of(first)), x)):
+                offset = x - centre_of(first)
+                chosen = []
+                for pin, mirror in group:
+                    column = centre_of(pin) + offset
+                    if column not in _columns(pin) or rank >= len(self.choices[id(pin)]):
+                        break
+                    chosen.append((pin, column, self.choices[id(pin)][rank]))
+                    if mirror is not None and mirror is not pin:
+                        if rank >= len(self.choices[id(mirror)]):
+                            break
+                        chosen.append((mirror, self.flip(column), self.choices[id(mirror)][rank]))
+                    elif mirror is pin and self.flip(column) != column:
+                        chosen.append((pin, self.flip(column), self.choices[id(pin)][rank]))
+                else:
+                    if self._take(chosen):
+                        return True
+        return len(group) == 1 and self._feed(*group[0])
+
+    def _feed(self, pin, mirror):
+        """Stubs from pin (and its mirror) up or down to a feeder, and from the feeder's other end to the main track."""
+        track = self.choices[id(pin)][0]
+        low, high = sorted((pin.y, track.y))
+        between = lambda c: low < c[1] and c[2] < high
+        beyond = lambda c: (c[1] > pin.y) if track.y < pin.y else (c[2] < pin.y)
+
+        # Channels between the pin and its track first, then those beyond the pin, nearest first.
+        channels = sorted((c for c in self.channels if between(c) or beyond(c)),
+                          key=lambda c: (not between(c), abs((c[1] + c[2]) // 2 - pin.y)))
+        if not channels:
+            return False
+        used = {t.y for t in self.tracks}
+        nearest = None
+        for index, y0, y1 in channels:
+            rows = [y for y in range(-(-(y0 + WIRE // 2) // PITCH) * PITCH, y1 - WIRE // 2 + 1, PITCH) if y not in used]
+            rows.sort(key=lambda y: abs(y - pin.y))
+            if nearest is None:
+                nearest = index
+            for y in rows:
+                if self._feed_at(pin, mirror, y):
+                    return True
+        self.wanted = nearest
+        return False
+
+    def _feed_at(self, pin, mirror, y):
+        centre_of = (pin.x0 + pin.x1) // 2
+        far = range(-(-self.edges[0] // PITCH) * PITCH, self.edges[1] // PITCH * PITCH + 1, PITCH)
+        for near in sorted(_columns(pin), key=lambda x: (abs(x - centre_of), x)):
+            for column in sorted(far, key=lambda x: (abs(x - near), x)):
+                if column == near:
+                    continue
+                legs = [(pin, near, column)]
                 if mirror is not None and mirror is not pin:
-                    chosen.append((mirror, self.flip(column)))
-                elif mirror is pin and self.flip(column) != column:
-                    chosen.append((pin, self.flip(column)))
-            else:
-                if self._take(chosen, main):
+                    legs.append((mirror, self.flip(near), self.flip(column)))
+                elif mirror is pin and self.flip(near) != near:
+                    legs.append((pin, self.flip(near), self.flip(column)))
+                if self._take_feeders(legs, y):
                     return True
         return False
+
+    def _take_feeders(self, legs, y):
+        pieces = []
+        for pin, near, column in legs:
+            piece = _span(near, column)
+            if any(other.y == y and not (piece[1] + SPACE <= a or b + SPACE <= piece[0]) for other, a, b in self.feeders + pieces):
+                return False
+            bar = Rect(piece[0], y - WIRE // 2, piece[1], y + WIRE // 2)
+            if any(ring != self.guarded.get(pin.owner) and bar.overlaps(ring) for ring in self.guarded.values()):
+                return False
+            pieces.append((Track(pin.net, y, feeder=True), *piece))
+        chosen = []
+        for (pin, near, column), (feeder, _, _) in zip(legs, pieces):
+            end = Pin(pin.net, "metal4", column, column, y, pin.owner, "feeder")
+            chosen += [(pin, near, feeder), (end, column, self.choices[id(pin)][0])]
+        if not self._take(chosen):
+            return False
+        self.feeders += pieces
+        return True
 
     def _crosses(self, pin, x, a, b):
         own = self.guarded.get(pin.owner)
         stub = Rect(x - WIRE // 2, a, x + WIRE // 2, b)
         return any(ring != own and stub.overlaps(ring) for ring in self.guarded.values())
 
-    def _take(self, chosen, main):
+    def _take(self, chosen):
         taken = defaultdict(list)
-        for pin, x in chosen:
-            track = main[pin.net]
+        for pin, x, track in chosen:
             a, b = _span(pin.y, track.y)
             if not (_free(self.stubs, x, a, b, pin.net) and _free(taken, x, a, b, pin.net)):
                 return False
@@ -193,8 +287,8 @@ class Router:
             taken[x].append((a, b, pin.net, pin.owner))
         for x, spans in taken.items():
             self.stubs[x] += spans
-        for pin, x in chosen:
-            self.routes[pin.net].append((pin, x, main[pin.net]))
+        for pin, x, track in chosen:
+            self.routes[pin.net].append((pin, x, track))
         return True
 
     def _beside(self, taken, pin, x, a, b):
@@ -232,6 +326,8 @@ class Router:
         reach = defaultdict(int)
         for net, routes in self.routes.items():
             for _, x, track in routes:
+                if track.feeder:
+                    continue
                 key = (net, track.y) if track.shield else net
                 reach[key] = max(reach[key], abs(x - self.centre) + WIRE // 2)
         # A shield reaches as far as the widest track within two rows of it.
@@ -262,10 +358,12 @@ class Router:
             rect = Rect(x0, track.y - WIRE // 2, x1, track.y + WIRE // 2)
             drawing.add("metal4", rect)
             rects.setdefault(track.net, rect)
+        for feeder, x0, x1 in self.feeders:
+            drawing.add("metal4", Rect(x0, feeder.y - WIRE // 2, x1, feeder.y + WIRE // 2))
         for net, routes in sorted(self.routes.items()):
             for pin, x, track in routes:
                 a, b = _span(pin.y, track.y)
                 drawing.add("metal3", Rect(x - WIRE // 2, a, x + WIRE // 2, b))
-                drawing.via(x, pin.y, pin.layer, "metal3")
+                drawing.via(x, pin.y, *(("metal3", "metal4") if pin.layer == "metal4" else (pin.layer, "metal3")))
                 drawing.via(x, track.y, "metal3", "metal4")
         return rects
