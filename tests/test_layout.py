@@ -379,16 +379,16 @@ def netlist_devices(table):
     return [line.split()[0] for line in netlist.render("comparator", table).splitlines() if line.startswith("X")]
 
 
-def test_narrow_loads_draw_with_two_feeder_rows(monkeypatch):
+def test_narrow_loads_draw_with_one_feeder_row(monkeypatch):
     _, table, _ = next(case for case in CASES if case[0] == "load_1_by_1")
-    monkeypatch.setattr(comparator, "FEEDER_ROWS", 2)
+    monkeypatch.setattr(comparator, "FEEDER_ROWS", 1)
     comparator.build(table)
 
 
 def test_a_size_that_cannot_be_routed_is_refused_before_magic_runs(tmp_path, monkeypatch):
     _, table, _ = next(case for case in CASES if case[0] == "load_1_by_1")
-    monkeypatch.setattr(comparator, "FEEDER_ROWS", 1)
-    with pytest.raises(SeacdacError, match="no free column for the pins of pre_. on Xload_. .*the 1 feeder rows that"):
+    monkeypatch.setattr(comparator, "FEEDER_ROWS", 0)
+    with pytest.raises(SeacdacError, match="no free column for the pins of pre_. on Xload_. .*the 0 feeder rows that"):
         comparator.build(table)
 
     path = tmp_path / "design.toml"
@@ -520,3 +520,22 @@ def test_a_track_block_at_a_place_that_the_floorplan_lacks_is_refused(monkeypatc
     monkeypatch.setattr(comparator, "TRACKS", comparator.TRACKS + [("noring", "top", 0, ["vss"])])
     with pytest.raises(SeacdacError, match="names places that the floorplan lacks: noring"):
         floorplan_of(committed())
+
+
+def test_a_net_routed_in_pieces_is_refused():
+    pins = [mos.Pin("a", "metal1", 1300, 2900, 0, "Xone", "d"), mos.Pin("a", "metal1", 1300, 2900, 9000, "Xtwo", "d")]
+    router = Router(0, {})
+    router.tracks = [Track("a", 3500), Track("a", 5600, shield=True)]
+    router.routes = {"a": [(pins[0], 2100, router.tracks[0]), (pins[1], 2100, router.tracks[1])]}
+    with pytest.raises(SeacdacError, match="net a is routed in 2 pieces"):
+        router._check_joined({"a": pins})
+    router.routes["a"].append((pins[1], 2800, router.tracks[0]))
+    router._check_joined({"a": pins})
+
+
+def test_a_tap_cut_off_from_its_main_track_is_not_joined_through_a_shield_alone():
+    ring = Rect(-6000, 2000, 6000, 3000)
+    pins = [mos.Pin("a", "metal1", -1000, 1000, 0, "ring", "tie"), mos.Pin("b", "metal1", -9000, 9000, -2800, "Xwide", "d")]
+    router = Router(0, {}, guarded={"guarded": ring})
+    with pytest.raises(SeacdacError, match="no free column for the pins of a on ring"):
+        router.route(pins, [Track("a", 8000), Track("a", 1400, shield=True), Track("b", -3500)])

@@ -13,7 +13,8 @@ A pin goes to its net's main track where a free column allows, else to the neare
 net (a shield of a supply), else through a feeder: a short piece of metal4 on a free row of a channel
 between the rows of rings, from a column over the pin to a column from which a stub reaches the main
 track. A feeder that finds no free row asks for a wider channel (Crowded), and the floorplan gives it
-one more row and routes again.
+one more row and routes again. A shield reaches the main track through a ring's tap whose own stub
+goes there, and a net whose pieces would meet only through a tap and the substrate is refused.
 
 An ABBA pair is a mirror image in shapes but not in nets, since both of its outer halves are on the
 p side. So no stub from outside a pair's ring runs on a column beside one of the pair's stubs. Nets
@@ -93,6 +94,7 @@ class Router:
         self.channels = list(channels)
         self.tracks = []
         self.feeders = []  # [(Track, x0, x1)]
+        self.ends = {}     # {id(feeder Track): id(the Pin at its far end)}
         self.wanted = None  # a channel whose lack of free rows stopped a feeder
         self.stubs = defaultdict(list)  # x -> [(y0, y1, net, owner)]
         self.routes = defaultdict(list)  # net -> [(pin, x, track)]
@@ -128,34 +130,66 @@ class Router:
         if missing := sorted(set(nets) - set(main)):
             raise SeacdacError(f"the floorplan gives no track to {', '.join(missing)}")
 
-        # Each pin tries its net's main track first, then the others of its net, nearest first.
-        self.choices = {}
-        for pin in pins:
-            others = sorted((t for t in self.tracks if t.net == pin.net and t is not main[pin.net]),
-                            key=lambda t: (abs(t.y - pin.y), t.y))
-            self.choices[id(pin)] = [main[pin.net]] + others
         self.edges = (min(pin.x0 for pin in pins), max(pin.x1 for pin in pins))
 
-        # A set that finds no column goes first on the next attempt, with all stubs taken up.
+        # The first way that routes every pin wins: without feeders, then with them, and last with
+        # every ring's tap on its main track, for a tap that reaches it only through a feeder.
+        crowded, failure = None, None
+        for taps_on_shields, feeders in ((True, False), (True, True), (False, True)):
+            self.choices = {}
+            for pin in pins:
+                others = sorted((t for t in self.tracks if t.net == pin.net and t is not main[pin.net]),
+                                key=lambda t: (abs(t.y - pin.y), t.y))
+                self.choices[id(pin)] = [main[pin.net]] + (others if taps_on_shields or pin.terminal != "tie" else [])
+            try:
+                self._attempts(pins, feeders)
+                for track in self.tracks:
+                    if track.shield:
+                        self._shield(track, nets[track.net])
+                self._check_joined(nets)
+                return self.routes
+            except Crowded as error:
+                crowded = failure = error
+            except SeacdacError as error:
+                failure = error
+        raise crowded or failure
+
+    def _attempts(self, pins, feeders):
+        """Stubs for every pin; a set that finds no column goes first on the next attempt, with all stubs taken up."""
         order = self._sets(pins)
         for _ in range(ATTEMPTS):
-            self.stubs, self.routes, self.feeders, self.wanted = defaultdict(list), defaultdict(list), [], None
-            failed = next((group for group in order if not self._place(group)), None)
+            self.stubs, self.routes, self.feeders, self.ends, self.wanted = defaultdict(list), defaultdict(list), [], {}, None
+            failed = next((group for group in order if not self._place(group, feeders)), None)
             if failed is None:
-                break
+                return
             order.remove(failed)
             order.insert(0, failed)
-        else:
-            first = failed[0][0]
-            message = (f"the router found no free column for the pins of {first.net} on "
-                       f"{', '.join(sorted({pin.owner for pin, _ in failed}))} in {ATTEMPTS} attempts")
-            if self.wanted is not None:
-                raise Crowded(self.wanted, message)
-            raise SeacdacError(message)
-        for track in self.tracks:
-            if track.shield:
-                self._shield(track, nets[track.net])
-        return self.routes
+        first = failed[0][0]
+        message = (f"the router found no free column for the pins of {first.net} on "
+                   f"{', '.join(sorted({pin.owner for pin, _ in failed}))} in {ATTEMPTS} attempts")
+        if self.wanted is not None:
+            raise Crowded(self.wanted, message)
+        raise SeacdacError(message)
+
+    def _check_joined(self, nets):
+        """Every pin and track of a net joined in metal; a piece held only through a tap and the substrate fails."""
+        parent = {}
+
+        def root(key):
+            parent.setdefault(key, key)
+            while parent[key] != key:
+                key = parent[key]
+            return key
+
+        for feeder, end in self.ends.items():
+            parent[root(end)] = root(feeder)
+        for routes in self.routes.values():
+            for pin, _, track in routes:
+                parent[root(id(pin))] = root(id(track))
+        for net, pins in nets.items():
+            pieces = {root(id(pin)) for pin in pins} | {root(id(track)) for track in self.tracks if track.net == net}
+            if len(pieces) > 1:
+                raise SeacdacError(f"net {net} is routed in {len(pieces)} pieces that only the substrate or a well would join")
 
     def _mirror_pin(self, pin, pins):
         for other in pins:
@@ -187,7 +221,7 @@ class Router:
             groups[(link, pin.terminal) if link else key].append((pin, mirror))
         return sorted(groups.values(), key=lambda group: (len(_columns(group[0][0])), group[0][0].net))
 
-    def _place(self, group):
+    def _place(self, group, feeders=True):
         """Stubs for a set of pins at one place in their devices: to the first tracks that allow it, else through feeders."""
         first = group[0][0]
         centre_of = lambda pin: (pin.x0 + pin.x1) // 2
@@ -209,7 +243,7 @@ class Router:
                 else:
                     if self._take(chosen):
                         return True
-        return len(group) == 1 and self._feed(*group[0])
+        return feeders and len(group) == 1 and self._feed(*group[0])
 
     def _feed(self, pin, mirror):
         """Stubs from pin (and its mirror) up or down to a feeder, and from the feeder's other end to the main track."""
@@ -218,9 +252,10 @@ class Router:
         between = lambda c: low < c[1] and c[2] < high
         beyond = lambda c: (c[1] > pin.y) if track.y < pin.y else (c[2] < pin.y)
 
-        # Channels between the pin and its track first, then those beyond the pin, nearest first.
-        channels = sorted((c for c in self.channels if between(c) or beyond(c)),
-                          key=lambda c: (not between(c), abs((c[1] + c[2]) // 2 - pin.y)))
+        # Channels between the pin and its track, nearest first, then the nearest beyond the pin.
+        distance = lambda c: abs((c[1] + c[2]) // 2 - pin.y)
+        channels = sorted((c for c in self.channels if between(c)), key=distance)
+        channels += sorted((c for c in self.channels if beyond(c)), key=distance)[:1]
         if not channels:
             return False
         used = {t.y for t in self.tracks}
@@ -244,10 +279,8 @@ class Router:
                 if column == near:
                     continue
                 legs = [(pin, near, column)]
-                if mirror is not None and mirror is not pin:
+                if mirror is not None:
                     legs.append((mirror, self.flip(near), self.flip(column)))
-                elif mirror is pin and self.flip(near) != near:
-                    legs.append((pin, self.flip(near), self.flip(column)))
                 if self._take_feeders(legs, y):
                     return True
         return False
@@ -256,19 +289,22 @@ class Router:
         pieces = []
         for pin, near, column in legs:
             piece = _span(near, column)
-            if any(other.y == y and not (piece[1] + SPACE <= a or b + SPACE <= piece[0]) for other, a, b in self.feeders + pieces):
+            if any(other.y == y and other.net != pin.net and not (piece[1] + SPACE <= a or b + SPACE <= piece[0])
+                   for other, a, b in self.feeders + pieces):
                 return False
             bar = Rect(piece[0], y - WIRE // 2, piece[1], y + WIRE // 2)
             if any(ring != self.guarded.get(pin.owner) and bar.overlaps(ring) for ring in self.guarded.values()):
                 return False
             pieces.append((Track(pin.net, y, feeder=True), *piece))
-        chosen = []
+        chosen, ends = [], {}
         for (pin, near, column), (feeder, _, _) in zip(legs, pieces):
             end = Pin(pin.net, "metal4", column, column, y, pin.owner, "feeder")
             chosen += [(pin, near, feeder), (end, column, self.choices[id(pin)][0])]
+            ends[id(feeder)] = id(end)
         if not self._take(chosen):
             return False
         self.feeders += pieces
+        self.ends |= ends
         return True
 
     def _crosses(self, pin, x, a, b):
@@ -305,8 +341,9 @@ class Router:
         return False
 
     def _shield(self, track, pins):
-        """Stubs from a shield to the nearest tap of its net that it spans, in mirrored pairs."""
-        ties = sorted((pin for pin in pins if pin.terminal == "tie"), key=lambda pin: (abs(pin.y - track.y), pin.x0))
+        """Stubs from a shield to the nearest tap of its net that it spans and that reaches the main track, in mirrored pairs."""
+        joined = {id(pin) for pin, _, other in self.routes[track.net] if pin.terminal == "tie" and not other.shield}
+        ties = sorted((pin for pin in pins if id(pin) in joined), key=lambda pin: (abs(pin.y - track.y), pin.x0))
         for pin in ties:
             for x in sorted(_columns(pin), key=lambda x: (abs(x - self.centre), x)):
                 chosen = [(pin, x)] if x == self.centre else [(pin, x), (self._mirror_pin(pin, pins) or pin, self.flip(x))]
