@@ -45,11 +45,58 @@ The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a
 
 ## Layout
 
-`seacdac layout` draws the comparator with the kit's device generators as a mirror image about its vertical centre line, in nets as well as in shapes. Each matched pair is ABBA in its own p-tap ring, with a tap band between the two inner halves, so that every half has a tap on one side and a half of the other device on the other. The bias, tail, cascode sink and latch tail devices are drawn as two halves in parallel, one on each side, and LVS merges each pair of halves into the netlist's one device.
+`seacdac layout` draws the comparator with the kit's device generators as a mirror image about its vertical centre line, in nets as well as in shapes. Each matched pair is ABBA in its own p-tap ring, with a tap band between the two inner halves, so that every half has a tap on one side and a half of the other device on the other. The bias, tail, cascode sink and latch tail devices are drawn as two halves in parallel, one on each side, and LVS merges each pair of halves into the netlist's one device. The two bleed devices share a ring under the latch input pair, `Xbleed_p` on the left and `Xbleed_n` on the right. Their drains lie just above the `drain_p` and `drain_n` tracks and their gates just under the `ibias` track, and their sources reach `vss` through the shields beside the drain tracks.
+
+Each net has a horizontal metal4 track, and each pin a vertical metal3 stub to it. The floorplan names, for each group of tracks, a ring or the channel above a row of rings, and the order of the nets in the group. The generator lays each group on the first free grid rows at its place and starts the next row of rings one track pitch (0.7 um) above the last track of the channel below, so the channels follow the device sizes. A pin that finds no free column to its net's track takes the nearest other track of its net, which is a shield of a supply, or else a feeder. A feeder is a piece of metal4 on a free row of a channel that carries the pin sideways to a column from which a stub reaches the track. When no row is free for a feeder, the generator adds one to that channel and routes again, up to eight rows in all. A shield joins the rest of its net through a ring's tap whose own stub reaches the main track, and a net whose pieces would meet only through the substrate stops the generator. So does a size that cannot be routed, with the net and the device named, before Magic runs.
 
 Both outer halves of an ABBA row are on the p side, so a stub that runs beside them couples to the p side only. The router therefore keeps stubs from outside a pair's ring off the columns beside the pair's stubs, and `vcasc`, which comes down from the diode, has its track above the latch instead of beside the pairs' rings. A flip of the SR latch kicks the preamplifier outputs through the wiring, so the router leaves three free columns between the stubs of `pre_p` or `pre_n` and those of `outp` or `outn`.
 
-`seacdac symmetry NETLIST` compares, for each differential pair and every other net, the coupling of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they agree within 0.5 fF or 10 %. We use it while drawing, and it does not gate CI. On the extracted comparator (`signoff extract signoff/sar_core.toml comparator`, then `seacdac symmetry build/extracted/comparator.spice`) the worst of its 98 comparisons is `pre_p` to `latch_xn` against `pre_n` to `latch_xp`, which differ by 0.30 fF.
+At commit 3f8e82a the committed sizes give a cell of 49.63 um by 68.62 um, which the sign-off counts as 3,446 um2. The bleed ring adds 198 um2 to the 3,247 um2 of commit e7e4d33, and the cell is 446 um2 over the plan's budget of 3,000 um2 for the comparator (seacdac architecture, Budgets).
+
+`seacdac symmetry NETLIST` compares, for each differential pair and every other net, the coupling of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they agree within 0.5 fF or 10 %. We use it while drawing, and it does not gate CI. On the comparator that `signoff run signoff/sar_core.toml --only drc,lvs,pex,lef` extracts at commit 3f8e82a, `seacdac symmetry build/signoff/sar_core/netlists/comparator.spice` finds all 98 comparisons within the limit. The worst is `pre_p` to `latch_xn` against `pre_n` to `latch_xp`, which differ by 0.28 fF, where they differed by 0.30 fF at commit e7e4d33.
+
+### Size sets
+
+`tests/cases/sizes.toml` lists size sets over the committed design that `seacdac size` or a user may choose. `tests/test_layout.py` renders a script for each set, and its tests marked `magic` draw every set, three Magic runs at once, and require a DRC count of 0 and every device of the netlist in the saved cell. A set that cannot be drawn stays in the file with the reason in `miss`, and its tests are expected failures. At commit 3f8e82a all 34 sets draw, and the file's tests take about 75 s on three cores.
+
+We also ran each set through `signoff run signoff/sar_core.toml --only drc,lvs,pex,lef` after `make netlists layout DESIGN=...` at commit 3f8e82a. Every set passes the kit's DRC and LVS with its 37 devices and 8 ports, and PEX and LEF pass too. The table gives each set with its cell size and the rows that the router added to the channels for feeders. Narrow loads put the pins of `pre_p` and `pre_n` over the latch's cross-coupled pair, so they reach their tracks through feeders on one more row under the loads.
+
+| Set | Sizes that differ from the committed design | Cell (um) | Feeder rows |
+|---|---|---|---|
+| `committed` | none | 49.63 x 68.61 | 0 |
+| `input_20_by_1` | input 20/1 | 49.63 x 65.11 | 0 |
+| `input_20_by_2` | input 20/2 | 79.73 x 65.11 | 0 |
+| `input_40_by_1` | input 40/1 | 49.63 x 65.81 | 0 |
+| `input_40_by_2` | input 40/2 | 79.73 x 65.81 | 0 |
+| `input_80_by_2` | input 80/2 | 79.73 x 68.61 | 0 |
+| `input_160_by_1` | input 160/1 | 49.63 x 73.52 | 0 |
+| `input_160_by_2` | input 160/2 | 79.73 x 73.52 | 0 |
+| `input_20_by_1_two_fingers` | input 20/1 nf 2 | 49.63 x 68.61 | 0 |
+| `input_160_by_2_sixteen_fingers` | input 160/2 nf 16 | 152.65 x 68.61 | 0 |
+| `load_1_by_1` | load 1/1 | 49.63 x 64.81 | 1 |
+| `load_4_by_4` | load 4/4 | 49.63 x 65.61 | 0 |
+| `load_10_by_1` | load 10/1 | 49.63 x 69.31 | 1 |
+| `load_1_by_10` | load 1/10 | 49.63 x 64.11 | 0 |
+| `load_1_by_1_one_finger` | load 1/1 nf 1 | 49.63 x 65.31 | 1 |
+| `load_10_by_10_four_fingers` | load 10/10 nf 4 | 85.78 x 66.11 | 0 |
+| `load_10_by_1_one_finger` | load 10/1 nf 1 | 49.63 x 74.31 | 1 |
+| `tail_half` | tail 4/2 | 49.63 x 66.52 | 0 |
+| `tail_twice` | tail 16/2 | 49.63 x 72.11 | 0 |
+| `bleed_half` | bleed 2/8 | 49.63 x 66.52 | 0 |
+| `bleed_twice` | bleed 8/8 | 49.63 x 72.11 | 0 |
+| `bleed_length_half` | bleed 4/4 | 49.63 x 68.61 | 0 |
+| `bleed_length_twice` | bleed 4/16 | 58.34 x 68.61 | 0 |
+| `latch_half` | latch_input 15/1, latch_tail 2/0.5, latch_ncross 4/1, latch_pcross 4/1, latch_reset 0.5/0.5, gate_n 0.5/0.5, gate_p 0.5/0.5 | 49.63 x 66.52 | 0 |
+| `latch_twice` | latch_input 60/1, latch_tail 8/0.5, latch_ncross 16/1, latch_pcross 16/1, latch_reset 2/0.5, gate_n 2/0.5, gate_p 2/0.5 | 49.63 x 76.31 | 0 |
+| `latch_length_twice` | latch_input 30/2, latch_ncross 8/2, latch_pcross 8/2, latch_tail 4/1 | 66.23 x 69.31 | 1 |
+| `gates_length_twice` | latch_reset 1/1, gate_n 1/1, gate_p 1/1 | 49.63 x 68.61 | 0 |
+| `bias_twice` | bias 4/2, cascode_sink 4/2 | 49.63 x 68.61 | 0 |
+| `cascode_half` | cascode 2.5/1, cascode_diode 40/2 | 49.63 x 67.92 | 0 |
+| `cascode_twice` | cascode 10/1, cascode_diode 160/2 | 49.63 x 78.42 | 0 |
+| `all_smallest` | input 20/1, load 1/1, tail 4/2, bleed 2/8, latch_input 15/1, latch_tail 2/0.5, latch_ncross 4/1, latch_pcross 4/1, latch_reset 0.5/0.5, gate_n 0.5/0.5, gate_p 0.5/0.5 | 49.63 x 55.02 | 1 |
+| `all_largest` | input 160/2, load 10/10, tail 16/2, bleed 8/8, latch_input 60/1, latch_tail 8/0.5, latch_ncross 16/1, latch_pcross 16/1, latch_reset 2/0.5, gate_n 2/0.5, gate_p 2/0.5 | 79.73 x 88.92 | 0 |
+| `all_largest_long` | input 160/2, load 10/10, tail 16/2, bleed 8/16, latch_input 60/2, latch_tail 8/1, latch_ncross 16/2, latch_pcross 16/2, latch_reset 2/1, gate_n 2/1, gate_p 2/1 | 79.73 x 89.61 | 1 |
+| `all_smallest_few_fingers` | input 20/1 nf 2, load 1/1 nf 1, tail 4/2, bleed 2/4, latch_input 15/1 nf 2, latch_tail 2/0.5, latch_ncross 4/1 nf 1, latch_pcross 4/1 nf 1, latch_reset 0.5/0.5, gate_n 0.5/0.5, gate_p 0.5/0.5 | 48.36 x 61.12 | 1 |
 
 ## Results after extraction
 
