@@ -6,7 +6,7 @@ thick-oxide devices and proves them in ngspice and in layout. This document keep
 plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
 test or run that covers it.
 
-At present the project builds only the comparator. That is its template, the offset and decision
+At present the project builds only the comparator. That is its template, the offset, decision and recovery
 benches, its layout, and the small_input_pair planted fault, which cuts the input pair's W to a quarter
 at the same L. The CDAC, sar_core, the planner, the code mapping, the Verilog-A view and the conversion
 benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
@@ -111,8 +111,8 @@ Finding 13 in figures
 ~~~~~~~~~~~~~~~~~~~~~
 
 The trip point's shift after the top plate returns from 0.05 V or from vdd - 0.05 V, as the larger
-of the two in LSB of vdd/1024, comes from ``signoff sim signoff/sar_core.toml recovery`` on the
-extracted comparator. The figures without the bleed come from the same bench on the extracted
+of the two in LSB of vdd/1024, comes from the sign-off run inside ``.ci/run`` at commit fb762eb on
+the extracted comparator. The figures without the bleed come from the same bench on the extracted
 netlist of commit e7e4d33, run through ``tests/ngspice_run.py``.
 
 .. list-table::
@@ -131,12 +131,14 @@ netlist of commit e7e4d33, run through ``tests/ngspice_run.py``.
      - 0.38 LSB
    * - with the bleed
      - 100 ns
-     - RECOVERY_TT
-     - RECOVERY_SS
-     - RECOVERY_FF
+     - 0.030 LSB
+     - 0.108 LSB
+     - 0.014 LSB
 
 At ss the shift without the bleed is 2.88 mV at 100 ns and 49 mV at 50 ns after the return from
-0.05 V. With it, ``doc/review/recovery_delays.py`` finds 90 ns the shortest delay that holds at ss.
+0.05 V. With it, ``doc/review/recovery_delays.py`` at commit fb762eb finds 90 ns the shortest
+delay that holds at ss. The bleed costs 2.5 uA and 198 um2 of layout, lowers the gain at tt from 6.0
+to 5.4, and adds 0.20 mV of offset sigma (``doc/review/bleed_share.py``).
 The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the plan's row
 ``settling``, and the rows of the conversion bench say so.
 
@@ -424,7 +426,7 @@ The first figure of row 1 comes from ``recovery_delay_ss.sp`` and the second fro
 Closing table
 -------------
 
-These figures come from the sign-off run inside ``.ci/run`` at commit 19136de, on the extracted
+These figures come from the sign-off run inside ``.ci/run`` at commit fb762eb, on the extracted
 comparator. The repeat search comes from ``tests/test_benches.py`` on the schematic.
 
 .. list-table::
@@ -438,19 +440,23 @@ comparator. The repeat search comes from ``tests/test_benches.py`` on the schema
    * - Offset sigma of 40 samples, offset.vos_mv
      - ``sar_core:spec:offset_sigma``
      - 2.0 mV
-     - 1.70 mV
+     - 1.37 mV
    * - Decision time at 1 mV, decision.tdec_ns
      - ``sar_core:spec:decision_time``
      - 20 ns
-     - 5.22 ns at ss, 3.01 ns at tt, 1.94 ns at ff
+     - 9.27 ns at ss, 5.37 ns at tt, 3.56 ns at ff
+   * - Recovery 100 ns after a rail, recovery.recovery_lsb
+     - ``sar_core:spec:recovery``
+     - 0.25 LSB
+     - 0.108 LSB at ss, 0.030 LSB at tt, 0.014 LSB at ff
    * - Comparator kickback, decision.kick_mv
      - printed with the decision bench
      - none of its own
-     - 0.192 mV at ff (0.060 LSB)
+     - 0.083 mV at ff (0.026 LSB)
    * - Offset sigma with small_input_pair
      - ``sar_core:faults:small_input_pair``
      - must exceed 2.0 mV
-     - 2.32 mV, caught
+     - 2.10 mV, caught
    * - Repeat search of one draw
      - repeat-search test of the offset bench
      - set by the test

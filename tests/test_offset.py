@@ -16,7 +16,7 @@ PFET_PAIR = 12.0 * math.sqrt(2)
 
 # Gain at tt from the decision bench:
 # signoff sim signoff/sar_core.toml decision --schematic --corner tt
-GAIN_TT = 6.0
+GAIN_TT = 5.44
 
 
 def table(input_area=80.0, load_area=100.0, latch_area=30.0):

@@ -218,3 +218,20 @@ def test_recovery_deck_without_delay_line_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(recovery, "BENCH", bench)
     with pytest.raises(SystemExit, match="no line for delay 2"):
         recovery.deck([95, 90, 85], "tt")
+
+
+# bleed share
+
+bleed = load("bleed_share")
+
+
+def test_bleed_gate_gets_the_shift():
+    cell = ".subckt comparator vdd vss inp inn ibias clk outp outn\nXbleed_p drain_p ibias vss vss x w=4 l=8\n.ends\n"
+    text = bleed.shifted(cell, "2.05")
+    assert "Vshift ibias_shifted ibias dc 2.05m" in text
+    assert "Xbleed_p drain_p ibias_shifted vss vss x" in text
+
+
+def test_bleed_shift_without_bleed_line_fails():
+    with pytest.raises(SystemExit, match="no single line"):
+        bleed.shifted(".subckt comparator vdd vss inp inn ibias clk outp outn\n.ends\n", "2.05")

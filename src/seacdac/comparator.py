@@ -21,7 +21,7 @@ DEVICES = {
     "bias": {"model": "nfet_g5v0d10v5", "w": 2.0, "l": 2.0, "nf": 1, "matched": False},
     # Half of ibias into each input drain, so that a side whose input device is cut off by a
     # top plate near a rail keeps its cascode and load on and recovers within 100 ns at ss.
-    # Long, so that its current mismatch adds under 0.15 mV of offset.
+    # Long, so that its current mismatch adds only 0.2 mV of offset sigma (doc/review/bleed_share.py).
     "bleed": {"model": "nfet_g5v0d10v5", "w": 4.0, "l": 8.0, "nf": 1, "matched": False},
     # Mirrors ibias one to one into the cascode diode.
     "cascode_sink": {"model": "nfet_g5v0d10v5", "w": 2.0, "l": 2.0, "nf": 1, "matched": False},

@@ -2,9 +2,9 @@
 
 ## Design
 
-The comparator is a cascoded preamplifier in front of a StrongARM latch, with an SR latch of two NAND gates that holds the decision for the register. The NMOS input pair draws a 10 uA tail mirrored from `ibias`. An NMOS cascode on each input drain takes its gate `vcasc` from a wide PMOS diode fed by a 2.5 uA sink, so `vcasc` sits about one PMOS threshold below `vdd`. Diode-connected PMOS loads set a gain of 5.4 to 6.4. With the bias branch the preamplifier draws 15 uA.
+The comparator is a cascoded preamplifier in front of a StrongARM latch, with an SR latch of two NAND gates that holds the decision for the register. The NMOS input pair draws a 10 uA tail mirrored from `ibias`. An NMOS cascode on each input drain takes its gate `vcasc` from a wide PMOS diode fed by a 2.5 uA sink, so `vcasc` sits about one PMOS threshold below `vdd`. Diode-connected PMOS loads set a gain of 4.9 to 5.9. With the bias branch the preamplifier draws 15 uA.
 
-A long NMOS on each input drain sinks a bleed current of half of `ibias`. When the top plate sits near a rail, one input device cuts off. Without the bleed its cascode and diode load would carry no current, and the load's drain would float up by more than a volt and take over 100 ns to come back. With the bleed both stay on, so the preamplifier output moves a few hundred millivolts and returns within the time the cycle leaves it. The bleed adds 2.5 uA, and its current mismatch adds under 0.15 mV of offset.
+A long NMOS on each input drain sinks a bleed current of half of `ibias`. When the top plate sits near a rail, one input device cuts off. Without the bleed its cascode and diode load would carry no current, and the load's drain would float up by more than a volt and take over 100 ns to come back. With the bleed both stay on, so the preamplifier output moves a few hundred millivolts and returns within the time the cycle leaves it. The bleed adds 2.5 uA and lowers the gain from 6.0 to 5.4 at tt.
 
 The sizes and the reason for each are in `src/seacdac/comparator.py`, and `seacdac size` writes them with the input pair into `design/sar10.toml`.
 
@@ -20,30 +20,33 @@ Each NAND gate has the latch output on the NMOS next to `vss` and the cross-coup
 
 ## Results on the schematic
 
-The decision bench gives these figures, from `signoff sim signoff/sar_core.toml decision --schematic --corner CORNER` at commit 01b7309. Later commits leave the netlist and this bench unchanged.
+The decision bench gives these figures, from `signoff sim signoff/sar_core.toml decision --schematic --corner CORNER` at commit fb762eb. The decision time is the slowest of six decisions with 100 fF on each output.
 
-| Corner | Decision at 1 mV (ns) | Kickback (mV) | Kickback (LSB of 3.22 mV) | Gain | Pair vds (mV) | Cascode vds (mV) |
-|---|---|---|---|---|---|---|
-| tt, 3.3 V, 27 C | 1.32 | 0.018 | 0.006 | 6.00 | 382 | 674 |
-| ss, 3.0 V, 125 C | 2.23 | 0.038 | 0.012 | 5.45 | 322 | 488 |
-| ff, 3.6 V, -40 C | 0.86 | 0.025 | 0.008 | 6.42 | 473 | 824 |
+| Corner | Decision at 1 mV (ns) | Kickback (mV) | Kickback (LSB) | Gain | Pair vds (mV) | Cascode vds (mV) | Static current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 3.55 | 0.020 | 0.006 | 5.44 | 368 | 617 | 17.7 |
+| ss, 3.0 V, 125 C | 5.81 | 0.067 | 0.023 | 4.93 | 301 | 415 | 18.2 |
+| ff, 3.6 V, -40 C | 2.43 | 0.024 | 0.007 | 5.87 | 463 | 782 | 16.9 |
+
+The static current includes the 2.5 uA of `ibias`. By hand the branches draw 2.5 uA in the bias diode, 10 uA in the tail, 2.5 uA in the cascode sink and 2.5 uA in the two bleed devices, 17.5 uA in all.
 
 The model's vdsat is 42 mV to 71 mV for the input pair and 98 mV to 168 mV for the cascodes over the three corners, and `tests/test_comparator.py` holds each vds at least 100 mV above it.
 
-Over 40 mismatch samples at tt, `signoff sim -j 6 signoff/sar_core.toml offset --schematic --corner tt --samples 40` at commit 19136de gives an offset sigma of 1.26 mV with a mean of 0.05 mV, against a limit of 2.0 mV.
+Over 40 mismatch samples at tt, `signoff sim -j 4 signoff/sar_core.toml offset --schematic --corner tt --samples 40` at commit fb762eb gives an offset sigma of 1.33 mV with a mean of 0.08 mV, against a limit of 2.0 mV.
 
 ## Offset against a hand estimate
 
-The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV um for the pfet (8.2 and 12 mV um for one device). Loads and latch input refer to the input through the gain of 6.0 at tt.
+The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV um for the pfet (8.2 and 12 mV um for one device). Loads and latch input refer to the input through the gain of 5.44 at tt. The bleed devices refer to it through the ratio of their transconductance to the input pair's, so we take their share from an operating point instead. `doc/review/bleed_share.py` puts the pair sigma of their gates, 2.05 mV, on one of them and finds the trip point 0.20 mV away (10.3 uS against 104 uS gives the same by hand).
 
 | Share | Area of one side (um2) | Sigma at the input (mV) |
 |---|---|---|
 | Input pair | 80 | 1.30 |
-| Loads | 100 | 0.28 |
-| Latch input pair | 30 | 0.35 |
-| Together | | 1.37 |
+| Loads | 100 | 0.31 |
+| Latch input pair | 30 | 0.39 |
+| Bleed devices | 32 | 0.20 |
+| Together | | 1.40 |
 
-The 40-sample sigma is 0.92 of the estimate, within the 11 % standard error of a 40-sample sigma. The estimate leaves out the latch's cross-coupled pairs. `tests/test_offset.py` repeats this comparison from the committed samples and fails outside a factor of 1.4.
+The 40-sample sigma is 0.95 of the estimate, within the 11 % standard error of a 40-sample sigma. The estimate leaves out the latch's cross-coupled pairs. `tests/test_offset.py` repeats this comparison from the committed samples and fails outside a factor of 1.4.
 
 ## Layout
 
@@ -102,26 +105,40 @@ We also ran each set through `signoff run signoff/sar_core.toml --only drc,lvs,p
 
 ## Results after extraction
 
-These figures come from the sign-off run inside `.ci/run` at commit 19136de, on the comparator that Magic extracted with its wiring capacitance.
+These figures come from the sign-off run inside `.ci/run` at commit fb762eb, on the comparator that Magic extracted with its wiring capacitance. The decision time is the slowest of six decisions with 100 fF on each output, two of them 100 ns after an excursion of `inn` to a rail.
 
 | Figure | tt, 3.3 V, 27 C | ss, 3.0 V, 125 C | ff, 3.6 V, -40 C | Limit |
 |---|---|---|---|---|
-| Decision at 1 mV (ns) | 3.01 | 5.22 | 1.94 | 20 |
-| Kickback on 9.9 pF (mV) | 0.158 | 0.129 | 0.192 | |
-| Gain | 6.19 | 5.67 | 6.52 | |
+| Decision at 1 mV (ns) | 5.37 | 9.27 | 3.56 | 20 |
+| Decision at 1 mV from a settled input (ns) | 5.27 | 9.01 | 3.49 | |
+| Recovery, shift 100 ns after a rail (LSB) | 0.030 | 0.108 | 0.014 | 0.25 |
+| Kickback on 9.9 pF (mV) | 0.066 | 0.061 | 0.083 | |
+| Gain | 5.62 | 5.12 | 5.97 | |
+| Static current with ibias (uA) | 18.4 | 19.2 | 17.2 | |
+
+The recovery bench gives these shifts of the trip point, in mV, after `inn` returns from 0.05 V (low) or from vdd - 0.05 V (high).
+
+| Corner | Low, 100 ns | Low, 75 ns | Low, 50 ns | High, 100 ns | High, 75 ns | High, 50 ns |
+|---|---|---|---|---|---|---|
+| tt | 0.10 | 0.88 | 6.76 | -0.02 | -0.27 | -2.15 |
+| ss | 0.32 | 1.88 | 10.96 | -0.12 | -0.68 | -4.05 |
+| ff | 0.02 | 0.56 | 5.83 | -0.05 | -0.15 | -1.44 |
+
+At ss the shift stays within 0.25 LSB from 90 ns after the step on, and not at 85 ns (`.venv/bin/python doc/review/recovery_delays.py` at commit fb762eb, on the netlist that `signoff run signoff/sar_core.toml --only pex` extracts). So the CDAC's top plate must be settled 100 ns before each clock, with 10 ns to spare.
 
 | Figure | Value |
 |---|---|
-| Offset sigma, 40 samples at tt | 1.70 mV (limit 2.0 mV) |
-| Mean offset, 40 samples at tt | +0.13 mV |
-| Largest hysteresis of a sample | 0.024 mV |
-| Offset sigma with the planted small_input_pair fault | 2.32 mV |
-| Area | 49.63 um x 64.65 um = 3,247 um2 |
-| Wiring capacitance | 531 fF |
+| Offset sigma, 40 samples at tt | 1.37 mV (limit 2.0 mV) |
+| Offset sigma, 40 samples at ss and at ff | 1.40 mV and 1.36 mV |
+| Mean offset, 40 samples at tt | -0.19 mV |
+| Largest hysteresis of a sample | 0.012 mV |
+| Offset sigma with the planted small_input_pair fault | 2.10 mV |
+| Area | 49.63 um x 68.62 um = 3,446 um2 |
+| Wiring capacitance | 543 fF |
 
-The 40 samples of the extracted netlist are other draws than the schematic's, because the extracted netlist holds the devices in another order. Over 100 samples (`signoff sim -j 7 signoff/sar_core.toml offset --corner tt --samples 100`, at the same commit) the sigma is 1.50 mV, so the 40-sample figure lies high within its standard error of about 11 %. Without mismatch the extracted comparator has an offset of 0.146 mV and a hysteresis of 0.012 mV (`--samples 0`), where the schematic has 0 mV and -0.012 mV.
+The ss and ff sigmas come from `signoff sim -j 2 signoff/sar_core.toml offset --corner CORNER --samples 40` at commit fb762eb. The 40 samples of the extracted netlist are other draws than the schematic's, because the extracted netlist holds the devices in another order. The fault is caught by a margin of only 0.10 mV on these fixed draws.
 
-The largest kickback, 0.192 mV at ff, is 0.060 LSB of 3.22 mV. That is over the plan's budget of 0.05 LSB and well under the limit of 0.25 LSB for the whole block. The area is 247 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
+The largest kickback, 0.083 mV at ff, is 0.026 LSB of 3.22 mV, within the plan's budget of 0.05 LSB. It fell from 0.192 mV at ff at commit e7e4d33, while the schematic's kickback stayed near 0.024 mV at ff, so the change came with the new layout. We have not traced it further. The area is 446 um2 over the plan's budget of 3,000 um2 for the comparator, which the block's limit of 50,000 um2 absorbs.
 
 ## Benches
 
@@ -136,4 +153,5 @@ The decision bench also sends `inn` of its first comparator to 0.05 V for two cy
 | Bench | Time of one run |
 |---|---|
 | offset, one sample | about 25 s |
-| decision, one corner | about 7 s |
+| decision, one corner | about 40 s |
+| recovery, one corner | about 60 s |
