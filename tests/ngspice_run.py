@@ -14,7 +14,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "sar_core.limits.toml"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 SPINIT = PDK_ROOT / "sky130A" / "libs.tech" / "ngspice" / "spinit"
 
@@ -70,6 +70,8 @@ def run(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, 
     if corner_name is None:
         top = f".param vdd={vdd}\n"
     else:
+        if not os.environ.get("PDK_ROOT"):
+            raise RunFailed("PDK_ROOT is not set; it names the folder that holds sky130A")
         if not SPINIT.is_file():
             raise RunFailed(f"no kit at {PDK_ROOT}: {SPINIT} is missing")
         top = header(corner_name, seed, mismatch)

@@ -7,9 +7,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/netlists/comparator.spice"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 AVT_PAIR_MV_UM = 11.6
 BLEED_LINE = "Xbleed_p drain_p ibias vss vss "
+
+
+def library():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set; it names the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def shifted(cell, shift_mv):
@@ -71,7 +76,7 @@ def main():
     folder = Path(tempfile.mkdtemp(prefix="bleed-", dir=ROOT / "build"))
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     (folder / "cell.spice").write_text(shifted(NETLIST.read_text(), f"{shift_mv:.4f}"))
-    (folder / "run.sp").write_text(DECK.format(library=LIBRARY))
+    (folder / "run.sp").write_text(DECK.format(library=library()))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if line.startswith(("gain =", "share_mv =")))
     if done.returncode != 0 or len(figures) != 2:

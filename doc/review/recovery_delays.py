@@ -11,10 +11,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches/recovery.sp"
 NETLIST = ROOT / "build/signoff/sar_core/netlists/comparator.spice"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": ("tt", 3.3, 27), "ss_3v0_125c": ("ss", 3.0, 125), "ff_3v6_m40c": ("ff", 3.6, -40)}
 LIMIT_LSB = 0.25
 FIGURE = re.compile(r"^(low|high)_(100|75|50)_mv = (\S+)$", re.M)
+
+
+def library():
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set; it names the folder that holds sky130A")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 def deck(delays, corner):
@@ -26,7 +31,7 @@ def deck(delays, corner):
         if count != 1:
             raise SystemExit(f"{BENCH}: no line for delay {slot}")
     title, body = text.split("\n", 1)
-    header = f".lib {LIBRARY} {process}\n.include {NETLIST}\n.temp {temp}\n.param vdd={vdd}\n"
+    header = f".lib {library()} {process}\n.include {NETLIST}\n.temp {temp}\n.param vdd={vdd}\n"
     return f"{title}\n{header}{body}"
 
 

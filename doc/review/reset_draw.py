@@ -33,7 +33,9 @@ op
 
 
 def run(seed):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set; it names the folder that holds sky130A")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     devices = "\n".join(f"i{k} 0 g{k} 1u\nx{k} g{k} g{k} 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5" for k in range(DEVICES))
     prints = "\n".join(f"echo gate {k} $&v(g{k})" for k in range(DEVICES))
     WORK.mkdir(parents=True, exist_ok=True)
