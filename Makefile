@@ -6,11 +6,12 @@ RUN = PYTHONPATH=src $(VENV)/bin/python
 PYTHON_ID = -c 'import sys; print(sys.base_prefix, sys.version)'
 SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
+PLAN ?= design/sar10.plan.toml
 CELLS = comparator
 
-.PHONY: all setup venv match size netlists layout plots test signoff check clean
+.PHONY: all setup venv match plan size netlists layout plots test signoff check clean
 
-all: match size netlists layout
+all: match plan size netlists layout
 
 # A virtual environment in the project, since Debian's Python refuses pip installs outside one.
 # It is made anew when PYTHON names another Python than the one that made it, because venv
@@ -28,8 +29,12 @@ venv:
 match: venv
 	$(SEACDAC) match
 
+# The MIM unit's sigma is not measured yet, so the plan takes 0.5 %, a conservative stand-in.
+plan: venv
+	$(SEACDAC) plan --unit-sigma 0.005 --out $(PLAN)
+
 size: venv
-	$(SEACDAC) size --design $(DESIGN)
+	$(SEACDAC) size --plan $(PLAN) --design $(DESIGN)
 
 netlists: venv
 	$(SEACDAC) netlist --design $(DESIGN) $(CELLS)

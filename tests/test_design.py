@@ -72,3 +72,42 @@ def test_unknown_model(table):
     table["device"]["load"]["model"] = "nokit"
     with pytest.raises(SeacdacError, match="device.load.model must be one of"):
         design.check(table)
+
+
+# Weight table
+
+def test_committed_design_holds_the_weights_by_bit(root):
+    table = design.load(root / "design" / "sar10.toml")
+    by_bit = {entry["bit"]: (entry["weight"], entry["label"]) for entry in table["weight"]}
+    assert sorted(by_bit) == list(range(11))
+    assert by_bit[4] == (16, "16") and by_bit[5] == (16, "16r")
+    assert by_bit[6] == (32, "32") and by_bit[10] == (512, "512") and by_bit[0] == (1, "1")
+    assert [entry["label"] for entry in table["weight"]] == [
+        "512", "256", "128", "64", "32", "16", "16r", "8", "4", "2", "1"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda weights: weights.clear(), "no \\[\\[weight\\]\\] tables"),
+    (lambda weights: weights[0].update(bit=9), "weight 2: bit 9 appears twice"),
+    (lambda weights: weights.pop(3), "no weight on bit 7 of bits 0 to 9"),
+    (lambda weights: weights[10].update(weight=-1), "weight 11.weight must be a positive number"),
+    (lambda weights: weights[10].update(weight="1"), "weight 11.weight must be a positive number"),
+    (lambda weights: weights[6].update(label="16"), "weight 7: label 16 appears twice"),
+    (lambda weights: weights[6].update(label=""), "label must be a name"),
+    (lambda weights: weights[6].update(bit=-5), "bit must be a whole number of 0 or more"),
+    (lambda weights: weights[6].update(bit=5.0), "bit must be a whole number of 0 or more"),
+    (lambda weights: weights[6].pop("label"), "weight 7 must hold bit, weight and label"),
+    (lambda weights: weights[6].update(weight=15.5), "bit 5 weighs 15.5, less than the 16 of bit 4"),
+])
+def test_garbled_weight_table_fails(table, change, message):
+    change(table["weight"])
+    with pytest.raises(SeacdacError, match=message):
+        design.check(table)
+
+
+def test_equal_weights_on_neighbouring_bits_pass(table):
+    table["weight"][6]["weight"] = 16.0
+    design.check(table)
+    table["weight"][6]["weight"] = 15.999
+    with pytest.raises(SeacdacError, match="less than the 16 of bit 4"):
+        design.check(table)

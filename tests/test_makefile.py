@@ -71,7 +71,7 @@ def test_setup_with_a_missing_python_fails_and_makes_nothing(project):
     assert log == [] and not (project / ".venv").exists()
 
 
-@pytest.mark.parametrize("target", ["match", "size", "netlists", "layout", "test"])
+@pytest.mark.parametrize("target", ["match", "plan", "size", "netlists", "layout", "test"])
 def test_a_target_before_setup_says_to_run_setup(project, target):
     done, log = make(project, target)
     assert done.returncode != 0
@@ -84,4 +84,15 @@ def test_the_targets_run_the_python_of_the_environment(project):
     done, log = make(project, "netlists", "size")
     assert done.returncode == 0, done.stderr
     assert log == [".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator",
-                   ".venv/bin/python -m seacdac size --design design/sar10.toml"]
+                   ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml"]
+
+
+def test_all_runs_match_plan_size_netlist_and_layout_in_that_order(project):
+    make(project, "setup", "PYTHON=pythons/one")
+    done, log = make(project, "all")
+    assert done.returncode == 0, done.stderr
+    assert log == [".venv/bin/python -m seacdac match",
+                   ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --out design/sar10.plan.toml",
+                   ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml",
+                   ".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator",
+                   ".venv/bin/python -m seacdac layout --design design/sar10.toml comparator"]

@@ -190,3 +190,26 @@ def test_plot_command_without_offset_runs_fails(tmp_path, capsys):
 def test_plot_command_refuses_an_unknown_plot(tmp_path, capsys):
     assert cli.main(["plot", "nokit", "--out", str(tmp_path)]) == 2
     assert "no plot nokit" in capsys.readouterr().err
+
+
+def test_coverage_plot_of_the_paper_example(tmp_path):
+    from seacdac import planner
+
+    bits, steps = planner.arrange([1, 2, 4, 8, 16, 32, 64, 128, 256])
+    actual = planner.apply_errors(steps, {"128": 6})
+    inputs, codes = planner.transfer(actual, bits)
+    out = tmp_path / "plots" / "plan.png"
+    plots.coverage(bits, steps, actual, inputs, codes, planner.missing_codes(actual, bits), out)
+    assert_png(out)
+    assert not out.with_name("plan.png.partial").exists()
+
+
+def test_coverage_plot_into_a_file_that_is_a_folder_fails(tmp_path):
+    from seacdac import planner
+
+    bits, steps = planner.propose(4, 2)
+    actual = planner.nominal(steps)
+    inputs, codes = planner.transfer(actual, bits)
+    (tmp_path / "plan.png").mkdir()
+    with pytest.raises(SeacdacError, match="cannot write the plot"):
+        plots.coverage(bits, steps, actual, inputs, codes, [], tmp_path / "plan.png")

@@ -16,11 +16,17 @@ def _netlist(arguments):
 def _size(arguments):
     from seacdac import sizing
 
-    table = sizing.write(arguments.matching, arguments.design)
+    table = sizing.write(arguments.matching, arguments.design, arguments.plan)
     pair = table["device"]["input"]
     print(f"input pair {pair['model']} W = {pair['w']:g} um, L = {pair['l']:g} um, "
           f"offset {table['sizing']['pair_offset_mv']:.3f} mV for a target of {table['sizing']['pair_offset_target_mv']} mV")
     print(arguments.design)
+
+
+def _plan(arguments):
+    from seacdac import planner
+
+    planner.main(arguments)
 
 
 def _match(arguments):
@@ -77,8 +83,37 @@ def parser():
     command.add_argument("--work", default="build/match", help="folder for the ngspice runs")
     command.set_defaults(run=_match)
 
+    from seacdac import planner
+
+    command = commands.add_parser("plan", help="propose capacitor weights or check given ones, and report the "
+                                               "codes that the search reaches")
+    command.add_argument("--bits", type=int, help=f"resolution (default: {planner.BITS} for a proposal, "
+                                                  "else the count of binary weights in the list)")
+    command.add_argument("--redundancy", type=int, help="redundant weight of a proposal in LSB, which every larger "
+                                                        f"step gets as r_k (default: {planner.REDUNDANCY_LSB})")
+    command.add_argument("--weights", help="check these weights instead of proposing, a comma-separated list of "
+                                           "unit counts in either order, such as 1,2,4,8,16,16,32,64,128,256")
+    command.add_argument("--from", dest="netlist", metavar="NETLIST",
+                         help="check the weights of a CDAC netlist (see seacdac.planner.read_netlist)")
+    command.add_argument("--error", action="append", metavar="WEIGHT=ERROR",
+                         help="error in LSB on the weight of this label, such as 128=+6 or 16r=-2; repeat for more")
+    command.add_argument("--unit-sigma", type=float,
+                         help="sigma of one unit capacitor as a fraction, for the yield over mismatch draws "
+                              "(no yield without it)")
+    command.add_argument("--draws", type=int, default=planner.DRAWS, help="mismatch draws")
+    command.add_argument("--seed", type=int, default=planner.SEED, help="seed of the mismatch draws")
+    command.add_argument("--grid", type=float, default=planner.GRID_LSB,
+                         help="input grid in LSB, finer than the smallest weight; every subset sum is walked too")
+    command.add_argument("--single-errors", type=float, metavar="LSB",
+                         help="also try every single error up to +-LSB on each step above the redundant weight")
+    command.add_argument("--error-step", type=float, default=planner.ERROR_STEP_LSB, help="step of the errors of --single-errors in LSB")
+    command.add_argument("--out", help="plan file to write, such as design/sar10.plan.toml (none without it)")
+    command.add_argument("--plot", default="build/plots/plan.png", help="PNG of the transfer and of r_k")
+    command.set_defaults(run=_plan)
+
     command = commands.add_parser("size", help="pick device sizes and write the design file")
     command.add_argument("--matching", default="data/matching.json", help="matching data to read")
+    command.add_argument("--plan", default="design/sar10.plan.toml", help="plan of the weights to carry over")
     command.add_argument("--design", default="design/sar10.toml", help="design file to write")
     command.set_defaults(run=_size)
 
@@ -111,6 +146,7 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    arguments.words = list(sys.argv[1:] if argv is None else argv)
     try:
         from seacdac import netlist
 

@@ -22,6 +22,37 @@ def _number(value, where, integer=False):
     return int(value) if integer else float(value)
 
 
+def check_weights(weights, path="design"):
+    """The [[weight]] table: bits 0 to n - 1 each once, positive weights growing with the bit, unique labels."""
+    if not isinstance(weights, list) or not weights:
+        raise SeacdacError(f"{path}: no [[weight]] tables")
+    by_bit, labels = {}, set()
+    for position, entry in enumerate(weights, start=1):
+        where = f"{path}: weight {position}"
+        if not isinstance(entry, dict) or set(entry) != {"bit", "weight", "label"}:
+            raise SeacdacError(f"{where} must hold bit, weight and label, not {entry!r}")
+        bit = entry["bit"]
+        if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
+            raise SeacdacError(f"{where}: bit must be a whole number of 0 or more, not {bit!r}")
+        if bit in by_bit:
+            raise SeacdacError(f"{where}: bit {bit} appears twice")
+        by_bit[bit] = _number(entry["weight"], f"{where}.weight")
+        label = entry["label"]
+        if not isinstance(label, str) or not label:
+            raise SeacdacError(f"{where}: label must be a name, not {label!r}")
+        if label in labels:
+            raise SeacdacError(f"{where}: label {label} appears twice")
+        labels.add(label)
+    lacking = [bit for bit in range(len(by_bit)) if bit not in by_bit]
+    if lacking:
+        raise SeacdacError(f"{path}: no weight on bit {lacking[0]} of bits 0 to {len(by_bit) - 1}")
+    for bit in range(1, len(by_bit)):
+        if by_bit[bit] < by_bit[bit - 1]:
+            raise SeacdacError(f"{path}: bit {bit} weighs {by_bit[bit]:g}, less than the {by_bit[bit - 1]:g} "
+                               f"of bit {bit - 1}; bits count up by weight")
+    return weights
+
+
 def check(table, path="design"):
     """The design as a dict, or SeacdacError naming the first fault."""
     design = table.get("design")
@@ -58,6 +89,7 @@ def check(table, path="design"):
         if finger < MINIMUM_FINGER_UM:
             raise SeacdacError(f"{where}: a finger of {finger:g} um is narrower than the "
                                f"{MINIMUM_FINGER_UM:g} um of {device['model']}")
+    check_weights(table.get("weight"), path)
     return table
 
 

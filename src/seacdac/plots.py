@@ -229,3 +229,66 @@ def main(arguments):
             path = out / "offset.png"
             offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
         print(path)
+
+
+def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, source="seacdac plan"):
+    """The search's transfer of input to code with the missing codes marked, and r_k of each step.
+
+    inputs and codes are where the code steps, from planner.transfer. The upper right panel
+    widens the neighbourhood of the first missing code, or of the redundant step when none is missing.
+    """
+    from seacdac import planner
+
+    full = 1 << bits
+    edges = np.append(inputs, full)
+    levels = np.append(codes, codes[-1])
+    r = planner.redundancy(actual)
+    labels = [step.label for step in steps]
+
+    figure = Figure(figsize=(11, 8), layout="constrained")
+    grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
+    whole = figure.add_subplot(grid[0, 0])
+    near = figure.add_subplot(grid[0, 1])
+    bars = figure.add_subplot(grid[1, :])
+
+    if len(missing):
+        centre = float(missing[0])
+    else:
+        redundant = [position for position, step in enumerate(steps) if step.redundant]
+        centre = float(sum(step.weight for step in steps[:redundant[0]]) if redundant else full / 2)
+    low, high = max(0.0, centre - 12), min(float(full), centre + 12)
+
+    for axes, span in ((whole, (0, full)), (near, (low, high))):
+        axes.step(edges, levels, where="post", color="tab:blue", linewidth=1, label="code of the search")
+        axes.plot(span, span, color="gray", linewidth=0.8, linestyle=":", label="ideal code")
+        shown = [code for code in missing if span[0] <= code <= span[1]]
+        if shown:
+            axes.plot(shown, shown, "x", color="tab:red", markersize=6 if axes is near else 4,
+                      label=f"missing code ({len(missing)} in all)")
+        axes.set_xlim(*span)
+        axes.set_ylim(span[0] - 0.5, min(span[1], full - 1) + 0.5)
+        axes.set_xlabel("input (LSB)")
+        axes.set_ylabel("output code")
+        axes.grid(True, alpha=0.3)
+    whole.set_title(f"{bits}-bit transfer, {full - len(missing)} of {full} codes reached")
+    near.set_title(f"input {low:g} to {high:g} LSB")
+    near.legend(loc="upper left", fontsize=8)
+
+    positions = np.arange(len(steps))
+    colours = ["tab:red" if value < 0 else "tab:blue" for value in r]
+    bars.bar(positions, r, color=colours)
+    for position, value in zip(positions, r):
+        bars.annotate(f"{value:.3g}", (position, value), textcoords="offset points",
+                      xytext=(0, 3 if value >= 0 else -11), ha="center", fontsize=8)
+    bars.axhline(0, color="gray", linewidth=1)
+    bars.set_xticks(positions, labels)
+    bars.set_xlabel("step in search order (weight label)")
+    bars.set_ylabel("r_k (LSB)")
+    title = "r_k = 1 + (later weights) - w_k of each step"
+    if share is not None:
+        title += f"; yield over mismatch draws {share:.1%}"
+    bars.set_title(title)
+    bars.grid(True, axis="y", alpha=0.3)
+    bars.margins(y=0.15)
+    figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
+    _save(figure, out)
