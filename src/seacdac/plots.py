@@ -235,7 +235,7 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     """The search's transfer of input to code with the missing codes marked, and r_k of each step.
 
     inputs and codes are where the code steps, from planner.transfer. The upper right panel
-    widens the neighbourhood of the first missing code, or of the redundant step when none is missing.
+    widens the neighbourhood of the first missing code, or of the MSB's step when none is missing.
     """
     from seacdac import planner
 
@@ -251,11 +251,7 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     near = figure.add_subplot(grid[0, 1])
     bars = figure.add_subplot(grid[1, :])
 
-    if len(missing):
-        centre = float(missing[0])
-    else:
-        redundant = [position for position, step in enumerate(steps) if step.redundant]
-        centre = float(sum(step.weight for step in steps[:redundant[0]]) if redundant else full / 2)
+    centre = float(missing[0]) if len(missing) else full / 2
     low, high = max(0.0, centre - 12), min(float(full), centre + 12)
 
     for axes, span in ((whole, (0, full)), (near, (low, high))):
