@@ -6,10 +6,10 @@ thick-oxide devices and proves them in ngspice and in layout. This document keep
 plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
 test or run that covers it.
 
-At present the project builds only the comparator. That is its template, the offset, decision and recovery
-benches, its layout, and the small_input_pair planted fault, which cuts the input pair's W to a quarter
-at the same L. The CDAC, sar_core, the planner, the code mapping, the Verilog-A view and the conversion
-benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
+At present the project builds the comparator and the planner. For the comparator that is its template,
+the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
+cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the code mapping, the Verilog-A
+view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
 stays open until the part covers it.
 
 
@@ -53,24 +53,29 @@ The numbers follow "Design review of the plan".
      - medium
      - One table of weights and bit indices in the design file, read by the template, the layout
        labels, the register, the planner and the mapping, with a test that the five agree.
-     - Not built. The design file holds no weights yet. The table comes with the CDAC template
-       (``seacdac:block:cdac``) and the planner (``seacdac:planner:proposal``).
-     - not built
+     - The planner writes the weights with their bit indices into ``design/sar10.plan.toml``, and
+       ``seacdac size`` carries them into the ``[[weight]]`` tables of the design file, which
+       ``tests/test_design.py`` checks (b[4] and b[5] both 16). The template, the layout labels, the
+       register and the mapping are not built yet (``seacdac:block:cdac``).
+     - 16 on b[4], 16r on b[5], 512 on b[10]
    * - 4
      - The weights that plan proposes and the extracted weights have no writer before they are read,
        so a clean checkout fails the conversion bench.
      - medium
      - The order is match, plan, size, netlist, layout. The conversion bench measures each step in
        its own run, and ``make views`` extracts and runs ``seacdac weights`` first.
-     - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``seacdac:view:veriloga``.
-     - not built
+     - ``make all`` runs match, plan, size, netlist and layout, and ``tests/test_sizing.py`` holds the
+       design file to the committed plan. The extracted weights are not built yet (rows
+       ``seacdac:mapping:extracted_weights`` and ``seacdac:view:veriloga``).
+     - plan and size built, extraction not built
    * - 5
      - The planner was asked for coverage under every joint error of up to 16, which no array has.
      - medium
      - The paper's claim is tested one weight at a time, and tests hold the complete missing-code
        lists. Case 4 below replaces the r_k test of each draw.
-     - Not built. Rows ``seacdac:planner:paper_examples`` and ``seacdac:planner:proposal``.
-     - not built
+     - ``tests/test_planner.py`` holds both missing-code lists, the 639 single errors of the
+       redundant array and the two-weight case (``doc/planner.rst``).
+     - 128-133 and 384-389; 639 of 639 single errors reach every code
    * - 6
      - A full-scale input sums to 1024 and over-range inputs to 1039, which wrap a 10-bit code to 0.
      - medium
@@ -193,8 +198,8 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - high
      - One definition in the planner and the codes bench. A code is missing when no input produces it
        after the credited sum is rounded, and r_k is only printed.
-     - Not built. Rows ``seacdac:planner:proposal``, ``seacdac:planner:paper_examples`` and
-       ``sar_core:spec:no_missing_codes``.
+     - The planner judges each draw by missing codes after rounding and prints r_k
+       (``doc/planner.rst``). The codes bench is not built yet (``sar_core:spec:no_missing_codes``).
      - r_k yield 0.015 %, exact 99.7 % at 0.5 %
 
 

@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). The CDAC, the block `sar_core`, the planner and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The CDAC, the block `sar_core` and the code mapping come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
@@ -12,7 +12,7 @@ On a fresh machine, from the project's root:
 
 | Purpose | Command |
 |---|---|
-| main job on the default design (match, size, netlists, layout) | `make setup all` |
+| main job on the default design (match, plan, size, netlists, layout) | `make setup all` |
 | tests and sign-off | `make setup check` |
 
 `make setup` makes a virtual environment in `.venv` and installs the Python package there with its dependencies (numpy, scipy, jinja2, spicelib, matplotlib, and pytest for the tests). We use one because Debian's Python refuses to install packages outside a virtual environment. The environment is made with `python3`, or with the Python that `PYTHON` names, as in `make setup PYTHON=/usr/bin/python3`, and it is made anew when that Python changes. The other targets run `.venv/bin/python`. `.ci/run` runs `make setup` and `make check` with its caches in a scratch folder.
@@ -24,6 +24,8 @@ The package is installed in editable mode because it reads `templates/` from the
 | Result | File |
 |---|---|
 | device mismatch | `data/matching.json` |
+| capacitor weights, their bit indices and r_k, and the yield | `design/sar10.plan.toml` |
+| coverage plot of the weights | `build/plots/plan.png` |
 | sizes | `design/sar10.toml` |
 | netlists | `build/netlists/comparator.spice` |
 | Magic script and its log | `build/tcl/comparator.tcl`, `build/tcl/comparator.log` |
@@ -60,10 +62,11 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | Command | Reads | Writes |
 |---|---|---|
 | `seacdac match` | the kit's models | `data/matching.json` |
-| `seacdac size` | `data/matching.json` | `design/sar10.toml` |
+| `seacdac plan` | bits, redundancy and unit sigma, or given weights or a CDAC netlist | the coverage report, `build/plots/plan.png`, and with `--out` the plan file |
+| `seacdac size` | `data/matching.json`, `design/sar10.plan.toml` | `design/sar10.toml` |
 | `seacdac netlist` | `design/sar10.toml`, `templates/` | `build/netlists/{cell}.spice` |
 | `seacdac layout` | `design/sar10.toml` | `build/tcl`, `build/mag`, `build/gds`, `build/lef` |
 | `seacdac symmetry` | an extracted netlist | the worst coupling asymmetry of each differential pair |
 | `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png`, `build/plots/offset.png` |
 
-`data/matching.json` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
+`data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
