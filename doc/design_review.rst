@@ -6,9 +6,10 @@ thick-oxide devices and proves them in ngspice and in layout. This document keep
 plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
 test or run that covers it.
 
-At present the project builds the comparator and the planner. For the comparator that is its template,
+At present the project builds the comparator, the planner, the conversion mapping and the behavioural
+model. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
-cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the code mapping, the Verilog-A
+cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the extracted weights, the Verilog-A
 view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
 stays open until the part covers it.
 
@@ -80,9 +81,9 @@ The numbers follow "Design review of the plan".
      - A full-scale input sums to 1024 and over-range inputs to 1039, which wrap a 10-bit code to 0.
      - medium
      - The mapping clips to 0 and 1023 and flags over-range.
-     - Not built. Rows ``seacdac:mapping:traversal`` (sums of -1, 1023, 1024 and 1039) and
-       ``sar_core:spec:range_codes``.
-     - not built
+     - ``seacdac map``, with sums of -1, 1023, 1024 and 1039 in ``tests/test_mapping.py``. The
+       transistor-level conversions wait under ``sar_core:spec:range_codes``.
+     - codes 0, 1023, 1023 and 1023, the last two flagged
    * - 7
      - Halving L in the small-pair fault can fall below the kit's shortest model bin. ngspice then
        stops, and a crash is no catch.
@@ -181,8 +182,8 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - high
      - The mapping is the rounded and clipped sum of the kept capacitors' calibrated weights, with no
        state between conversions. The slope rule is removed.
-     - Not built. Row ``seacdac:mapping:traversal``, tested at 134 with inputs that jump in from
-       above and from below.
+     - ``seacdac map`` keeps no state. ``tests/test_mapping.py`` converts 130, 150, 120 and 131 LSB
+       with the 128 at 134, in that order and in the reverse order.
      - 16 LSB low for 128 to 133 after a higher input
    * - 3
      - The 512 measured alone moves the top plate by 1.62 V, where the comparator's input

@@ -56,6 +56,18 @@ def _plot(arguments):
     plots.main(arguments)
 
 
+def _map(arguments):
+    from seacdac import mapping
+
+    mapping.main(arguments)
+
+
+def _model(arguments):
+    from seacdac import model
+
+    model.main(arguments)
+
+
 class Help(argparse.ArgumentDefaultsHelpFormatter):
     """Each help text ends in its default, except where the argument has none."""
 
@@ -141,6 +153,47 @@ def parser():
                               "leaves, with values.csv and a folder per sample")
     command.add_argument("--out", default="build/plots", help="folder of the PNG files")
     command.set_defaults(run=_plot)
+
+    command = commands.add_parser("map", help="map raw decision words to output codes and over-range flags")
+    # The dest is not "words", which main() fills with the command line for the plots.
+    command.add_argument("raw_words", metavar="WORDS", help="file of raw words, or - for standard input: one word a line, exactly one "
+                                       "binary digit a capacitor of the design with b[10] first and b[0] last, such "
+                                       "as 00011110010 for the 64, 32, 16r, 16 and 2, and nothing else on the line")
+    command.add_argument("--design", default="design/sar10.toml", help="design file whose [[weight]] tables give "
+                                                                      "each bit's capacitor")
+    command.add_argument("--weights", help="JSON file of calibrated weights in LSB of the sampled full scale, one for "
+                                           "each capacitor, keyed by bit as \"b[5]\" or by label as \"16r\" "
+                                           "(default: the design's nominal weights)")
+    command.add_argument("--out", help="CSV file of word, sum_lsb, code and over_range to write "
+                                       "(default: standard output)")
+    command.set_defaults(run=_map)
+
+    from seacdac import model
+
+    command = commands.add_parser("model", help="run the behavioural model of the converter: ramp histogram and "
+                                                "coherent FFT")
+    command.add_argument("--design", default="design/sar10.toml", help="design file whose [[weight]] tables give "
+                                                                      "the capacitors")
+    command.add_argument("--weights", help="JSON file of the analog weights in LSB, as for seacdac map "
+                                           "(default: the design's nominal weights)")
+    command.add_argument("--mapping-weights", help="JSON file of the weights that the mapping credits "
+                                                   "(default: the analog weights, as after a perfect calibration)")
+    command.add_argument("--offset", type=float, default=0.0, help="comparator offset in LSB, added to the input")
+    command.add_argument("--noise", type=float, default=0.0,
+                         help="input-referred comparator noise in LSB rms, drawn anew for each comparison")
+    command.add_argument("--ramp-samples", type=int, default=model.RAMP_SAMPLES,
+                         help=f"samples of the ramp, at least {model.LEAST_SAMPLES_A_CODE} a code; the ramp runs "
+                              f"{model.RAMP_MARGIN_LSB:g} LSB plus the offset plus {model.NOISE_SIGMAS:g} sigmas of "
+                              "the noise past each end of the input range")
+    command.add_argument("--fft-length", type=int, default=model.FFT_LENGTH, help="samples of the sine, a power of two of 64 or more")
+    command.add_argument("--cycles", type=int, help="odd number of sine cycles in the FFT (default: 2 floor(N / 20) "
+                                                    "+ 1 for an FFT length N)")
+    command.add_argument("--level", type=float, default=model.AMPLITUDE_DBFS,
+                         help="sine level in dBFS about the middle of the range, 0 dBFS spanning the whole range")
+    command.add_argument("--seed", type=int, default=model.SEED, help="seed of the noise, drawn for the ramp first")
+    command.add_argument("--plots", default="build/plots", help="folder of model_transfer.png, model_dnl.png and "
+                                                                "model_spectrum.png")
+    command.set_defaults(run=_model)
     return top
 
 

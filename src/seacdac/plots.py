@@ -288,3 +288,125 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     bars.margins(y=0.15)
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
     _save(figure, out)
+
+
+def _model_source(figure, source):
+    """The command under the figure, in a strip kept free of the axes."""
+    figure.get_layout_engine().set(rect=(0, 0.025, 1, 0.975))
+    figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
+
+
+def _model_title(result):
+    model = result.converter
+    return f"{model.bits}-bit model, offset {model.offset:+g} LSB, noise {model.noise:g} LSB rms"
+
+
+def model_transfer(result, out, source="seacdac model"):
+    """The model's transfer from the ramp's code counts, near its worst DNL, and the start of each code less its nominal start."""
+    from seacdac import model
+
+    histogram = result.ramp
+    codes = 1 << result.converter.bits
+    starts = histogram.transitions()
+    edges = np.concatenate([[histogram.start], starts, [histogram.stop]])
+    levels = np.arange(codes)
+    _, centre = model.worst(result.dnl, 1)
+    low, high = max(histogram.start, centre - 12.0), min(histogram.stop, centre + 12.0)
+
+    figure = Figure(figsize=(11, 8), layout="constrained")
+    grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
+    whole = figure.add_subplot(grid[0, 0])
+    near = figure.add_subplot(grid[0, 1])
+    error = figure.add_subplot(grid[1, :])
+
+    missing = histogram.missing
+    for axes, span in ((whole, (histogram.start, histogram.stop)), (near, (low, high))):
+        axes.stairs(levels, edges, color="tab:blue", linewidth=1, baseline=None, label="code of the model")
+        axes.plot(span, np.asarray(span) - 0.5, color="gray", linewidth=0.8, linestyle=":",
+                  label="ideal, code k from k to k + 1 LSB")
+        shown = [code for code in missing if span[0] - 1 <= code <= span[1]]
+        if shown:
+            axes.plot(np.asarray(shown) + 0.5, shown, "x", color="tab:red", markersize=6 if axes is near else 4,
+                      label=f"missing code ({len(missing)} in all)")
+        axes.set_xlim(*span)
+        axes.set_ylim(max(-0.5, span[0] - 1), min(span[1], codes - 1) + 0.5)
+        axes.set_xlabel("input (LSB)")
+        axes.set_ylabel("output code")
+        axes.grid(True, alpha=0.3)
+    whole.set_title(f"transfer from {histogram.samples} ramp samples, {codes - len(missing)} of {codes} codes")
+    near.set_title(f"input {low:g} to {high:g} LSB, around the worst DNL at code {centre}")
+    near.legend(loc="upper left", fontsize=8)
+
+    error.plot(np.arange(1, codes), starts - np.arange(1, codes), color="tab:blue", linewidth=0.8)
+    error.axhline(0, color="gray", linewidth=1)
+    error.set_xlim(0, codes)
+    error.set_xlabel("code")
+    error.set_ylabel("start less k (LSB)")
+    error.set_title("input at which each code k begins, less k")
+    error.grid(True, alpha=0.3)
+    figure.suptitle(_model_title(result))
+    _model_source(figure, source)
+    _save(figure, out)
+
+
+def model_linearity(result, out, source="seacdac model"):
+    """DNL and INL of the model's ramp, with the missing codes marked."""
+    from seacdac import model
+
+    codes = 1 << result.converter.bits
+    figure = Figure(figsize=(11, 7), layout="constrained")
+    top, bottom = figure.subplots(2, 1, sharex=True)
+
+    inner = np.arange(1, codes - 1)
+    top.plot(inner, result.dnl, color="tab:blue", linewidth=0.8, label="DNL")
+    missing = [code for code in result.ramp.missing if 1 <= code <= codes - 2]
+    if missing:
+        top.plot(missing, result.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
+                 label=f"missing code ({len(missing)} between the end codes)")
+    low, low_code, high, high_code = model.extremes(result.dnl, 1)
+    top.axhline(0, color="gray", linewidth=1)
+    top.set_ylabel("DNL (LSB)")
+    top.set_title(f"DNL of codes 1 to {codes - 2}: {low:+.3f} LSB at {low_code} to {high:+.3f} LSB at {high_code}")
+    top.grid(True, alpha=0.3)
+    top.legend(loc="upper right", fontsize=8)
+    top.margins(y=0.15)
+
+    low, low_code, high, high_code = model.extremes(result.inl, 1)
+    bottom.plot(np.arange(1, codes), result.inl, color="tab:green", linewidth=0.8)
+    bottom.axhline(0, color="gray", linewidth=1)
+    bottom.set_xlim(0, codes)
+    bottom.set_xlabel("code")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_title(f"INL at the start of each code, end-point fit: {low:+.3f} LSB at {low_code} to "
+                     f"{high:+.3f} LSB at {high_code}")
+    bottom.grid(True, alpha=0.3)
+    bottom.margins(y=0.15)
+    figure.suptitle(_model_title(result))
+    _model_source(figure, source)
+    _save(figure, out)
+
+
+def model_spectrum(result, out, source="seacdac model"):
+    """Single-sided spectrum of the model's codes of a coherent sine, in dBFS."""
+    figures = result.spectrum
+    bins = np.arange(figures.dbfs.size)
+    length = 2 * (figures.dbfs.size - 1)
+    frequency = bins / length
+    shown = np.where(np.isfinite(figures.dbfs), figures.dbfs, np.nan)
+
+    figure = Figure(figsize=(11, 6), layout="constrained")
+    axes = figure.subplots()
+    axes.plot(frequency[1:], shown[1:], color="tab:blue", linewidth=0.6)
+    axes.plot(frequency[figures.cycles], shown[figures.cycles], "o", color="tab:green", markersize=6,
+              label=f"signal, bin {figures.cycles}, {shown[figures.cycles]:.2f} dBFS")
+    axes.plot(frequency[figures.spur_bin], shown[figures.spur_bin], "v", color="tab:red", markersize=6,
+              label=f"largest spur, bin {figures.spur_bin}, {shown[figures.spur_bin]:.1f} dBFS")
+    axes.set_xlim(0, 0.5)
+    axes.set_xlabel("frequency (fraction of the sample rate)")
+    axes.set_ylabel("power of the bin (dBFS)")
+    axes.set_title(f"{_model_title(result)}: {length}-point FFT, SINAD {figures.sinad_db:.2f} dB, "
+                   f"SFDR {figures.sfdr_db:.1f} dB, ENOB {figures.enob:.3f} bits")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right", fontsize=8)
+    _model_source(figure, source)
+    _save(figure, out)

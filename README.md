@@ -68,5 +68,7 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac layout` | `design/sar10.toml` | `build/tcl`, `build/mag`, `build/gds`, `build/lef` |
 | `seacdac symmetry` | an extracted netlist | the worst coupling asymmetry of each differential pair |
 | `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png`, `build/plots/offset.png` |
+| `seacdac map` | raw decision words, `design/sar10.toml`, optionally a JSON file of calibrated weights | a code and an over-range flag a word |
+| `seacdac model` | `design/sar10.toml`, optionally JSON files of analog and calibrated weights | the missing codes, DNL, INL and ENOB of the behavioural model, `build/plots/model_*.png` |
 
 `data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
