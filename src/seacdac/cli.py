@@ -50,6 +50,12 @@ def _symmetry(arguments):
         raise SeacdacError(f"{arguments.netlist}: the couplings of the differential pairs are asymmetric")
 
 
+def _traverse(arguments):
+    from seacdac import traversal
+
+    traversal.main(arguments)
+
+
 def _plot(arguments):
     from seacdac import plots
 
@@ -132,6 +138,30 @@ def parser():
     command = commands.add_parser("symmetry", help="compare the couplings of the p and n sides of an extracted netlist")
     command.add_argument("netlist", help="extracted netlist, such as build/extracted/comparator.spice")
     command.set_defaults(run=_symmetry)
+
+    from seacdac import traversal
+
+    command = commands.add_parser("traverse", help="drive the CDAC as a DAC whose code rises and falls under the "
+                                                   "interval-slope rule, and report the levels it reaches")
+    command.add_argument("--design", help="design file whose [[weight]] tables give the capacitors "
+                                          "(default: design/sar10.toml when --weights is not given)")
+    command.add_argument("--weights", help="traverse these weights instead, a comma-separated list of unit counts "
+                                           "with one redundant weight, such as 1,2,4,8,16,16,32,64,128,256")
+    command.add_argument("--error", action="append", metavar="WEIGHT=ERROR",
+                         help="error in LSB on the weight of this label, such as 128=+6 or 16r=-2; repeat for more")
+    command.add_argument("--rule", choices=sorted(traversal.RULES), default="slope",
+                         help="slope: paired while the interval code rises, binary while it falls; "
+                              "binary: every code in binary")
+    command.add_argument("--codes", metavar="FIRST:LAST",
+                         help="also print each code from FIRST to LAST in both directions (none without it)")
+    command.add_argument("--single-errors", type=float, metavar="LSB",
+                         help="also try every single error up to +-LSB on each weight above the redundant one")
+    command.add_argument("--error-step", type=float, default=planner.ERROR_STEP_LSB,
+                         help="step of the errors of --single-errors in LSB")
+    command.add_argument("--levels", default="build/traverse/levels.csv",
+                         help="CSV of the level of every code in both directions")
+    command.add_argument("--plot", default="build/plots/traverse.png", help="PNG of both transfers")
+    command.set_defaults(run=_traverse)
 
     command = commands.add_parser("plot", help="draw the Pelgrom fit and the histogram of the offset samples")
     command.add_argument("plots", nargs="*", help="matching, offset or both (default: both)")

@@ -288,3 +288,74 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     bars.margins(y=0.15)
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
     _save(figure, out)
+
+
+def traversal(array, rising, falling, out, rule="interval slope", source="seacdac traverse"):
+    """The DAC level of every code rising and falling, the codes near the first level missed, and level less code.
+
+    array, rising and falling come from seacdac.traversal. The upper right panel shows the codes
+    from 16 below to 32 above the first level that either direction misses, or the middle of the
+    range when neither misses one.
+    """
+    from seacdac import traversal as rule_module
+
+    full = 1 << array.bits
+    directions = (("rising", rising, "tab:blue"), ("falling", falling, "tab:orange"))
+    levels = {name: walk.levels(array.actual) for name, walk, _ in directions}
+    missing = {name: np.flatnonzero(rule_module.unreached(levels[name], array.bits)[0]) for name, _, _ in directions}
+    wrong = {name: rule_module.wrong_way(walk, levels[name]) for name, walk, _ in directions}
+    together = np.intersect1d(missing["rising"], missing["falling"])
+
+    figure = Figure(figsize=(11, 8), layout="constrained")
+    # Leave a strip at the bottom for the source line, which the layout does not place.
+    figure.get_layout_engine().set(rect=(0, 0.02, 1, 0.98))
+    grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
+    whole = figure.add_subplot(grid[0, 0])
+    near = figure.add_subplot(grid[0, 1])
+    error = figure.add_subplot(grid[1, :])
+
+    first = rule_module.first_unreached(missing.values())
+    centre = float(first) if first is not None else full / 2
+    low, high = max(0.0, centre - 16), min(float(full - 1), centre + 32)
+
+    for axes, span in ((whole, (0, full - 1)), (near, (low, high))):
+        for name, walk, colour in directions:
+            order = np.argsort(walk.codes)
+            codes, values = walk.codes[order], levels[name][order]
+            axes.step(codes, values, where="mid", color=colour, linewidth=1,
+                      label=f"{name}, {len(missing[name])} levels not reached")
+            shown = [level for level in missing[name] if span[0] <= level <= span[1]]
+            if shown:
+                axes.plot(shown, shown, "x", color=colour, markersize=6 if axes is near else 3)
+            for position in wrong[name]:
+                code = walk.codes[position + 1]
+                if span[0] <= code <= span[1]:
+                    axes.plot(code, levels[name][position + 1], "o", markerfacecolor="none", color="tab:red",
+                              markersize=8 if axes is near else 5)
+        axes.plot(span, span, color="gray", linewidth=0.8, linestyle=":", label="level equal to the code")
+        axes.set_xlim(span[0] - 0.5, span[1] + 0.5)
+        axes.set_ylim(span[0] - 1, span[1] + 8)
+        axes.set_xlabel("code")
+        axes.set_ylabel("DAC level (LSB)")
+        axes.grid(True, alpha=0.3)
+    summary = (f"every level from 0 to {full - 1} reached rising and falling together" if not len(together)
+               else f"{len(together)} levels not reached rising and falling together")
+    figure.suptitle(f"{array.bits}-bit traversal under the {rule} rule: {summary}", fontsize=11)
+    whole.set_title("every code", fontsize=10)
+    near.set_title(f"codes {low:g} to {high:g} (x a level not reached, o a wrong-way step)", fontsize=10)
+    near.legend(loc="upper left", fontsize=8)
+
+    for name, walk, colour in directions:
+        order = np.argsort(walk.codes)
+        error.step(walk.codes[order], levels[name][order] - walk.codes[order], where="mid", color=colour,
+                   linewidth=1, label=name)
+    error.axhline(0, color="gray", linewidth=1)
+    error.set_xlim(-0.5, full - 0.5)
+    error.set_xlabel("code")
+    error.set_ylabel("level less code (LSB)")
+    error.set_title("DAC level less the code in each direction", fontsize=10)
+    error.grid(True, alpha=0.3)
+    error.legend(loc="upper left", fontsize=8)
+    error.margins(y=0.15)
+    figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
+    _save(figure, out)
