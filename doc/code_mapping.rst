@@ -48,8 +48,8 @@ above 1023 sets the over-range flag.
 The calibrated weights are in LSB of the sampled full scale, which is the charge of the 1024 binary
 units and the terminating unit. The planner judges its mismatch draws with weights in that unit, so
 its yield holds for this mapping. A full-scale input sums to 1024, and inputs up to 15 LSB above full
-scale sum to at most 1039, so both clip to 1023 with the flag set. The search never gives a sum
-below 0, and the clip at 0 only guards a corrupt word.
+scale sum to at most 1039, so both clip to 1023 with the flag set. Positive weights never sum below
+0, and a sum below 0 would clip to 0 without the flag.
 
 The mapping holds no state between conversions. A SAR conversion has no memory, and its input may
 jump either way from one sample to the next. The decisions of one conversion already fix its code,
@@ -91,8 +91,8 @@ borrows, so the 16 and the 16r together stand for the 32 and for any larger bina
 borrow passes. At code 128, for example, the paired encoding raises 64, 32, 16 and 16r in place of the
 128. Where the 16 bit is set, the 16r merely stands in for the 16.
 
-The paper leaves two things open: which slope takes which encoding, and what happens while the
-interval code stays the same. Our rule is this.
+The paper leaves open which slope takes which encoding, and what happens while the interval code
+stays the same. Our rule fixes both.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ A missing or garbled weight list or design file stops the command before it writ
 The 128 at 134
 --------------
 
-Every output in this section and the next comes from the commit of ``src/seacdac/traversal.py``.
+Every output in this section and the next comes from commit 49f6d6a.
 
 ``seacdac traverse --weights 1,2,4,8,16,16,32,64,128,256 --error 128=+6``::
 
@@ -368,11 +368,10 @@ Single errors
 -------------
 
 The paper claims full coverage of 0 to 511 while the five smallest weights stay proportional and no
-other weight errs by more than 16. We try every single error from -16 to +16 LSB in steps of 0.25 LSB
-on the 256, 128, 64, 32 and 16, which the search tests before the 16r, as the planner does for the
-SAR search, and count the cases in which
-the rising and the falling traversal together reach every level. The 16 at -16 is left out, as it is
-no capacitor.
+other weight errs by more than 16. As the planner does for the SAR search, we try every single error
+from -16 to +16 LSB in steps of 0.25 LSB on the 256, 128, 64, 32 and 16, the weights that the search
+tests before the 16r. We count the cases in which the rising and the falling traversal together reach
+every level. The 16 at -16 is left out, as it is no capacitor.
 
 ``seacdac traverse --weights 1,2,4,8,16,16,32,64,128,256 --single-errors 16``, after the report of the
 nominal weights::
@@ -416,12 +415,13 @@ nominal weights::
      - 18
      - 108 and 108
 
-The claim does not hold for the traversal in 248 cases of the paper's array and 310 of the design's:
-every error from -0.75 to -16 LSB on a weight of 32 or more. Both encodings give the top code its
+The claim does not hold for the traversal in 248 cases of the paper's array and 310 of the design's,
+which are every error from -0.75 to -16 LSB on a weight of 32 or more. Both encodings give the top code its
 nominal level, and both raise that weight for the top code, so the top code's level is short by the
 error. The levels above it, rounded, are out of reach of every code in either direction, from 511
 alone at -0.75 LSB to 496 to 511 at -16 LSB in the paper's array. The SAR search does not lose them,
-because its input may exceed the top code and the 16r makes up the difference. Errors on the 16 all
+because it picks its capacitors by the input, and the 16r gives it 16 LSB of range above the top
+code. Errors on the 16 all
 hold, because the paired encoding of the top code uses the 16r in its place. Each direction alone
 reaches every level only for errors of -0.5, -0.25 and +0.25 LSB, which rounding hides.
 
