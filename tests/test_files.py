@@ -18,3 +18,14 @@ def test_replace_under_a_file_fails_and_keeps_nothing(tmp_path):
     with pytest.raises(SeacdacError, match="cannot write the design file"):
         files.replace(blocker / "sar10.toml", "text", "design file")
     assert [p.name for p in tmp_path.iterdir()] == ["blocker"]
+
+
+def test_read_text_names_what_and_kind(tmp_path):
+    path = tmp_path / "design.toml"
+    with pytest.raises(SeacdacError, match="cannot read the design file .*; run this first"):
+        files.read_text(path, "design file", "a TOML file", "; run this first")
+    path.write_bytes(b"\xff\xfe")
+    with pytest.raises(SeacdacError, match="not a TOML file"):
+        files.read_text(path, "design file", "a TOML file")
+    path.write_text("[design]\n")
+    assert files.read_text(path, "design file", "a TOML file") == "[design]\n"

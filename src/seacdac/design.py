@@ -4,6 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from seacdac import files
 from seacdac.comparator import DEVICES
 from seacdac.errors import SeacdacError
 
@@ -95,12 +96,7 @@ def check(table, path="design"):
 
 def load(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the design file ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise SeacdacError(f"{path}: not a TOML file ({error})") from None
+    text = files.read_text(path, "design file", "a TOML file")
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -1,4 +1,4 @@
-"""Writing a generated file in one step."""
+"""Reading an input file and writing a generated file in one step."""
 
 import os
 from pathlib import Path
@@ -20,3 +20,14 @@ def replace(path, text, what):
         except OSError:
             pass
         raise SeacdacError(f"{path}: cannot write the {what} ({error.strerror})") from None
+
+
+def read_text(path, what, kind, hint=""):
+    """The text of path, or SeacdacError naming the what for a read failure and the kind for bytes that are not text."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}){hint}") from None
+    except UnicodeDecodeError:
+        raise SeacdacError(f"{path}: not {kind} (not a text file)") from None

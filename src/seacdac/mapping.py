@@ -119,13 +119,7 @@ def parse_weights(text, steps, source="the weights"):
 
 def read_weights(path, steps):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the weights ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise SeacdacError(f"{path}: not JSON (not a text file)") from None
-    return parse_weights(text, steps, str(path))
+    return parse_weights(files.read_text(path, "weights", "JSON"), steps, str(path))
 
 
 def weights_text(weights, steps):
