@@ -9,7 +9,6 @@ import pytest
 from ngspice_run import ROOT
 from seacdac import cli, mapping, model, planner
 from seacdac.errors import SeacdacError
-from test_cli import test_every_option_has_a_help_text_with_its_default as options_have_help
 from test_plots import assert_png
 
 DESIGN = ROOT / "design" / "sar10.toml"
@@ -227,11 +226,6 @@ def test_a_ramp_of_too_few_samples_is_refused():
 
 
 # Command
-
-def test_every_option_of_map_and_model_has_a_help_text_with_its_default():
-    options_have_help("map")
-    options_have_help("model")
-
 
 def test_the_model_command_reports_and_plots(capsys, tmp_path):
     words = ["model", "--design", str(DESIGN), "--ramp-samples", str(SMALL_RAMP), "--fft-length", "4096",

@@ -371,16 +371,9 @@ def test_garbled_design_file_fails(capsys, tmp_path, change, message):
     assert message in refused(capsys, tmp_path, "--design", str(path))
 
 
-def test_every_option_has_a_help_text_with_its_default():
+def test_design_default_is_named_in_the_help():
     found = next(action for action in cli.parser()._actions if isinstance(action, argparse._SubParsersAction))
-    command = found.choices["traverse"]
-    text = " ".join(command.format_help().split())
-    for action in command._actions:
-        if isinstance(action, argparse._HelpAction):
-            continue
-        assert action.help, f"traverse {action.dest} has no help text"
-        if action.default is not None:
-            assert f"(default: {action.default})" in text, f"traverse {action.dest} shows no default"
+    text = " ".join(found.choices["traverse"].format_help().split())
     assert "(default: design/sar10.toml when --weights is not given)" in text
     assert "(default: None)" not in text
 
