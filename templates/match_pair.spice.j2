@@ -7,13 +7,21 @@
 Vdrain drain 0 dc {{ drain }}
 {% for index in range(pairs) %}
 {% for side in ("a", "b") %}
+{% if channel == "n" %}
 I{{ side }}{{ index }} 0 d{{ side }}{{ index }} dc {{ current }}u
+{% else %}
+I{{ side }}{{ index }} d{{ side }}{{ index }} 0 dc {{ current }}u
+{% endif %}
 E{{ side }}{{ index }} g{{ side }}{{ index }} 0 d{{ side }}{{ index }} drain {{ gain }}
 X{{ side }}{{ index }} d{{ side }}{{ index }} g{{ side }}{{ index }} 0 0 sky130_fd_pr__{{ model }} w={{ w }} l={{ l }}
 {% endfor %}
 {% endfor %}
 
 .control
+save all
+{% for vector in thresholds %}
+save {{ vector }}
+{% endfor %}
 op
 set filetype=ascii
 write pairs.raw

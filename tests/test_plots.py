@@ -148,8 +148,12 @@ def test_missing_sample_log_fails(tmp_path):
     (None, "cannot read the matching data"),
     ("{", "not JSON"),
     ('{"devices": {}}', "no devices"),
-    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5}}}',
-     "no entry 'pair_avt_count_error_mv_um'"),
+    ('{"devices": {"nfet": {}}}', "no capacitors"),
+    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5}}, '
+     '"capacitors": {"mim": {}}}', "no entry 'pair_avt_count_error_mv_um'"),
+    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5, '
+     '"pair_avt_count_error_mv_um": 0.1, "points": []}}, "capacitors": {"mim": {"ratio_ac_pct_um": 0.6}}}',
+     "nfet: needs two points or more"),
 ])
 def test_missing_or_garbled_matching_table_fails(tmp_path, text, message):
     path = tmp_path / "matching.json"
@@ -159,12 +163,26 @@ def test_missing_or_garbled_matching_table_fails(tmp_path, text, message):
         plots.read_matching(path)
 
 
-def test_matching_table_with_a_zero_sigma_fails(tmp_path):
+@pytest.mark.parametrize("group, name, key", [
+    ("devices", "nfet_g5v0d10v5", "sigma_mv"),
+    ("devices", "pfet_g5v0d10v5", "sigma_mv"),
+    ("capacitors", "cap_mim_m3_1", "ratio_sigma_pct"),
+])
+def test_matching_table_with_a_zero_sigma_fails(tmp_path, group, name, key):
     table = json.loads((ROOT / "data" / "matching.json").read_text())
-    table["devices"]["nfet_g5v0d10v5"]["points"][2]["sigma_mv"] = 0
+    table[group][name]["points"][2][key] = 0
     path = tmp_path / "matching.json"
     path.write_text(json.dumps(table))
-    with pytest.raises(SeacdacError, match="each of positive area and sigma"):
+    with pytest.raises(SeacdacError, match=f"{name}: needs two points or more, each of positive area and sigma"):
+        plots.read_matching(path)
+
+
+def test_matching_table_without_the_unit_coefficient_fails(tmp_path):
+    table = json.loads((ROOT / "data" / "matching.json").read_text())
+    del table["capacitors"]["cap_mim_m3_1"]["ratio_ac_count_error_pct_um"]
+    path = tmp_path / "matching.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(SeacdacError, match="cap_mim_m3_1: no entry 'ratio_ac_count_error_pct_um'"):
         plots.read_matching(path)
 
 

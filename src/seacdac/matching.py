@@ -1,17 +1,19 @@
-"""Threshold mismatch of device pairs, measured on the kit's models.
+"""Mismatch of device pairs and MIM units, measured on the kit's models.
 
-One ngspice run per size holds many pairs of devices, each fed the same current at the
-same drain voltage. The kit draws a threshold shift for every instance, so the spread
-of the gate-voltage difference over the pairs of one run gives sigma(dV) at that size,
-and a fit over the sizes gives the Pelgrom coefficient of the pair difference.
+One ngspice run per size holds many pairs of instances. The kit draws a mismatch for every
+instance, so the spread of the pair differences of one run gives sigma at that size, and a fit
+over the sizes gives the Pelgrom coefficient. Transistor pairs give the gate-voltage and the
+threshold difference at the preamplifier's current density, MIM units their capacitance ratio.
 """
 
 import json
+import math
 import os
 import re
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -24,14 +26,21 @@ from seacdac.errors import SeacdacError
 
 KIT = "sky130A"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
+GENERATORS = "libs.tech/magic/sky130A.tcl"
 SECTION = "tt_mm"
-MODELS = ("nfet_g5v0d10v5",)
 TEMPERATURE_C = 27
 
-# Sizes as (W, L) in um, from 0.5 um2 to the input pair's 80 um2.
+# Transistor sizes as (W, L) in um, from 0.5 um2 to the input pair's 80 um2.
+MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 POINTS = ((1.0, 0.5), (2.0, 1.0), (8.0, 1.0), (16.0, 2.0), (80.0, 1.0))
 PAIRS = 500
-SEED = 1001
+SEEDS = {"nfet_g5v0d10v5": 1001, "pfet_g5v0d10v5": 1101}
+
+# Square MIM units above the kit generator's minimum, which is always the first size.
+CAPACITORS = ("cap_mim_m3_1",)
+CAPACITOR_SIZES = (3.0, 4.0, 5.0, 7.0, 10.0)
+CAPACITOR_SEEDS = {"cap_mim_m3_1": 1201}
+FREQUENCY_HZ = 1e6
 
 # Every size runs at the preamplifier's current per square, 5 uA in 80 um / 1 um.
 CURRENT_PER_SQUARE_UA = 5.0 / 80.0
@@ -40,17 +49,32 @@ CURRENT_PER_SQUARE_UA = 5.0 / 80.0
 # Hold the drain fixed, as the cascode does in the preamplifier, because a diode
 # connection lets DIBL read the gate difference up to 5 % low at L = 0.5 um. A gain of
 # 100 passes 1 % of the gate difference to the drain, which is harmless, and converges
-# twice as fast as 1000.
+# twice as fast as 1000. The pfet runs with its drain and gate below its grounded source.
 DRAIN_V = 1.0
 GAIN = 100
 
-# A run whose pair differences all lie within this spread drew no mismatch.
+# A run whose pair differences all lie within this share of the mean drew no mismatch.
 AGREE_V = 1e-6
+AGREE_RELATIVE = 1e-9
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURE = re.compile(r"^\s*(error|fatal)\b|interrupted|aborted|iteration limit|no simulations run|"
                      r"could not find a valid modelname|unknown (subckt|model)|undefined parameter|"
                      r"expression err|cannot compute", re.IGNORECASE)
+
+
+@dataclass(frozen=True)
+class Run:
+    kind: str
+    model: str
+    w: float
+    l: float
+    seed: int
+    folder: Path
+
+    @property
+    def where(self):
+        return f"{self.model} W = {self.w:g} um, L = {self.l:g} um"
 
 
 def _read(path, what):
@@ -92,12 +116,54 @@ def kit_devices(library, section=SECTION):
     return names
 
 
+def generator_minimum(capacitor, library):
+    """Smallest W and L in um that the kit's Magic generator draws for a capacitor."""
+    path = Path(library).parent.parent / Path(GENERATORS).relative_to("libs.tech")
+    text = _read(path, "kit's Magic generators")
+    body = re.search(rf"(?ms)^proc sky130::sky130_fd_pr__{re.escape(capacitor)}_defaults \{{\}} \{{(.*?)^\}}", text)
+    if not body:
+        raise SeacdacError(f"{path}: no defaults of the generator of sky130_fd_pr__{capacitor}")
+    sizes = {}
+    for key in ("wmin", "lmin"):
+        value = re.search(rf"\b{key}\s+([0-9.]+)\b", body.group(1))
+        if not value:
+            raise SeacdacError(f"{path}: the generator of sky130_fd_pr__{capacitor} gives no {key}")
+        sizes[key] = float(value.group(1))
+    if sizes["wmin"] != sizes["lmin"] or not sizes["wmin"] > 0:
+        raise SeacdacError(f"{path}: the generator of sky130_fd_pr__{capacitor} has wmin {sizes['wmin']:g} "
+                           f"and lmin {sizes['lmin']:g}, not one positive square minimum")
+    return sizes["wmin"]
+
+
+def polarity(model):
+    """+1 for an n-channel model, -1 for a p-channel one, by the kit's naming."""
+    if model.startswith("nfet"):
+        return 1
+    if model.startswith("pfet"):
+        return -1
+    raise SeacdacError(f"{model}: not a transistor model of the kit, whose names begin with nfet or pfet")
+
+
+def threshold_vector(model, side, index):
+    return f"@m.x{side}{index}.msky130_fd_pr__{model}[vth]".lower()
+
+
 def render(model, width, length, current_ua, seed, library, section=SECTION, pairs=PAIRS):
     template = netlist.environment().get_template("match_pair.spice.j2")
+    sign = polarity(model)
     return template.render(
         model=model, w=f"{width:g}", l=f"{length:g}", current=f"{current_ua:.6g}",
         seed=seed, library=str(library), section=section, temperature=TEMPERATURE_C, pairs=pairs,
-        drain=f"{DRAIN_V:g}", gain=f"{GAIN:g}",
+        drain=f"{sign * DRAIN_V:g}", gain=f"{GAIN:g}", channel="n" if sign > 0 else "p",
+        thresholds=[threshold_vector(model, side, index) for index in range(pairs) for side in ("a", "b")],
+    )
+
+
+def render_capacitors(model, width, length, seed, library, section=SECTION, pairs=PAIRS):
+    template = netlist.environment().get_template("match_capacitor.spice.j2")
+    return template.render(
+        model=model, w=f"{width:g}", l=f"{length:g}", seed=seed, library=str(library), section=section,
+        temperature=TEMPERATURE_C, pairs=pairs, frequency=f"{FREQUENCY_HZ:g}",
     )
 
 
@@ -115,7 +181,7 @@ def _check_values(path, data):
     points = re.search(r"(?m)^No\. Points:\s*(\d+)\s*$", header)
     listed = header.partition("\nVariables:\n")[2]
     if not variables or not points or not listed:
-        raise SeacdacError(f"{path}: not an operating-point raw file of one point")
+        raise SeacdacError(f"{path}: not a raw file of one point")
 
     count = int(variables.group(1))
     names = sum(1 for line in listed.splitlines() if line.strip())
@@ -127,8 +193,11 @@ def _check_values(path, data):
         raise SeacdacError(f"{path}: {found} value lines, where the header names {expected}")
 
 
-def read_raw(path, pairs):
-    """Gate voltages of sides a and b of every pair from an operating-point raw file of ngspice."""
+def read_vectors(path, groups, plot="Operating Point"):
+    """One array per group of vector names, from a raw file of ngspice of one point.
+
+    An AC plot gives complex values, an operating point real ones.
+    """
     path = Path(path)
     try:
         data = path.read_bytes()
@@ -143,23 +212,28 @@ def read_raw(path, pairs):
         reason = str(error).strip().splitlines()[0] if str(error).strip() else "no reason given"
         raise SeacdacError(f"{path}: spicelib cannot read the ngspice results "
                            f"({type(error).__name__}: {reason})") from None
-    if raw.get_nr_plots() != 1 or raw.get_plot_name() != "Operating Point" or raw.nPoints != 1:
-        raise SeacdacError(f"{path}: not an operating-point raw file of one point")
+    if raw.get_nr_plots() != 1 or raw.get_plot_name() != plot or raw.nPoints != 1:
+        raise SeacdacError(f"{path}: not a raw file of one point of the plot {plot}")
     names = {name.lower(): name for name in raw.get_trace_names()}
     if len(names) != raw.nVariables:
         raise SeacdacError(f"{path}: {len(names)} variables, where the header names {raw.nVariables}")
 
-    voltages = []
-    for side in ("a", "b"):
-        wanted = [f"v(g{side}{index})" for index in range(pairs)]
-        missing = [name for name in wanted if name not in names]
+    arrays = []
+    for group in groups:
+        missing = [name for name in group if name.lower() not in names]
         if missing:
-            raise SeacdacError(f"{path}: no gate voltage {missing[0]}")
-        voltages.append(np.array([raw.get_wave(names[name])[0] for name in wanted], dtype=float))
-    a, b = voltages
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
-        raise SeacdacError(f"{path}: a gate voltage is not a finite number")
-    return a, b
+            raise SeacdacError(f"{path}: no vector {missing[0]}")
+        values = np.array([raw.get_wave(names[name.lower()])[0] for name in group])
+        if not np.all(np.isfinite(values)):
+            raise SeacdacError(f"{path}: a value of {group[0]} to {group[-1]} is not a finite number")
+        arrays.append(values)
+    return arrays
+
+
+def read_raw(path, pairs):
+    """Gate voltages of sides a and b of every pair from an operating-point raw file of ngspice."""
+    a, b = read_vectors(path, [[f"v(g{side}{index})" for index in range(pairs)] for side in ("a", "b")])
+    return a.real.astype(float), b.real.astype(float)
 
 
 def _read_log(path):
@@ -169,8 +243,8 @@ def _read_log(path):
         raise SeacdacError(f"{path}: ngspice left no log ({error.strerror})") from None
 
 
-def run_point(model, width, length, seed, folder, library, section=SECTION, pairs=PAIRS):
-    """Gate-voltage differences in V of the pairs of one run."""
+def _simulate(deck, folder, where):
+    """Run one deck in its own folder, and fail on any error that ngspice logs."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SeacdacError("ngspice is not on PATH")
@@ -178,8 +252,7 @@ def run_point(model, width, length, seed, folder, library, section=SECTION, pair
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    current = CURRENT_PER_SQUARE_UA * width / length
-    (folder / "deck.spice").write_text(render(model, width, length, current, seed, library, section, pairs))
+    (folder / "deck.spice").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Run in a subclass of its own, since spicelib keeps the executable and the compatibility
@@ -197,107 +270,257 @@ def run_point(model, width, length, seed, folder, library, section=SECTION, pair
     problems = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if status or problems:
         reason = problems[0] if problems else f"exit status {status}"
-        raise SeacdacError(f"ngspice failed on {model} W = {width:g} um, L = {length:g} um: {reason} "
-                           f"(log in {folder / 'deck.log'})")
-    a, b = read_raw(folder / "pairs.raw", pairs)
-    return a - b
+        raise SeacdacError(f"ngspice failed on {where}: {reason} (log in {folder / 'deck.log'})")
 
 
-def spread(differences, where="run"):
-    """Mean and sigma of the pair differences in V, refusing a run that drew no mismatch."""
+def run_pairs(model, width, length, seed, folder, library, section=SECTION, pairs=PAIRS):
+    """Gate-voltage and threshold differences in V of the pairs of one run, and the mean |Vgs|."""
+    current = CURRENT_PER_SQUARE_UA * width / length
+    _simulate(render(model, width, length, current, seed, library, section, pairs), folder,
+              f"{model} W = {width:g} um, L = {length:g} um")
+    groups = [[f"v(g{side}{index})" for index in range(pairs)] for side in ("a", "b")]
+    # ngspice writes a saved device parameter into the raw file as a voltage, v(@...).
+    groups += [[f"v({threshold_vector(model, side, index)})" for index in range(pairs)] for side in ("a", "b")]
+    gate_a, gate_b, threshold_a, threshold_b = (values.real.astype(float)
+                                                for values in read_vectors(Path(folder) / "pairs.raw", groups))
+    vgs = float(np.mean(np.abs(np.concatenate([gate_a, gate_b]))))
+    return gate_a - gate_b, threshold_a - threshold_b, vgs
+
+
+def run_point(model, width, length, seed, folder, library, section=SECTION, pairs=PAIRS):
+    """Gate-voltage differences in V of the pairs of one run."""
+    return run_pairs(model, width, length, seed, folder, library, section, pairs)[0]
+
+
+def run_capacitors(model, width, length, seed, folder, library, section=SECTION, pairs=PAIRS):
+    """Capacitances in fF of sides a and b of every pair of units of one run."""
+    _simulate(render_capacitors(model, width, length, seed, library, section, pairs), folder,
+              f"{model} W = {width:g} um, L = {length:g} um")
+    groups = [[f"i(v{side}{index})" for index in range(pairs)] for side in ("a", "b")]
+    currents = read_vectors(Path(folder) / "units.raw", groups, plot="AC Analysis")
+
+    # One volt of AC drives each unit, so its current is j 2 pi f C.
+    a, b = (np.imag(values) / (2 * math.pi * FREQUENCY_HZ) * 1e15 for values in currents)
+    if np.any(a <= 0) or np.any(b <= 0):
+        raise SeacdacError(f"{folder}: a unit of {model} W = {width:g} um, L = {length:g} um reads no capacitance")
+    return a, b
+
+
+def spread(differences, where="run", scale=None):
+    """Mean and sigma of the pair differences, refusing a run that drew no mismatch.
+
+    Differences agree when they all lie within 1 uV, or within 1e-9 of scale where given.
+    """
     differences = np.asarray(differences, dtype=float)
     if differences.size < 2:
         raise SeacdacError(f"{where}: {differences.size} pairs are too few for a sigma")
-    if np.ptp(differences) < AGREE_V:
+    if scale is None and np.ptp(differences) < AGREE_V:
         raise SeacdacError(f"{where}: all {differences.size} pairs agree within {AGREE_V * 1e6:g} uV, "
                            "so the models drew no mismatch")
+    if scale is not None and np.ptp(differences) < AGREE_RELATIVE * scale:
+        raise SeacdacError(f"{where}: all {differences.size} pairs agree within {AGREE_RELATIVE:g} of "
+                           f"{scale:g}, so the models drew no mismatch")
     return float(differences.mean()), float(differences.std(ddof=1))
 
 
-def _pelgrom(inverse_root, avt):
-    return avt * inverse_root
+def _pelgrom(inverse_root, coefficient):
+    return coefficient * inverse_root
 
 
-def fit(points):
-    """Pelgrom coefficient of sigma = avt / sqrt(W L) over the points, with its errors and residuals.
+def fit(points, key="sigma_mv", unit="mV"):
+    """Pelgrom coefficient of sigma = A / sqrt(W L) over the points, with its errors and residuals.
 
     The standard error of each sigma is the fitted sigma over sqrt(2 (pairs - 1)). Weighting
     by the fitted rather than the measured sigma keeps a low point from pulling the fit down,
-    and makes avt the count-weighted mean of sigma * sqrt(W L). The count error is what the
+    and makes A the count-weighted mean of sigma * sqrt(W L). The count error is what the
     counts alone allow, and the fit error is scaled by the scatter of the points about the
     fit. Residuals are relative to the fit.
     """
     if len(points) < 2:
         raise SeacdacError(f"{len(points)} points are too few for a fit with a residual")
     for point in points:
-        if not point["sigma_mv"] > 0 or point["pairs"] < 2:
+        if not point[key] > 0 or point["pairs"] < 2:
             raise SeacdacError(f"the point W = {point['w_um']:g} um, L = {point['l_um']:g} um "
-                               f"has sigma {point['sigma_mv']!r} mV of {point['pairs']} pairs")
+                               f"has sigma {point[key]!r} {unit} of {point['pairs']} pairs")
     weights = np.array([point["pairs"] - 1 for point in points], dtype=float)
     roots = np.array([np.sqrt(point["w_um"] * point["l_um"]) for point in points])
-    sigmas = np.array([point["sigma_mv"] for point in points], dtype=float)
+    sigmas = np.array([point[key] for point in points], dtype=float)
 
     guess = float(sigmas[0] * roots[0])
-    (avt,), covariance = curve_fit(_pelgrom, 1 / roots, sigmas, p0=[guess],
-                                   sigma=1 / (roots * np.sqrt(weights)), absolute_sigma=False)
-    avt = float(avt)
-    if not (np.isfinite(avt) and avt > 0 and np.isfinite(covariance[0, 0])):
-        raise SeacdacError(f"the fit over {len(points)} points gave avt {avt!r} mV um")
+    (coefficient,), covariance = curve_fit(_pelgrom, 1 / roots, sigmas, p0=[guess],
+                                           sigma=1 / (roots * np.sqrt(weights)), absolute_sigma=False)
+    coefficient = float(coefficient)
+    if not (np.isfinite(coefficient) and coefficient > 0 and np.isfinite(covariance[0, 0])):
+        raise SeacdacError(f"the fit over {len(points)} points gave a coefficient of {coefficient!r} {unit} um")
 
-    residuals = sigmas * roots / avt - 1
+    residuals = sigmas * roots / coefficient - 1
     largest = int(np.argmax(np.abs(residuals)))
     return {
-        "avt_mv_um": avt,
-        "count_error_mv_um": avt / float(np.sqrt(2 * np.sum(weights))),
-        "fit_error_mv_um": float(np.sqrt(covariance[0, 0])),
+        "coefficient": coefficient,
+        "count_error": coefficient / float(np.sqrt(2 * np.sum(weights))),
+        "fit_error": float(np.sqrt(covariance[0, 0])),
         "residuals": [float(value) for value in residuals],
         "residual_rms": float(np.sqrt(np.mean(residuals ** 2))),
         "residual_largest": float(residuals[largest]),
     }
 
 
+def fit_capacitance(points):
+    """C = area W L + perimeter 2 (W + L) + corner, by least squares over the mean capacitances."""
+    if len(points) < 4:
+        raise SeacdacError(f"{len(points)} sizes are too few for a fit of three terms with a residual")
+    terms = np.array([[point["w_um"] * point["l_um"], 2 * (point["w_um"] + point["l_um"]), 1.0] for point in points])
+    means = np.array([point["mean_ff"] for point in points], dtype=float)
+    (area, perimeter, corner), _, rank, _ = np.linalg.lstsq(terms, means, rcond=None)
+    if rank < 3:
+        raise SeacdacError("the sizes do not separate the area, perimeter and corner terms")
+    residuals = means - terms @ np.array([area, perimeter, corner])
+    largest = int(np.argmax(np.abs(residuals)))
+    return {"area_ff_per_um2": float(area), "perimeter_ff_per_um": float(perimeter), "corner_ff": float(corner),
+            "residual_largest_ff": float(residuals[largest])}
+
+
 def _significant(value, digits=5):
     return float(f"{value:.{digits}g}")
 
 
-def _timed_point(*arguments):
+def _timed(run, library, section, pairs):
     start = time.monotonic()
-    differences = run_point(*arguments)
-    return differences, time.monotonic() - start
+    if run.kind == "pair":
+        result = run_pairs(run.model, run.w, run.l, run.seed, run.folder, library, section, pairs)
+    else:
+        result = run_capacitors(run.model, run.w, run.l, run.seed, run.folder, library, section, pairs)
+    return result, time.monotonic() - start
 
 
 def _progress(run, future, pairs):
-    model, width, length, seed, folder = run
-    where = f"{model} W = {width:g} um, L = {length:g} um"
     if future.exception():
-        return f"{where}: failed"
-    differences, seconds = future.result()
-    sigma = np.std(differences, ddof=1) * 1e3 if differences.size > 1 else float("nan")
-    return f"{where}: {pairs} pairs, sigma {sigma:.4f} mV, {seconds:.1f} s"
+        return f"{run.where}: failed"
+    result, seconds = future.result()
+    if run.kind == "pair":
+        values = result[0] * 1e3
+        figure = f"sigma {np.std(values, ddof=1):.4f} mV" if values.size > 1 else "no sigma"
+    else:
+        ratio = result[0] / result[1] - 1
+        figure = f"ratio sigma {np.std(ratio, ddof=1) * 100:.4f} %" if ratio.size > 1 else "no sigma"
+    return f"{run.where}: {pairs} pairs, {figure}, {seconds:.1f} s"
+
+
+def plan_runs(work, models, capacitors, points, capacitor_sizes):
+    runs = []
+    for model in models:
+        polarity(model)
+        for index, (width, length) in enumerate(points):
+            runs.append(Run("pair", model, width, length, SEEDS.get(model, 1001) + index,
+                            Path(work) / f"{model}_w{width:g}_l{length:g}"))
+    for capacitor in capacitors:
+        for index, size in enumerate(capacitor_sizes[capacitor]):
+            runs.append(Run("capacitor", capacitor, size, size, CAPACITOR_SEEDS.get(capacitor, 1201) + index,
+                            Path(work) / f"{capacitor}_w{size:g}_l{size:g}"))
+    return runs
+
+
+def _pair_table(model, runs, results, pairs):
+    entries = []
+    for run, (gate, threshold, vgs) in zip(runs, results):
+        mean, sigma = spread(gate, f"{run.where}, gate voltage")
+        _, threshold_sigma = spread(threshold, f"{run.where}, threshold")
+        entries.append({
+            "w_um": run.w, "l_um": run.l, "area_um2": run.w * run.l,
+            "current_ua": _significant(CURRENT_PER_SQUARE_UA * run.w / run.l),
+            "seed": run.seed, "pairs": pairs, "vgs_v": _significant(vgs),
+            "mean_mv": _significant(mean * 1e3), "sigma_mv": _significant(sigma * 1e3),
+            "sigma_count_error_mv": _significant(sigma * 1e3 / np.sqrt(2 * (pairs - 1))),
+            "vth_sigma_mv": _significant(threshold_sigma * 1e3),
+        })
+    gate_fit = fit(entries)
+    threshold_fit = fit(entries, "vth_sigma_mv")
+    for entry, residual, threshold_residual in zip(entries, gate_fit["residuals"], threshold_fit["residuals"]):
+        entry["fit_mv"] = _significant(gate_fit["coefficient"] / np.sqrt(entry["area_um2"]))
+        entry["residual"] = _significant(residual, 3)
+        entry["vth_fit_mv"] = _significant(threshold_fit["coefficient"] / np.sqrt(entry["area_um2"]))
+        entry["vth_residual"] = _significant(threshold_residual, 3)
+    sign = polarity(model)
+    return {
+        "polarity": "n" if sign > 0 else "p",
+        "bench": "pairs at equal drain current and drain voltage, source and bulk at ground"
+                 + ("" if sign > 0 else ", drain and gate below ground"),
+        "drain_v": sign * DRAIN_V,
+        "current_ua_per_square": CURRENT_PER_SQUARE_UA,
+        "law": "sigma(Vgs difference of a pair) = pair_avt_mv_um / sqrt(W L)",
+        "pair_avt_mv_um": _significant(gate_fit["coefficient"]),
+        "pair_avt_count_error_mv_um": _significant(gate_fit["count_error"], 3),
+        "pair_avt_fit_error_mv_um": _significant(gate_fit["fit_error"], 3),
+        "residual_rms": _significant(gate_fit["residual_rms"], 3),
+        "residual_largest": _significant(gate_fit["residual_largest"], 3),
+        "vth_law": "sigma(Vth difference of a pair) = vth_pair_avt_mv_um / sqrt(W L)",
+        "vth_pair_avt_mv_um": _significant(threshold_fit["coefficient"]),
+        "vth_pair_avt_count_error_mv_um": _significant(threshold_fit["count_error"], 3),
+        "vth_pair_avt_fit_error_mv_um": _significant(threshold_fit["fit_error"], 3),
+        "vth_residual_rms": _significant(threshold_fit["residual_rms"], 3),
+        "vth_residual_largest": _significant(threshold_fit["residual_largest"], 3),
+        "points": entries,
+    }
+
+
+def _capacitor_table(runs, results, pairs, minimum):
+    entries = []
+    for run, (a, b) in zip(runs, results):
+        units = np.concatenate([a, b])
+        _, sigma = spread(a / b - 1, f"{run.where}, capacitance ratio", scale=1.0)
+        entries.append({
+            "w_um": run.w, "l_um": run.l, "area_um2": run.w * run.l, "seed": run.seed, "pairs": pairs,
+            "mean_ff": _significant(float(units.mean()), 6),
+            "ratio_sigma_pct": _significant(sigma * 100),
+            "sigma_count_error_pct": _significant(sigma * 100 / np.sqrt(2 * (pairs - 1))),
+        })
+    ratio_fit = fit(entries, "ratio_sigma_pct", "%")
+    capacitance = fit_capacitance(entries)
+    for entry, residual in zip(entries, ratio_fit["residuals"]):
+        entry["fit_pct"] = _significant(ratio_fit["coefficient"] / np.sqrt(entry["area_um2"]))
+        entry["residual"] = _significant(residual, 3)
+    return {
+        "bench": f"pairs of units, each driven by 1 V of AC at {FREQUENCY_HZ / 1e6:g} MHz, capacitance from its current",
+        "generator_minimum_um": minimum,
+        "law": "sigma(Ca / Cb - 1 of a pair of units) = ratio_ac_pct_um / sqrt(W L)",
+        "ratio_ac_pct_um": _significant(ratio_fit["coefficient"]),
+        "ratio_ac_count_error_pct_um": _significant(ratio_fit["count_error"], 3),
+        "ratio_ac_fit_error_pct_um": _significant(ratio_fit["fit_error"], 3),
+        "residual_rms": _significant(ratio_fit["residual_rms"], 3),
+        "residual_largest": _significant(ratio_fit["residual_largest"], 3),
+        "capacitance_law": "C = area_ff_per_um2 W L + perimeter_ff_per_um 2 (W + L) + corner_ff",
+        "area_ff_per_um2": _significant(capacitance["area_ff_per_um2"], 6),
+        "perimeter_ff_per_um": _significant(capacitance["perimeter_ff_per_um"], 6),
+        "corner_ff": _significant(capacitance["corner_ff"], 4),
+        "capacitance_residual_largest_ff": _significant(capacitance["residual_largest_ff"], 3),
+        "points": entries,
+    }
 
 
 def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SECTION, points=POINTS, pairs=PAIRS,
-            report=None):
+            report=None, capacitors=CAPACITORS, capacitor_sizes=CAPACITOR_SIZES, minimums=None):
     """The matching table for every model, or SeacdacError if any run failed.
 
-    report, if given, takes a line for each ngspice run as it finishes.
+    The sizes of each capacitor begin at its generator's minimum, read from the kit unless
+    minimums gives it. report, if given, takes a line for each ngspice run as it finishes.
     """
     if jobs < 0:
         raise SeacdacError(f"--jobs must be 0 or more, not {jobs}")
     library = Path(library) if library else kit_library()
     devices = kit_devices(library, section)
-    for model in models:
+    for model in (*models, *capacitors):
         if f"sky130_fd_pr__{model}".lower() not in devices:
             raise SeacdacError(f"the kit's section {section} of {library} has no device sky130_fd_pr__{model}")
+    minimums = dict(minimums or {})
+    for capacitor in capacitors:
+        if capacitor not in minimums:
+            minimums[capacitor] = generator_minimum(capacitor, library)
+    sizes = {capacitor: (minimums[capacitor], *[size for size in capacitor_sizes if size > minimums[capacitor]])
+             for capacitor in capacitors}
 
-    runs = []
-    for model in models:
-        for index, (width, length) in enumerate(points):
-            folder = Path(work) / f"{model}_w{width:g}_l{length:g}"
-            runs.append((model, width, length, SEED + index, folder))
+    runs = plan_runs(work, models, capacitors, points, sizes)
     with ThreadPoolExecutor(max_workers=min(jobs or os.cpu_count() or 1, len(runs))) as pool:
-        futures = [pool.submit(_timed_point, model, width, length, seed, folder, library, section, pairs)
-                   for model, width, length, seed, folder in runs]
+        futures = [pool.submit(_timed, run, library, section, pairs) for run in runs]
         run_of = dict(zip(futures, runs))
         for future in as_completed(futures):
             if report:
@@ -306,6 +529,7 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
     for error in errors:
         if error:
             raise error
+    results = [future.result()[0] for future in futures]
 
     root = os.environ.get("PDK_ROOT")
     try:
@@ -318,36 +542,15 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
         "section": section,
         "temperature_c": TEMPERATURE_C,
         "devices": {},
+        "capacitors": {},
     }
     for model in models:
-        entries = []
-        for (run_model, width, length, seed, folder), future in zip(runs, futures):
-            if run_model != model:
-                continue
-            mean, sigma = spread(future.result()[0], f"{model} W = {width:g} um, L = {length:g} um")
-            entries.append({
-                "w_um": width, "l_um": length, "area_um2": width * length,
-                "current_ua": _significant(CURRENT_PER_SQUARE_UA * width / length),
-                "seed": seed, "pairs": pairs,
-                "mean_mv": _significant(mean * 1e3), "sigma_mv": _significant(sigma * 1e3),
-                "sigma_count_error_mv": _significant(sigma * 1e3 / np.sqrt(2 * (pairs - 1))),
-            })
-        result = fit(entries)
-        for entry, residual in zip(entries, result["residuals"]):
-            entry["fit_mv"] = _significant(result["avt_mv_um"] / np.sqrt(entry["area_um2"]))
-            entry["residual"] = _significant(residual, 3)
-        table["devices"][model] = {
-            "bench": "pairs at equal drain current and drain voltage, source and bulk at ground",
-            "drain_v": DRAIN_V,
-            "current_ua_per_square": CURRENT_PER_SQUARE_UA,
-            "law": "sigma(Vgs difference of a pair) = pair_avt_mv_um / sqrt(W L)",
-            "pair_avt_mv_um": _significant(result["avt_mv_um"]),
-            "pair_avt_count_error_mv_um": _significant(result["count_error_mv_um"], 3),
-            "pair_avt_fit_error_mv_um": _significant(result["fit_error_mv_um"], 3),
-            "residual_rms": _significant(result["residual_rms"], 3),
-            "residual_largest": _significant(result["residual_largest"], 3),
-            "points": entries,
-        }
+        chosen = [(run, result) for run, result in zip(runs, results) if run.kind == "pair" and run.model == model]
+        table["devices"][model] = _pair_table(model, *zip(*chosen), pairs)
+    for capacitor in capacitors:
+        chosen = [(run, result) for run, result in zip(runs, results)
+                  if run.kind == "capacitor" and run.model == capacitor]
+        table["capacitors"][capacitor] = _capacitor_table(*zip(*chosen), pairs, minimums[capacitor])
     return table
 
 
@@ -358,15 +561,38 @@ def write(out, work="build/match", jobs=0, **options):
     return table
 
 
+def summary(table):
+    """The printed report of a matching table."""
+    lines = []
+    for model, device in table["devices"].items():
+        lines.append(f"{model}: {'W um':>6} {'L um':>5} {'pairs':>5} {'|Vgs| V':>8} {'sigma mV':>9} "
+                     f"{'fit mV':>7} {'residual':>8} {'Vth mV':>7}")
+        for point in device["points"]:
+            lines.append(f"{'':{len(model) + 1}} {point['w_um']:6g} {point['l_um']:5g} {point['pairs']:5d} "
+                         f"{point['vgs_v']:8.4f} {point['sigma_mv']:9.4f} {point['fit_mv']:7.4f} "
+                         f"{point['residual']:+8.3f} {point['vth_sigma_mv']:7.4f}")
+        lines.append(f"{model}: pair Avt {device['pair_avt_mv_um']:.3f} mV um of the gate voltage "
+                     f"(count error {device['pair_avt_count_error_mv_um']:.3f}, fit error "
+                     f"{device['pair_avt_fit_error_mv_um']:.3f}), residual rms {device['residual_rms']:.3f}, "
+                     f"largest {device['residual_largest']:+.3f}; {device['vth_pair_avt_mv_um']:.3f} mV um "
+                     f"of the threshold")
+    for capacitor, unit in table.get("capacitors", {}).items():
+        lines.append(f"{capacitor}: {'W um':>6} {'L um':>5} {'pairs':>5} {'C fF':>8} {'sigma %':>8} "
+                     f"{'fit %':>7} {'residual':>8}")
+        for point in unit["points"]:
+            lines.append(f"{'':{len(capacitor) + 1}} {point['w_um']:6g} {point['l_um']:5g} {point['pairs']:5d} "
+                         f"{point['mean_ff']:8.4f} {point['ratio_sigma_pct']:8.4f} {point['fit_pct']:7.4f} "
+                         f"{point['residual']:+8.3f}")
+        lines.append(f"{capacitor}: ratio Ac {unit['ratio_ac_pct_um']:.4f} % um (count error "
+                     f"{unit['ratio_ac_count_error_pct_um']:.4f}, fit error {unit['ratio_ac_fit_error_pct_um']:.4f}), "
+                     f"residual rms {unit['residual_rms']:.3f}, largest {unit['residual_largest']:+.3f}; "
+                     f"C = {unit['area_ff_per_um2']:.4f} fF/um2 W L + {unit['perimeter_ff_per_um']:.4f} fF/um "
+                     f"2 (W + L) + {unit['corner_ff']:.4f} fF")
+    return lines
+
+
 def main(arguments):
     start = time.monotonic()
     table = write(arguments.out, arguments.work, arguments.jobs, report=lambda line: print(line, flush=True))
-    for model, device in table["devices"].items():
-        print(f"{model}: {'W um':>6} {'L um':>5} {'pairs':>5} {'sigma mV':>9} {'fit mV':>7} {'residual':>8}")
-        for point in device["points"]:
-            print(f"{'':{len(model) + 1}} {point['w_um']:6g} {point['l_um']:5g} {point['pairs']:5d} "
-                  f"{point['sigma_mv']:9.4f} {point['fit_mv']:7.4f} {point['residual']:+8.3f}")
-        print(f"{model}: pair Avt {device['pair_avt_mv_um']:.3f} mV um "
-              f"(count error {device['pair_avt_count_error_mv_um']:.3f}, fit error {device['pair_avt_fit_error_mv_um']:.3f}), "
-              f"residual rms {device['residual_rms']:.3f}, largest {device['residual_largest']:+.3f}")
+    print("\n".join(summary(table)))
     print(f"{arguments.out} written in {time.monotonic() - start:.1f} s")

@@ -49,6 +49,26 @@ def _read_run_file(path, what):
                            f"which '{OFFSET_COMMAND}' writes") from None
 
 
+def _curves(entries, path, coefficient_key, sigma_key, error_key):
+    curves = {}
+    for name, entry in entries.items():
+        where = f"{path}: {name}"
+        try:
+            coefficient = _number(entry[coefficient_key], f"{where} {coefficient_key}")
+            count_error = _number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
+                "_pct_um", "_count_error_pct_um")], f"{where} count error")
+            points = [(_number(point["area_um2"], f"{where} area_um2"),
+                       _number(point[sigma_key], f"{where} {sigma_key}"),
+                       _number(point[error_key], f"{where} {error_key}"))
+                      for point in entry["points"]]
+        except (KeyError, TypeError) as error:
+            raise SeacdacError(f"{where}: no entry {error}") from None
+        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
+            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
+        curves[name] = {"avt": coefficient, "count_error": count_error, "points": np.array(points)}
+    return curves
+
+
 def read_matching(path):
     try:
         table = json.loads(Path(path).read_text())
@@ -59,24 +79,15 @@ def read_matching(path):
     devices = table.get("devices") if isinstance(table, dict) else None
     if not devices or not isinstance(devices, dict):
         raise SeacdacError(f"{path}: no devices")
+    capacitors = table.get("capacitors")
+    if not capacitors or not isinstance(capacitors, dict):
+        raise SeacdacError(f"{path}: no capacitors")
 
-    curves = {}
-    for model, device in devices.items():
-        where = f"{path}: {model}"
-        try:
-            avt = _number(device["pair_avt_mv_um"], f"{where} pair_avt_mv_um")
-            count_error = _number(device["pair_avt_count_error_mv_um"], f"{where} pair_avt_count_error_mv_um")
-            points = [(_number(point["area_um2"], f"{where} area_um2"),
-                       _number(point["sigma_mv"], f"{where} sigma_mv"),
-                       _number(point["sigma_count_error_mv"], f"{where} sigma_count_error_mv"))
-                      for point in device["points"]]
-        except (KeyError, TypeError) as error:
-            raise SeacdacError(f"{where}: no entry {error}") from None
-        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
-            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
-        curves[model] = {"avt": avt, "count_error": count_error, "points": np.array(points)}
+    curves = _curves(devices, path, "pair_avt_mv_um", "sigma_mv", "sigma_count_error_mv")
+    units = _curves(capacitors, path, "ratio_ac_pct_um", "ratio_sigma_pct", "sigma_count_error_pct")
     try:
-        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves}
+        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves,
+                "capacitors": units}
     except KeyError as error:
         raise SeacdacError(f"{path}: no entry {error}") from None
 
@@ -146,41 +157,52 @@ def _save(figure, path):
         raise SeacdacError(f"{path}: cannot write the plot ({error.strerror})") from None
 
 
-def pelgrom(matching, out, source="data/matching.json"):
-    """sigma against 1 / sqrt(W L) with the count errors, and the fitted line, for every device."""
-    figure = Figure(figsize=(7.5, 6.5), layout="constrained")
-    top, bottom = figure.subplots(2, 1, sharex=True, height_ratios=[3, 1])
-
+def _pelgrom_panel(top, bottom, curves, unit, coefficient_unit):
     largest = 0.0
     handles = []
-    for model, device in matching["devices"].items():
-        area, sigma, error = device["points"].T
+    for name, curve in curves.items():
+        area, sigma, error = curve["points"].T
         inverse_root = 1 / np.sqrt(area)
         largest = max(largest, float(inverse_root.max()))
         points = top.errorbar(inverse_root, sigma, yerr=error, fmt="o", capsize=4,
-                              label=f"{model} in ngspice, bars of one count error")
+                              label=f"{name} in ngspice, bars of one count error")
         line = np.linspace(0, 1.1 * inverse_root.max(), 50)
-        fitted_line, = top.plot(line, device["avt"] * line, color=points[0].get_color(), linestyle="--",
-                                label=f"fit σ = {device['avt']:.2f} mV·µm / √(W L), "
-                                      f"count error {device['count_error']:.2f}")
+        fitted_line, = top.plot(line, curve["avt"] * line, color=points[0].get_color(), linestyle="--",
+                                label=f"fit σ = {curve['avt']:.4g} {coefficient_unit} / √(W L), "
+                                      f"count error {curve['count_error']:.2g}")
         handles += [points, fitted_line]
-        for x, y, size in zip(inverse_root, sigma, area):
-            top.annotate(f"{size:g} µm²", (x, y), textcoords="offset points", xytext=(8, -12), fontsize=8)
+        # Label the areas once a panel, since the curves share them.
+        if len(handles) == 2:
+            for x, y, size in zip(inverse_root, sigma, area):
+                top.annotate(f"{size:g} µm²", (x, y), textcoords="offset points", xytext=(8, -12), fontsize=8)
 
-        fitted = device["avt"] * inverse_root
+        fitted = curve["avt"] * inverse_root
         bottom.errorbar(inverse_root, 100 * (sigma / fitted - 1), yerr=100 * error / fitted, fmt="o", capsize=4,
                         color=points[0].get_color())
 
     top.set_xlim(0, 1.1 * largest)
     top.set_ylim(bottom=0)
-    top.set_ylabel("σ of the pair's ΔVgs (mV)")
-    top.set_title(f"Pelgrom fit of pair mismatch, {matching['section']}, {matching['temperature_c']} °C")
     top.grid(True, alpha=0.3)
-    top.legend(handles=handles, loc="upper left")
+    top.legend(handles=handles, loc="upper left", fontsize=8)
     bottom.axhline(0, color="gray", linewidth=1)
     bottom.set_xlabel("1 / √(W L) (1/µm)")
     bottom.set_ylabel("residual of σ (%)")
     bottom.grid(True, alpha=0.3)
+
+
+def pelgrom(matching, out, source="data/matching.json"):
+    """sigma against 1 / sqrt(W L) with the count errors and the fitted line, for the pairs and the MIM unit."""
+    figure = Figure(figsize=(13, 6.5), layout="constrained")
+    (pair_top, unit_top), (pair_bottom, unit_bottom) = figure.subplots(2, 2, sharex="col", height_ratios=[3, 1])
+
+    _pelgrom_panel(pair_top, pair_bottom, matching["devices"], "mV", "mV·µm")
+    pair_top.set_ylabel("σ of the pair's ΔVgs (mV)")
+    pair_top.set_title("Transistor pairs at the preamplifier's current density")
+    _pelgrom_panel(unit_top, unit_bottom, matching["capacitors"], "%", "%·µm")
+    unit_top.set_ylabel("σ of the ratio of two units (%)")
+    unit_top.set_title("MIM units, W = L")
+
+    figure.suptitle(f"Pelgrom fits of mismatch, {matching['section']}, {matching['temperature_c']} °C")
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
     _save(figure, out)
 
