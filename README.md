@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The CDAC and the block `sar_core` come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The CDAC and the block `sar_core` come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
@@ -67,7 +67,7 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac netlist` | `design/sar10.toml`, `templates/` | `build/netlists/{cell}.spice` |
 | `seacdac layout` | `design/sar10.toml` | `build/tcl`, `build/mag`, `build/gds`, `build/lef` |
 | `seacdac symmetry` | an extracted netlist | the worst coupling asymmetry of each differential pair |
-| `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png`, `build/plots/offset.png` |
+| `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png` (the Pelgrom fits of both pairs and the MIM unit), `build/plots/offset.png` |
 | `seacdac map` | raw decision words, `design/sar10.toml`, optionally a JSON file of calibrated weights | a code and an over-range flag a word |
 | `seacdac model` | `design/sar10.toml`, optionally JSON files of analog and calibrated weights | the missing codes, DNL, INL and ENOB of the behavioural model, `build/plots/model_*.png` |
 | `seacdac traverse` | `design/sar10.toml` or a list of weights, optionally errors on them | the DAC level of every code rising and falling under the interval-slope rule, the levels not reached, the wrong-way steps, `build/traverse/levels.csv`, `build/plots/traverse.png` |
