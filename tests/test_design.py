@@ -111,3 +111,46 @@ def test_equal_weights_on_neighbouring_bits_pass(table):
     table["weight"][6]["weight"] = 15.999
     with pytest.raises(SeacdacError, match="less than the 16 of bit 4"):
         design.check(table)
+
+
+# Unit table and input model
+
+def test_committed_design_holds_a_square_unit(root):
+    unit = design.load(root / "design" / "sar10.toml")["unit"]
+    assert unit["model"] == "cap_mim_m3_1" and unit["w"] == unit["l"] >= 2.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("unit"), "no \\[unit\\] table"),
+    (lambda table: table.update(unit=2.0), "no \\[unit\\] table"),
+    (lambda table: table["unit"].update(model="cap_mim_m4_2"), "unit.model must be cap_mim_m3_1, not 'cap_mim_m4_2'"),
+    (lambda table: table["unit"].pop("model"), "unit.model must be cap_mim_m3_1, not None"),
+    (lambda table: table["unit"].update(w=3.0), "the unit is 3 um x 2 um, and it must be square"),
+    (lambda table: table["unit"].update(l=0.0), "unit.l must be a positive number"),
+    (lambda table: table["unit"].update(w=-2.0), "unit.w must be a positive number"),
+    (lambda table: table["unit"].update(w="2"), "unit.w must be a positive number"),
+    (lambda table: table["unit"].pop("capacitance_ff"), "unit.capacitance_ff must be a positive number"),
+    (lambda table: table["unit"].update(w=1.99, l=1.99), "unit.w is 1.99 um, under the 2 um that the kit's generator"),
+])
+def test_garbled_unit_table_fails(table, change, message):
+    change(table)
+    with pytest.raises(SeacdacError, match=message):
+        design.check(table)
+
+
+def test_unit_at_the_generator_minimum_passes(table):
+    table["unit"].update(w=2.0, l=2.0)
+    design.check(table)
+
+
+def test_pfet_input_pair_is_refused(table):
+    table["device"]["input"]["model"] = "pfet_g5v0d10v5"
+    with pytest.raises(SeacdacError, match="device.input.model is pfet_g5v0d10v5, but the comparator template's "
+                                           "preamplifier is an NMOS pair in nfet_g5v0d10v5 and cannot build it"):
+        design.check(table)
+
+
+def test_unit_survives_the_round_trip(tmp_path, table):
+    path = tmp_path / "sar10.toml"
+    path.write_text(sizing.to_toml(table))
+    assert design.load(path)["unit"] == table["unit"]

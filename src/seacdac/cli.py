@@ -16,11 +16,9 @@ def _netlist(arguments):
 def _size(arguments):
     from seacdac import sizing
 
-    table = sizing.write(arguments.matching, arguments.design, arguments.plan)
-    pair = table["device"]["input"]
-    print(f"input pair {pair['model']} W = {pair['w']:g} um, L = {pair['l']:g} um, "
-          f"offset {table['sizing']['pair_offset_mv']:.3f} mV for a target of {table['sizing']['pair_offset_target_mv']} mV")
-    print(arguments.design)
+    _, lines = sizing.write(arguments.matching, arguments.design, arguments.plan)
+    print("\n".join(lines))
+    print(f"design written to {arguments.design}")
 
 
 def _plan(arguments):
@@ -129,7 +127,7 @@ def parser():
     command.add_argument("--plot", default="build/plots/plan.png", help="PNG of the transfer and of r_k")
     command.set_defaults(run=_plan)
 
-    command = commands.add_parser("size", help="pick device sizes and write the design file")
+    command = commands.add_parser("size", help="pick the CDAC unit and the input pair, and write the design file")
     command.add_argument("--matching", default="data/matching.json", help="matching data to read")
     command.add_argument("--plan", default="design/sar10.plan.toml", help="plan of the weights to carry over")
     command.add_argument("--design", default="design/sar10.toml", help="design file to write")

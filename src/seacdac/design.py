@@ -14,6 +14,11 @@ MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 MINIMUM_L_UM = 0.5
 MINIMUM_FINGER_UM = 0.42
 
+UNIT_MODEL = "cap_mim_m3_1"
+
+# Smallest side that the kit's MIM generator draws.
+MINIMUM_UNIT_UM = 2.0
+
 
 def _number(value, where, integer=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -54,6 +59,23 @@ def check_weights(weights, path="design"):
     return weights
 
 
+def check_unit(unit, path="design"):
+    """The [unit] table: a square cap_mim_m3_1 unit the generator can draw, and its capacitance."""
+    if not isinstance(unit, dict):
+        raise SeacdacError(f"{path}: no [unit] table")
+    if unit.get("model") != UNIT_MODEL:
+        raise SeacdacError(f"{path}: unit.model must be {UNIT_MODEL}, not {unit.get('model')!r}")
+    width = _number(unit.get("w"), f"{path}: unit.w")
+    length = _number(unit.get("l"), f"{path}: unit.l")
+    _number(unit.get("capacitance_ff"), f"{path}: unit.capacitance_ff")
+    if width != length:
+        raise SeacdacError(f"{path}: the unit is {width:g} um x {length:g} um, and it must be square")
+    if width < MINIMUM_UNIT_UM:
+        raise SeacdacError(f"{path}: unit.w is {width:g} um, under the {MINIMUM_UNIT_UM:g} um that the kit's "
+                           f"generator draws")
+    return unit
+
+
 def check(table, path="design"):
     """The design as a dict, or SeacdacError naming the first fault."""
     design = table.get("design")
@@ -90,6 +112,11 @@ def check(table, path="design"):
         if finger < MINIMUM_FINGER_UM:
             raise SeacdacError(f"{where}: a finger of {finger:g} um is narrower than the "
                                f"{MINIMUM_FINGER_UM:g} um of {device['model']}")
+    template = DEVICES["input"]["model"]
+    if devices["input"]["model"] != template:
+        raise SeacdacError(f"{path}: device.input.model is {devices['input']['model']}, but the comparator "
+                           f"template's preamplifier is an NMOS pair in {template} and cannot build it")
+    check_unit(table.get("unit"), path)
     check_weights(table.get("weight"), path)
     return table
 

@@ -1,20 +1,27 @@
-"""Sizing of the comparator input pair from the measured mismatch.
+"""Sizing of the CDAC unit and the comparator input pair from the measured mismatch.
 
-`seacdac size` reads the pair coefficient that `seacdac match` fitted, picks the
-input pair's W at L of 1 um or more for its share of the offset budget, carries the
-capacitor weights of `seacdac plan` over unchanged, and writes the design file that
-the templates and the layout read.
+`seacdac size` reads the fits of `seacdac match` and the weights of `seacdac plan`. It takes the
+smallest MIM unit whose mismatch keeps the plan free of missing codes and whose kT/C noise stays
+small against the quantization noise, and the input pair's polarity and W for the pair's share of
+the offset budget. It writes the design file that the templates and the layout read.
 """
 
 import json
 import math
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from seacdac import design as design_file
 from seacdac import files, planner
 from seacdac.comparator import DEVICES, IBIAS_UA
 from seacdac.errors import SeacdacError
 
+GENERATOR = "seacdac size"
+UNIT_MODEL = design_file.UNIT_MODEL
+PAIR_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PAIR_OFFSET_MV = 1.3
 PAIR_L_UM = 1.0
 VDD = 3.3
@@ -22,27 +29,241 @@ VDD = 3.3
 # Round the width of one finger up to this grid, in um.
 FINGER_GRID_UM = 0.5
 
+UNIT_STEP_UM = 0.5
+
+# Least yield of full coverage, in draws per thousand.
+YIELD_PER_MILLE = 999
+
+# Share of the quantization noise that the array's kT/C noise must stay under.
+NOISE_SHARE = 0.25
+
+# The ss_3v0_125c corner of signoff/sar_core.limits.toml, where kT/C noise is largest against
+# the LSB and the input pair has the least headroom.
+CORNER_VDD = 3.0
+CORNER_TEMPERATURE_C = 125.0
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS_K = 273.15
+
+# Least tail headroom of the input pair. It is the tail's saturation voltage with about 0.1 V of
+# margin, a design choice and not a figure of the kit.
+TAIL_HEADROOM_V = 0.3
+
+# Headroom and unit sizes are sums of decimal figures, so compare them with this allowance.
+ROUNDING = 1e-9
+
+
+@dataclass(frozen=True)
+class PairFit:
+    model: str
+    avt_mv_um: float
+    vgs_v: float
+
+
+@dataclass(frozen=True)
+class UnitFit:
+    minimum_um: float
+    largest_um: float
+    ratio_pct_um: float
+    area_ff_per_um2: float
+    perimeter_ff_per_um: float
+    corner_ff: float
+
+
+@dataclass(frozen=True)
+class Matching:
+    pairs: dict
+    unit: UnitFit
+
+
+@dataclass(frozen=True)
+class Plan:
+    bits: int
+    steps: tuple
+    draws: int
+    seed: int
+    grid: float
+
+
+@dataclass(frozen=True)
+class UnitTrial:
+    size_um: float
+    sigma: float
+    passing: int
+    draws: int
+    capacitance_ff: float
+    array_pf: float
+    noise_uv: float
+    passes: bool
+
+
+@dataclass(frozen=True)
+class PairOption:
+    model: str
+    avt_mv_um: float
+    width_um: float
+    area_um2: float
+    headroom_v: float
+    qualifies: bool
+
+
+# Matching data
+
+def _number(value, where, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and value <= 0):
+        raise SeacdacError(f"{where} is {value!r}, not a {'positive ' if positive else ''}number")
+    return float(value)
+
+
+def _table(parent, key, where):
+    value = parent.get(key) if isinstance(parent, dict) else None
+    if not isinstance(value, dict):
+        raise SeacdacError(f"{where}: no {key}")
+    return value
+
+
+def _points(entry, where):
+    points = entry.get("points")
+    if not isinstance(points, list) or not points:
+        raise SeacdacError(f"{where}: no measured points")
+    for position, point in enumerate(points, start=1):
+        if not isinstance(point, dict):
+            raise SeacdacError(f"{where}: point {position} is {point!r}, not a table")
+        for key in ("w_um", "l_um"):
+            _number(point.get(key), f"{where}: {key} of point {position}")
+    return points
+
+
+def _pair_fit(devices, model, path):
+    where = f"{path}: {model}"
+    entry = _table(devices, model, f"{path}: devices")
+    avt = _number(entry.get("pair_avt_mv_um"), f"{where}: pair_avt_mv_um")
+    points = [point for point in _points(entry, where) if abs(point["l_um"] - PAIR_L_UM) < ROUNDING]
+    if not points:
+        raise SeacdacError(f"{where}: no point at L = {PAIR_L_UM:g} um, so no Vgs for the pair's headroom")
+    widest = max(points, key=lambda point: point["w_um"])
+    vgs = _number(widest.get("vgs_v"), f"{where}: vgs_v at W = {widest['w_um']:g} um")
+    return PairFit(model, avt, vgs)
+
+
+def _unit_fit(capacitors, path):
+    where = f"{path}: {UNIT_MODEL}"
+    entry = _table(capacitors, UNIT_MODEL, f"{path}: capacitors")
+    values = {key: _number(entry.get(key), f"{where}: {key}", positive)
+              for key, positive in (("generator_minimum_um", True), ("ratio_ac_pct_um", True),
+                                    ("area_ff_per_um2", True), ("perimeter_ff_per_um", False),
+                                    ("corner_ff", False))}
+
+    # Take the side of the largest measured area, so that the fit is never used past it.
+    largest = math.sqrt(max(point["w_um"] * point["l_um"] for point in _points(entry, where)))
+    return UnitFit(values["generator_minimum_um"], largest, values["ratio_ac_pct_um"], values["area_ff_per_um2"],
+                   values["perimeter_ff_per_um"], values["corner_ff"])
+
 
 def read_matching(path):
-    """The pair coefficient of the input pair's model in mV um, from `seacdac match`."""
+    """The pair fits of both polarities and the MIM unit's fit, from `seacdac match`."""
     path = Path(path)
-    model = DEVICES["input"]["model"]
+    text = files.read_text(path, "matching data", "a JSON file")
     try:
-        table = json.loads(path.read_text())
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the matching data ({error.strerror})") from None
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
         raise SeacdacError(f"{path}: not a JSON file ({error})") from None
     if not isinstance(table, dict) or table.get("generator") != "seacdac match":
         raise SeacdacError(f"{path}: not written by seacdac match")
-    try:
-        avt = table["devices"][model]["pair_avt_mv_um"]
-    except (KeyError, TypeError):
-        raise SeacdacError(f"{path}: no pair_avt_mv_um for {model}") from None
-    if isinstance(avt, bool) or not isinstance(avt, (int, float)) or not math.isfinite(avt) or avt <= 0:
-        raise SeacdacError(f"{path}: pair_avt_mv_um of {model} is {avt!r}")
-    return float(avt)
+    devices = _table(table, "devices", str(path))
+    pairs = {model: _pair_fit(devices, model, path) for model in PAIR_MODELS}
+    return Matching(pairs, _unit_fit(_table(table, "capacitors", str(path)), path))
 
+
+# Plan
+
+def read_plan(path):
+    """The plan's steps and the draws, seed and grid of its yield."""
+    bits, steps = planner.read_plan(path)
+    plan = tomllib.loads(Path(path).read_text())["plan"]
+    draws, seed = plan["draws"], plan["seed"]
+    if isinstance(draws, bool) or not isinstance(draws, int) or draws < 1:
+        raise SeacdacError(f"{path}: [plan] draws is {draws!r}, not a whole number of 1 or more")
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise SeacdacError(f"{path}: [plan] seed is {seed!r}, not a whole number of 0 or more")
+    grid = _number(plan["grid_lsb"], f"{path}: [plan] grid_lsb")
+    return Plan(bits, steps, draws, seed, grid)
+
+
+# Unit
+
+def unit_sizes(fit):
+    """Square sides from the generator's minimum to the largest measured one, in steps of UNIT_STEP_UM."""
+    count = math.floor((fit.largest_um - fit.minimum_um) / UNIT_STEP_UM + ROUNDING) + 1
+    if count < 1:
+        raise SeacdacError(f"the largest measured {UNIT_MODEL} unit, {fit.largest_um:g} um, is under the "
+                           f"generator's minimum of {fit.minimum_um:g} um")
+    return [round(fit.minimum_um + index * UNIT_STEP_UM, 6) for index in range(count)]
+
+
+def unit_sigma(ratio_pct_um, size_um):
+    """Relative sigma of one unit, the fit's sigma of a ratio of two units over sqrt(2)."""
+    return ratio_pct_um / size_um / math.sqrt(2) / 100
+
+
+def unit_capacitance(fit, size_um):
+    return fit.area_ff_per_um2 * size_um ** 2 + fit.perimeter_ff_per_um * 4 * size_um + fit.corner_ff
+
+
+def array_units(steps):
+    """Units on the top plate, the plan's weights and the terminating unit."""
+    return sum(step.weight for step in steps) + 1
+
+
+def noise(capacitance_pf, temperature_c=CORNER_TEMPERATURE_C):
+    """kT/C noise in uV rms."""
+    return math.sqrt(BOLTZMANN * (temperature_c + ZERO_CELSIUS_K) / (capacitance_pf * 1e-12)) * 1e6
+
+
+def noise_limit(bits, vdd=CORNER_VDD):
+    """NOISE_SHARE of the quantization noise LSB / sqrt(12), in uV."""
+    return NOISE_SHARE * vdd / (1 << bits) / math.sqrt(12) * 1e6
+
+
+def yield_met(passing, draws):
+    """Whether passing draws of draws reach YIELD_PER_MILLE, compared in whole counts."""
+    return 1000 * passing >= YIELD_PER_MILLE * draws
+
+
+def try_unit(fit, plan, size_um):
+    capacitance = unit_capacitance(fit, size_um)
+    if capacitance <= 0:
+        raise SeacdacError(f"the capacitance fit gives {capacitance:g} fF for a {size_um:g} um unit")
+    array = array_units(plan.steps) * capacitance / 1000
+    rms = noise(array)
+
+    sigma = unit_sigma(fit.ratio_pct_um, size_um)
+    _, missing = planner.mismatch_yield(plan.steps, plan.bits, planner.nominal(plan.steps), sigma, plan.draws,
+                                        plan.seed, plan.grid)
+    passing = int(np.count_nonzero(missing == 0))
+    return UnitTrial(size_um, sigma, passing, plan.draws, capacitance, array, rms,
+                     yield_met(passing, plan.draws) and rms < noise_limit(plan.bits))
+
+
+def choose_unit(fit, plan):
+    """(chosen trial, every trial) walking the sizes upward to the first that meets both limits."""
+    trials = []
+    for size in unit_sizes(fit):
+        trials.append(try_unit(fit, plan, size))
+        if trials[-1].passes:
+            return trials[-1], trials
+
+    best = max(trials, key=lambda trial: trial.passing)
+    quietest = min(trials, key=lambda trial: trial.noise_uv)
+    raise SeacdacError(f"no {UNIT_MODEL} unit from {trials[0].size_um:g} um to {trials[-1].size_um:g} um meets "
+                       f"both limits. The best yield is {best.passing} of {best.draws} draws at {best.size_um:g} um, "
+                       f"where {YIELD_PER_MILLE / 10:g} % is needed, and the least kT/C noise is "
+                       f"{quietest.noise_uv:.1f} uV at {quietest.size_um:g} um, against "
+                       f"{noise_limit(plan.bits):.1f} uV")
+
+
+# Input pair
 
 def pair_offset(avt_mv_um, width_um, length_um):
     return avt_mv_um / math.sqrt(width_um * length_um)
@@ -63,26 +284,102 @@ def pair_width(avt_mv_um, target_mv=PAIR_OFFSET_MV, length_um=PAIR_L_UM, fingers
     return width
 
 
+def headroom(fit, vdd=CORNER_VDD):
+    """Voltage left for the tail with the gates at vcm = vdd / 2."""
+    common = vdd / 2
+    if fit.model.startswith("nfet"):
+        return common - fit.vgs_v
+    return vdd - common - fit.vgs_v
+
+
+def pair_option(fit):
+    width = pair_width(fit.avt_mv_um)
+    room = headroom(fit)
+    return PairOption(fit.model, fit.avt_mv_um, width, width * PAIR_L_UM, room,
+                      room >= TAIL_HEADROOM_V - ROUNDING)
+
+
+def choose_pair(options):
+    """The qualifying option with the smaller gate area, the first on a tie."""
+    qualifying = [option for option in options if option.qualifies]
+    if not qualifying:
+        found = ", ".join(f"{option.model} {option.headroom_v:.3g} V" for option in options)
+        raise SeacdacError(f"no input pair has {TAIL_HEADROOM_V:g} V of tail headroom at vdd {CORNER_VDD:g} V "
+                           f"({found})")
+    chosen = min(qualifying, key=lambda option: option.area_um2)
+    template = DEVICES["input"]["model"]
+    if chosen.model != template:
+        raise SeacdacError(f"the {chosen.model} pair has the smaller gate area, but the comparator template's "
+                           f"preamplifier is an NMOS pair in {template} and cannot build it")
+    return chosen
+
+
+# Design file
+
 def weights(steps):
     """The design file's weight table, in the plan's search order."""
     return [{"bit": step.bit, "weight": step.weight, "label": step.label} for step in steps]
 
 
-def design(avt_mv_um, steps):
+def design(matching, plan):
+    """(design table, unit trials, pair options, chosen unit, chosen pair)."""
+    unit, trials = choose_unit(matching.unit, plan)
+    options = [pair_option(matching.pairs[model]) for model in PAIR_MODELS]
+    pair = choose_pair(options)
+
     devices = {role: dict(size) for role, size in DEVICES.items()}
-    devices["input"]["l"] = PAIR_L_UM
-    devices["input"]["w"] = pair_width(avt_mv_um)
+    devices["input"].update(model=pair.model, w=pair.width_um, l=PAIR_L_UM)
     table = {
         "design": {"name": "sar10", "vdd": VDD, "ibias_ua": IBIAS_UA},
         "sizing": {
-            "pair_avt_mv_um": round(avt_mv_um, 4),
+            "pair_avt_mv_um": round(pair.avt_mv_um, 4),
             "pair_offset_target_mv": PAIR_OFFSET_MV,
-            "pair_offset_mv": round(pair_offset(avt_mv_um, devices["input"]["w"], devices["input"]["l"]), 4),
+            "pair_offset_mv": round(pair_offset(pair.avt_mv_um, pair.width_um, PAIR_L_UM), 4),
+            "pair_model": pair.model,
+            "nfet_pair_avt_mv_um": round(matching.pairs["nfet_g5v0d10v5"].avt_mv_um, 4),
+            "pfet_pair_avt_mv_um": round(matching.pairs["pfet_g5v0d10v5"].avt_mv_um, 4),
+            "unit_ratio_pct_um": round(matching.unit.ratio_pct_um, 6),
+            "unit_sigma": float(f"{unit.sigma:.6g}"),
+            "unit_yield": unit.passing / unit.draws,
+            "array_capacitance_pf": round(unit.array_pf, 4),
+            "ktc_noise_uv": round(unit.noise_uv, 2),
+            "ktc_limit_uv": round(noise_limit(plan.bits), 2),
         },
-        "weight": weights(steps),
+        "unit": {"model": UNIT_MODEL, "w": unit.size_um, "l": unit.size_um,
+                 "capacitance_ff": round(unit.capacitance_ff, 4)},
+        "weight": weights(plan.steps),
         "device": devices,
     }
-    return design_file.check(table)
+    return design_file.check(table), trials, options, unit, pair
+
+
+def report(plan, trials, options, unit, pair):
+    """The reasoning as lines of text."""
+    limit = noise_limit(plan.bits)
+    lines = [f"{UNIT_MODEL} unit, {array_units(plan.steps)} of them on the top plate, needing {YIELD_PER_MILLE / 10:g} % of "
+             f"{plan.draws} draws (seed {plan.seed}) free of missing codes, and kT/C noise at "
+             f"{CORNER_TEMPERATURE_C:g} C under {NOISE_SHARE:g} of the quantization noise at vdd {CORNER_VDD:g} V",
+             f"{'size um':>8}  {'sigma %':>8}  {'yield':>11}  {'kT/C uV':>8}  {'limit uV':>8}"]
+    for trial in trials:
+        lines.append(f"{trial.size_um:8g}  {trial.sigma * 100:8.4f}  {trial.passing:5d}/{trial.draws:<5d}  "
+                     f"{trial.noise_uv:8.1f}  {limit:8.1f}")
+
+    lines += ["",
+              f"input pair at L = {PAIR_L_UM:g} um for {PAIR_OFFSET_MV} mV, needing {TAIL_HEADROOM_V:g} V of tail "
+              f"headroom at vdd {CORNER_VDD:g} V and vcm {CORNER_VDD / 2:g} V",
+              f"{'model':<15}  {'Avt mV um':>9}  {'W um':>6}  {'area um2':>8}  {'headroom V':>10}  verdict"]
+    for option in options:
+        verdict = "qualifies" if option.qualifies else "too little headroom"
+        lines.append(f"{option.model:<15}  {option.avt_mv_um:9.4g}  {option.width_um:6g}  {option.area_um2:8g}  "
+                     f"{option.headroom_v:10.3f}  {verdict}")
+
+    lines += ["",
+              f"unit: {unit.size_um:g} um x {unit.size_um:g} um, {unit.capacitance_ff:.4g} fF, the smallest size "
+              f"that meets both limits",
+              f"input pair: {pair.model} W = {pair.width_um:g} um, L = {PAIR_L_UM:g} um, offset "
+              f"{pair_offset(pair.avt_mv_um, pair.width_um, PAIR_L_UM):.3f} mV, the smaller gate area of the pairs "
+              f"that qualify"]
+    return lines
 
 
 def _value(value):
@@ -94,9 +391,9 @@ def _value(value):
 
 
 def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.plan.toml"):
-    lines = [f"# Generated by seacdac size from {matching_path} and {plan_path}. Change the sizing code, "
+    lines = [f"# Generated by {GENERATOR} from {matching_path} and {plan_path}. Change the sizing code, "
              "not this file.", ""]
-    for section in ("design", "sizing"):
+    for section in ("design", "sizing", "unit"):
         lines.append(f"[{section}]")
         lines += [f"{key} = {_value(value)}" for key, value in table[section].items()]
         lines.append("")
@@ -112,9 +409,10 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
 
 
 def write(matching_path, design_path, plan_path="design/sar10.plan.toml"):
-    """Size the design, then write the file in one step, so that a failure writes nothing."""
-    avt = read_matching(matching_path)
-    _, steps = planner.read_plan(plan_path)
-    table = design(avt, steps)
+    """(design table, report lines). Size the design, then write the file in one step, so that a failure
+    writes nothing."""
+    matching = read_matching(matching_path)
+    plan = read_plan(plan_path)
+    table, trials, options, unit, pair = design(matching, plan)
     files.replace(design_path, to_toml(table, matching_path, plan_path), "design file")
-    return table
+    return table, report(plan, trials, options, unit, pair)
