@@ -1,0 +1,177 @@
+Sizing
+======
+
+``seacdac size`` picks the unit capacitor of the CDAC and the input pair of the comparator from the
+fits that ``seacdac match`` writes to ``data/matching.json``, and carries the weights of
+``design/sar10.plan.toml`` over unchanged. It writes ``design/sar10.toml``, which the templates and
+the layout read. The code is in ``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests
+are in ``tests/test_sizing.py`` and ``tests/test_design.py``.
+
+
+Design
+------
+
+The sizing makes two choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps the
+planned array free of missing codes and whose kT/C noise stays small against the quantization noise.
+The input pair is the polarity with enough tail headroom and the smaller gate area, sized for its
+share of the offset budget in the Comparator section of the architecture. Every other comparator
+device keeps the size that ``src/seacdac/comparator.py`` gives it.
+
+The design file's first line names ``seacdac size`` as its generator and the two files it read. It
+holds the following tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Key
+     - Meaning
+   * - ``[design]``
+     - name, vdd, ibias_ua
+     - design name, nominal supply in V, and bias current in uA
+   * - ``[sizing]``
+     - pair_avt_mv_um, pair_offset_target_mv, pair_offset_mv
+     - pair coefficient of the chosen polarity, the pair's offset target, and the offset it reaches
+   * -
+     - pair_model, nfet_pair_avt_mv_um, pfet_pair_avt_mv_um
+     - the chosen polarity, and the pair coefficients of both
+   * -
+     - unit_ratio_pct_um, unit_sigma, unit_yield
+     - the unit's ratio coefficient, the relative sigma of one chosen unit, and its yield
+   * -
+     - array_capacitance_pf, ktc_noise_uv, ktc_limit_uv
+     - the capacitance on the top plate, its kT/C noise, and the noise limit
+   * - ``[unit]``
+     - model, w, l, capacitance_ff
+     - cap_mim_m3_1, the unit's sides in um, and its capacitance
+   * - ``[[weight]]``, one per capacitor in search order
+     - bit, weight, label
+     - as in the plan
+   * - ``[device.ROLE]``, one per comparator device
+     - model, w, l, nf, matched
+     - the device's model and size
+
+``design.check`` refuses a design file without a ``[unit]`` table, with a model other than
+cap_mim_m3_1, with a unit that is not square, or with a side under the 2 um that the kit's generator
+draws. It also refuses an input pair in any model but nfet_g5v0d10v5, as the comparator template's
+preamplifier is an NMOS pair.
+
+
+Unit
+----
+
+The matching data gives the sigma of the ratio of two units of W by L as ratio_ac_pct_um / sqrt(W L)
+in percent. One unit's relative sigma is that figure over sqrt(2), and the planner draws each
+capacitor of n units with n times that variance.
+
+We try square sides from the generator's minimum upwards in steps of 0.5 um, up to the side of the
+largest measured area. Past the measured sizes the fit would be an extrapolation, so we stop there.
+The first side that meets both of the following limits is the unit.
+
+The first limit is the yield of full coverage. We run the planner's yield on the plan's steps, with
+the draws, seed and input grid of its ``[plan]`` table, and count the draws with no missing code. At
+least 99.9 % of the draws must pass, compared in whole counts, so 999 of 1000 draws pass and 998 fail.
+
+The second limit is kT/C noise. The unit's capacitance is area_ff_per_um2 W^2 + perimeter_ff_per_um
+4 W + corner_ff, and the top plate holds the plan's units and the terminating unit, 1040 units for
+the 10-bit plan. The noise sqrt(kT / C) of that array must stay under a quarter of the quantization
+noise LSB / sqrt(12). We judge it at the ss_3v0_125c corner of the specification, where the
+temperature is highest and the LSB smallest. At 3.0 V and 10 bits the limit is 211.4 uV. The
+capacitance is the fit at tt, which is conservative, as the high capacitance of that corner only
+lowers the noise.
+
+
+Input pair
+----------
+
+For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 um for 1.3 mV of pair offset,
+sigma = pair_avt_mv_um / sqrt(W L). Each side of the pair is two halves of eight fingers, and a
+finger's width is rounded up to 0.5 um, so W moves in steps of 8 um.
+
+The tail needs headroom below the pair's sources with the gates at vcm = vdd / 2. At vdd = 3.0 V the
+nfet pair leaves vcm - Vgs and the pfet pair vdd - vcm - \|Vgs\|. We take Vgs from the measured point
+at the pair's L with the largest W. A polarity qualifies when it leaves at least 0.3 V, which is the
+tail's saturation voltage with about 0.1 V of margin, our design choice. The Vgs comes from the
+matching bench at tt and 27 C, and its shift at ss and 125 C is not part of the check.
+
+Of the polarities that qualify, we take the one with the smaller gate area W L, and the nfet on a tie.
+The comparator template builds only an NMOS pair, so a chosen pfet stops the sizing with an error.
+
+
+Failures
+--------
+
+The sizing stops with an error and writes nothing in the following cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Error names
+   * - ``data/matching.json`` missing, not JSON, or not written by ``seacdac match``
+     - the file and the fault
+   * - a coefficient, Vgs or measured point missing or not a positive number
+     - the device and the field
+   * - no measured pair point at L = 1 um
+     - the device
+   * - the largest measured unit under the generator's minimum
+     - both sides
+   * - no side meets both limits
+     - the best yield and the least noise found, with their sides
+   * - neither polarity has the headroom
+     - the headroom of both
+   * - the pfet qualifies with the smaller area
+     - the template's NMOS preamplifier
+   * - the plan missing or garbled
+     - the plan file and the fault
+
+
+Results
+-------
+
+The committed ``data/matching.json`` does not hold the unit's fit or the pfet yet. The figures below
+therefore come from ``build/matching_sample.json``, which is not committed. It is the example of the
+new ``seacdac match`` schema with one pfet point added, 80 um by 1 um at a \|Vgs\| of 1.02 V. We took
+that \|Vgs\| from a nominal operating point of one such pfet_g5v0d10v5 at 5 uA in ngspice, at tt and
+27 C with the drain at -1 V. The nfet's Vgs of 0.83 V and every coefficient are the schema's example
+values, not measurements. The figures must be refilled from the run on the measured data.
+
+``seacdac size --matching build/matching_sample.json`` at commit 922cacb::
+
+   cap_mim_m3_1 unit, 1040 of them on the top plate, needing 99.9 % of 1000 draws (seed 1) free of missing codes, and kT/C noise at 125 C under 0.25 of the quantization noise at vdd 3 V
+    size um   sigma %        yield   kT/C uV  limit uV
+          2    0.2333   1000/1000       23.9     211.4
+
+   input pair at L = 1 um for 1.3 mV, needing 0.3 V of tail headroom at vdd 3 V and vcm 1.5 V
+   model            Avt mV um    W um  area um2  headroom V  verdict
+   nfet_g5v0d10v5       11.48      80        80       0.670  qualifies
+   pfet_g5v0d10v5        16.9     176       176       0.480  qualifies
+
+   unit: 2 um x 2 um, 9.245 fF, the smallest size that meets both limits
+   input pair: nfet_g5v0d10v5 W = 80 um, L = 1 um, offset 1.284 mV, the smaller gate area of the pairs that qualify
+   design written to design/sar10.toml
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value on the sample
+   * - Unit
+     - 2 um x 2 um, 9.245 fF
+   * - Relative sigma of one unit
+     - 0.233 %
+   * - Yield over 1000 draws
+     - 1000 draws with no missing code
+   * - Capacitance on the top plate
+     - 9.615 pF
+   * - kT/C noise at 125 C
+     - 23.9 uV
+   * - nfet pair at L = 1 um
+     - W = 80 um, 80 um2, 0.67 V of headroom
+   * - pfet pair at L = 1 um
+     - W = 176 um, 176 um2, 0.48 V of headroom
+   * - Input pair
+     - nfet_g5v0d10v5, W = 80 um, L = 1 um, 1.284 mV
+
+The sample holds one measured unit of 2 um, so the walk tries no other side. With the sample's Vgs
+the pfet also has headroom, and the nfet wins on its smaller gate area.
