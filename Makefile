@@ -29,7 +29,8 @@ venv:
 match: venv
 	$(SEACDAC) match
 
-# The MIM unit's sigma is not measured yet, so the plan takes 0.5 %, a conservative stand-in.
+# The plan judges its weights at a unit sigma of 0.5 %, about twice what seacdac match measures
+# for the 2 um unit. seacdac size then judges the unit on the measurement.
 plan: venv
 	$(SEACDAC) plan --unit-sigma 0.005 --out $(PLAN)
 

@@ -6,8 +6,8 @@ thick-oxide devices and proves them in ngspice and in layout. This document keep
 plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
 test or run that covers it.
 
-At present the project builds the comparator, the planner, the conversion mapping and the behavioural
-model. For the comparator that is its template,
+At present the project builds the comparator, the planner, the conversion mapping, the behavioural
+model, and the matching and sizing of the unit and the input pair. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
 cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the extracted weights, the Verilog-A
 view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
@@ -110,6 +110,16 @@ The numbers follow "Design review of the plan".
      - ``benches/recovery.sp`` under row ``recovery`` and ``benches/decision.sp`` under
        ``decision_time``, both at every corner on the extracted comparator.
      - see below
+   * - 14
+     - The plan picks the NMOS pair because a PMOS pair would have no headroom at 3.0 V. At the
+       preamplifier's current density the measured pfet needs \|Vgs\| = 1.016 V at tt, which leaves
+       its tail 0.48 V at vdd = 3.0 V and vcm = 1.5 V, so that reason does not hold at tt.
+     - low
+     - The choice stands on area instead. ``seacdac size`` sizes both polarities for 1.3 mV, lets a
+       polarity qualify with 0.3 V of tail headroom, and takes the smaller gate area, 80 um2 for
+       the nfet against 176 um2 for the pfet. The headroom at ss and 125 C is not checked.
+     - ``tests/test_sizing.py``, and the printed table of ``seacdac size`` at commit a9fbad6
+     - nfet 0.755 V, pfet 0.484 V
 
 Findings 9 to 12 are the four cases of the second review below.
 

@@ -109,9 +109,10 @@ smallest binary weight above it. ``make plan`` runs the proposal for the design.
    plan written to design/sar10.plan.toml
    plot written to build/plots/plan.png
 
-The MIM unit's sigma is not measured yet, so the Makefile passes 0.5 %, a conservative stand-in for
-the 0.24 % that case 4 of the second review in ``doc/design_review.rst`` estimates by hand for a
-2 um by 2 um unit. The plot shows the
+The Makefile passes 0.5 %, about twice the 0.228 % that ``seacdac match`` measures for one
+2 um by 2 um unit (``doc/matching.rst``) and the 0.24 % that case 4 of the second review in
+``doc/design_review.rst`` estimates by hand. ``seacdac size`` then judges the unit on the
+measurement (``doc/sizing.rst``). The plot shows the
 transfer of input to code with the missing codes marked, and r_k of each step.
 
 The plan file holds the following. Its first line names ``seacdac plan`` as its generator, and
@@ -175,7 +176,7 @@ The script of the design review credits the weights in nominal units instead, so
 error moves its codes against the input as well. Over its own 1000 draws (seed 20240) it gives
 100.0 %, 99.8 %, 71.9 % and 16.0 % at the same four sigmas
 (``.venv/bin/python doc/review/missing_code_yield.py --draws 1000 --sigma 0.0024 0.005 0.01 0.02``).
-The two agree at the stand-in sigma, and the code mapping must calibrate its weights in LSB of the
+The two agree at 0.5 %, and the code mapping must calibrate its weights in LSB of the
 input for the planner's figures above 0.5 % to hold.
 
 

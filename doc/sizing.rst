@@ -129,25 +129,18 @@ The sizing stops with an error and writes nothing in the following cases.
 Results
 -------
 
-The committed ``data/matching.json`` does not hold the unit's fit or the pfet yet. The figures below
-therefore come from ``build/matching_sample.json``, which is not committed. It is the example of the
-new ``seacdac match`` schema with one pfet point added, 80 um by 1 um at a \|Vgs\| of 1.02 V. We took
-that \|Vgs\| from a nominal operating point of one such pfet_g5v0d10v5 at 5 uA in ngspice, at tt and
-27 C with the drain at -1 V. The nfet's Vgs of 0.83 V and every coefficient are the schema's example
-values, not measurements. The figures must be refilled from the run on the measured data.
-
-``seacdac size --matching build/matching_sample.json`` at commit 922cacb::
+``seacdac size`` at commit a9fbad6, on the ``data/matching.json`` of ``doc/matching.rst``::
 
    cap_mim_m3_1 unit, 1040 of them on the top plate, needing 99.9 % of 1000 draws (seed 1) free of missing codes, and kT/C noise at 125 C under 0.25 of the quantization noise at vdd 3 V
     size um   sigma %        yield   kT/C uV  limit uV
-          2    0.2333   1000/1000       23.9     211.4
+          2    0.2278   1000/1000       23.9     211.4
 
    input pair at L = 1 um for 1.3 mV, needing 0.3 V of tail headroom at vdd 3 V and vcm 1.5 V
    model            Avt mV um    W um  area um2  headroom V  verdict
-   nfet_g5v0d10v5       11.48      80        80       0.670  qualifies
-   pfet_g5v0d10v5        16.9     176       176       0.480  qualifies
+   nfet_g5v0d10v5       11.48      80        80       0.755  qualifies
+   pfet_g5v0d10v5       17.14     176       176       0.484  qualifies
 
-   unit: 2 um x 2 um, 9.245 fF, the smallest size that meets both limits
+   unit: 2 um x 2 um, 9.244 fF, the smallest size that meets both limits
    input pair: nfet_g5v0d10v5 W = 80 um, L = 1 um, offset 1.284 mV, the smaller gate area of the pairs that qualify
    design written to design/sar10.toml
 
@@ -155,23 +148,30 @@ values, not measurements. The figures must be refilled from the run on the measu
    :header-rows: 1
 
    * - Figure
-     - Value on the sample
+     - Value
    * - Unit
-     - 2 um x 2 um, 9.245 fF
+     - 2 um x 2 um, 9.244 fF
    * - Relative sigma of one unit
-     - 0.233 %
+     - 0.228 %
    * - Yield over 1000 draws
      - 1000 draws with no missing code
    * - Capacitance on the top plate
-     - 9.615 pF
+     - 9.614 pF
    * - kT/C noise at 125 C
-     - 23.9 uV
+     - 23.9 uV, against a limit of 211.4 uV
    * - nfet pair at L = 1 um
-     - W = 80 um, 80 um2, 0.67 V of headroom
+     - W = 80 um, 80 um2, 0.755 V of headroom
    * - pfet pair at L = 1 um
-     - W = 176 um, 176 um2, 0.48 V of headroom
+     - W = 176 um, 176 um2, 0.484 V of headroom
    * - Input pair
      - nfet_g5v0d10v5, W = 80 um, L = 1 um, 1.284 mV
 
-The sample holds one measured unit of 2 um, so the walk tries no other side. With the sample's Vgs
-the pfet also has headroom, and the nfet wins on its smaller gate area.
+The smallest unit that the kit's generator draws already meets both limits, so the walk tries no
+other side. The yield limit is far from binding. The plan's own yield of 98.8 % at a unit sigma of
+1 % (``doc/planner.rst``) puts the edge at about four times the measured sigma. The pfet also has
+headroom at tt, and the nfet wins on its smaller gate area, which is finding 14 of
+``doc/design_review.rst``.
+
+The yield limit counts draws, so 999 of 1000 passing shows the limit met on those draws and not a
+yield of 99.9 % with confidence. The kT/C figure covers the array alone, and the switches and the
+comparator's input add capacitance, which only lowers the noise.
