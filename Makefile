@@ -29,7 +29,7 @@ venv:
 match: venv
 	$(SEACDAC) match
 
-# The plan judges its weights at a unit sigma of 0.5 %, about twice what seacdac match measures
+# The plan judges its weights at a unit sigma of 0.5 %, about twice what the fit of seacdac match gives
 # for the 2 um unit. seacdac size then judges the unit on the measurement.
 plan: venv
 	$(SEACDAC) plan --unit-sigma 0.005 --out $(PLAN)

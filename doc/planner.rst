@@ -109,7 +109,7 @@ smallest binary weight above it. ``make plan`` runs the proposal for the design.
    plan written to design/sar10.plan.toml
    plot written to build/plots/plan.png
 
-The Makefile passes 0.5 %, about twice the 0.228 % that ``seacdac match`` measures for one
+The Makefile passes 0.5 %, about twice the 0.228 % that the fit of ``seacdac match`` gives for one
 2 um by 2 um unit (``doc/matching.rst``) and the 0.24 % that case 4 of the second review in
 ``doc/design_review.rst`` estimates by hand. ``seacdac size`` then judges the unit on the
 measurement (``doc/sizing.rst``). The plot shows the
