@@ -37,8 +37,8 @@ YIELD_PER_MILLE = 999
 # Share of the quantization noise that the array's kT/C noise must stay under.
 NOISE_SHARE = 0.25
 
-# The ss_3v0_125c corner of signoff/sar_core.limits.toml, where kT/C noise is largest against
-# the LSB and the input pair has the least headroom.
+# The ss_3v0_125c corner of signoff/sar_core.limits.toml, with the highest temperature and the
+# lowest supply, so kT/C noise is largest against the LSB. The pair's headroom takes its supply.
 CORNER_VDD = 3.0
 CORNER_TEMPERATURE_C = 125.0
 
