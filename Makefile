@@ -7,7 +7,8 @@ PYTHON_ID = -c 'import sys; print(sys.base_prefix, sys.version)'
 SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
 PLAN ?= design/sar10.plan.toml
-CELLS = comparator
+NETLISTS = comparator cdac sar_core
+LAYOUTS = comparator
 
 .PHONY: all setup venv match plan size netlists layout plots test signoff check clean
 
@@ -38,10 +39,10 @@ size: venv
 	$(SEACDAC) size --plan $(PLAN) --design $(DESIGN)
 
 netlists: venv
-	$(SEACDAC) netlist --design $(DESIGN) $(CELLS)
+	$(SEACDAC) netlist --design $(DESIGN) $(NETLISTS)
 
 layout: netlists
-	$(SEACDAC) layout --design $(DESIGN) $(CELLS)
+	$(SEACDAC) layout --design $(DESIGN) $(LAYOUTS)
 
 # The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
 plots: venv

@@ -319,7 +319,7 @@ def test_netlist_without_its_redundant_weight_misses_codes(capsys, tmp_path):
     (lambda text: text.replace("w=2 l=2 mf=1 m=1", "w=2 l=2 mf"), "XC0 has the parameter 'mf', not KEY=VALUE"),
     (lambda text: text.replace("XC0 top b[0]", "XC0 top b[0] extra"), "XC0 has 3 nodes"),
     (lambda text: text.replace("XC0 top b[0]", "XC0 top bit0"), "bottom plate on bit0"),
-    (lambda text: text.replace("XT top vss", "XT vss vss"), "terminating unit on vss is 0 units"),
+    (lambda text: text.replace("XT top vss", "XT vss vss"), "terminating unit on terminator or vss is 0 units"),
     (lambda text: text.replace("w = 2 l = 2 mf = 8", "w = 2 l = 3.1 mf = 8"), "XC4 is 12.4 units"),
     (lambda text: text.replace("XC1 top b[1]", "XC1 top b[9]"), "no capacitor on b[1]"),
     (lambda text: text.replace("w=2 l=2 mf=2 m=1", "w=2 l=2 mf=3 m=1"), "b[2] is 2 units, less than the 3 of b[1]"),

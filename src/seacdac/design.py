@@ -59,6 +59,28 @@ def check_weights(weights, path="design"):
     return weights
 
 
+def check_switch(switch, path="design"):
+    """The [switch] table of the CDAC: every size of seacdac.cdac.SWITCH, each one the kit can build."""
+    from seacdac.cdac import SWITCH
+
+    if not isinstance(switch, dict):
+        raise SeacdacError(f"{path}: no [switch] table")
+    missing = sorted(set(SWITCH) - set(switch))
+    if missing:
+        raise SeacdacError(f"{path}: no switch.{missing[0]}")
+    unknown = sorted(set(switch) - set(SWITCH))
+    if unknown:
+        raise SeacdacError(f"{path}: unknown switch.{unknown[0]}")
+    for key, value in switch.items():
+        _number(value, f"{path}: switch.{key}", integer=key == "logic_units")
+        if key.endswith("_w") and value < MINIMUM_FINGER_UM:
+            raise SeacdacError(f"{path}: switch.{key} is {value:g} um, narrower than the {MINIMUM_FINGER_UM:g} um "
+                               "of the kit's devices")
+    if switch["l"] < MINIMUM_L_UM:
+        raise SeacdacError(f"{path}: switch.l is {switch['l']:g} um, under the {MINIMUM_L_UM:g} um of the kit's devices")
+    return switch
+
+
 def check_unit(unit, path="design"):
     """The [unit] table: a square cap_mim_m3_1 unit the generator can draw, and its capacitance."""
     if not isinstance(unit, dict):
@@ -117,6 +139,7 @@ def check(table, path="design"):
         raise SeacdacError(f"{path}: device.input.model is {devices['input']['model']}, but the comparator "
                            f"template's preamplifier is an NMOS pair in {template} and cannot build it")
     check_unit(table.get("unit"), path)
+    check_switch(table.get("switch"), path)
     check_weights(table.get("weight"), path)
     return table
 

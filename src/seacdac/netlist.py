@@ -10,7 +10,7 @@ from seacdac.errors import SeacdacError
 
 # The templates are read in place from the project's root, two folders above the package.
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
-CELLS = ("comparator",)
+CELLS = ("comparator", "cdac", "sar_core")
 
 
 def check(templates=TEMPLATES):
@@ -33,10 +33,31 @@ def environment(templates=TEMPLATES):
     )
 
 
+def capacitors(weights):
+    """The design's capacitors in bit order, each with its weight in units and whether it is redundant.
+
+    The planner arranges the weights on its own, and its bit indices and labels must equal the
+    design file's, so that the template, the plan and the mapping agree on every bit.
+    """
+    from seacdac import planner
+
+    _, steps = planner.arrange([entry["weight"] for entry in weights])
+    planned = {step.bit: step for step in steps}
+    for entry in weights:
+        step = planned.get(entry["bit"])
+        if step is None or (step.weight, step.label) != (entry["weight"], entry["label"]):
+            raise SeacdacError(f"the design file puts {entry['label']} on b[{entry['bit']}], where the planner's "
+                               f"order of the same weights has "
+                               f"{'nothing' if step is None else step.label}")
+    return [{"bit": step.bit, "weight": step.weight, "label": step.label, "redundant": step.redundant}
+            for step in sorted(steps, key=lambda step: step.bit)]
+
+
 def render(cell, design, templates=TEMPLATES):
     try:
         template = environment(templates).get_template(f"{cell}.spice.j2")
-        return template.render(design=design["design"], device=design["device"])
+        return template.render(design=design["design"], device=design["device"], unit=design["unit"],
+                               switch=design["switch"], capacitors=capacitors(design["weight"]))
     except jinja2.TemplateNotFound:
         raise SeacdacError(f"no template for cell {cell} in {templates}") from None
     except jinja2.UndefinedError as error:

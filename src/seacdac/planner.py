@@ -36,7 +36,9 @@ BATCH_ELEMENTS = 1 << 17
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 TOP = "top"
-TERMINATOR_NET = "vss"
+# The template's terminating unit has its own bottom plate, which samples vin and then sits at
+# vss. A netlist may also tie that plate to vss.
+TERMINATOR_NETS = ("terminator", "vss")
 BOTTOM = re.compile(r"^(?:b|bottom)\[(\d+)\]$")
 
 # A capacitor is a whole number of units when its area is within this share of one.
@@ -393,10 +395,10 @@ def _size(name, parameters, key, where, default=None):
 def read_netlist(path):
     """Weights of a CDAC netlist in bit order, and its count of dummy capacitors.
 
-    The convention, until the CDAC template fixes its own: every capacitor is an instance of
+    The convention of templates/cdac.spice.j2: every capacitor is an instance of
     sky130_fd_pr__cap_mim_m3_1 with two nodes and the parameters w and l (um), and optionally mf and
     m. An active capacitor has one node on the net `top`. Its other node, the bottom plate, is
-    b[i] or bottom[i] for bit i, or vss for the terminating unit. Its size is w * l * mf * m in
+    b[i] or bottom[i] for bit i, or terminator or vss for the terminating unit. Its size is w * l * mf * m in
     units of the smallest w * l on `top`, which must come out whole. A bit's weight is the sum of
     its capacitors, the terminating unit must be one unit, and the weights must grow with the bit
     index. A capacitor without a node on `top` is a dummy.
@@ -440,17 +442,17 @@ def read_netlist(path):
         units = area * count / unit
         if abs(units - round(units)) > WHOLE_UNITS * units:
             raise SeacdacError(f"{path}: {name} is {units:.6g} units of the smallest capacitor, not a whole number")
-        if bottom == TERMINATOR_NET:
+        if bottom in TERMINATOR_NETS:
             terminator += round(units)
             continue
         match = BOTTOM.match(bottom)
         if not match:
             raise SeacdacError(f"{path}: {name} has its bottom plate on {bottom}, which is neither b[i], "
-                               f"bottom[i] nor {TERMINATOR_NET}")
+                               f"bottom[i] nor {' nor '.join(TERMINATOR_NETS)}")
         weights[int(match.group(1))] += round(units)
 
     if terminator != 1:
-        raise SeacdacError(f"{path}: the terminating unit on {TERMINATOR_NET} is {terminator} units, not 1")
+        raise SeacdacError(f"{path}: the terminating unit on {' or '.join(TERMINATOR_NETS)} is {terminator} units, not 1")
     if not weights:
         raise SeacdacError(f"{path}: no capacitor on a bit line")
     lacking = [bit for bit in range(max(weights) + 1) if bit not in weights]
