@@ -10,7 +10,7 @@ PLAN ?= design/sar10.plan.toml
 NETLISTS = comparator cdac sar_core
 LAYOUTS = comparator
 
-.PHONY: all setup venv match plan size netlists layout plots test signoff check clean
+.PHONY: all setup venv match plan size netlists layout coverage plots test signoff check clean
 
 all: match plan size netlists layout
 
@@ -43,6 +43,10 @@ netlists: venv
 
 layout: netlists
 	$(SEACDAC) layout --design $(DESIGN) $(LAYOUTS)
+
+# The CDAC as the template built it must reach every code with the 128 at 134 LSB, the paper's case.
+coverage: netlists
+	$(SEACDAC) plan --from build/netlists/cdac.spice --error 128=+6 --every-code --plot build/plots/coverage.png
 
 # The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
 plots: venv

@@ -2,7 +2,7 @@
 {% macro fet(name, d, g, s, model, w) -%}
 {% set b = "vss" if model.startswith("nfet") else "vdd" -%}
 {% set nf = [1, (w / switch.finger_w) | round(0, "ceil") | int] | max -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ model }} w={{ "%.4g" % w }} l={{ "%.4g" % switch.l }} nf={{ nf }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ model }} w={{ "%.6g" % w }} l={{ "%.4g" % switch.l }} nf={{ nf }}
 {%- endmacro %}
 {% set n = "nfet_g5v0d10v5" %}
 {% set p = "pfet_g5v0d10v5" %}

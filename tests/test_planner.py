@@ -293,7 +293,7 @@ def test_plan_file_needs_the_yield_and_nominal_weights(capsys, tmp_path):
 # Netlists
 
 def test_weights_of_the_4_bit_netlist(capsys, tmp_path):
-    assert planner.read_netlist(CDAC4) == ([1, 2, 2, 4, 8], 2)
+    assert planner.read_netlist(CDAC4) == ([1, 2, 2, 4, 8], 2, [])
     lines = plan(capsys, tmp_path, "--from", str(CDAC4))
     assert [line.split()[2] for line in lines if line[:4].strip().isdigit()] == ["8", "4", "2", "2r", "1"]
     assert "missing codes: none" in lines
@@ -305,9 +305,30 @@ def test_netlist_without_its_redundant_weight_misses_codes(capsys, tmp_path):
     path = tmp_path / "cdac4.spice"
     text = CDAC4.read_text().replace("XC2 b[2] top", "XC2 vss vss").replace("b[3]", "b[2]").replace("b[4]", "b[3]")
     path.write_text(text)
-    assert planner.read_netlist(path) == ([1, 2, 4, 8], 3)
+    assert planner.read_netlist(path) == ([1, 2, 4, 8], 3, [])
     lines = plan(capsys, tmp_path, "--from", str(path), "--error", "4=+2")
     assert "missing codes (4): 4-5, 12-13" in lines
+
+
+def test_empty_bit_line_is_read_without_it_and_named(capsys, tmp_path):
+    path = tmp_path / "cdac4.spice"
+    path.write_text(CDAC4.read_text().replace("XC2 b[2] top", "XC2 vss vss"))
+    assert planner.read_netlist(path) == ([1, 2, 4, 8], 3, [2])
+    lines = plan(capsys, tmp_path, "--from", str(path), "--error", "4=+2")
+    assert lines[0].startswith(f"4-bit array of 4 capacitors (from {path}, 3 dummies, no capacitor on b[2])")
+    assert "missing codes (4): 4-5, 12-13" in lines
+
+
+def test_every_code_fails_after_the_report_when_a_code_is_missing(capsys, tmp_path):
+    plot = str(tmp_path / "plan.png")
+    arguments = ["plan", "--from", str(CDAC4), "--plot", plot, "--every-code"]
+    assert cli.main(arguments + ["--error", "4=+3"]) == 2
+    captured = capsys.readouterr()
+    assert "missing codes (2): 6, 14" in captured.out.splitlines()
+    assert captured.err.strip() == "seacdac plan: 2 of 16 codes missing (6, 14), where --every-code asks for all"
+
+    assert cli.main(arguments + ["--error", "4=-0.5"]) == 0
+    assert "missing codes: none" in capsys.readouterr().out.splitlines()
 
 
 @pytest.mark.parametrize("change, message", [
@@ -321,7 +342,7 @@ def test_netlist_without_its_redundant_weight_misses_codes(capsys, tmp_path):
     (lambda text: text.replace("XC0 top b[0]", "XC0 top bit0"), "bottom plate on bit0"),
     (lambda text: text.replace("XT top vss", "XT vss vss"), "terminating unit on terminator or vss is 0 units"),
     (lambda text: text.replace("w = 2 l = 2 mf = 8", "w = 2 l = 3.1 mf = 8"), "XC4 is 12.4 units"),
-    (lambda text: text.replace("XC1 top b[1]", "XC1 top b[9]"), "no capacitor on b[1]"),
+    (lambda text: text.replace("XC1 top b[1]", "XC1 top b[9]"), "b[9] is 2 units, less than the 8 of b[4]"),
     (lambda text: text.replace("w=2 l=2 mf=2 m=1", "w=2 l=2 mf=3 m=1"), "b[2] is 2 units, less than the 3 of b[1]"),
     (lambda text: text.replace("top", "up"), "no sky130_fd_pr__cap_mim_m3_1 has a node"),
     (lambda text: "+ w=2\n" + text, "continuation line"),

@@ -123,6 +123,8 @@ def parser():
     command.add_argument("--single-errors", type=float, metavar="LSB",
                          help="also try every single error up to +-LSB on each step above the redundant weight")
     command.add_argument("--error-step", type=float, default=planner.ERROR_STEP_LSB, help="step of the errors of --single-errors in LSB")
+    command.add_argument("--every-code", action="store_true",
+                         help="fail with exit status 2 unless every code is reached, after the report")
     command.add_argument("--out", help="plan file to write, such as design/sar10.plan.toml (none without it)")
     command.add_argument("--plot", default="build/plots/plan.png", help="PNG of the transfer and of r_k")
     command.set_defaults(run=_plan)

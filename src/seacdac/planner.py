@@ -393,7 +393,7 @@ def _size(name, parameters, key, where, default=None):
 
 
 def read_netlist(path):
-    """Weights of a CDAC netlist in bit order, and its count of dummy capacitors.
+    """Weights of a CDAC netlist in bit order, its count of dummy capacitors, and its empty bit lines.
 
     The convention of templates/cdac.spice.j2: every capacitor is an instance of
     sky130_fd_pr__cap_mim_m3_1 with two nodes and the parameters w and l (um), and optionally mf and
@@ -401,7 +401,8 @@ def read_netlist(path):
     b[i] or bottom[i] for bit i, or terminator or vss for the terminating unit. Its size is w * l * mf * m in
     units of the smallest w * l on `top`, which must come out whole. A bit's weight is the sum of
     its capacitors, the terminating unit must be one unit, and the weights must grow with the bit
-    index. A capacitor without a node on `top` is a dummy.
+    index. A capacitor without a node on `top` is a dummy. A bit line below the highest with no
+    capacitor on it is empty. We read the array without it, as it was built, and name it.
     """
     path = Path(path)
     text = files.read_text(path, "netlist", "a SPICE netlist")
@@ -455,15 +456,13 @@ def read_netlist(path):
         raise SeacdacError(f"{path}: the terminating unit on {' or '.join(TERMINATOR_NETS)} is {terminator} units, not 1")
     if not weights:
         raise SeacdacError(f"{path}: no capacitor on a bit line")
-    lacking = [bit for bit in range(max(weights) + 1) if bit not in weights]
-    if lacking:
-        raise SeacdacError(f"{path}: no capacitor on b[{lacking[0]}]")
-    ordered = [weights[bit] for bit in range(len(weights))]
-    for bit in range(1, len(ordered)):
-        if ordered[bit] < ordered[bit - 1]:
-            raise SeacdacError(f"{path}: b[{bit}] is {ordered[bit]} units, less than the {ordered[bit - 1]} "
-                               f"of b[{bit - 1}]; bits must count up by weight")
-    return ordered, dummies
+    empty = [bit for bit in range(max(weights) + 1) if bit not in weights]
+    present = sorted(weights)
+    for lower, upper in zip(present, present[1:]):
+        if weights[upper] < weights[lower]:
+            raise SeacdacError(f"{path}: b[{upper}] is {weights[upper]} units, less than the {weights[lower]} "
+                               f"of b[{lower}]; bits must count up by weight")
+    return [weights[bit] for bit in present], dummies, empty
 
 
 # Plan file
@@ -561,9 +560,11 @@ def main(arguments):
         bits, steps = arrange(parse_weights(arguments.weights), arguments.bits)
         source = "weights given"
     elif arguments.netlist is not None:
-        weights, dummies = read_netlist(arguments.netlist)
+        weights, dummies, empty = read_netlist(arguments.netlist)
         bits, steps = arrange(weights, arguments.bits)
         source = f"from {arguments.netlist}, {dummies} dummies"
+        if empty:
+            source += f", no capacitor on {', '.join(f'b[{bit}]' for bit in empty)}"
     else:
         redundancy_lsb = REDUNDANCY_LSB if arguments.redundancy is None else arguments.redundancy
         bits, steps = propose(BITS if arguments.bits is None else arguments.bits, redundancy_lsb)
@@ -596,9 +597,13 @@ def main(arguments):
     values, codes = transfer(actual, bits)
     plots.coverage(bits, steps, actual, values, codes, missing, arguments.plot, share=share,
                    source=" ".join(["seacdac", *getattr(arguments, "words", ["plan"])]))
+    lines.append(f"plot written to {arguments.plot}")
+    if arguments.every_code and len(missing):
+        print("\n".join(lines))
+        raise SeacdacError(f"{len(missing)} of {1 << bits} codes missing ({ranges(missing)}), where --every-code "
+                           "asks for all")
     if arguments.out:
         files.replace(arguments.out, plan_text(bits, redundancy_lsb, arguments.unit_sigma, arguments.draws,
                                                arguments.seed, arguments.grid, share, steps), "plan")
         lines.append(f"plan written to {arguments.out}")
-    lines.append(f"plot written to {arguments.plot}")
     print("\n".join(lines))

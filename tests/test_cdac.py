@@ -1,0 +1,169 @@
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from ngspice_run import ROOT
+from seacdac import cli, design, mapping, netlist, planner
+from seacdac.errors import SeacdacError
+
+DESIGN = ROOT / "design" / "sar10.toml"
+
+
+def rendered(tmp_path, cells=("cdac",), design_path=DESIGN):
+    assert cli.main(["netlist", "--design", str(design_path), "--out", str(tmp_path), *cells]) == 0
+    return {cell: (tmp_path / f"{cell}.spice").read_text() for cell in cells}
+
+
+def instances(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(prefix)]
+
+
+def width(fields):
+    return float(next(field for field in fields if field.startswith("w="))[2:])
+
+
+def test_template_design_planner_and_mapping_hold_the_same_bits(tmp_path):
+    """Finding 3: one table of weights and bit indices, read alike by all four."""
+    path = tmp_path / "cdac.spice"
+    rendered(tmp_path)
+    table = tomllib.loads(DESIGN.read_text())["weight"]
+    by_bit = sorted(table, key=lambda entry: entry["bit"])
+
+    weights, dummies, empty = planner.read_netlist(path)
+    assert (dummies, empty) == (0, [])
+    assert weights == [entry["weight"] for entry in by_bit]
+
+    _, steps = planner.arrange(weights)
+    assert [(step.bit, step.weight, step.label) for step in steps] == \
+        [(entry["bit"], entry["weight"], entry["label"]) for entry in table]
+
+    _, mapped = mapping.table(DESIGN)
+    assert [(step.bit, step.weight, step.label) for step in mapped] == \
+        [(entry["bit"], entry["weight"], entry["label"]) for entry in table]
+
+    capacitors = netlist.capacitors(design.load(DESIGN)["weight"])
+    assert [(entry["bit"], entry["weight"], entry["label"]) for entry in capacitors] == \
+        [(entry["bit"], entry["weight"], entry["label"]) for entry in by_bit]
+    assert [entry["label"] for entry in capacitors if entry["redundant"]] == ["16r"]
+
+
+def test_array_has_1040_active_units_and_the_terminating_unit(tmp_path):
+    text = rendered(tmp_path)["cdac"]
+    units = instances(text, "XC")
+    assert len(units) == 1040
+    assert all(fields[1] == "top" and fields[3] == "sky130_fd_pr__cap_mim_m3_1" for fields in units)
+    assert all(fields[4:6] == ["w=2", "l=2"] for fields in units)
+    bottoms = [fields[2] for fields in units]
+    assert bottoms.count("terminator") == 1
+    assert bottoms.count("bottom[10]") == 512 and bottoms.count("bottom[5]") == 16 and bottoms.count("bottom[4]") == 16
+    assert ".subckt cdac vdd vss vin vrefp vcm sample sample_d b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] " \
+           "b[1] b[0] top\n" in text
+
+
+def test_switches_scale_with_the_weight_from_the_kit_minimum(tmp_path):
+    text = rendered(tmp_path)["cdac"]
+    weights = {entry["bit"]: entry["weight"] for entry in tomllib.loads(DESIGN.read_text())["weight"]}
+    for bit, weight in weights.items():
+        for name in ("up", "down"):
+            (fields,) = instances(text, f"X{name}{bit} ")
+            assert width(fields) == pytest.approx(0.42 * weight)
+        inputs = instances(text, f"Xinput_n{bit} ") + instances(text, f"Xinput_p{bit} ")
+        if bit == 5:
+            assert inputs == [], "the 16r has no input gate"
+        else:
+            assert [width(fields) for fields in inputs] == pytest.approx([0.42 * weight] * 2)
+    assert min(width(fields) for fields in instances(text, "X") if "fet" in fields[5]) == 0.42
+
+
+def test_every_device_is_a_thick_oxide_transistor_or_a_mim_unit(tmp_path):
+    texts = rendered(tmp_path, ("cdac", "sar_core"))
+    models = set()
+    for line in texts["cdac"].splitlines():
+        if line.startswith("X"):
+            model = next(field for field in line.split() if field.startswith("sky130_fd_pr__"))
+            models.add(model)
+    assert models == {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__cap_mim_m3_1"}
+    assert not re.search(r"(?m)^[RCLEGFHVIB]", texts["cdac"] + texts["sar_core"])
+
+
+def test_top_plate_gate_has_half_size_dummies(tmp_path):
+    text = rendered(tmp_path)["cdac"]
+    for polarity in ("n", "p"):
+        (gate,) = instances(text, f"Xtop_{polarity} ")
+        (dummy,) = instances(text, f"Xtop_dummy_{polarity} ")
+        assert width(dummy) == pytest.approx(width(gate) / 2)
+        assert dummy[1] == dummy[3] == "top"
+        assert dummy[2] != gate[2], "a dummy switches on the opposite phase"
+
+
+def test_sar_core_puts_the_top_plate_on_inn_and_vcm_on_inp(tmp_path):
+    text = rendered(tmp_path, ("sar_core",))["sar_core"]
+    assert ".subckt sar_core vdd vss vin vrefp vcm ibias sample sample_d clk b[10] b[9] b[8] b[7] b[6] b[5] b[4] " \
+           "b[3] b[2] b[1] b[0] outp outn\n" in text
+    assert "Xcomparator vdd vss vcm top ibias clk outp outn comparator\n" in text
+    assert re.search(r"(?m)^Xcdac vdd vss vin vrefp vcm sample sample_d b\[10\] .* b\[0\] top cdac$", text)
+
+
+def design_text(change):
+    return change(DESIGN.read_text())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('weight = 1\nlabel = "1"', 'weight = 1.5\nlabel = "1"'),
+     "must be a whole number of LSB"),
+    (lambda text: text.replace('weight = 16\nlabel = "16r"', 'weight = 24\nlabel = "16r"'),
+     "puts 16r on b[5], where the planner's order of the same weights has 24r"),
+    (lambda text: text.replace('bit = 4\nweight = 16\nlabel = "16"', 'bit = 4\nweight = 16\nlabel = "16x"'),
+     "puts 16x on b[4]"),
+    (lambda text: re.sub(r"\[unit\]\n(.*\n)*?\n", "", text, count=1), "no [unit] table"),
+    (lambda text: text.replace("[unit]\nmodel = \"cap_mim_m3_1\"\nw = 2.0\n", "[unit]\nmodel = \"cap_mim_m3_1\"\n"),
+     "unit.w must be a positive number"),
+    (lambda text: text.replace("unit_w = 0.42", "unit_w = 0.3"), "switch.unit_w is 0.3 um"),
+])
+def test_design_the_template_cannot_build_writes_nothing(tmp_path, capsys, change, message):
+    path = tmp_path / "sar10.toml"
+    path.write_text(design_text(change))
+    out = tmp_path / "netlists"
+    out.mkdir()
+    (out / "cdac.spice").write_text("* earlier netlist\n")
+    assert cli.main(["netlist", "--design", str(path), "--out", str(out), "comparator", "cdac", "sar_core"]) == 2
+    assert message in capsys.readouterr().err
+    assert sorted(path.name for path in out.iterdir()) == []
+
+
+def test_redundant_weight_fault_misses_the_papers_codes(tmp_path, capsys):
+    """The planted fault as signoff plants it: the 16r deleted, then the coverage with the 128 at 134."""
+    templates = tmp_path / "templates"
+    shutil.copytree(ROOT / "templates", templates)
+    patch = ROOT / "tests" / "faults" / "no_redundant_weight.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    path = tmp_path / "cdac.spice"
+    path.write_text(netlist.render("cdac", design.load(DESIGN), templates))
+
+    assert planner.read_netlist(path)[2] == [5]
+    arguments = ["plan", "--from", str(path), "--error", "128=+6", "--every-code", "--plot", str(tmp_path / "p.png")]
+    assert cli.main(arguments) == 2
+    captured = capsys.readouterr()
+    assert "missing codes (24): 128-133, 384-389, 640-645, 896-901" in captured.out.splitlines()
+    assert "codes missing (128-133, 384-389" in captured.err
+
+    rendered(tmp_path / "clean")
+    arguments[2] = str(tmp_path / "clean" / "cdac.spice")
+    assert cli.main(arguments) == 0
+    assert "missing codes: none" in capsys.readouterr().out.splitlines()
+
+
+def test_weights_out_of_the_planners_order_are_refused():
+    table = design.load(DESIGN)["weight"]
+    swapped = [dict(entry) for entry in table]
+    for entry in swapped:
+        if entry["label"] == "16":
+            entry["bit"] = 5
+        elif entry["label"] == "16r":
+            entry["bit"] = 4
+    with pytest.raises(SeacdacError, match="puts 16 on b\\[5\\], where the planner's order of the same weights has 16r"):
+        netlist.capacitors(swapped)
