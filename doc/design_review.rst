@@ -56,8 +56,10 @@ The numbers follow "Design review of the plan".
        labels, the register, the planner and the mapping, with a test that the five agree.
      - The planner writes the weights with their bit indices into ``design/sar10.plan.toml``, and
        ``seacdac size`` carries them into the ``[[weight]]`` tables of the design file, which
-       ``tests/test_design.py`` checks (b[4] and b[5] both 16). The template, the layout labels, the
-       register and the mapping are not built yet (``seacdac:block:cdac``).
+       ``tests/test_design.py`` checks (b[4] and b[5] both 16). ``tests/test_cdac.py`` holds the CDAC
+       template's unit counts, the planner's order and the mapping's steps to that table, and the
+       netlist refuses a design file whose bits disagree with the planner's order. The layout labels
+       and the register are not built yet (``seacdac:layout:cdac``, ``sar_core:spec:carry_codes``).
      - 16 on b[4], 16r on b[5], 512 on b[10]
    * - 4
      - The weights that plan proposes and the extracted weights have no writer before they are read,
