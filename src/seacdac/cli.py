@@ -72,6 +72,18 @@ def _model(arguments):
     model.main(arguments)
 
 
+def _weights(arguments):
+    from seacdac import weights
+
+    weights.main(arguments)
+
+
+def _codes(arguments):
+    from seacdac import weights
+
+    weights.codes_main(arguments)
+
+
 class Help(argparse.ArgumentDefaultsHelpFormatter):
     """Each help text ends in its default, except where the argument has none."""
 
@@ -222,7 +234,33 @@ def parser():
     command.add_argument("--plots", default="build/plots", help="folder of model_transfer.png, model_dnl.png and "
                                                                 "model_spectrum.png")
     command.set_defaults(run=_model)
+
+    command = commands.add_parser("weights", help="measure each capacitor's weight in ngspice, near vcm, and write "
+                                                  "the weights file")
+    _measurement_arguments(command, "build/weights")
+    command.add_argument("--out", default="build/weights.json", help="weights file to write, keyed by label")
+    command.add_argument("--alone", action="append", metavar="LABEL",
+                         help="also raise this capacitor alone from vcm and print what that reads, for comparison "
+                              "(none without it); repeat for more")
+    command.set_defaults(run=_weights)
+
+    command = commands.add_parser("codes", help="measure the weights as seacdac weights does, and print nmc, the "
+                                                "least r_k and the largest DNL for signoff")
+    _measurement_arguments(command, "build/codes")
+    command.add_argument("--out", help="weights file to write as well (none without it)")
+    command.set_defaults(run=_codes)
     return top
+
+
+def _measurement_arguments(command, work):
+    command.add_argument("netlist", metavar="NETLIST",
+                         help="schematic or extracted netlist of sar_core or cdac; a subcircuit that it uses and does "
+                              "not define comes from a file of its name beside it, as seacdac netlist writes them")
+    command.add_argument("--cell", choices=["sar_core", "cdac"],
+                         help="cell to measure (default: sar_core when the netlist defines it, else cdac)")
+    command.add_argument("--header", help="SPICE file of models, temperature, seed and .param vdd, such as "
+                                          "$SIGNOFF_HEADER (default: the kit's tt section at 27 C and 3.3 V)")
+    command.add_argument("--work", default=work, help="folder of the ngspice run")
 
 
 def main(argv=None):

@@ -27,6 +27,7 @@ The package is installed in editable mode because it reads `templates/` from the
 | capacitor weights, their bit indices and r_k, and the yield | `design/sar10.plan.toml` |
 | coverage plot of the weights | `build/plots/plan.png` |
 | sizes | `design/sar10.toml` |
+| measured capacitor weights | `build/weights.json` |
 | netlists | `build/netlists/comparator.spice` |
 | Magic script and its log | `build/tcl/comparator.tcl`, `build/tcl/comparator.log` |
 | Magic cells | `build/mag/` |
@@ -70,6 +71,8 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac plot` | `data/matching.json`, a `signoff sim` run of the offset bench | `build/plots/matching.png` (the Pelgrom fits of both pairs and the MIM unit), `build/plots/offset.png` |
 | `seacdac map` | raw decision words, `design/sar10.toml`, optionally a JSON file of calibrated weights | a code and an over-range flag a word |
 | `seacdac model` | `design/sar10.toml`, optionally JSON files of analog and calibrated weights | the missing codes, DNL, INL and ENOB of the behavioural model, `build/plots/model_*.png` |
+| `seacdac weights` | a schematic or extracted netlist of `sar_core` or `cdac`, and the kit's tt models or a header that signoff writes | `build/weights.json`, each capacitor's weight in LSB, measured near vcm in one ngspice run |
+| `seacdac codes` | the same | the weights, then `nmc`, `least_rk_lsb` and `dnl_max_lsb` as figures of the codes bench |
 | `seacdac traverse` | `design/sar10.toml` or a list of weights, optionally errors on them | the DAC level of every code rising and falling under the interval-slope rule, the levels not reached, the wrong-way steps, `build/traverse/levels.csv`, `build/plots/traverse.png` |
 
 `data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
