@@ -166,7 +166,7 @@ A second review of the plan raised four cases. Each is worked below with the sho
 simulation that shows whether it holds. The outputs of cases 2 and 4 were made at commit 816d528,
 that of case 1 at commit 1422761 and that of case 3 at commit d04332d. Case 1 does not hold for
 ngspice 45, and the offset bench avoids
-its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
+its premise all the same. Cases 2 to 4 hold.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +201,11 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - medium
      - Each weight of 32 and above is measured near vcm, raised while measured smaller capacitors of
        nearly equal total are lowered, plus the small residual step.
-     - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``sar_core:spec:no_missing_codes``.
-     - 512 reads 2.8 LSB low
+     - ``seacdac weights`` and the codes bench measure so (``doc/weights.rst``), and
+       ``tests/test_weights.py`` compares the two readings of the 512 on the ``sar_core`` schematic.
+       Extracted weights wait for a layout, rows ``seacdac:mapping:extracted_weights`` and
+       ``sar_core:spec:no_missing_codes``.
+     - 512 reads 2.8 LSB low, and 2.86 LSB low on the schematic at commit ee5cfd7
    * - 4
      - Nominal r_k is 0 for the five smallest steps, so judging each draw by r_k >= 0 rejects nearly
        every draw.
@@ -210,7 +213,8 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - One definition in the planner and the codes bench. A code is missing when no input produces it
        after the credited sum is rounded, and r_k is only printed.
      - The planner judges each draw by missing codes after rounding and prints r_k
-       (``doc/planner.rst``). The codes bench is not built yet (``sar_core:spec:no_missing_codes``).
+       (``doc/planner.rst``). The codes bench counts codes with the planner's walk
+       (``doc/weights.rst``), and its row waits for a layout (``sar_core:spec:no_missing_codes``).
      - r_k yield 0.015 %, exact 99.7 % at 0.5 %
 
 
