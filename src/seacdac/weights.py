@@ -170,7 +170,9 @@ def capacitors(paths):
         raise SeacdacError(f"{paths[0]}: no {planner.MIM} units, so no CDAC to measure")
     if len(holding) > 1:
         raise SeacdacError(f"{holding[0]} and {holding[1]} both hold {planner.MIM} units; the bench measures one CDAC")
-    weights, _ = planner.read_netlist(holding[0])
+    weights, _, empty = planner.read_netlist(holding[0])
+    if empty:
+        raise SeacdacError(f"{holding[0]}: no capacitor on b[{empty[0]}], so the bench cannot measure the bits in order")
     return weights
 
 
