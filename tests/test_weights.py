@@ -316,6 +316,14 @@ def test_a_cdac_without_units_fails(netlists, tmp_path):
         weights.measure(path, work=tmp_path / "work")
 
 
+def test_a_cdac_with_an_empty_bit_line_fails(netlists, tmp_path):
+    path = tmp_path / "cdac.spice"
+    path.write_text("\n".join(line for line in (netlists / "cdac.spice").read_text().splitlines()
+                              if not line.startswith("XC5_")) + "\n")
+    with pytest.raises(SeacdacError, match="no capacitor on b\\[5\\], so the bench cannot measure the bits in order"):
+        weights.measure(path, work=tmp_path / "work")
+
+
 def test_a_missing_netlist_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "weights.json"
     done = run_cli("weights", tmp_path / "nothing.spice", "--out", out, "--work", tmp_path / "work")
