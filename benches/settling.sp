@@ -5,8 +5,9 @@ CDAC top-plate settling over three conversions of 333 ns cycles
 * value of each word comes from a second transient that holds every word for 1 us.
 
 * reltol=1e-4, because at the default of 1e-3 the solver alone moves the floating top plate by
-* about 0.1 LSB after a large step.
-.option noinit reltol=1e-4
+* about 0.1 LSB after a large step. Gear integration, because the trapezoidal rule stalled at the
+* first trial of the third conversion at tt.
+.option noinit reltol=1e-4 method=gear
 .param cycle = 333n
 .param track = 300n
 .param gap = 5n
@@ -147,10 +148,12 @@ let outside = 0
 let last = 0
 let next = 0
 let distance = 0
+let step_error = 0
+let step_settling = 0
+let step_drift = 0
 
 * conversions at the cycle of the converter
-* A step of at most 2 ns, because trapezoidal steps of 10 ns read a tail of 20 ns about 10 %
-* low at the check.
+* A step of at most 2 ns, with which a tail of 20 ns still reads about 2 % low at the check.
 let end = stop
 tran 0.1n $&end 0 2n
 if time[length(time) - 1] lt end
@@ -182,7 +185,6 @@ let early = values[0,32]
 let late = values[33,65]
 
 * the same conversions with every word held for hold, for the tail after a cycle
-* A step of at most 10 ns, because ngspice stalled at a first trial with 20 ns.
 alterparam cycle = $&hold
 reset
 let end = stop
@@ -251,9 +253,13 @@ echo settling_time_ns = $&settling_time_ns
 echo hold_drift_lsb = $&hold_drift_lsb
 
 * each switching in the run's log
-let step_error_lsb = error
-let step_settling_ns = 1e9*settle
-let step_drift_lsb = tail/lsb
-print step_error_lsb step_settling_ns step_drift_lsb
+let step = 0
+while step lt steps
+  let step_error = error[step]
+  let step_settling = 1e9*settle[step]
+  let step_drift = tail[step]/lsb
+  echo switching $&step error $&step_error LSB settling $&step_settling ns drift $&step_drift LSB
+  let step = step + 1
+end
 .endc
 .end

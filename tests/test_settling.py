@@ -127,7 +127,7 @@ def test_fast_array_settles_in_nanoseconds(tmp_path):
 def test_error_on_either_side_of_the_limit(tmp_path, error):
     tau = tau_for_error(9, error)
     result = figures(tmp_path, stand_in({9: tau}))
-    assert result["settling_error_lsb"] == pytest.approx(error, rel=0.02)
+    assert result["settling_error_lsb"] == pytest.approx(error, rel=0.03)
     assert (result["settling_error_lsb"] > 0.1) == (error > 0.1)
     assert result["settling_time_ns"] == pytest.approx(expected(9, tau)[1], abs=0.5)
 
