@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 um MIM unit and the 80 um / 1 um nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The CDAC and the block `sar_core` come in later issues, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 um MIM unit and the 80 um / 1 um nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The redundant CDAC and the block `sar_core` are generated as schematics from templates, and their benches run on the schematics, since they have no layout yet (see `doc/cdac.rst` and `doc/weights.rst`). The layouts of the CDAC and of `sar_core` come in a later issue, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
@@ -28,7 +28,7 @@ The package is installed in editable mode because it reads `templates/` from the
 | coverage plot of the weights | `build/plots/plan.png` |
 | sizes | `design/sar10.toml` |
 | measured capacitor weights | `build/weights.json` |
-| netlists | `build/netlists/comparator.spice` |
+| netlists | `build/netlists/comparator.spice`, `cdac.spice` and `sar_core.spice` |
 | Magic script and its log | `build/tcl/comparator.tcl`, `build/tcl/comparator.log` |
 | Magic cells | `build/mag/` |
 | GDS | `build/gds/comparator.gds` |
@@ -76,3 +76,5 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac traverse` | `design/sar10.toml` or a list of weights, optionally errors on them | the DAC level of every code rising and falling under the interval-slope rule, the levels not reached, the wrong-way steps, `build/traverse/levels.csv`, `build/plots/traverse.png` |
 
 `data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
+
+`make coverage` renders the netlists and runs `seacdac plan --from build/netlists/cdac.spice --error 128=+6 --every-code`, which fails unless the CDAC as built reaches every code with the 128 at 134 LSB.
