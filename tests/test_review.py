@@ -235,3 +235,116 @@ def test_bleed_gate_gets_the_shift():
 def test_bleed_shift_without_bleed_line_fails():
     with pytest.raises(SystemExit, match="no single line"):
         bleed.shifted(".subckt comparator vdd vss inp inn ibias clk outp outn\n.ends\n", "2.05")
+
+
+# settling time constant
+
+settling = load("settling_rc")
+
+CDAC = """\
+.subckt cdac vdd vss vin vrefp vcm sample sample_d b[1] b[0] top
+Xup0 bottom[0] up_b[0] vrefp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+Xdown0 bottom[0] down[0] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+XC0_0 top bottom[0] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xup1 bottom[1] up_b[1] vrefp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1
+Xdown1 bottom[1] down[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1
+XC1_0 top bottom[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XC1_1 top bottom[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCterminator top terminator sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+.ends
+"""
+
+SETTLING_FIGURES = [("unit_ff", 10.0), ("up_ohm_0", 20000.0), ("down_ohm_0", 6000.0),
+                    ("up_ohm_1", 9000.0), ("down_ohm_1", 3000.0)]
+
+
+def test_settling_devices_and_weights_from_the_netlist():
+    found, weights, unit = settling.devices(CDAC)
+    assert weights == {0: 1, 1: 2}
+    assert found[("up", 1)] == ("pfet_g5v0d10v5", "0.84", "0.5", "1")
+    assert unit == ("cap_mim_m3_1", "2", "2")
+    text = settling.deck(found, unit)
+    assert "Xup1 up1 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1" in text
+    assert "Xdown0 down0 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1" in text
+    assert "echo up_ohm_1 = $&up_ohm_1" in text
+
+
+def test_settling_netlist_without_a_driver_fails():
+    with pytest.raises(settling.ReviewError, match="no driver down1"):
+        settling.devices(CDAC.replace("Xdown1 ", "Xother1 "))
+
+
+def test_settling_netlist_without_an_array_fails():
+    text = "\n".join(line for line in CDAC.splitlines() if not line.startswith("XC"))
+    with pytest.raises(settling.ReviewError, match="no array"):
+        settling.devices(text)
+
+
+def test_settling_time_constants():
+    found, weights, _ = settling.devices(CDAC)
+    taus, unit = settling.time_constants(SETTLING_FIGURES, found, weights)
+    assert unit == 10.0
+    assert taus[("up", 0)] == pytest.approx(0.2)
+    assert taus[("up", 1)] == pytest.approx(0.18)
+    assert settling.slowest(taus) == (("up", 0), pytest.approx(0.2))
+
+
+@pytest.mark.parametrize("figures, message", [
+    ([item for item in SETTLING_FIGURES if item[0] != "down_ohm_1"], "down_ohm_1"),
+    ([item for item in SETTLING_FIGURES if item[0] != "unit_ff"], "unit_ff"),
+    ([("unit_ff", 10.0), ("up_ohm_0", -1.0)] + SETTLING_FIGURES[2:], "up_ohm_0"),
+    ([("unit_ff", float("nan"))] + SETTLING_FIGURES[1:], "unit_ff"),
+    (SETTLING_FIGURES + [("up_ohm_0", 1.0)], "twice"),
+])
+def test_settling_time_constants_refuse_missing_or_garbled_figures(figures, message):
+    found, weights, _ = settling.devices(CDAC)
+    with pytest.raises(settling.ReviewError, match=message):
+        settling.time_constants(figures, found, weights)
+
+
+def test_settling_slowest_in_both_orders():
+    assert settling.slowest({("up", 0): 0.3, ("down", 1): 0.2})[0] == ("up", 0)
+    assert settling.slowest({("up", 0): 0.2, ("down", 1): 0.3})[0] == ("down", 1)
+    with pytest.raises(settling.ReviewError, match="no time constants"):
+        settling.slowest({})
+
+
+def test_settling_hand_figure():
+    assert settling.hand_settling_ns(1.0) == pytest.approx(np.log(5120))
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.39, True), (1.41, False), (1 / 1.39, True), (1 / 1.41, False)])
+def test_settling_agreement_just_inside_and_past_the_factor(ratio, inside):
+    assert settling.agrees(ratio * 2.0, 2.0) is inside
+
+
+@pytest.mark.parametrize("bench, hand", [(0.0, 2.0), (2.0, -1.0), (float("nan"), 2.0)])
+def test_settling_agreement_refuses_non_positive_times(bench, hand):
+    with pytest.raises(settling.ReviewError, match="positive"):
+        settling.agrees(bench, hand)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tt 1.5\n", "no first line"),
+    ("# run\ntt 1.5\n", "no figure at ss_3v0_125c"),
+    ("# run\nss_3v0_125c fast\n", "unparsed"),
+    ("# run\nss_3v0_125c\n", "unparsed"),
+])
+def test_settling_fixture_refuses_garbled_files(tmp_path, text, message):
+    path = tmp_path / "fixture.txt"
+    path.write_text(text)
+    with pytest.raises(settling.ReviewError, match=message):
+        settling.bench_figure("ss_3v0_125c", path)
+
+
+def test_settling_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(settling.ReviewError, match="ngspice is not on PATH"):
+        settling.measure("ss_3v0_125c", tmp_path)
+
+
+@pytest.mark.slow
+def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(tmp_path):
+    (taus, _), _ = settling.measure("ss_3v0_125c", tmp_path)
+    hand = settling.hand_settling_ns(settling.slowest(taus)[1])
+    assert settling.agrees(settling.bench_figure("ss_3v0_125c"), hand)
