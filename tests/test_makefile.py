@@ -83,7 +83,7 @@ def test_the_targets_run_the_python_of_the_environment(project):
     make(project, "setup", "PYTHON=pythons/one")
     done, log = make(project, "netlists", "size")
     assert done.returncode == 0, done.stderr
-    assert log == [".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator",
+    assert log == [".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator cdac sar_core",
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml"]
 
 
@@ -94,5 +94,5 @@ def test_all_runs_match_plan_size_netlist_and_layout_in_that_order(project):
     assert log == [".venv/bin/python -m seacdac match",
                    ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --out design/sar10.plan.toml",
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml",
-                   ".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator",
+                   ".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator cdac sar_core",
                    ".venv/bin/python -m seacdac layout --design design/sar10.toml comparator"]
