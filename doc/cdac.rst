@@ -1,6 +1,105 @@
 CDAC
 ====
 
+The CDAC is the redundant capacitor array of the converter with its bottom-plate switches. ``seacdac
+netlist`` renders it from ``templates/cdac.spice.j2`` and the design file, and ``templates/sar_core.spice.j2``
+joins it to the comparator as the block ``sar_core``. The tests are in ``tests/test_cdac.py``.
+
+
+Design
+------
+
+The array has one cap_mim_m3_1 instance per unit, of the unit that ``seacdac size`` chose
+(2 um by 2 um, 9.24 fF). The bits take their unit counts from the design file's one table of
+weights and bit indices, so b[4] is the 16, b[5] the 16r and b[10] the 512. With the terminating
+unit there are 1040 active units, about 9.6 pF on the top plate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.3 V supply and ground
+   * - vin
+     - input
+     - analog input, sampled on the bottom plates
+   * - vrefp
+     - input
+     - positive reference, vdd in every bench
+   * - vcm
+     - input
+     - top-plate reset level, vdd/2
+   * - sample, sample_d
+     - input
+     - top-plate and bottom-plate tracking phases, high to track
+   * - b[10] to b[0]
+     - input
+     - capacitor word, in that order in the port list
+   * - top
+     - output
+     - the top plate, to the comparator's inn
+
+While ``sample`` is high a transmission gate holds the top plate at vcm. It has half-size dummy
+devices on the top plate, switched on the opposite phase, against charge injection. While
+``sample_d`` is high the bottom plates of the 1023 binary units and of the terminating unit follow
+``vin`` through a transmission gate per bit. The 16r has no input gate and sits at vss.
+
+Each bit has a driver that takes its plate to vrefp or vss from b[i] only while ``sample_d`` is low.
+A NAND of b[i] and the complement of ``sample_d`` drives the driver's pfet, and a NOR of b[i] and
+``sample_d`` its nfet. On the falling edge of ``sample_d`` each plate therefore goes straight from
+``vin`` to its first-trial level, with the 512 already raised by the register (finding 1 of
+``doc/design_review.rst``). The terminating unit falls to vss on the same edge. The 16r's driver
+has both gates on its NAND, so its plate stays at vss until ``sample_d`` falls and b[5] is high.
+
+Every switch grows with its bit's weight, so that every bottom plate sees the same RC and every
+bit settles alike. The smallest bit has the kit's minimum device, 0.42 um by 0.5 um. The sizes live
+in the ``[switch]`` table of the design file, which ``src/seacdac/cdac.py`` fills.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Width
+     - Length
+   * - input gate, nfet and pfet, per bit
+     - 0.42 um a unit of weight
+     - 0.5 um
+   * - driver, nfet and pfet, per bit
+     - 0.42 um a unit of weight
+     - 0.5 um
+   * - NAND and NOR devices, per bit
+     - 0.42 um for each 8 units, at least 0.42 um
+     - 0.5 um
+   * - top-plate gate, nfet and pfet
+     - 10 um and 20 um, dummies half of that
+     - 0.5 um
+   * - complement of sample, nfet and pfet
+     - 2 um and 4 um
+     - 0.5 um
+   * - complement of sample_d, nfet and pfet
+     - 20 um and 40 um
+     - 0.5 um
+
+Every device is an nfet_g5v0d10v5, a pfet_g5v0d10v5 or a cap_mim_m3_1 unit, and every logic level
+of ``sample``, ``sample_d`` and ``b[10:0]`` is at vdd. The complements are made inside the cell.
+
+``sar_core`` puts the top plate on the comparator's inn and vcm on its inp, with the pins of the
+plan's table.
+
+
+Coverage of the netlist
+-----------------------
+
+``make coverage`` runs ``seacdac plan --from build/netlists/cdac.spice --error 128=+6
+--every-code``. It reads the unit counts of every bit from the rendered netlist and fails unless
+every code is reached with the 128 at 134 LSB, the case of the paper. The planted fault
+``tests/faults/no_redundant_weight.patch`` deletes the 16r from the template, and the sign-off
+rebuilds the netlists with it and requires ``make coverage`` to fail with codes 128 to 133 and
+384 to 389 missing.
+
 
 Settling
 --------
