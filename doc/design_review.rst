@@ -7,10 +7,10 @@ plan's review ("Design review of the plan") and the cases of a second review, ea
 test or run that covers it.
 
 At present the project builds the comparator, the planner, the conversion mapping, the behavioural
-model, and the matching and sizing of the unit and the input pair. For the comparator that is its template,
+model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and sar_core. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
-cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the extracted weights, the Verilog-A
-view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
+cuts the input pair's W to a quarter at the same L. The layouts of the CDAC and sar_core, the extracted
+weights, the Verilog-A view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
 stays open until the part covers it.
 
 
@@ -35,9 +35,11 @@ The numbers follow "Design review of the plan".
      - high
      - The first trial goes out with the hand-over. The drivers are gated by sample_d alone, so each
        plate moves straight from vin to vrefp or vrefn.
-     - Not built. The conversion bench on the CDAC will cover it under
-       ``sar_core:spec:range_codes`` and print the top plate's lowest and highest voltage.
-     - not built
+     - The CDAC template gates each driver by sample_d alone (``doc/cdac.rst``), and the settling
+       bench switches the first trial from vin = 0 and vin = vrefp on the schematic at every corner.
+       The conversion bench will cover the codes under ``sar_core:spec:range_codes`` and print the
+       top plate's lowest and highest voltage.
+     - first trial settles within 3 ns at every corner on the schematic
    * - 2
      - Without a cascode the preamplifier outputs swing as the latch fires, the pair's Cgd carries
        that onto the top plate, and a latch small enough for the kickback limit pushes the offset
