@@ -4,10 +4,11 @@ CDAC top-plate settling over three conversions of 333 ns cycles
 * each switching, as the plan gives the DAC, so we read the plate 180 ns after it. The final
 * value of each word comes from a second transient that holds every word for 1 us.
 
-* reltol=1e-4, because at the default of 1e-3 the solver alone moves the floating top plate by
-* about 0.1 LSB after a large step. Gear integration, because the trapezoidal rule stalled at the
-* first trial of the third conversion at tt.
-.option noinit reltol=1e-4 method=gear
+* reltol=2e-4, because at the default of 1e-3 the solver alone moves the floating top plate by
+* about 0.1 LSB after a large step, and at 1e-4 the transient at ff crawled for over 10 minutes
+* when the widest switches grew from 215 um to 215.04 um. Gear integration, because the
+* trapezoidal rule stalled at the first trial of the third conversion at tt.
+.option noinit reltol=2e-4 method=gear
 .param cycle = 333n
 .param track = 300n
 .param gap = 5n
