@@ -168,18 +168,19 @@ so it includes the top plate's parasitic capacitance.
 
 The run's log also gives the error, settling time and drift of each switching.
 
-We run the solver at reltol = 1e-4 with Gear integration. At the default reltol of 1e-3 the solver
+We run the solver at reltol = 2e-4 with Gear integration. At the default reltol of 1e-3 the solver
 alone moved the top plate by about 0.1 LSB after the 512 fell at tt, and the trapezoidal rule
-stalled at the first trial of the third conversion at tt. The transient at the converter's cycle
+stalled at the first trial of the third conversion at tt. At 1e-4 the transient at ff crawled for
+over 10 minutes once the widest switches took their exact width of 215.04 um instead of 215 um,
+while 2e-4 gives the same figures within 1e-6 LSB and finishes in about a minute. The transient at the converter's cycle
 takes steps of at most 2 ns, with which the bench reads a tail of 20 ns about 2 % low. The
 transient with long holds takes steps of at most 10 ns.
 
 Results
 ~~~~~~~
 
-Each figure comes from ``signoff sim signoff/sar_core.toml settling --schematic --corner CORNER`` at
-commit bfd32f7, on the netlist of ``make netlists``. The run time is the wall-clock time of one
-ngspice thread on the shared machine, one corner after another.
+Each figure comes from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit
+4c50d8e, on the netlist of ``make netlists``. The three corners ran at once on the shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -197,15 +198,15 @@ ngspice thread on the shared machine, one corner after another.
      - 0.0932
      - 0.0997
    * - Slowest settling time (ns)
-     - 1.67
-     - 2.70
-     - 1.07
+     - 1.63
+     - 2.64
+     - 1.05
    * - Margin to 180 ns (ns)
-     - 178.3
-     - 177.3
-     - 178.9
+     - 178.4
+     - 177.4
+     - 179.0
    * - Slowest switching
-     - the 512 falling as the 256 rises, conversion 2
+     - the 512 falling as the 256 rises, conversion 0
      - the 512 falling as the 256 rises, conversion 0
      - the first trial at vin = vrefp
    * - Largest drift over the hold (LSB)
@@ -216,10 +217,8 @@ ngspice thread on the shared machine, one corner after another.
      - 3.143
      - 2.875
      - 3.409
-   * - Run time (s)
-     - 42
-     - 32
-     - 43
+
+The three runs took 66 s of wall time together.
 
 Every switching settles to 0.1 LSB within 3 ns, about 60 times faster than it must, so what the row
 reads at the check is the drift of the floating plate. At ss the largest error follows the first
@@ -256,22 +255,22 @@ The hand figures come from ``.venv/bin/python doc/review/settling_rc.py --corner
      - pfet of the 2
      - 0.161
      - 1.37
-     - 1.67
-     - 1.21
+     - 1.63
+     - 1.19
    * - ss_3v0_125c
      - 11.24
      - pfet of the 1
      - 0.296
      - 2.53
-     - 2.70
-     - 1.07
+     - 2.64
+     - 1.04
    * - ff_3v6_m40c
      - 7.517
      - pfet of the 4
      - 0.094
      - 0.80
-     - 1.07
-     - 1.33
+     - 1.05
+     - 1.31
 
 The bench settles more slowly than the hand figure, since the hand figure leaves out the delay of
 the gate drivers, the start of a large step where the switch is saturated, the switches' junction
