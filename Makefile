@@ -7,9 +7,10 @@ PYTHON_ID = -c 'import sys; print(sys.base_prefix, sys.version)'
 SEACDAC = $(RUN) -m seacdac
 DESIGN ?= design/sar10.toml
 PLAN ?= design/sar10.plan.toml
-CELLS = comparator
+NETLISTS = comparator cdac sar_core
+LAYOUTS = comparator
 
-.PHONY: all setup venv match plan size netlists layout plots test signoff check clean
+.PHONY: all setup venv match plan size netlists layout coverage plots test signoff check clean
 
 all: match plan size netlists layout
 
@@ -38,10 +39,14 @@ size: venv
 	$(SEACDAC) size --plan $(PLAN) --design $(DESIGN)
 
 netlists: venv
-	$(SEACDAC) netlist --design $(DESIGN) $(CELLS)
+	$(SEACDAC) netlist --design $(DESIGN) $(NETLISTS)
 
 layout: netlists
-	$(SEACDAC) layout --design $(DESIGN) $(CELLS)
+	$(SEACDAC) layout --design $(DESIGN) $(LAYOUTS)
+
+# The CDAC as the template built it must reach every code with the 128 at 134 LSB, the paper's case.
+coverage: netlists
+	$(SEACDAC) plan --from build/netlists/cdac.spice --error 128=+6 --every-code --plot build/plots/coverage.png
 
 # The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
 plots: venv

@@ -7,10 +7,10 @@ plan's review ("Design review of the plan") and the cases of a second review, ea
 test or run that covers it.
 
 At present the project builds the comparator, the planner, the conversion mapping, the behavioural
-model, and the matching and sizing of the unit and the input pair. For the comparator that is its template,
+model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and sar_core. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
-cuts the input pair's W to a quarter at the same L. The CDAC, sar_core, the extracted weights, the Verilog-A
-view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
+cuts the input pair's W to a quarter at the same L. The layouts of the CDAC and sar_core, the extracted
+weights, the Verilog-A view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
 stays open until the part covers it.
 
 
@@ -35,9 +35,11 @@ The numbers follow "Design review of the plan".
      - high
      - The first trial goes out with the hand-over. The drivers are gated by sample_d alone, so each
        plate moves straight from vin to vrefp or vrefn.
-     - Not built. The conversion bench on the CDAC will cover it under
-       ``sar_core:spec:range_codes`` and print the top plate's lowest and highest voltage.
-     - not built
+     - The CDAC template gates each driver by sample_d alone (``doc/cdac.rst``), and the settling
+       bench switches the first trial from vin = 0 and vin = vrefp on the schematic at every corner.
+       The conversion bench will cover the codes under ``sar_core:spec:range_codes`` and print the
+       top plate's lowest and highest voltage.
+     - first trial settles within 3 ns at every corner on the schematic
    * - 2
      - Without a cascode the preamplifier outputs swing as the latch fires, the pair's Cgd carries
        that onto the top plate, and a latch small enough for the kickback limit pushes the offset
@@ -56,8 +58,10 @@ The numbers follow "Design review of the plan".
        labels, the register, the planner and the mapping, with a test that the five agree.
      - The planner writes the weights with their bit indices into ``design/sar10.plan.toml``, and
        ``seacdac size`` carries them into the ``[[weight]]`` tables of the design file, which
-       ``tests/test_design.py`` checks (b[4] and b[5] both 16). The template, the layout labels, the
-       register and the mapping are not built yet (``seacdac:block:cdac``).
+       ``tests/test_design.py`` checks (b[4] and b[5] both 16). ``tests/test_cdac.py`` holds the CDAC
+       template's unit counts, the planner's order and the mapping's steps to that table, and the
+       netlist refuses a design file whose bits disagree with the planner's order. The layout labels
+       and the register are not built yet (``seacdac:layout:cdac``, ``sar_core:spec:carry_codes``).
      - 16 on b[4], 16r on b[5], 512 on b[10]
    * - 4
      - The weights that plan proposes and the extracted weights have no writer before they are read,
@@ -166,7 +170,7 @@ A second review of the plan raised four cases. Each is worked below with the sho
 simulation that shows whether it holds. The outputs of cases 2 and 4 were made at commit 816d528,
 that of case 1 at commit 1422761 and that of case 3 at commit d04332d. Case 1 does not hold for
 ngspice 45, and the offset bench avoids
-its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
+its premise all the same. Cases 2 to 4 hold.
 
 .. list-table::
    :header-rows: 1
@@ -201,8 +205,11 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - medium
      - Each weight of 32 and above is measured near vcm, raised while measured smaller capacitors of
        nearly equal total are lowered, plus the small residual step.
-     - Not built. Rows ``seacdac:mapping:extracted_weights`` and ``sar_core:spec:no_missing_codes``.
-     - 512 reads 2.8 LSB low
+     - ``seacdac weights`` and the codes bench measure so (``doc/weights.rst``), and
+       ``tests/test_weights.py`` compares the two readings of the 512 on the ``sar_core`` schematic.
+       Extracted weights wait for a layout, rows ``seacdac:mapping:extracted_weights`` and
+       ``sar_core:spec:no_missing_codes``.
+     - 512 reads 2.8 LSB low, and 2.86 LSB low on the schematic at commit ee5cfd7
    * - 4
      - Nominal r_k is 0 for the five smallest steps, so judging each draw by r_k >= 0 rejects nearly
        every draw.
@@ -210,7 +217,8 @@ its premise all the same. Cases 2 to 4 hold, and their parts are not built yet.
      - One definition in the planner and the codes bench. A code is missing when no input produces it
        after the credited sum is rounded, and r_k is only printed.
      - The planner judges each draw by missing codes after rounding and prints r_k
-       (``doc/planner.rst``). The codes bench is not built yet (``sar_core:spec:no_missing_codes``).
+       (``doc/planner.rst``). The codes bench counts codes with the planner's walk
+       (``doc/weights.rst``), and its row waits for a layout (``sar_core:spec:no_missing_codes``).
      - r_k yield 0.015 %, exact 99.7 % at 0.5 %
 
 
