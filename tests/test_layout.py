@@ -232,7 +232,13 @@ def test_a_pin_too_short_for_a_via_is_refused():
 
 # With Magic
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
+@pytest.fixture
+def magic_on_path():
+    if shutil.which("magic") is None:
+        pytest.fail("Magic is not on PATH, and the layout tests need it")
+
+
+needs_magic = pytest.mark.usefixtures("magic_on_path")
 
 
 @pytest.mark.magic
