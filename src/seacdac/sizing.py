@@ -8,7 +8,6 @@ the offset budget. It writes the design file that the templates and the layout r
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -181,8 +180,7 @@ def read_matching(path):
 
 def read_plan(path):
     """The plan's steps and the draws, seed and grid of its yield."""
-    bits, steps = planner.read_plan(path)
-    plan = tomllib.loads(Path(path).read_text())["plan"]
+    plan, bits, steps = planner.read_plan_file(path)
     draws, seed = plan["draws"], plan["seed"]
     if isinstance(draws, bool) or not isinstance(draws, int) or draws < 1:
         raise SeacdacError(f"{path}: [plan] draws is {draws!r}, not a whole number of 1 or more")
