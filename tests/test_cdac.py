@@ -115,9 +115,9 @@ def design_text(change):
     (lambda text: text.replace('weight = 1\nlabel = "1"', 'weight = 1.5\nlabel = "1"'),
      "must be a whole number of LSB"),
     (lambda text: text.replace('weight = 16\nlabel = "16r"', 'weight = 24\nlabel = "16r"'),
-     "puts 16r on b[5], where the planner's order of the same weights has 24r"),
+     "bit 5 is the 16r of weight 24, where the search order puts the 24r of weight 24 on it"),
     (lambda text: text.replace('bit = 4\nweight = 16\nlabel = "16"', 'bit = 4\nweight = 16\nlabel = "16x"'),
-     "puts 16x on b[4]"),
+     "bit 4 is the 16x of weight 16, where the search order puts the 16 of weight 16 on it"),
     (lambda text: re.sub(r"\[unit\]\n(.*\n)*?\n", "", text, count=1), "no [unit] table"),
     (lambda text: text.replace("[unit]\nmodel = \"cap_mim_m3_1\"\nw = 2.0\n", "[unit]\nmodel = \"cap_mim_m3_1\"\n"),
      "unit.w must be a positive number"),
@@ -165,5 +165,5 @@ def test_weights_out_of_the_planners_order_are_refused():
             entry["bit"] = 5
         elif entry["label"] == "16r":
             entry["bit"] = 4
-    with pytest.raises(SeacdacError, match="puts 16 on b\\[5\\], where the planner's order of the same weights has 16r"):
+    with pytest.raises(SeacdacError, match="bit 4 is the 16r of weight 16, where the search order puts the 16 of weight"):
         netlist.capacitors(swapped)

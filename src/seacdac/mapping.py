@@ -25,21 +25,26 @@ BIT_KEY = re.compile(r"^b\[(\d+)\]$")
 # Bit-index table
 
 def table(path=DESIGN):
-    """(bits, steps in search order) of the [[weight]] tables of a design file.
+    """(bits, steps in search order) of the [[weight]] tables of a design file."""
+    return arrange_design(design.load(path)["weight"], path)
+
+
+def arrange_design(entries, where="design"):
+    """(bits, steps in search order) of [[weight]] tables, checked against the planner's order.
 
     The planner's arrangement of the nominal weights must give each capacitor the bit index and
-    label that the design file gives it, so the raw word, the planner and the model agree.
+    label that the design file gives it, so the raw word, the template, the planner and the model
+    agree.
     """
-    entries = design.load(path)["weight"]
     try:
         bits, steps = planner.arrange([entry["weight"] for entry in entries])
     except SeacdacError as error:
-        raise SeacdacError(f"{path}: the [[weight]] tables do not form an array that the planner's search takes ({error})") from None
+        raise SeacdacError(f"{where}: the [[weight]] tables do not form an array that the planner's search takes ({error})") from None
     given = {entry["bit"]: (entry["weight"], entry["label"]) for entry in entries}
     for step in steps:
         if given[step.bit] != (step.weight, step.label):
             weight, label = given[step.bit]
-            raise SeacdacError(f"{path}: bit {step.bit} is the {label} of weight {weight:g}, where the search "
+            raise SeacdacError(f"{where}: bit {step.bit} is the {label} of weight {weight:g}, where the search "
                                f"order puts the {step.label} of weight {step.weight} on it")
     return bits, steps
 

@@ -33,22 +33,11 @@ def environment(templates=TEMPLATES):
     )
 
 
-def capacitors(weights):
-    """The design's capacitors in bit order, each with its weight in units and whether it is redundant.
+def capacitors(weights, where="design"):
+    """The design's capacitors in bit order, each with its weight in units and whether it is redundant."""
+    from seacdac import mapping
 
-    The planner arranges the weights on its own, and its bit indices and labels must equal the
-    design file's, so that the template, the plan and the mapping agree on every bit.
-    """
-    from seacdac import planner
-
-    _, steps = planner.arrange([entry["weight"] for entry in weights])
-    planned = {step.bit: step for step in steps}
-    for entry in weights:
-        step = planned.get(entry["bit"])
-        if step is None or (step.weight, step.label) != (entry["weight"], entry["label"]):
-            raise SeacdacError(f"the design file puts {entry['label']} on b[{entry['bit']}], where the planner's "
-                               f"order of the same weights has "
-                               f"{'nothing' if step is None else step.label}")
+    _, steps = mapping.arrange_design(weights, where)
     return [{"bit": step.bit, "weight": step.weight, "label": step.label, "redundant": step.redundant}
             for step in sorted(steps, key=lambda step: step.bit)]
 
