@@ -420,6 +420,17 @@ def plan_runs(work, models, capacitors, points, capacitor_sizes):
     return runs
 
 
+def _fit_fields(result, name, unit, prefix=""):
+    """The fields of a Pelgrom fit in the matching table, its coefficient named name_unit."""
+    return {
+        f"{name}_{unit}": _significant(result["coefficient"]),
+        f"{name}_count_error_{unit}": _significant(result["count_error"], 3),
+        f"{name}_fit_error_{unit}": _significant(result["fit_error"], 3),
+        f"{prefix}residual_rms": _significant(result["residual_rms"], 3),
+        f"{prefix}residual_largest": _significant(result["residual_largest"], 3),
+    }
+
+
 def _pair_table(model, runs, results, pairs):
     entries = []
     for run, (gate, threshold, vgs) in zip(runs, results):
@@ -448,17 +459,9 @@ def _pair_table(model, runs, results, pairs):
         "drain_v": sign * DRAIN_V,
         "current_ua_per_square": CURRENT_PER_SQUARE_UA,
         "law": "sigma(Vgs difference of a pair) = pair_avt_mv_um / sqrt(W L)",
-        "pair_avt_mv_um": _significant(gate_fit["coefficient"]),
-        "pair_avt_count_error_mv_um": _significant(gate_fit["count_error"], 3),
-        "pair_avt_fit_error_mv_um": _significant(gate_fit["fit_error"], 3),
-        "residual_rms": _significant(gate_fit["residual_rms"], 3),
-        "residual_largest": _significant(gate_fit["residual_largest"], 3),
+        **_fit_fields(gate_fit, "pair_avt", "mv_um"),
         "vth_law": "sigma(Vth difference of a pair) = vth_pair_avt_mv_um / sqrt(W L)",
-        "vth_pair_avt_mv_um": _significant(threshold_fit["coefficient"]),
-        "vth_pair_avt_count_error_mv_um": _significant(threshold_fit["count_error"], 3),
-        "vth_pair_avt_fit_error_mv_um": _significant(threshold_fit["fit_error"], 3),
-        "vth_residual_rms": _significant(threshold_fit["residual_rms"], 3),
-        "vth_residual_largest": _significant(threshold_fit["residual_largest"], 3),
+        **_fit_fields(threshold_fit, "vth_pair_avt", "mv_um", "vth_"),
         "points": entries,
     }
 
@@ -483,11 +486,7 @@ def _capacitor_table(runs, results, pairs, minimum):
         "bench": f"pairs of units, each driven by 1 V of AC at {FREQUENCY_HZ / 1e6:g} MHz, capacitance from its current",
         "generator_minimum_um": minimum,
         "law": "sigma(Ca / Cb - 1 of a pair of units) = ratio_ac_pct_um / sqrt(W L)",
-        "ratio_ac_pct_um": _significant(ratio_fit["coefficient"]),
-        "ratio_ac_count_error_pct_um": _significant(ratio_fit["count_error"], 3),
-        "ratio_ac_fit_error_pct_um": _significant(ratio_fit["fit_error"], 3),
-        "residual_rms": _significant(ratio_fit["residual_rms"], 3),
-        "residual_largest": _significant(ratio_fit["residual_largest"], 3),
+        **_fit_fields(ratio_fit, "ratio_ac", "pct_um"),
         "capacitance_law": "C = area_ff_per_um2 W L + perimeter_ff_per_um 2 (W + L) + corner_ff",
         "area_ff_per_um2": _significant(capacitance["area_ff_per_um2"], 6),
         "perimeter_ff_per_um": _significant(capacitance["perimeter_ff_per_um"], 6),
