@@ -10,7 +10,7 @@ Design
 ------
 
 The array has one cap_mim_m3_1 instance per unit, of the unit that ``seacdac size`` chose
-(2 um by 2 um, 9.24 fF). The bits take their unit counts from the design file's one table of
+(2 um by 2 um, 9.24 fF, from the run of ``seacdac size`` at commit a9fbad6 in ``doc/sizing.rst``). The bits take their unit counts from the design file's one table of
 weights and bit indices, so b[4] is the 16, b[5] the 16r and b[10] the 512. With the terminating
 unit there are 1040 active units, about 9.6 pF on the top plate.
 
@@ -98,7 +98,8 @@ Coverage of the netlist
 every code is reached with the 128 at 134 LSB, the case of the paper. The planted fault
 ``tests/faults/no_redundant_weight.patch`` deletes the 16r from the template, and the sign-off
 rebuilds the netlists with it and requires ``make coverage`` to fail with codes 128 to 133 and
-384 to 389 missing.
+384 to 389 missing. The sign-off run inside ``.ci/run`` at commit cbe8088 reported
+``pass no_redundant_weight: the command exited with 2 and printed 'codes missing (128-133, 384-389'``.
 
 
 Settling
