@@ -167,8 +167,8 @@ Results
      - nfet_g5v0d10v5, W = 80 um, L = 1 um, 1.284 mV
 
 The smallest unit that the kit's generator draws already meets both limits, so the walk tries no
-other side. The yield limit is far from binding. The plan's own yield of 98.8 % at a unit sigma of
-1 % (``doc/planner.rst``) puts the edge at about four times the measured sigma. The pfet also has
+other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 % and 98.8 %
+at 1 % (``doc/planner.rst``), so the limit falls between about two and four times the unit's sigma. The pfet also has
 headroom at tt, and the nfet wins on its smaller gate area, which is finding 14 of
 ``doc/design_review.rst``.
 
