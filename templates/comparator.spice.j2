@@ -3,10 +3,10 @@
 {% set x = device[role] -%}
 {% set b = "vss" if x.model.startswith("nfet") else "vdd" -%}
 {% if x.matched -%}
-X{{ name }}a {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % (x.w / 2) }} l={{ "%.4g" % x.l }} nf={{ x.nf }}
-X{{ name }}b {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % (x.w / 2) }} l={{ "%.4g" % x.l }} nf={{ x.nf }}
+X{{ name }}a {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % (x.w / 2) }} l={{ "%.4g" % x.l }} nf={{ x.nf }} {{ junctions(x.w / 2, x.nf) }}
+X{{ name }}b {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % (x.w / 2) }} l={{ "%.4g" % x.l }} nf={{ x.nf }} {{ junctions(x.w / 2, x.nf) }}
 {% else -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % x.w }} l={{ "%.4g" % x.l }} nf={{ x.nf }}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ x.model }} w={{ "%.4g" % x.w }} l={{ "%.4g" % x.l }} nf={{ x.nf }} {{ junctions(x.w, x.nf) }}
 {% endif -%}
 {% endmacro %}
 .subckt comparator vdd vss inp inn ibias clk outp outn

@@ -5,7 +5,7 @@ same RC and every bit settles alike. The smallest bit has the kit's minimum devi
 copies the table into the design file, which the template and the layout read.
 """
 
-# Widths in um, all at the one gate length.
+# Widths and lengths in um. Every device but the delay's has the one gate length l.
 SWITCH = {
     # Width of each input-gate and driver device per unit of the bit's weight.
     "unit_w": 0.42,
@@ -21,8 +21,22 @@ SWITCH = {
     # Inverter that makes the complement of sample for the top-plate gate and its dummies.
     "sample_n_w": 2.0,
     "sample_p_w": 4.0,
-    # Inverter that makes the complement of sample_d. It drives 430 um of input-gate pfets and
-    # the NAND gates, so it is wide enough to turn them over within a few ns.
-    "sample_d_n_w": 20.0,
-    "sample_d_p_w": 40.0,
+    # Inverters of the driver enables, and the two stages that delay the input gates after them.
+    "enable_n_w": 4.0,
+    "enable_p_w": 8.0,
+    # Buffers of the input gates. Each drives 430 um of input-gate devices, so it is wide enough
+    # to turn them over within a nanosecond.
+    "hold_n_w": 20.0,
+    "hold_p_w": 40.0,
+    # Delay of a rising bit: a long nfet discharges a MOS capacitor, about 5 ns at tt and 3 ns at
+    # ff, more than a register's 1 ns of skew between its outputs. A wide pfet charges it again,
+    # so that a falling bit passes within a fraction of a nanosecond.
+    "delay_n_w": 0.42,
+    "delay_p_w": 2.0,
+    "delay_l": 4.0,
+    "delay_cap_w": 4.0,
+    "delay_cap_l": 4.0,
+    # Inverter after the delay, the same in every bit, so that every bit's delay is the same.
+    "late_n_w": 2.0,
+    "late_p_w": 4.0,
 }

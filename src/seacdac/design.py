@@ -76,8 +76,10 @@ def check_switch(switch, path="design"):
         if key.endswith("_w") and value < MINIMUM_FINGER_UM:
             raise SeacdacError(f"{path}: switch.{key} is {value:g} um, narrower than the {MINIMUM_FINGER_UM:g} um "
                                "of the kit's devices")
-    if switch["l"] < MINIMUM_L_UM:
-        raise SeacdacError(f"{path}: switch.l is {switch['l']:g} um, under the {MINIMUM_L_UM:g} um of the kit's devices")
+    for key in sorted(key for key in switch if key == "l" or key.endswith("_l")):
+        if switch[key] < MINIMUM_L_UM:
+            raise SeacdacError(f"{path}: switch.{key} is {switch[key]:g} um, under the {MINIMUM_L_UM:g} um of the "
+                               "kit's devices")
     return switch
 
 

@@ -12,6 +12,10 @@ from seacdac.errors import SeacdacError
 TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 CELLS = ("comparator", "cdac", "sar_core")
 
+# Length of a source or drain diffusion from gate to edge, as the kit's Magic generator draws it
+# for the g5v0d10v5 devices. A diffusion between two fingers is shared, so each finger counts half.
+DIFFUSION_UM = 0.29
+
 
 def check(templates=TEMPLATES):
     """SeacdacError if the templates folder is missing, as in a copy installed by `pip install .`."""
@@ -23,14 +27,25 @@ def check(templates=TEMPLATES):
     return templates
 
 
+def junctions(width, fingers):
+    """ad, as, pd and ps of a device of total width and fingers, with the drains between fingers."""
+    finger = width / fingers
+    drains = (fingers + 1) // 2
+    sources = fingers // 2 + 1
+    return (f"ad={drains * finger * DIFFUSION_UM:.6g} as={sources * finger * DIFFUSION_UM:.6g} "
+            f"pd={2 * drains * (finger + DIFFUSION_UM):.6g} ps={2 * sources * (finger + DIFFUSION_UM):.6g}")
+
+
 def environment(templates=TEMPLATES):
-    return jinja2.Environment(
+    environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(str(check(templates))),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
         trim_blocks=True,
         lstrip_blocks=True,
     )
+    environment.globals["junctions"] = junctions
+    return environment
 
 
 def capacitors(weights, where="design"):

@@ -37,10 +37,14 @@ PLACE_TOLERANCE_LSB = 16
 
 # Times in ns. The top plate settles within 1 uV about 10 ns after a step near vcm. Raised alone,
 # the 512 takes the top plate near vdd, where the preamplifier's tail needs some 50 ns to follow.
+# A step raised as smaller ones fall settles longer, because the CDAC lowers first and raises only
+# after its rise delay, so the top plate dips by the step's weight for some 5 ns at tt and the
+# preamplifier on it must come back.
 SAMPLE_FALL_NS = 2.0
 SAMPLE_D_FALL_NS = 6.0
 EDGE_NS = 0.5
 SETTLE_NS = 20.0
+SWAP_SETTLE_NS = 60.0
 ALONE_SETTLE_NS = 200.0
 WINDOW_NS = 1.0
 STEP_NS = 0.5
@@ -252,7 +256,7 @@ def plan(steps, alone=()):
                                              if against else " alone near vcm")
         measurements.append(Measurement(name, "weight", (step.weight + total) / 2,
                                         (frozenset(other.bit for other in against), frozenset({step.bit})),
-                                        SETTLE_NS, step, against))
+                                        SWAP_SETTLE_NS if against else SETTLE_NS, step, against))
         measured.append(step)
     for label in alone:
         step = labels[label]
