@@ -167,3 +167,81 @@ def test_weights_out_of_the_planners_order_are_refused():
             entry["bit"] = 4
     with pytest.raises(SeacdacError, match="bit 4 is the 16r of weight 16, where the search order puts the 16 of weight"):
         netlist.capacitors(swapped)
+
+
+def fets(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X") and "fet_g5v0d10v5" in line]
+
+
+def parameters(fields):
+    return dict(field.split("=", 1) for field in fields if "=" in field)
+
+
+@pytest.mark.parametrize("width, fingers, expected", [
+    # Magic's extraction of the comparator layout: a lone finger, and eight fingers of 5 um whose
+    # drains lie between them, summed over the fingers that it lists one by one.
+    (4.0, 1, {"ad": 1.16, "as": 1.16, "pd": 8.58, "ps": 8.58}),
+    (40.0, 8, {"ad": 5.8, "as": 7.25, "pd": 42.32, "ps": 52.9}),
+    (8.0, 2, {"ad": 1.16, "as": 2.32, "pd": 8.58, "ps": 17.16}),
+    (15.0, 3, {"ad": 2.9, "as": 2.9, "pd": 21.16, "ps": 21.16}),
+])
+def test_junctions_follow_the_fingers_as_the_kits_generator_draws_them(width, fingers, expected):
+    found = {key: float(value) for key, value in (field.split("=") for field in netlist.junctions(width, fingers).split())}
+    assert found == pytest.approx(expected)
+
+
+def test_every_transistor_carries_the_junctions_of_its_fingers(tmp_path):
+    texts = rendered(tmp_path, ("cdac", "comparator"))
+    for cell, text in texts.items():
+        devices = fets(text)
+        assert devices, cell
+        for fields in devices:
+            values = parameters(fields)
+            expected = netlist.junctions(float(values["w"]), int(values["nf"]))
+            assert " ".join(f"{key}={values[key]}" for key in ("ad", "as", "pd", "ps")) == expected, fields[0]
+
+
+def test_input_gates_and_drivers_take_their_enables_inside_the_cell(tmp_path):
+    """Finding 14: sample_d drives one inverter, and the input gates open after the drivers' enables."""
+    text = rendered(tmp_path)["cdac"]
+    devices = fets(text)
+    assert sorted(fields[0] for fields in devices if fields[2] == "sample_d") == ["Xenable_n", "Xenable_p"]
+    chain = ["sample_d", "enable", "enable_b", "hold_early", "hold_late_b", "hold_b", "hold"]
+    for before, after in zip(chain, chain[1:]):
+        drivers = sorted((fields[3], fields[5].removeprefix("sky130_fd_pr__")[0]) for fields in devices
+                         if fields[1] == after and fields[2] == before)
+        assert drivers == [("vdd", "p"), ("vss", "n")], after
+    for fields in devices:
+        if fields[0].startswith("Xinput_n"):
+            assert fields[2] == "hold", fields[0]
+        elif fields[0].startswith("Xinput_p"):
+            assert fields[2] == "hold_b", fields[0]
+        elif fields[0].startswith(("Xnand_pb", "Xnand_nb")):
+            assert fields[2] == "enable", fields[0]
+        elif fields[0].startswith(("Xnor_pb", "Xnor_nb")):
+            assert fields[2] == "enable_b", fields[0]
+    (terminator,) = instances(text, "Xdown_terminator ")
+    assert terminator[2] == "enable"
+
+
+def test_every_bit_has_the_same_rise_delay_before_its_gates(tmp_path):
+    """Finding 15: a bit reaches its drivers through its delay, which is alike in every bit."""
+    text = rendered(tmp_path)["cdac"]
+    switch = design.load(DESIGN)["switch"]
+    by_name = {fields[0]: fields for fields in fets(text)}
+    bits = sorted(entry["bit"] for entry in design.load(DESIGN)["weight"])
+    for bit in bits:
+        slow, charge, cap = by_name[f"Xslow_n{bit}"], by_name[f"Xslow_p{bit}"], by_name[f"Xslow_cap{bit}"]
+        assert (slow[1], slow[2], slow[3]) == (f"slow[{bit}]", f"b[{bit}]", "vss")
+        assert parameters(slow)["l"] == f"{switch['delay_l']:g}" and width(slow) == switch["delay_n_w"]
+        assert (charge[1], charge[2], charge[3]) == (f"slow[{bit}]", f"b[{bit}]", "vdd")
+        assert (cap[1], cap[2], cap[3]) == ("vss", f"slow[{bit}]", "vss")
+        assert parameters(cap)["l"] == f"{switch['delay_cap_l']:g}" and width(cap) == switch["delay_cap_w"]
+        for polarity, size in (("n", switch["late_n_w"]), ("p", switch["late_p_w"])):
+            late = by_name[f"Xlate{bit}_{polarity}"]
+            assert (late[1], late[2], width(late)) == (f"late[{bit}]", f"slow[{bit}]", size)
+        gates = [fields for name, fields in by_name.items()
+                 if name.startswith(("Xnand", "Xnor")) and name.rstrip("0123456789").endswith(("a", "b"))
+                 and name[len(name.rstrip("0123456789")):] == str(bit)]
+        assert gates and all(fields[2] in (f"late[{bit}]", "enable", "enable_b") for fields in gates)
+        assert not any(f"b[{bit}]" == fields[2] for fields in gates), "a gate that sees b directly skips the delay"

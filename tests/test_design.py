@@ -154,3 +154,12 @@ def test_unit_survives_the_round_trip(tmp_path, table):
     path = tmp_path / "sar10.toml"
     path.write_text(sizing.to_toml(table))
     assert design.load(path)["unit"] == table["unit"]
+
+
+@pytest.mark.parametrize("key", ["delay_l", "delay_cap_l"])
+def test_delay_length_just_under_the_kit_minimum(table, key):
+    table["switch"][key] = 0.49
+    with pytest.raises(SeacdacError, match=f"switch.{key} is 0.49 um, under the 0.5 um"):
+        design.check(table)
+    table["switch"][key] = 0.5
+    design.check(table)
