@@ -2,6 +2,7 @@
 
 import importlib.util
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -348,3 +349,168 @@ def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(tmp_path):
     (taus, _), _ = settling.measure("ss_3v0_125c", tmp_path)
     hand = settling.hand_settling_ns(settling.slowest(taus)[1])
     assert settling.agrees(settling.bench_figure("ss_3v0_125c"), hand)
+
+
+# switching of the CDAC
+
+switching = load("switching")
+
+SWITCHING_FIXTURE = Path(__file__).resolve().parent / "fixtures/switching_old.txt"
+
+
+def switching_log(values=None, skip=None):
+    values = values or {}
+    lines = ["Circuit: cdac hand-over and bit switching at tt", "found_level         =  1.2e+00"]
+    for name in switching.figure_names():
+        if name != skip:
+            lines.append(f"{name} = {values.get(name, 1.25):.10e}")
+    return "\n".join(lines + ["Note: done"])
+
+
+def fake_ngspice(folder, text):
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n")
+    program.chmod(0o755)
+
+
+def stub_runner(tmp_path):
+    spinit = tmp_path / "spinit"
+    spinit.write_text("* kit\n")
+    return SimpleNamespace(SPINIT=spinit, PDK_ROOT=tmp_path)
+
+
+def test_line_fit_against_a_hand_calculation_falling_and_rising():
+    # Through 1.0 V at 0.375 and 0.5 V at 0.625, the line falls 2 V over vrefp, so one LSB is 2/1024 V.
+    falling = {0.0: 1.70, 0.375: 1.0, 0.625: 0.5, 0.875: 0.02}
+    lsb, distances = switching.line_fit(falling)
+    assert lsb == pytest.approx(2 / 1024)
+    assert distances[0.0] == pytest.approx(-25.6)
+    assert distances[0.875] == pytest.approx(10.24)
+    assert distances[0.375] == pytest.approx(0) and distances[0.625] == pytest.approx(0)
+
+    rising = {0.0: -0.30, 0.375: 0.5, 0.625: 1.0, 0.875: 1.52}
+    lsb, distances = switching.line_fit(rising)
+    assert lsb == pytest.approx(2 / 1024)
+    assert distances[0.0] == pytest.approx(-25.6)
+    assert distances[0.875] == pytest.approx(10.24)
+
+
+def test_line_fit_refuses_a_flat_or_missing_line():
+    with pytest.raises(switching.ReviewError, match="no slope"):
+        switching.line_fit({0.0: 1.0, 0.375: 0.5, 0.625: 0.5})
+    with pytest.raises(switching.ReviewError, match="no first trial"):
+        switching.line_fit({0.0: 1.0, 0.375: 0.5})
+
+
+def test_charge_lost_is_positive_above_the_reference():
+    assert switching.charge_lost(2.45, 2.46, 0.002) == pytest.approx(-5.0)
+    assert switching.charge_lost(2.47, 2.46, 0.002) == pytest.approx(5.0)
+
+
+def test_parse_reads_every_figure():
+    values = switching.parse(switching_log({"hand_0990_level": 0.082806}), switching.figure_names())
+    assert len(values) == len(switching.figure_names()) == 50
+    assert values["hand_0990_level"] == pytest.approx(0.082806)
+    assert values["ahead_025_top_high"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: switching_log(skip="reference_level"), "no reference_level"),
+    (lambda text: text.replace("hand_0875_level = 1.2500000000e+00", "hand_0875_level = abc"), "unparsed"),
+    (lambda text: text.replace("hand_0875_level = 1.2500000000e+00", "hand_0875_level ="), "unparsed"),
+    (lambda text: text.replace("together_level = 1.2500000000e+00", "together_level = nan"), "nan"),
+    (lambda text: text + "\ntogether_level = 1.0", "twice"),
+    (lambda text: "", "no hand_0000_top_low and 49 more"),
+])
+def test_parse_refuses_a_missing_or_garbled_log(change, message):
+    with pytest.raises(switching.ReviewError, match=message):
+        switching.parse(change(switching_log()), switching.figure_names())
+
+
+def test_switching_deck_drives_the_cell_in_its_port_order():
+    cell = ".subckt cdac " + " ".join(switching.PORTS) + "\n.ends\n"
+    text = switching.deck(cell, "tt", 3.3, "* models\n")
+    assert "Xdut vdd vss vin vrefp vcm sample sample_d b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] top cdac" in text
+    assert "Vsample sample 0 pwl(0 {vdd} 100.0n {vdd} 101.0n 0)" in text
+    assert "Vsample_d sample_d 0 pwl(0 {vdd} 105.0n {vdd} 106.0n 0)" in text
+    assert text.count("\ntran ") == 12
+    assert "alterparam level = 2.8875" in text and "alterparam lead = -100" in text
+    assert "meas tran found_bottom_low min v(xdut.bottom[10])" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "0 subcircuits"),
+    (".subckt cdac vdd vss vin vrefp vcm sample sample_d top\n.ends\n", "ports"),
+])
+def test_switching_refuses_a_netlist_without_the_cell(tmp_path, text, message):
+    path = tmp_path / "cdac.spice"
+    path.write_text(text)
+    with pytest.raises(switching.ReviewError, match=message):
+        switching.cell(path)
+
+
+def test_switching_fails_on_an_early_stop_and_on_an_empty_run(tmp_path, monkeypatch):
+    runner = stub_runner(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_ngspice(tmp_path / "early", "Error: the transient hand_0875 stopped early")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'early'}:/usr/bin:/bin")
+    with pytest.raises(switching.ReviewError, match="stopped early"):
+        switching.run("deck\n", tmp_path / "run_early", runner)
+
+    fake_ngspice(tmp_path / "empty", "Note: done")
+    monkeypatch.setenv("PATH", f"{tmp_path / 'empty'}:/usr/bin:/bin")
+    output = switching.run("deck\n", tmp_path / "run_empty", runner)
+    assert (tmp_path / "run_empty/.spiceinit").read_text() == "* kit\nset num_threads=1\n"
+    with pytest.raises(switching.ReviewError, match="printed no"):
+        switching.parse(output, switching.figure_names())
+
+
+def test_switching_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(switching.ReviewError, match="ngspice is not on PATH"):
+        switching.run("deck\n", tmp_path / "run", stub_runner(tmp_path))
+
+
+def switching_fixture():
+    """Each corner's hand-over rows, switching rows and LSB in mV from the fixture."""
+    lines = SWITCHING_FIXTURE.read_text().splitlines()
+    assert lines[0].startswith("# Generated by doc/review/switching.py at commit ")
+    corners, corner, table = {}, None, None
+    for line in lines[1:]:
+        words = line.split()
+        if line.startswith(("tt,", "ss_3v0_125c,", "ff_3v6_m40c,")):
+            corner = corners.setdefault(line.split(",")[0], {"hand": [], "switching": []})
+        elif line.startswith("one LSB on the top plate"):
+            corner["lsb"] = float(words[6]) / 1000
+        elif line.startswith("Hand-over"):
+            table = "hand"
+        elif line.startswith("Bit switching"):
+            table = "switching"
+        elif words and words[0] not in ("vin/vrefp", "b[9]"):
+            corner[table].append(words)
+    return corners
+
+
+def test_switching_fixture_holds_the_line_fit_and_the_charge():
+    corners = switching_fixture()
+    assert sorted(corners) == ["ff_3v6_m40c", "ss_3v0_125c", "tt"]
+    for corner in corners.values():
+        levels = {float(row[0]): float(row[6]) for row in corner["hand"]}
+        assert sorted(levels) == sorted(switching.FRACTIONS)
+        lsb, distances = switching.line_fit(levels)
+        assert lsb == pytest.approx(corner["lsb"], abs=1e-7)
+        for row in corner["hand"]:
+            assert distances[float(row[0])] == pytest.approx(float(row[7]), abs=0.006)
+        reference = [float(row[3]) for row in corner["switching"] if row[0] == "reference"]
+        assert len(reference) == 1 and len(corner["switching"]) == 5
+        for row in corner["switching"]:
+            assert switching.charge_lost(float(row[3]), reference[0], lsb) == pytest.approx(float(row[4]), abs=0.006)
+
+
+def test_switching_fixture_keeps_the_review_signs():
+    corners = switching_fixture()
+    tt = {row[0]: row for row in corners["tt"]["hand"]}
+    assert float(tt["0.990"][2]) < -0.5 and float(tt["0.990"][7]) > 5
+    ff = {row[0]: row for row in corners["ff_3v6_m40c"]["switching"]}
+    assert float(ff["+0.25"][4]) < -10 and float(ff["-1.00"][4]) == pytest.approx(0, abs=0.05)
