@@ -1,9 +1,16 @@
-comparator recovery after the top plate returns from near a rail
+comparator recovery after the top plate returns from a rail
 * inn, the top plate, sits at an excursion from the operating point on, the clock
 * decides once during it at 100 ns, and at 200 ns inn steps in 1 ns to vcm + x. A
 * bisection on x finds the trip point at the clock edge that follows the step after
 * 100, 75 or 50 ns. The shift is that trip point less the one without an excursion.
 .option noinit
+
+* The excursions start from the lowest and highest top plate that the CDAC's settling bench
+* reports at any corner, rounded outwards to 10 mV. The highest is given against vdd, since
+* the corners differ in vdd.
+.csparam low_level = -0.03
+.csparam high_below_vdd = 0.01
+
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ibias vdd ibias 2.5u
@@ -41,8 +48,8 @@ let supply = $supply
 let vcm = $vcm
 let lsb_mv = 1000*supply/1024
 let levels = vector(2)
-let levels[0] = 0.05
-let levels[1] = supply - 0.05
+let levels[0] = low_level
+let levels[1] = supply - high_below_vdd
 
 * the first search has no excursion and gives the static trip point
 let worst = 0

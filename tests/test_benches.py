@@ -186,6 +186,11 @@ def test_decision_after_excursion_past_memory_fails(tmp_path, memory_low, memory
 LSB_MV = 1000 * 3.3 / 1024
 
 
+def recovery_level(name):
+    (value,) = re.findall(rf"^\.csparam {name} = (\S+)$", RECOVERY, re.M)
+    return float(value)
+
+
 def expected_trip_mv(offset_mv, memory_low, memory_high, level=None, delay_ns=100.0, vdd=3.3):
     """The stand-in's trip point in x, by bisection on its threshold condition."""
     vcm = vdd / 2
@@ -207,7 +212,7 @@ def expected_trip_mv(offset_mv, memory_low, memory_high, level=None, delay_ns=10
 def expected_shifts(offset_mv, memory_low, memory_high, vdd=3.3):
     static = expected_trip_mv(offset_mv, memory_low, memory_high, vdd=vdd)
     shifts = {}
-    for side, level in (("low", 0.05), ("high", vdd - 0.05)):
+    for side, level in (("low", recovery_level("low_level")), ("high", vdd - recovery_level("high_below_vdd"))):
         for delay in (100, 75, 50):
             shifts[f"{side}_{delay}_mv"] = expected_trip_mv(offset_mv, memory_low, memory_high, level, delay, vdd) - static
     return static, shifts
