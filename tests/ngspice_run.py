@@ -61,8 +61,8 @@ def header(name, seed=1, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, vdd=3.3, timeout=300):
-    """Figures as a list of (name, value), or RunFailed with ngspice's error lines."""
+def output(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, vdd=3.3, timeout=300):
+    """ngspice's standard output, or RunFailed with its error lines."""
     if shutil.which("ngspice") is None:
         raise RunFailed("ngspice is not on PATH")
     title, body = deck_text.split("\n", 1)
@@ -84,12 +84,18 @@ def run(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                             timeout=timeout, env=environment)
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if line.startswith("Error") or "failed!" in line]
+    logged = result.stdout + result.stderr
+    errors = [line for line in logged.splitlines() if line.startswith("Error") or "failed!" in line]
     if result.returncode != 0 or errors:
         raise RunFailed("\n".join(errors) or f"ngspice exited with status {result.returncode}")
+    return result.stdout
+
+
+def run(deck_text, cell_text, folder, corner_name=None, seed=1, mismatch=False, vdd=3.3, timeout=300):
+    """Figures as a list of (name, value), or RunFailed with ngspice's error lines."""
+    printed = output(deck_text, cell_text, folder, corner_name, seed, mismatch, vdd, timeout)
     figures = []
-    for line in result.stdout.splitlines():
+    for line in printed.splitlines():
         match = FIGURE.match(line)
         if match:
             try:

@@ -36,7 +36,7 @@ def test_every_subcommand_has_a_help_text():
 
 
 @pytest.mark.parametrize("name", ["match", "plan", "size", "netlist", "layout", "symmetry", "map", "model", "traverse",
-                                  "weights", "codes"])
+                                  "weights", "codes", "settling"])
 def test_every_option_has_a_help_text_with_its_default(name):
     command = subcommands()[name]
     text = " ".join(command.format_help().split())

@@ -84,6 +84,12 @@ def _codes(arguments):
     weights.codes_main(arguments)
 
 
+def _settling(arguments):
+    from seacdac import settling
+
+    settling.main(arguments)
+
+
 class Help(argparse.ArgumentDefaultsHelpFormatter):
     """Each help text ends in its default, except where the argument has none."""
 
@@ -251,6 +257,16 @@ def parser():
     _measurement_arguments(command, "build/codes")
     command.add_argument("--out", help="weights file to write as well (none without it)")
     command.set_defaults(run=_codes)
+
+    command = commands.add_parser("settling", help="measure the weights near vcm, run benches/settling.sp on cdac, "
+                                                   "and print the settling figures, the charge error at the end of "
+                                                   "each conversion and the top plate's excursion for signoff")
+    command.add_argument("netlist", metavar="NETLIST",
+                         help="schematic or extracted netlist of cdac, such as build/netlists/cdac.spice")
+    command.add_argument("--header", help="SPICE file of models, temperature, seed and .param vdd, such as "
+                                          "$SIGNOFF_HEADER (default: the kit's tt section at 27 C and 3.3 V)")
+    command.add_argument("--work", default="build/settling", help="folder of the two ngspice runs")
+    command.set_defaults(run=_settling)
     return top
 
 

@@ -1,0 +1,188 @@
+"""seacdac settling: reading the bench's log, and the charge and excursion figures."""
+
+import subprocess
+import sys
+
+import pytest
+
+from seacdac import settling
+from seacdac.errors import SeacdacError
+
+WEIGHTS = [1, 2, 4, 8, 16, 16, 32, 64, 128, 256, 512]
+VDD = 3.3
+SCALE = VDD / 1040
+LSB_V = VDD / 1024
+
+# (input in LSB, word at the end, with b[10] as 1024), as the bench's search gives them
+CONVERSIONS = [(0.3, 1), (0.3, 1), (1023.7, 2015), (1023.7, 2015), (341.7, 661), (341.7, 661), (512.3, 1025)]
+REFERENCE = 6
+ZERO_MV = 0.4
+
+
+def up(word):
+    return sum(weight for bit, weight in enumerate(WEIGHTS) if word >> bit & 1)
+
+
+def log(errors=None, lows=None, highs=None, words=None, reference_error=0.0):
+    """The lines that the bench prints for an ideal CDAC, with charge errors in LSB added to its levels."""
+    errors = errors or {}
+    lines = ["top_lsb_mv = 3.17308", "settling_error_lsb = 0.0003", "settling_time_ns = 1.5",
+             "hold_drift_lsb = 0.00025"]
+    lines += [f"switching {index} error 0.0001 LSB settling 1.2 ns drift 0.0001 LSB word 1024 low 1.6 V high 3.2 V"
+              for index in range(77)]
+    for index, (input_lsb, word) in enumerate(CONVERSIONS):
+        word = (words or {}).get(index, word)
+        end = ZERO_MV + 1e3 * SCALE * (up(word) - input_lsb + errors.get(index, 0.0))
+        low = (lows or {}).get(index, 1.0)
+        high = (highs or {}).get(index, 3.0)
+        lines.append(f"conversion {index} input {input_lsb * LSB_V:.12g} V vrefp {VDD:g} V word {word} end {end:.12g} "
+                     f"mV from vcm low {low:g} V high {high:g} V")
+    first = ZERO_MV + 1e3 * SCALE * (512 - 512.3 + reference_error)
+    lines.append(f"reference conversion {REFERENCE} first trial word 1024 level {first:.12g} mV from vcm")
+    return "\n".join(lines) + "\n"
+
+
+def figures(text):
+    return settling.figures(settling.parse(text, 77), WEIGHTS, SCALE, 10, VDD)
+
+
+# Charge
+
+def test_an_ideal_cdac_keeps_its_charge():
+    found, charge = figures(log())
+    assert charge.zero_v == pytest.approx(ZERO_MV / 1e3)
+    assert charge.residues[2] == pytest.approx(-0.7)
+    assert max(abs(error) for error in charge.errors) < 1e-6
+    assert found["charge_error_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("error", [0.249, 0.251, -0.249, -0.251])
+def test_charge_error_just_inside_and_past_the_limit(error):
+    found, charge = figures(log({2: error}))
+    assert found["charge_error_lsb"] == pytest.approx(abs(error), abs=1e-6)
+    assert (found["charge_error_lsb"] > 0.25) == (abs(error) > 0.25)
+    assert charge.errors[2] == pytest.approx(error, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [{0: 0.4, 4: -0.2}, {0: -0.2, 4: 0.4}])
+def test_the_largest_charge_error_is_found_in_either_order(errors):
+    found, charge = figures(log(errors))
+    assert found["charge_error_lsb"] == pytest.approx(0.4, abs=1e-6)
+    assert [charge.errors[0], charge.errors[4]] == pytest.approx([errors[0], errors[4]], abs=1e-6)
+
+
+def test_an_error_of_the_reference_moves_every_end():
+    # a first trial 0.3 LSB high reads as every end 0.3 LSB low, the reference's own end too
+    _, charge = figures(log(reference_error=0.3))
+    assert charge.errors == pytest.approx([-0.3] * 7, abs=1e-6)
+
+
+def test_a_word_that_the_search_does_not_give_fails():
+    # the 16r left up at vin = 1023.7 LSB puts the predicted end 15.3 LSB from vcm
+    with pytest.raises(SeacdacError, match="conversion 2 ends \\+15.30 LSB from vcm by its word"):
+        figures(log(words={2: 2015 + 32}))
+
+
+def test_a_word_beyond_the_capacitors_fails():
+    with pytest.raises(SeacdacError, match="the word 2049 of conversion 0 raises a bit"):
+        figures(log(words={0: 2049}))
+
+
+def test_vrefp_other_than_vdd_fails():
+    text = "\n".join(line.replace("vrefp 3.3 V", "vrefp 3.2 V") if line.startswith("conversion 3 ") else line
+                     for line in log().splitlines())
+    with pytest.raises(SeacdacError, match="conversion 3 has vrefp at 3.2 V"):
+        figures(text)
+
+
+# Excursion
+
+@pytest.mark.parametrize("low, high, beyond", [
+    (-0.299, 3.0, 0.299), (-0.301, 3.0, 0.301),
+    (1.0, VDD + 0.299, 0.299), (1.0, VDD + 0.301, 0.301),
+])
+def test_excursion_just_inside_and_past_the_limit_on_either_rail(low, high, beyond):
+    found, _ = figures(log(lows={2: low}, highs={0: high}))
+    assert found["excursion_v"] == pytest.approx(beyond)
+    assert (found["excursion_v"] > 0.3) == (beyond > 0.3)
+
+
+@pytest.mark.parametrize("lows, highs, beyond", [
+    ({2: -0.2, 3: -0.35}, {0: 3.5, 1: 3.4}, 0.35),
+    ({2: -0.35, 3: -0.2}, {0: 3.4, 1: 3.5}, 0.35),
+    ({2: -0.2, 3: -0.1}, {0: 3.75, 1: 3.6}, 0.45),
+    ({2: -0.1, 3: -0.2}, {0: 3.6, 1: 3.75}, 0.45),
+])
+def test_the_lowest_and_highest_are_found_in_either_order(lows, highs, beyond):
+    found, _ = figures(log(lows=lows, highs=highs))
+    assert found["top_low_v"] == min(lows.values())
+    assert found["top_high_v"] == max(highs.values())
+    assert found["excursion_v"] == pytest.approx(beyond)
+
+
+def test_a_plate_within_both_rails_gives_zero_and_not_a_negative_excursion():
+    found, _ = figures(log(lows={0: 0.2}, highs={0: 3.1}))
+    assert found["excursion_v"] == 0.0
+    assert found["top_low_v"] == 0.2
+
+
+# Reading the log
+
+def test_the_log_gives_every_figure_and_line():
+    printed = settling.parse(log(), 77)
+    assert printed.figures == {"top_lsb_mv": 3.17308, "settling_error_lsb": 0.0003, "settling_time_ns": 1.5,
+                               "hold_drift_lsb": 0.00025}
+    assert len(printed.switchings) == 77 and len(printed.conversions) == 7
+    assert printed.conversions[2].word == 2015 and printed.conversions[2].low_v == 1.0
+    assert printed.reference == REFERENCE and printed.reference_word == 1024
+
+
+def drop(text, start):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(start))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: drop(text, "hold_drift_lsb"), "no figure hold_drift_lsb"),
+    (lambda text: text + "settling_error_lsb = 0.1\n", "the figure settling_error_lsb twice"),
+    (lambda text: text.replace("settling_time_ns = 1.5", "settling_time_ns = nan"), "not a finite number"),
+    (lambda text: text.replace("top_lsb_mv = 3.17308", "top_lsb_mv = 3.1.7"), "not a number"),
+    (lambda text: drop(text, "switching 76 "), "no line for switching 76, of 77"),
+    (lambda text: text + "switching 77 error 0 LSB settling 1 ns drift 0 LSB word 1 low 1 V high 2 V\n",
+     "switching 77, where it has 77"),
+    (lambda text: drop(text, "conversion 4 "), "no line for conversion 4, of 7"),
+    (lambda text: text + text.splitlines()[-2] + "\n", "conversion 6 twice"),
+    (lambda text: text.replace("vrefp 3.3 V word 661", "vrefp inf V word 661"), "not a finite number"),
+    (lambda text: text.replace(" high 3 V\nconversion 2", "\nconversion 2"), "does not parse: conversion 1 input"),
+    (lambda text: text.replace("switching 5 error 0.0001 LSB", "switching 5 error LSB"),
+     "does not parse: switching 5"),
+    (lambda text: drop(text, "reference"), "0 reference lines"),
+    (lambda text: text + text.splitlines()[-1] + "\n", "2 reference lines"),
+    (lambda text: text.replace("reference conversion 6", "reference conversion 9"), "names conversion 9"),
+    (lambda text: "", "no figure top_lsb_mv"),
+])
+def test_a_missing_twice_printed_or_garbled_log_fails(damage, message):
+    with pytest.raises(SeacdacError, match=message):
+        settling.parse(damage(log()), 77)
+
+
+# The command
+
+def test_the_command_fails_on_a_netlist_without_a_cdac(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    done = subprocess.run([sys.executable, "-m", "seacdac", "settling", str(path), "--work", str(tmp_path / "work")],
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 2
+    assert "does not define cdac" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_an_ngspice_error_in_the_bench_fails(tmp_path, monkeypatch):
+    header = tmp_path / "broken.spice"
+    header.write_text(".param vdd=3.3\n.param broken={undefined_term}\n")
+    netlist = tmp_path / "cdac.spice"
+    netlist.write_text(".subckt cdac vdd vss vin vrefp vcm sample sample_d top\n.ends\n")
+    measured = type("Result", (), {"steps": tuple(range(11)), "seconds": 0.0})
+    monkeypatch.setattr(settling.weights, "measure", lambda *arguments: measured)
+    with pytest.raises(SeacdacError, match="ngspice failed on the settling bench on cdac"):
+        settling.run(netlist, header, tmp_path / "work")
