@@ -108,49 +108,119 @@ Settling
 After each switching the top plate must lie within 0.1 LSB of its final value 100 ns before the
 next clock edge. The comparator's preamplifier needs about that long at ss to come back from a large
 step (seacdac architecture, Comparator), so a plate that still moves then shifts the decision. The
-project's row ``settling`` in ``signoff/sar_core.toml`` holds the figure ``settling_error_lsb`` of
-``benches/settling.sp`` on the cell ``cdac`` under 0.1 LSB.
+floating top plate must also keep the charge that it sampled. A review of the schematic found that
+it can lose charge during a switching. At the hand-over a bottom plate floats and the top plate dips
+below ground, and when a rising plate leads a falling one the top plate overshoots vdd. One bench
+covers all of this, and three of the project's rows in ``signoff/sar_core.toml`` judge its figures
+on the cell ``cdac``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``settling``
+     - ``settling.settling_error_lsb``
+     - at most 0.1 LSB
+   * - ``charge``
+     - ``settling.charge_error_lsb``
+     - at most 0.25 LSB
+   * - ``excursion``
+     - ``settling.excursion_v``
+     - at most 0.3 V
 
 Bench
 ~~~~~
 
-The bench drives ``cdac`` with ideal sources through three conversions of 333 ns cycles. ``vrefp``
-equals ``vdd`` and ``vcm`` is ``vdd/2``. Each conversion tracks for 300 ns, ``sample`` falls 5 ns
-before ``sample_d``, and the word follows an ideal search of a fixed input. A conversion has 11
+The bench is a command bench of signoff. For each corner it runs ``seacdac settling`` on the cell's
+netlist and signoff's header, which measures the weights and the top plate's scale near vcm as the
+weights bench does (Capacitor weights and the codes bench, Design), and then runs
+``benches/settling.sp`` on the same netlist and header in a folder of its own with one thread. It
+puts the deck together as signoff does, with the deck's title line, then the header, then the cell
+netlist, then the deck's body. The code is in ``src/seacdac/settling.py``.
+
+The deck drives ``cdac`` with ideal sources through seven conversions of 333 ns cycles. ``vrefp``
+equals ``vdd`` and ``vcm`` is ``vdd/2``, and one LSB of input is vrefp/1024. Each conversion tracks
+for 300 ns, ``sample`` falls 5 ns before ``sample_d``, and the word follows an ideal search of a
+fixed input in the order 512, 256, 128, 64, 32, 16, 16r, 8, 4, 2, 1. A conversion has 11
 switchings, the first trial on the falling edge of ``sample_d`` and one for each later step of the
-search.
+search, which raises the next capacitor and lowers the one before when the search dropped it. The
+1 is up at the end of every conversion, so each ends within 1 LSB of vcm.
+
+Where one capacitor falls and another rises, the register's edges may skew. Each input therefore
+runs twice, once with the rising edge 1 ns ahead of the falling one and once 1 ns behind it. A
+switching happens at the middle of its last 1 ns edge, and the earlier edge starts 1 ns before that
+one.
 
 .. list-table::
    :header-rows: 1
 
    * - Conversion
-     - vin
-     - Capacitors kept
-     - Large steps it covers
-   * - 0
-     - 0
+     - vin (LSB)
+     - Rising edge
+     - Capacitors kept, from the 512 to the 2
+     - What it covers
+   * - 0, 1
+     - 0.3
+     - ahead, behind
      - none
-     - the first trial from the bottom of the range, and the 512 falling as the 256 rises
-   * - 1
-     - vrefp
-     - 512, 256, 128, 64, 32, 16 and 16r
-     - the first trial from the top of the range
-   * - 2
-     - 0.3337 vdd
-     - 256, 64, 16, 4 and 1
-     - the 512 falling as the 256 rises, in a search that keeps and drops capacitors in turn
+     - the first trial from the bottom of the range, and each capacitor falling as the next rises
+   * - 2, 3
+     - 1023.7
+     - ahead, behind
+     - all but the 16r
+     - the first trial from the top of the range, and the 16r falling as the 8 rises
+   * - 4, 5
+     - 341.7
+     - ahead, behind
+     - 256, 64, 16 and 4
+     - a search that keeps and drops capacitors in turn
+   * - 6
+     - 512.3
+     - at the same time
+     - 512
+     - the reference, whose first trial lies 0.3 LSB below vcm
 
-A switching happens at the middle of the 1 ns edge of ``sample_d`` or of the word. The plan gives
-the DAC about 280 ns of each cycle (seacdac architecture, Converter), so the next clock edge comes
-280 ns after a switching, and the bench reads the plate 180 ns after it.
+The plan gives the DAC about 280 ns of each cycle (seacdac architecture, Converter), so the next
+clock edge comes 280 ns after a switching, and the bench reads the plate 180 ns after it. The end of
+a cycle is read 2 ns before the next switching, which leaves 0.5 ns before the earliest edge of that
+switching can start.
 
-The bench runs the three conversions twice, first at the converter's cycle and then with every word
+The bench runs the seven conversions twice, first at the converter's cycle and then with every word
 held for 1 us. The final value of a switching is the plate at the end of its 333 ns cycle plus the
 change that the long hold adds after the same time. Both parts are differences within one transient.
 We do not compare the two transients directly, because the solver loses slightly different charge
 from the floating top plate in each, which read as up to 0.02 LSB in our trials at tt. One LSB on
-the top plate is 1/1024 of the difference between the first trials at vin = 0 and at vin = vrefp,
-so it includes the top plate's parasitic capacitance.
+the top plate is the difference between the first trials at 0.3 LSB and at 1023.7 LSB over the
+difference of their inputs, so it includes the top plate's parasitic capacitance.
+
+The deck prints its settling figures, then a line for each switching and for each conversion, and
+one for the reference. ``seacdac settling`` reads them all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Gives
+   * - switching
+     - the error at the check, settling time and drift of the switching, the word at the end of its
+       cycle, and the lowest and highest top plate from 1.5 ns before it to the end of its cycle
+   * - conversion
+     - the input and vrefp at the fall of ``sample``, the word at the end read back from the bit
+       sources, the settled level of the last switching, and the lowest and highest top plate from
+       the fall of ``sample`` to the end of the conversion
+   * - reference
+     - the word and the settled level of the reference conversion's first trial
+
+ngspice's ``echo`` prints six digits, which in volts would round a level near vcm to 0.003 LSB. The
+deck therefore prints those levels in millivolts from vcm.
+
+Figures
+~~~~~~~
+
+``seacdac settling`` prints every figure as ``name = number``, after a log of the weights, each
+switching and each conversion with its charge error.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +228,7 @@ so it includes the top plate's parasitic capacitance.
    * - Figure
      - Meaning
    * - ``settling_error_lsb``
-     - the largest distance of the plate from its final value 180 ns after a switching, over all 33
+     - the largest distance of the plate from its final value 180 ns after a switching, over all 77
        switchings, in LSB
    * - ``settling_time_ns``
      - the longest time from a switching until the plate stays within 0.1 LSB of its final value
@@ -166,22 +236,53 @@ so it includes the top plate's parasitic capacitance.
      - the largest change of the plate from the end of a cycle to the end of the long hold, in LSB
    * - ``top_lsb_mv``
      - one LSB of the input on the top plate
+   * - ``charge_error_lsb``
+     - the largest distance of a conversion's end level from the level that charge conservation
+       predicts, in LSB
+   * - ``top_low_v``, ``top_high_v``
+     - the lowest and highest top plate over every switching
+   * - ``excursion_v``
+     - how far the top plate goes beyond a rail, the largest of 0, vss less ``top_low_v`` and
+       ``top_high_v`` less vdd
+   * - ``simulation_s``
+     - the seconds of the two ngspice runs
 
-The run's log also gives the error, settling time and drift of each switching.
+The charge figure compares levels near vcm only. The first trial of the reference conversion gives
+the level at zero residue, and each conversion's end level should lie the scale times its residue
+above it. The residue is the sum of the measured weights of the capacitors up in the word less the
+input in LSB.
 
-We run the solver at reltol = 2e-4 with Gear integration. At the default reltol of 1e-3 the solver
-alone moved the top plate by about 0.1 LSB after the 512 fell at tt, and the trapezoidal rule
-stalled at the first trial of the third conversion at tt. At 1e-4 the transient at ff crawled for
-over 10 minutes once the widest switches took their exact width of 215.04 um instead of 215 um,
-while 2e-4 gives the same figures within 1e-6 LSB and finishes in about a minute. The transient at the converter's cycle
-takes steps of at most 2 ns, with which the bench reads a tail of 20 ns about 2 % low. The
-transient with long holds takes steps of at most 10 ns.
+.. code-block:: text
+
+   zero      = first-trial level of the reference - scale * (weight of the 512 - its input)
+   predicted = zero + scale * (sum of the weights up in the end word - input)
+   error     = (end level - predicted) / scale
+
+The scale and the weights are those that ``seacdac settling`` measured near vcm, and the inputs are
+in LSB. Every conversion ends within about 1 LSB of vcm, so the top plate's own nonlinearity far
+from vcm does not enter. A predicted residue more than 2 LSB from zero means that the bench's words
+are wrong, and the command then fails. The log gives each conversion's signed error.
+
+signoff fails a figure that meets a lone maximum only by being negative, so the excursion is clipped
+at 0 and the two voltages are printed beside it.
+
+The command exits with status 2 when ngspice logs an error, when a transient stops early, when a
+line is missing, printed twice or garbled, when a number is not finite, when a residue lies too far
+from zero, and when the deck's vrefp differs from the header's vdd.
+
+We run the solver at reltol = 2e-4 with Gear integration, and kept both for the new conversions. At
+the default reltol of 1e-3 the solver alone moved the top plate by about 0.1 LSB after the 512 fell
+at tt, and the trapezoidal rule stalled at the first trial at vin = 0.3337 vdd at tt. At 1e-4 the
+transient at ff crawled for over 10 minutes once the widest switches took their exact width of
+215.04 um instead of 215 um. The transient at the converter's cycle takes steps of at most 2 ns,
+with which the bench reads a tail of 20 ns about 2 % low. The transient with long holds takes steps
+of at most 10 ns.
 
 Results
 ~~~~~~~
 
 Each figure comes from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit
-4c50d8e, on the netlist of ``make netlists``. The three corners ran at once on the shared machine.
+88a6d88, on the netlist of ``make netlists``, which is the CDAC of commit 3b7d460 before any repair.
 
 .. list-table::
    :header-rows: 1
@@ -192,40 +293,91 @@ Each figure comes from ``signoff sim -j 3 signoff/sar_core.toml settling --schem
      - ff, 3.6 V, -40 C
    * - Error at the check (LSB)
      - 0.00031
-     - 0.0068
+     - 0.0066
      - 0.00032
-   * - Margin to 0.1 LSB (LSB)
-     - 0.0997
-     - 0.0932
-     - 0.0997
    * - Slowest settling time (ns)
-     - 1.63
-     - 2.64
+     - 1.54
+     - 2.38
      - 1.05
-   * - Margin to 180 ns (ns)
-     - 178.4
-     - 177.4
-     - 179.0
-   * - Slowest switching
-     - the 512 falling as the 256 rises, conversion 0
-     - the 512 falling as the 256 rises, conversion 0
-     - the first trial at vin = vrefp
    * - Largest drift over the hold (LSB)
      - 0.00025
-     - 0.0055
+     - 0.0054
      - 0.00026
    * - One LSB on the top plate (mV)
      - 3.143
      - 2.875
      - 3.409
+   * - Charge error (LSB)
+     - 6.54
+     - 0.487
+     - 55.1
+   * - Lowest top plate (V)
+     - -0.759
+     - -0.765
+     - -0.644
+   * - Highest top plate (V)
+     - 4.093
+     - 3.733
+     - 4.348
+   * - Excursion beyond a rail (V)
+     - 0.793
+     - 0.765
+     - 0.747
 
-The three runs took 66 s of wall time together.
+The slowest switching is the first trial at 1023.7 LSB at every corner. The row ``settling`` is met
+with a margin of 0.093 LSB at ss, while ``charge`` and ``excursion`` fail at every corner.
 
-Every switching settles to 0.1 LSB within 3 ns, about 60 times faster than it must, so what the row
-reads at the check is the drift of the floating plate. At ss the largest error follows the first
-trial at vin = vrefp, where the plate sits near 0 V and rises by 0.0055 LSB over the long hold. We
-have not traced the source of that drift. The three runs take about 2 minutes of one core, which is
-about a minute of CI on two cores.
+The conversions that lose charge are those whose top plate leaves the rails. The table gives each
+conversion's signed charge error in LSB from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Conversion
+     - tt
+     - ss_3v0_125c
+     - ff_3v6_m40c
+     - Where the top plate goes beyond a rail
+   * - 0, vin = 0.3 LSB, rising edge ahead
+     - -2.54
+     - -0.255
+     - -55.1
+     - above vdd as the 256 rises ahead of the 512's fall, up to 4.35 V at ff
+   * - 1, vin = 0.3 LSB, rising edge behind
+     - +0.005
+     - +0.005
+     - +0.008
+     - nowhere
+   * - 2, vin = 1023.7 LSB, rising edge ahead
+     - +6.30
+     - +0.472
+     - +11.46
+     - below ground at the first trial, down to -0.76 V at tt
+   * - 3, vin = 1023.7 LSB, rising edge behind
+     - +6.54
+     - +0.487
+     - +11.74
+     - below ground at the first trial
+   * - 4 and 5, vin = 341.7 LSB
+     - 0.000
+     - -0.001
+     - +0.003
+     - nowhere
+   * - 6, vin = 512.3 LSB
+     - 0.000
+     - 0.000
+     - 0.000
+     - nowhere
+
+The review found the top plate at -0.76 V at tt near vrefp, and up to 6 LSB of lost charge at tt and
+14 LSB at ff near vrefp. The bench agrees at tt. At ff it reads 11.7 LSB near vrefp, and we have not
+traced the difference from the review's 14 LSB. The largest loss at ff comes from the overshoot
+above vdd at 0.3 LSB, where the plate reaches 4.35 V as the 256 rises ahead of the 512's fall.
+
+The three corners ran at once on the shared machine in 76 s of wall time. In each, the weights took
+6 s, and the bench took 61 s at tt, 61 s at ss and 68 s at ff. The bench of three conversions at
+commit 3b7d460 took 38 s at tt alone, from ``signoff sim signoff/sar_core.toml settling --schematic
+--corner tt``.
 
 Against a hand figure
 ~~~~~~~~~~~~~~~~~~~~~
@@ -239,7 +391,7 @@ The hand settling time takes the slowest one through the largest step of the top
 0.1 LSB, which is ln(5120) = 8.5 time constants.
 
 The hand figures come from ``.venv/bin/python doc/review/settling_rc.py --corner CORNER`` at commit
-3b3b12a, and the bench's figures from the table above.
+3b3b12a, and the bench's figures from the first table of Results.
 
 .. list-table::
    :header-rows: 1
@@ -256,36 +408,40 @@ The hand figures come from ``.venv/bin/python doc/review/settling_rc.py --corner
      - pfet of the 2
      - 0.161
      - 1.37
-     - 1.63
-     - 1.19
+     - 1.54
+     - 1.12
    * - ss_3v0_125c
      - 11.24
      - pfet of the 1
      - 0.296
      - 2.53
-     - 2.64
-     - 1.04
+     - 2.38
+     - 0.94
    * - ff_3v6_m40c
      - 7.517
      - pfet of the 4
      - 0.094
      - 0.80
      - 1.05
-     - 1.31
+     - 1.32
 
-The bench settles more slowly than the hand figure, since the hand figure leaves out the delay of
-the gate drivers, the start of a large step where the switch is saturated, the switches' junction
-capacitance and the other bits' switches in the path of the charge. ``tests/test_review.py`` holds
-the bench's time at ss, kept in ``tests/fixtures/settling_schematic.txt``, within a factor of 1.4 of
-the hand figure, so a factor of 2 either way fails.
+The bench's slowest switching is now the first trial at 1023.7 LSB, where the nfets pull the
+bottom plates down and the 512's plate stays at vrefp, so the slower pfet does not carry the step.
+That is why the bench comes out 6 % faster than the hand figure at ss. At tt and ff it is slower,
+since the hand figure leaves out the delay of the gate drivers, the start of a large step where the
+switch is saturated, the switches' junction capacitance and the other bits' switches in the path
+of the charge. Where one capacitor falls as another rises, one of the two edges comes 1 ns before
+the switching, so those switchings no longer give the slowest time. ``tests/test_review.py`` holds
+the bench's time at ss, kept in ``tests/fixtures/settling_schematic.txt`` from the run of Results,
+within a factor of 1.4 of the hand figure, so a factor of 2 either way fails.
 
 Tests
 ~~~~~
 
-``tests/test_settling.py`` runs the bench on stand-in CDACs of ideal elements, where each bottom
+``tests/test_settling.py`` runs the deck on stand-in CDACs of ideal elements, where each bottom
 plate follows its drive through one resistor. With one slow branch among fast ones, the top plate
-settles after each switching as one exponential whose size follows from the word sequence, so the
-test knows each figure beforehand.
+settles after each switching as a sum of exponentials, one from each edge, whose sizes follow from
+the word sequence, so the test knows each figure beforehand.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +449,12 @@ test knows each figure beforehand.
    * - Stand-in
      - What the test holds
    * - every branch at 0.05 ns
-     - the figures near zero, and one LSB of vdd/1040
+     - the settling figures near zero, one LSB of vdd/1040, each conversion's input, vrefp, end word
+       and end level, the reference's level, the peaks that the skewed edges give, and a charge error
+       below 0.005 LSB with the stand-in's exact weights and scale
+   * - every bottom plate sampling 1.001 vin
+     - each conversion's charge error within 0.005 LSB of the hand figure 0.001 (512.3 - vin), which
+       is -0.511 LSB at 1023.7 LSB
    * - the 256 slow enough for 0.095 LSB, and for 0.105 LSB, at the check
      - the figure within 3 % on either side of the limit
    * - the 512 slow, worst at the second switching, and the 1 slow, worst at the last
@@ -303,6 +464,40 @@ test knows each figure beforehand.
    * - no cell, and a cell whose plates ignore vin
      - a failed run
 
+A stand-in of ideal elements has no MIM units, so the weights bench cannot run on it. The whole
+command therefore runs only on the schematic, in signoff. ``tests/test_settling_figures.py`` holds
+the reading of the log and the figures on logs written by the test.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What the test holds
+   * - a charge error of 0.249 and 0.251 LSB, of either sign
+     - the figure on the right side of 0.25 LSB
+   * - errors of 0.4 and -0.2 LSB on two conversions, in both orders
+     - the larger found, and each signed error logged
+   * - the reference's first trial 0.3 LSB high
+     - every end read 0.3 LSB low
+   * - the top plate 0.299 V and 0.301 V beyond vss, and beyond vdd
+     - the excursion on the right side of 0.3 V
+   * - unequal lows and highs on two conversions, in both orders, with either rail the worse
+     - the lowest, the highest and the excursion
+   * - a top plate within both rails
+     - an excursion of 0, never negative
+   * - the 16r left up at 1023.7 LSB, a word beyond the capacitors, vrefp other than vdd
+     - a failure
+   * - a figure or line missing, printed twice or garbled, a number that is not finite, no
+       reference line or two, and an empty log
+     - a failure naming the line
+   * - a netlist without ``cdac``, and an ngspice error in the bench
+     - exit status 2, or the error of the run
+   * - the command on a written log, with the weights of the design
+     - every figure printed once as ``name = number``, in order, and the log of each conversion
+
+``tests/test_settling.py`` takes about 35 s on one core, where the three conversions of the earlier
+bench took 10 s, and ``tests/test_settling_figures.py`` takes 3 s.
+
 Limits
 ~~~~~~
 
@@ -311,7 +506,9 @@ missing, and the row ``kickback`` covers the latter. ``vrefp`` and ``vcm`` are i
 reference with output impedance would slow the large steps. The schematic has no wiring resistance,
 which the extracted CDAC will add. The words follow an ideal search, not the comparator's
 decisions. The check at 180 ns assumes that the register switches the word 53 ns after the clock
-edge.
+edge. The skew of 1 ns is an assumption about the register, whose layout does not exist yet. The
+charge figure rests on weights from a second ngspice run on the same netlist and header, and the
+inputs, printed to six digits, carry up to 0.002 LSB of rounding.
 
 
 Sign-off of the schematic
@@ -361,3 +558,20 @@ them with lines such as ``nothing fails under the pending row sar_core:drc:cdac:
 SIGNOFF OPEN with every failing item on a pending row and no row without a failing item. It took
 17 minutes on 3 cores, and in a worktree its lock check reads N/A, since ``../shared/lock`` is not
 there.
+
+The rows ``sar_core:spec:charge`` and ``sar_core:spec:excursion`` narrow the locked
+``sar_core:spec:charge*`` and ``sar_core:spec:excursion*`` in the same way. On the present CDAC the
+items ``charge/schematic`` and ``excursion/schematic`` fail and have no pending row, since the
+repair of the circuit is to make them pass. ``signoff run signoff/sar_core.toml --only spec -j 4 -v``
+at commit 88a6d88 took 7 minutes and printed, among its other lines, the following.
+
+.. code-block:: text
+
+   fail charge: cdac has no layout yet; missed on the schematic [open: the CDAC has no layout yet, so the settling bench runs on the schematic alone, where charge/schematic holds it]
+   fail charge/schematic: 55.1442 LSB (at most 0.25) at ff_3v6_m40c; 3 values from 0.48711 to 55.144, 3 outside
+   fail excursion: cdac has no layout yet; missed on the schematic [open: the CDAC has no layout yet, so the settling bench runs on the schematic alone, where excursion/schematic holds it]
+   fail excursion/schematic: 0.79304 V (at most 0.3) at tt; 3 values from 0.74747 to 0.79304, 3 outside
+   SIGNOFF FAIL sar_core (not signed off): 0 passed; failed: spec; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults
+
+The pending rows are read, and only the two items on the schematic fail the run. Until a repaired
+CDAC passes them, the sign-off ends in SIGNOFF FAIL.

@@ -1,11 +1,13 @@
 """seacdac settling: reading the bench's log, and the charge and excursion figures."""
 
+import argparse
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
-from seacdac import settling
+from seacdac import planner, settling, weights
 from seacdac.errors import SeacdacError
 
 WEIGHTS = [1, 2, 4, 8, 16, 16, 32, 64, 128, 256, 512]
@@ -186,3 +188,17 @@ def test_an_ngspice_error_in_the_bench_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(settling.weights, "measure", lambda *arguments: measured)
     with pytest.raises(SeacdacError, match="ngspice failed on the settling bench on cdac"):
         settling.run(netlist, header, tmp_path / "work")
+
+
+def test_the_command_prints_every_figure_once(tmp_path, monkeypatch, capsys):
+    bits, steps = planner.arrange(WEIGHTS)
+    result = weights.Result("cdac", bits, steps, np.array(WEIGHTS, dtype=float), {}, SCALE, SCALE / LSB_V, 0, 6.0, ())
+    monkeypatch.setattr(settling, "run", lambda *arguments: (result, settling.parse(log({3: 0.3}), 77), 60.0, VDD))
+    settling.main(argparse.Namespace(netlist="cdac.spice", header=None, work=str(tmp_path)))
+    printed = capsys.readouterr().out.splitlines()
+    found = dict(line.split(" = ") for line in printed if " = " in line)
+    assert list(found) == ["top_lsb_mv", "settling_error_lsb", "settling_time_ns", "hold_drift_lsb",
+                           "charge_error_lsb", "top_low_v", "top_high_v", "excursion_v", "simulation_s"]
+    assert float(found["charge_error_lsb"]) == pytest.approx(0.3, abs=1e-5)
+    assert found["excursion_v"] == "0" and found["simulation_s"] == "66.0"
+    assert any(line.startswith("conversion 3:") and "charge error +0.3000 LSB" in line for line in printed)

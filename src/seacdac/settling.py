@@ -83,8 +83,8 @@ def _number(text, what):
     return value
 
 
-def _once(found, index, what):
-    if index in found:
+def _once(found, key, what):
+    if key in found:
         raise SeacdacError(f"the settling bench printed {what} twice")
 
 
@@ -247,6 +247,8 @@ def report(result, printed, found, path, header, seconds):
     lines = [f"settling of {CELL} in {path}, with {models}: the weights in {result.seconds:.1f} s and the bench in "
              f"{seconds:.1f} s",
              f"top plate near vcm: {result.scale_v * 1e3:.5f} mV for each LSB of input",
+             "weights near vcm in LSB: " + ", ".join(f"{step.label} {result.weights[step.bit]:.5f}"
+                                                    for step in result.steps),
              f"reference: conversion {printed.reference}, first trial {printed.reference_level_v * 1e3:+.5f} mV from "
              f"vcm, zero residue at {found.zero_v * 1e3:+.5f} mV from vcm"]
     lines += list(printed.switchings)

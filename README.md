@@ -73,6 +73,7 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac model` | `design/sar10.toml`, optionally JSON files of analog and calibrated weights | the missing codes, DNL, INL and ENOB of the behavioural model, `build/plots/model_*.png` |
 | `seacdac weights` | a schematic or extracted netlist of `sar_core` or `cdac`, and the kit's tt models or a header that signoff writes | `build/weights.json`, each capacitor's weight in LSB, measured near vcm in one ngspice run |
 | `seacdac codes` | the same | the weights, then `nmc`, `least_rk_lsb` and `dnl_max_lsb` as figures of the codes bench |
+| `seacdac settling` | a netlist of `cdac`, and the kit's tt models or a header that signoff writes | the weights, then `benches/settling.sp`, with the settling figures, the charge error at the end of each conversion and the top plate's excursion beyond the rails |
 | `seacdac traverse` | `design/sar10.toml` or a list of weights, optionally errors on them | the DAC level of every code rising and falling under the interval-slope rule, the levels not reached, the wrong-way steps, `build/traverse/levels.csv`, `build/plots/traverse.png` |
 
 `data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
