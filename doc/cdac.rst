@@ -554,9 +554,9 @@ help says once a cell has ``layout = ""``, and the pending list needs no row for
 The drawn rows of ``cdac`` and ``sar_core`` left ``signoff/pending``, since nothing fails under them
 now. Before they left, ``signoff run signoff/sar_core.toml --only lef,drc,lvs,pex -v`` failed each of
 them with lines such as ``nothing fails under the pending row sar_core:drc:cdac: remove the row``. The row ``sar_core:spec:settling`` narrows the locked
-``sar_core:spec:settling*``, and ``settling/schematic`` passes, so it has no row. The full run ends in
-SIGNOFF OPEN with every failing item on a pending row and no row without a failing item. It took
-17 minutes on 3 cores, and in a worktree its lock check reads N/A, since ``../shared/lock`` is not
+``sar_core:spec:settling*``, and ``settling/schematic`` passes, so it has no row. The full run at
+commit bfd32f7 ended in SIGNOFF OPEN with every failing item on a pending row and no row without a
+failing item. It took 17 minutes on 3 cores, and in a worktree its lock check reads N/A, since ``../shared/lock`` is not
 there.
 
 The rows ``sar_core:spec:charge`` and ``sar_core:spec:excursion`` narrow the locked
