@@ -3,15 +3,16 @@ Design review
 
 seacdac sizes the redundant CDAC and the comparator of a 10-bit, 3.3 V, 200 kS/s SAR ADC on SKY130's
 thick-oxide devices and proves them in ngspice and in layout. This document keeps the findings of the
-plan's review ("Design review of the plan") and the cases of a second review, each with its fix and the
-test or run that covers it.
+plan's review ("Design review of the plan"), a finding of the sizing work and the cases of two later
+reviews, each with its fix and the test or run that covers it.
 
 At present the project builds the comparator, the planner, the conversion mapping, the behavioural
-model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and sar_core. For the comparator that is its template,
+model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and
+sar_core with their weights, codes and settling benches. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
-cuts the input pair's W to a quarter at the same L. The layouts of the CDAC and sar_core, the extracted
-weights, the Verilog-A view and the conversion benches are not built yet. A finding on one of those parts names the row of ``signoff/pending`` that
-stays open until the part covers it.
+cuts the input pair's W to a quarter at the same L. The layouts of the CDAC and sar_core, the
+extracted weights, the Verilog-A view and the conversion benches are not built yet. A finding on one
+of those parts names the row of ``signoff/pending`` that stays open until the part covers it.
 
 
 Findings of the plan's review
@@ -33,13 +34,13 @@ The numbers follow "Design review of the plan".
      - Every bottom plate falls to vrefn before the 512 rises, so at full scale the top plate goes
        1.6 V below ground and the sampled charge leaks away.
      - high
-     - The first trial goes out with the hand-over. The drivers are gated by sample_d alone, so each
-       plate moves straight from vin to vrefp or vrefn.
-     - The CDAC template gates each driver by sample_d alone (``doc/cdac.rst``), and the settling
-       bench switches the first trial from vin = 0 and vin = vrefp on the schematic at every corner.
-       The conversion bench will cover the codes under ``sar_core:spec:range_codes`` and print the
-       top plate's lowest and highest voltage.
-     - first trial settles within 3 ns at every corner on the schematic
+     - The first trial goes out with the hand-over. The drivers take their enables from the falling
+       edge of sample_d, so each plate moves straight from vin to vrefp or vrefn.
+     - The CDAC template (``doc/cdac.rst``), and the settling bench, which switches the first trial
+       from vin = 0.3 LSB and vin = 1023.7 LSB on the schematic at every corner and prints the top
+       plate's lowest and highest voltage under the row ``excursion``. The conversion bench will
+       cover the codes under ``sar_core:spec:range_codes``.
+     - first trial settles within 5.3 ns at every corner on the schematic
    * - 2
      - Without a cascode the preamplifier outputs swing as the latch fires, the pair's Cgd carries
        that onto the top plate, and a latch small enough for the kickback limit pushes the offset
@@ -115,17 +116,57 @@ The numbers follow "Design review of the plan".
        ``decision_time``, both at every corner on the extracted comparator.
      - see below
    * - 14
-     - The plan picks the NMOS pair because a PMOS pair would have no headroom at 3.0 V. At the
-       preamplifier's current density the measured pfet needs \|Vgs\| = 1.016 V at tt, which leaves
-       its tail 0.48 V at vdd = 3.0 V and vcm = 1.5 V, so that reason does not hold at tt.
-     - low
-     - The choice stands on area instead. ``seacdac size`` sizes both polarities for 1.3 mV, lets a
-       polarity qualify with 0.3 V of tail headroom, and takes the smaller gate area, 80 um2 for
-       the nfet against 176 um2 for the pfet. The headroom at ss and 125 C is not checked.
-     - ``tests/test_sizing.py``, and the printed table of ``seacdac size`` at commit a9fbad6
-     - nfet 0.755 V, pfet 0.484 V
+     - At the hand-over a bottom plate floats. The down drivers switched through a NOR that saw
+       sample_d directly, while the 512's up driver waited for the complement of sample_d through an
+       inverter and a NAND. For that moment nothing drove the 512's plate, the other plates fell
+       from vin and dragged it along, and near full scale the top plate went below ground, where the
+       top-plate nfet conducts. The first trial then lay several LSB off the line through mid-range
+       inputs, an error of the sampled charge that no redundancy recovers.
+     - high
+     - No plate is ever left floating. sample_d drives one inverter, which makes enable, and
+       enable_b follows one inverter later, so every driver's enable comes from one edge. The input
+       gates open some inverters after enable_b, so each plate is held by its input gate until its
+       driver has taken over. The top plate must stay within 0.3 V of the rails, the project's row
+       ``excursion``.
+     - ``tests/test_cdac.py`` holds the chain of enables and the gate that each device takes. The
+       settling bench's first trials from 0.3 LSB and 1023.7 LSB fall under the rows ``charge`` and
+       ``excursion``, which stay open under ``sar_core:spec:charge`` and
+       ``sar_core:spec:excursion`` until the CDAC has a layout. ``doc/review/switching.py`` records
+       the hand-over at seven inputs, and ``tests/test_review.py`` holds its two fixtures to the
+       line fit and the repaired record inside the margin of the row ``excursion``.
+     - excursion 0.026 V at ss on the schematic
+   * - 15
+     - A rising plate can lead a falling one. At vin = 0 the search rejects the 512 and raises the
+       256 in one step, and with b[9] 1 ns ahead of b[10] the top plate went above vdd, where the
+       top-plate gate conducts, and lost charge.
+     - high
+     - In every switching the plates that fall move before those that rise, inside the CDAC, for
+       skews of the word of up to 1 ns in either order. Each bit reaches its drivers through a delay
+       that holds back a rising bit and passes a falling one at once.
+     - ``tests/test_cdac.py`` holds the same delay in every bit and no driver gate that sees b[i]
+       directly. The settling bench skews the word's edges by 1 ns either way under the rows
+       ``charge`` and ``excursion``. ``doc/review/switching.py`` switches with b[9] 1 ns and 0.25 ns
+       ahead, together and 1 ns behind.
+     - charge error 0.011 LSB at ss on the schematic
+   * - 16
+     - The settling bench took each switching's final value from the same transient, so a switching
+       that lost charge settled to a wrong level and still passed.
+     - medium
+     - The bench skews the word's edges by 1 ns in either order, compares the level near vcm at the
+       end of each conversion with the residue that charge conservation predicts from the input,
+       the word and the weights measured near vcm, and prints the top plate's lowest and highest
+       voltage. The recovery bench starts from the extremes that the settling bench reports.
+     - The rows ``charge``, at most 0.25 LSB, and ``excursion`` with their pending rows.
+       ``tests/test_settling.py`` and ``tests/test_settling_figures.py`` hold the charge figure, the
+       peaks and the excursion on stand-ins and on written logs. ``benches/recovery.sp`` starts from
+       those extremes, and ``tests/test_benches.py`` takes its levels from the deck.
+     - 55.1 LSB of charge lost at ff on the CDAC of commit 3b7d460, where the settling row was met
 
-Findings 9 to 12 are the four cases of the second review below.
+Findings 9 to 12 are the four cases of the second review below. The figures of rows 14 and 15 come
+from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f, and that of
+row 16 from the same command at commit 88a6d88 (``doc/cdac.rst``, Settling). The same command at
+commit 513f4cd, whose CDAC is that of c0f041f, printed the same figures, and row 1's figure comes
+from its log of each switching, where the slowest first trial is at ss.
 
 Finding 13 in figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -161,6 +202,182 @@ delay that holds at ss. The bleed costs 2.5 uA and 198 um2 of layout, lowers the
 to 5.4, and adds 0.20 mV of offset sigma (``doc/review/bleed_share.py``).
 The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the plan's row
 ``settling``, and the rows of the conversion bench say so.
+
+
+Findings 14 to 16 in figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``doc/review/switching.py`` takes a rendered ``cdac`` netlist at one corner through the first trial at
+seven inputs, and through the 512's fall and the 256's rise at vin = 0, in one ngspice run. It gives
+each first trial's distance from the line through the first trials at 0.375 and 0.625 of vrefp, and
+the charge that a switching loses against a reference that raises the 256 100 ns after the 512
+falls. The record before the repair, ``tests/fixtures/switching_old.txt``, comes from
+``.venv/bin/python doc/review/switching.py NETLIST CORNER`` at commit 995b1ae on the ``cdac`` netlist
+that ``make netlists`` renders at commit 3b7d460. The record after it,
+``tests/fixtures/switching_new.txt``, comes from ``.venv/bin/python doc/review/switching.py
+build/netlists/cdac.spice CORNER`` at commit c0f041f.
+
+The first table gives the top plate's lowest and highest voltage at the hand-over over the seven
+inputs, and the first trial's distance from the line at five inputs, given as fractions of vrefp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 12 12 9 9 9 9 9
+
+   * - Corner
+     - CDAC
+     - Lowest (V)
+     - Highest (V)
+     - 0 (LSB)
+     - 0.25 (LSB)
+     - 0.875 (LSB)
+     - 0.99 (LSB)
+     - 1.0 (LSB)
+   * - tt
+     - before
+     - -0.760
+     - 3.269
+     - -0.01
+     - -0.03
+     - +0.93
+     - +6.03
+     - +6.12
+   * - tt
+     - after
+     - -0.022
+     - 3.267
+     - -0.04
+     - -0.03
+     - -0.27
+     - -0.40
+     - -0.41
+   * - ss_3v0_125c
+     - before
+     - -0.764
+     - 2.973
+     - -0.02
+     - -0.02
+     - -0.14
+     - +0.16
+     - +0.17
+   * - ss_3v0_125c
+     - after
+     - -0.027
+     - 2.971
+     - -0.04
+     - -0.03
+     - -0.20
+     - -0.30
+     - -0.31
+   * - ff_3v6_m40c
+     - before
+     - -0.647
+     - 3.564
+     - +0.01
+     - -0.04
+     - +8.36
+     - +11.57
+     - +11.22
+   * - ff_3v6_m40c
+     - after
+     - -0.010
+     - 3.563
+     - -0.02
+     - -0.04
+     - -0.36
+     - -0.52
+     - -0.54
+
+Before the repair the 512's bottom plate, which should go from vin straight to vrefp, fell from
+2.89 V to 0.74 V at tt with vin at 0.875 of vrefp, and after it the plate's lowest there is 2.87 V.
+The first trials near vrefp still lie below the line, by up to 0.54 LSB at ff. That is no lost
+charge, since the settling bench's conversions from 1023.7 LSB, whose first trials sit at the same
+place, meet the row ``charge``. The first trial there sits near ground, far from vcm, which points to
+the top plate's capacitance changing with its voltage, as case 3 of the second review finds for the
+comparator's input. The decisions near vcm do not see it, and we have not traced it further.
+
+The second table gives the 512's fall and the 256's rise at vin = 0 with b[9] 1 ns ahead of b[10]
+and 1 ns behind it, as the top plate's highest voltage and its settled level against the reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 19 19 19 19
+
+   * - Corner
+     - CDAC
+     - Ahead, highest (V)
+     - Ahead, against the reference (LSB)
+     - Behind, highest (V)
+     - Behind, against the reference (LSB)
+   * - tt
+     - before
+     - 4.093
+     - -2.60
+     - 3.291
+     - +0.00
+   * - tt
+     - after
+     - 3.288
+     - +0.00
+     - 3.288
+     - +0.00
+   * - ss_3v0_125c
+     - before
+     - 3.733
+     - -0.26
+     - 2.994
+     - +0.00
+   * - ss_3v0_125c
+     - after
+     - 2.989
+     - +0.00
+     - 2.989
+     - +0.00
+   * - ff_3v6_m40c
+     - before
+     - 4.348
+     - -55.42
+     - 3.587
+     - +0.00
+   * - ff_3v6_m40c
+     - after
+     - 3.586
+     - +0.00
+     - 3.586
+     - +0.00
+
+Before the repair b[9] only 0.25 ns ahead already lost 22.5 LSB at ff. After it, every lead of the
+record, from 1 ns ahead to 1 ns behind, settles within 0.005 LSB of the reference at every corner.
+
+The recovery bench of finding 13 now starts from -0.03 V and vdd - 0.01 V instead of 0.05 V and
+vdd - 0.05 V. These are the lowest and highest top plate that the settling bench reports at any
+corner, rounded outwards to 10 mV, and the highest is taken against vdd since the corners differ in
+vdd. Its figures are in the closing table.
+
+
+Finding of the sizing work
+--------------------------
+
+The sizing of the input pair raised one more finding, which does not belong to the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 7 29 25 12
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
+   * - The plan picks the NMOS pair because a PMOS pair would have no headroom at 3.0 V. At the
+       preamplifier's current density the measured pfet needs \|Vgs\| = 1.016 V at tt, which leaves
+       its tail 0.48 V at vdd = 3.0 V and vcm = 1.5 V, so that reason does not hold at tt.
+     - low
+     - The choice stands on area instead. ``seacdac size`` sizes both polarities for 1.3 mV, lets a
+       polarity qualify with 0.3 V of tail headroom, and takes the smaller gate area, 80 um2 for
+       the nfet against 176 um2 for the pfet. The headroom at ss and 125 C is not checked.
+     - ``tests/test_sizing.py``, and the printed table of ``seacdac size`` at commit a9fbad6
+     - nfet 0.755 V, pfet 0.484 V
 
 
 Second review
@@ -451,7 +668,9 @@ Closing table
 -------------
 
 These figures come from the sign-off run inside ``.ci/run`` at commit fb762eb, on the extracted
-comparator. The repeat search comes from ``tests/test_benches.py`` on the schematic.
+comparator, except the recovery. That comes from ``signoff sim -j 3 signoff/sar_core.toml recovery``
+at commit 58a4b37 on the extracted comparator, from the levels of finding 16. The repeat search
+comes from ``tests/test_benches.py`` on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -472,7 +691,7 @@ comparator. The repeat search comes from ``tests/test_benches.py`` on the schema
    * - Recovery 100 ns after a rail, recovery.recovery_lsb
      - ``sar_core:spec:recovery``
      - 0.25 LSB
-     - 0.108 LSB at ss, 0.030 LSB at tt, 0.014 LSB at ff
+     - 0.108 LSB at ss, 0.038 LSB at tt, 0.014 LSB at ff
    * - Comparator kickback, decision.kick_mv
      - printed with the decision bench
      - none of its own

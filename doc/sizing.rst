@@ -169,8 +169,8 @@ Results
 The smallest unit that the kit's generator draws already meets both limits, so the walk tries no
 other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 % and 98.8 %
 at 1 % (``doc/planner.rst``), so the limit falls between about two and four times the unit's sigma. The pfet also has
-headroom at tt, and the nfet wins on its smaller gate area, which is finding 14 of
-``doc/design_review.rst``.
+headroom at tt, and the nfet wins on its smaller gate area, which ``doc/design_review.rst`` records
+under "Finding of the sizing work".
 
 The yield limit counts draws, so 999 of 1000 passing shows the limit met on those draws and not a
 yield of 99.9 % with confidence. The kT/C figure covers the array alone, and the switches and the
