@@ -45,18 +45,46 @@ unit there are 1040 active units, about 9.6 pF on the top plate.
 While ``sample`` is high a transmission gate holds the top plate at vcm. It has half-size dummy
 devices on the top plate, switched on the opposite phase, against charge injection. While
 ``sample_d`` is high the bottom plates of the 1023 binary units and of the terminating unit follow
-``vin`` through a transmission gate per bit. The 16r has no input gate and sits at vss.
+``vin``, each bit through its input gate, a transmission gate. ``sample`` falls before ``sample_d``,
+so the top plate floats with the sampled charge before any bottom plate moves.
 
-Each bit has a driver that takes its plate to vrefp or vss from b[i] only while ``sample_d`` is low.
-A NAND of b[i] and the complement of ``sample_d`` drives the driver's pfet, and a NOR of b[i] and
-``sample_d`` its nfet. On the falling edge of ``sample_d`` each plate therefore goes straight from
-``vin`` to its first-trial level, with the 512 already raised by the register (finding 1 of
-``doc/design_review.rst``). The terminating unit falls to vss on the same edge. The 16r's driver
-has both gates on its NAND, so its plate stays at vss until ``sample_d`` falls and b[5] is high.
+The cell makes the enables of its drivers from the falling edge of ``sample_d``, which drives only
+the inverter that gives ``enable``. ``enable_b`` is one inverter after it. Each bit's up driver, a
+pfet to vrefp, is gated by a NAND of ``late[i]`` and ``enable``, and its down driver, an nfet to vss,
+by a NOR of ``late[i]`` and ``enable_b``, where ``late[i]`` is b[i] after its rise delay. On the
+falling edge of ``sample_d`` each plate therefore goes straight from ``vin`` to its first-trial
+level, with the 512 already raised by the register (finding 1 of ``doc/design_review.rst``). The up
+drivers see their enable one inverter before the down drivers see theirs.
+
+The input gates take ``hold`` and ``hold_b``, which follow ``enable_b`` through two minimum-size
+inverters and two wide buffers, so they open after the drivers' gates have switched. For that
+overlap a plate is driven both by its input gate and by its driver, and ``vin`` and the references
+drive current into each other through the two switches. We accept that current, because a plate
+that nothing drives follows the other plates through the top plate. At the hand-over such a plate
+took the top plate below ground, where the top-plate nfet conducts and the sampled charge leaks away
+(finding 14 of the design review). The overlap comes after ``sample`` has fallen, so it does not
+touch the charge on the floating top plate.
+
+A rising bit reaches its drivers only after a delay, and a falling bit at once, so that in every
+switching the plates that fall move before those that rise. Where the search drops one capacitor
+and raises the next, a rising plate that led the falling one would take the top plate above vdd,
+where the top-plate gate conducts (finding 15 of the design review). b[i] drives an inverter whose
+nfet is long and narrow, and whose output ``slow[i]`` carries an nfet as a MOS capacitor. A rising
+bit discharges ``slow[i]`` slowly through that nfet, a falling bit charges it at once through a wider
+pfet, and a second inverter gives ``late[i]``. The delay is the same circuit in every bit and must
+exceed the skew between the register's outputs, which we take as up to 1 ns in either order. The
+larger bits are slower, since their NAND and NOR load ``late[i]`` more. Every switching after the
+first trial waits for the delay, which shows in its settling time.
+
+The 16r has no input gate. Its driver is an inverter on its NAND, with both the pfet to vrefp and
+the nfet to vss on ``up_b[5]``, so its plate sits at vss until ``sample_d`` falls and b[5] is high,
+and never floats. The terminating unit samples ``vin`` through its own input gate and falls to vss
+through an nfet on ``enable``, with the same overlap as the bits.
 
 Every switch grows with its bit's weight, so that every bottom plate sees the same RC and every
-bit settles alike. The smallest bit has the kit's minimum device, 0.42 um by 0.5 um. The sizes live
-in the ``[switch]`` table of the design file, which ``src/seacdac/cdac.py`` fills.
+bit settles alike. The smallest bit has the kit's minimum device, 0.42 um by 0.5 um. The delay and
+the inverter after it are the same in every bit. The sizes live in the ``[switch]`` table of the
+design file, which ``src/seacdac/cdac.py`` fills.
 
 .. list-table::
    :header-rows: 1
@@ -64,14 +92,26 @@ in the ``[switch]`` table of the design file, which ``src/seacdac/cdac.py`` fill
    * - Device
      - Width
      - Length
-   * - input gate, nfet and pfet, per bit
+   * - input gate, nfet and pfet, per bit and for the terminating unit
      - 0.42 um a unit of weight
      - 0.5 um
-   * - driver, nfet and pfet, per bit
+   * - driver, nfet and pfet, per bit and for the terminating unit
      - 0.42 um a unit of weight
      - 0.5 um
    * - NAND and NOR devices, per bit
      - 0.42 um for each 8 units, at least 0.42 um
+     - 0.5 um
+   * - delay, nfet per bit
+     - 0.42 um
+     - 4 um
+   * - delay, pfet per bit
+     - 2 um
+     - 0.5 um
+   * - delay, nfet MOS capacitor per bit
+     - 4 um
+     - 4 um
+   * - inverter after the delay, nfet and pfet, per bit
+     - 2 um and 4 um
      - 0.5 um
    * - top-plate gate, nfet and pfet
      - 10 um and 20 um, dummies half of that
@@ -79,12 +119,74 @@ in the ``[switch]`` table of the design file, which ``src/seacdac/cdac.py`` fill
    * - complement of sample, nfet and pfet
      - 2 um and 4 um
      - 0.5 um
-   * - complement of sample_d, nfet and pfet
+   * - inverters of enable and enable_b, nfet and pfet
+     - 4 um and 8 um
+     - 0.5 um
+   * - first two stages of hold, nfet and pfet
+     - 0.42 um and 0.84 um
+     - 0.5 um
+   * - buffers of hold_b and hold, nfet and pfet
      - 20 um and 40 um
      - 0.5 um
 
 Every device is an nfet_g5v0d10v5, a pfet_g5v0d10v5 or a cap_mim_m3_1 unit, and every logic level
-of ``sample``, ``sample_d`` and ``b[10:0]`` is at vdd. The complements are made inside the cell.
+of ``sample``, ``sample_d`` and ``b[10:0]`` is at vdd. The enables and complements are made inside
+the cell.
+
+A device wider than 5 um is split into fingers of at most 5 um. Every transistor of the CDAC and of
+the comparator carries the areas and perimeters of its drain and source, ``ad``, ``as``, ``pd`` and
+``ps``, from its fingers, so that the schematic has the junction capacitance of a layout. Each
+diffusion is 0.29 um long, as the kit's Magic generator draws it, and a diffusion between two fingers
+is shared by both. ``junctions`` in ``src/seacdac/netlist.py`` computes them, and
+``tests/test_cdac.py`` holds them to Magic's extraction of the comparator. netgen ignores these
+properties, and ``signoff run signoff/sar_core.toml --only lvs`` passed on the comparator at commit
+a97ff59.
+
+The settling bench (Settling below) gives these figures for the CDAC as built, from
+``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f. The same command
+at commit 513f4cd printed the same figures, and the first trials' times come from its log of each
+switching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 3.3 V, 27 C
+     - ss, 3.0 V, 125 C
+     - ff, 3.6 V, -40 C
+   * - Error at the check (LSB)
+     - 0.00034
+     - 0.0058
+     - 0.00032
+   * - Slowest settling time (ns)
+     - 7.21
+     - 12.32
+     - 4.49
+   * - Slowest first trial (ns)
+     - 3.62
+     - 5.26
+     - 2.71
+   * - Charge error (LSB)
+     - 0.0101
+     - 0.0106
+     - 0.0076
+   * - Lowest top plate (V)
+     - -0.021
+     - -0.026
+     - -0.009
+   * - Highest top plate (V)
+     - 3.287
+     - 2.988
+     - 3.585
+   * - One LSB on the top plate (mV)
+     - 3.160
+     - 2.874
+     - 3.444
+
+The rows ``settling``, ``charge`` and ``excursion`` are met on the schematic at every corner, and the
+excursion is the lowest top plate's depth below ground. The slowest switching is the 512's fall and
+the 256's rise at 0.3 LSB with the rising edge behind, where the 256 waits for its delay after its
+edge. Each corner took about 2 minutes of one core.
 
 ``sar_core`` puts the top plate on the comparator's inn and vcm on its inp, with the pins of the
 plan's table.
@@ -108,11 +210,11 @@ Settling
 After each switching the top plate must lie within 0.1 LSB of its final value 100 ns before the
 next clock edge. The comparator's preamplifier needs about that long at ss to come back from a large
 step (seacdac architecture, Comparator), so a plate that still moves then shifts the decision. The
-floating top plate must also keep the charge that it sampled. A review of the schematic found that
-it can lose charge during a switching. At the hand-over a bottom plate floats and the top plate dips
-below ground, and when a rising plate leads a falling one the top plate overshoots vdd. One bench
-covers all of this, and three of the project's rows in ``signoff/sar_core.toml`` judge its figures
-on the cell ``cdac``.
+floating top plate must also keep the charge that it sampled. A review of the schematic of commit
+3b7d460 found that it lost charge during a switching. At the hand-over a bottom plate floated and
+the top plate dipped below ground, and when a rising plate led a falling one the top plate overshot
+vdd. Design describes the repair. One bench covers all of this, and three of the project's rows in
+``signoff/sar_core.toml`` judge its figures on the cell ``cdac``.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +385,7 @@ Results
 
 Each figure comes from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit
 88a6d88, on the netlist of ``make netlists``, which is the CDAC of commit 3b7d460 before any repair.
+The figures of the CDAC as built are in Design.
 
 .. list-table::
    :header-rows: 1
@@ -560,10 +663,11 @@ failing item. It took 17 minutes on 3 cores, and in a worktree its lock check re
 there.
 
 The rows ``sar_core:spec:charge`` and ``sar_core:spec:excursion`` narrow the locked
-``sar_core:spec:charge*`` and ``sar_core:spec:excursion*`` in the same way. On the present CDAC the
-items ``charge/schematic`` and ``excursion/schematic`` fail and have no pending row, since the
-repair of the circuit is to make them pass. ``signoff run signoff/sar_core.toml --only spec -j 4 -v``
-at commit 88a6d88 took 7 minutes and printed, among its other lines, the following.
+``sar_core:spec:charge*`` and ``sar_core:spec:excursion*`` in the same way. On the CDAC of commit
+3b7d460 the items ``charge/schematic`` and ``excursion/schematic`` failed and had no pending row,
+since the repair of the circuit was to make them pass.
+``signoff run signoff/sar_core.toml --only spec -j 4 -v`` at commit 88a6d88 took 7 minutes and
+printed, among its other lines, the following.
 
 .. code-block:: text
 
@@ -573,5 +677,5 @@ at commit 88a6d88 took 7 minutes and printed, among its other lines, the followi
    fail excursion/schematic: 0.79304 V (at most 0.3) at tt; 3 values from 0.74747 to 0.79304, 3 outside
    SIGNOFF FAIL sar_core (not signed off): 0 passed; failed: spec; not run: lock, drc, lvs, pex, lef, rebuilt, goals, faults
 
-The pending rows are read, and only the two items on the schematic fail the run. Until a repaired
-CDAC passes them, the sign-off ends in SIGNOFF FAIL.
+The pending rows are read, and only the two items on the schematic failed the run. The CDAC as
+built meets both rows on the schematic (Design), but we have not run the whole sign-off on it.
