@@ -20,8 +20,15 @@ netlist reader, arranges them in search order, and runs one ngspice run with a s
 each measurement. Between transients it changes the input and the bit lines with ``alter``. Each
 transient samples the input with ``sample`` and ``sample_d`` high, lets ``sample_d`` fall onto a first
 word, and then switches to a second word. The top-plate level of each word is its mean over the last
-nanosecond of a 20 ns hold. On ``sar_core`` the comparator takes 2.5 uA on ``ibias`` with ``clk`` low,
-so its input pair loads the top plate as in a conversion.
+nanosecond of its hold, which lasts 20 ns. On ``sar_core`` the comparator takes 2.5 uA on ``ibias``
+with ``clk`` low, so its input pair loads the top plate as in a conversion.
+
+A weight of 32 and above is raised while smaller capacitors fall, and its words are held for 60 ns.
+The CDAC lowers the falling capacitors first and raises the weight only after its rise delay
+(CDAC, Design). For that delay the top plate lies about the weight below vcm, for the 512 near
+ground, and on ``sar_core`` the comparator's preamplifier must come back from there before the level
+is read (seacdac architecture, Comparator). A capacitor raised alone is held for 200 ns, since the 512
+then takes the top plate near vdd.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +118,19 @@ The row no_missing_codes takes the mean of ``nmc`` over 40 samples and needs 0.9
 figures differ from sample to sample, so that a bench which printed the same value every time would
 show.
 
+The bench decides and credits with the same measured weights, so it cannot see a calibration
+error. Its walk searches each input with the measured weights, so a weight measured wrong moves the
+decisions and the credit alike, and the codes come out as if the measurement were right. The bench
+therefore shows whether the weights leave room for every code, not whether they were measured
+right. A calibration error shows only where the circuit itself decides and the mapping credits the
+measured weights. That is the conversion bench, under the rows carry_codes and range_codes, which is
+not built yet.
+
 
 Results
 -------
 
-All figures below come from commit ee5cfd7 on the schematic netlists of ``make netlists``. The
+All figures below come from commit 58a4b37 on the schematic netlists of ``make netlists``. The
 cells have no layout yet, so no extracted netlist has been measured.
 
 Schematic weights at tt without mismatch, from
@@ -132,62 +147,62 @@ Schematic weights at tt without mismatch, from
    * - 1
      - 1
      - 1.00002
-     - 0.99999
+     - 1.00000
    * - 2
      - 2
      - 2.00004
-     - 1.99997
+     - 1.99999
    * - 4
      - 4
      - 4.00007
-     - 3.99995
+     - 3.99999
    * - 8
      - 8
      - 8.00015
-     - 7.99994
+     - 8.00000
    * - 16
      - 16
      - 16.00030
-     - 16.00013
+     - 16.00025
    * - 16r
      - 16
      - 16.00030
-     - 16.00013
+     - 16.00025
    * - 32
      - 32
      - 32.00060
-     - 32.00025
+     - 32.00051
    * - 64
      - 64
      - 64.00120
-     - 64.00049
+     - 64.00103
    * - 128
      - 128
-     - 128.00241
-     - 128.00092
+     - 128.00239
+     - 128.00210
    * - 256
      - 256
-     - 256.00481
-     - 256.00158
+     - 256.00482
+     - 256.00439
    * - 512
      - 512
      - 512.00963
-     - 512.00312
+     - 512.00873
    * - 512 raised alone from vcm
      - 512
      -
-     - 509.13875
+     - 509.12056
    * - top plate for each LSB of input
      -
-     - 3.16093 mV
-     - 3.10980 mV
+     - 3.15831 mV
+     - 3.10724 mV
 
 Every weight lies within 0.01 LSB of its drawn units, which is the second calculation that the
-tests hold to 0.02 LSB. Raised alone, the 512 of ``sar_core`` reads 2.86 LSB low, as finding 11
+tests hold to 0.02 LSB. Raised alone, the 512 of ``sar_core`` reads 2.89 LSB low, as finding 11
 says.
 
 Forty mismatch samples at tt, from
-``signoff sim signoff/sar_core.toml codes --schematic --samples 40 --corner tt -j 3``:
+``signoff sim -j 4 signoff/sar_core.toml codes --schematic --corner tt --samples 40``:
 
 .. list-table::
    :header-rows: 1
@@ -201,23 +216,19 @@ Forty mismatch samples at tt, from
      - 1
      - 1
    * - ``least_rk_lsb``
-     - -0.0246
-     - -0.0071
-     - -0.0018
+     - -0.0299
+     - -0.0086
+     - -0.0013
    * - ``dnl_max_lsb``
-     - 0.019
-     - 0.061
-     - 0.144
+     - 0.013
+     - 0.069
+     - 0.153
    * - ``weight_512_lsb``
-     - 511.93
-     - 512.01
-     - 512.07
+     - 511.955
+     - 512.015
+     - 512.073
 
-The mean of ``nmc`` is 1, so the row is met on the schematic. The 512 spreads with a sigma of
-0.035 LSB. ``signoff run signoff/sar_core.toml --only spec`` runs the same 40 samples and reports the
-item no_missing_codes/schematic as passed, while the row itself stays open until ``sar_core`` has a
-layout.
+The mean of ``nmc`` is 1, which meets the row on the schematic, while the row itself stays open until
+``sar_core`` has a layout. The 512 spreads with a sigma of 0.028 LSB.
 
-One run on ``sar_core`` takes 20 s to 36 s of one core on this machine, as the host's load varies,
-and loading the kit's models takes 7.5 s to 12 s of that. The 40 samples above used 13.5 minutes
-of CPU time in all, which is about 7 minutes on two cores of this machine.
+Each sample's ngspice run took 14 s to 24 s of one core, and the 40 runs took 777 s in all.
