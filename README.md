@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 um MIM unit and the 80 um / 1 um nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The redundant CDAC and the block `sar_core` are generated as schematics from templates, and their benches run on the schematics, since they have no layout yet (see `doc/cdac.rst` and `doc/weights.rst`). The layouts of the CDAC and of `sar_core` come in a later issue, so the sign-off ends in SIGNOFF OPEN. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.md`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 um MIM unit and the 80 um / 1 um nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The redundant CDAC and the block `sar_core` are generated as schematics from templates, and their benches run on the schematics, since they have no layout yet (see `doc/cdac.rst` and `doc/weights.rst`). The CDAC holds each bottom plate until its driver has taken over and lowers plates before it raises others, so that no switching loses the sampled charge, and the project's rows charge and excursion are met on the schematic. The layouts of the CDAC and of `sar_core` come in a later issue, so the sign-off cannot yet end in SIGNOFF PASS. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design_review.rst` keeps the findings of the plan's reviews.
 
 ## Setting up
 
@@ -73,7 +73,7 @@ The flow uses the tools installed on the machine. Nothing here installs or chang
 | `seacdac model` | `design/sar10.toml`, optionally JSON files of analog and calibrated weights | the missing codes, DNL, INL and ENOB of the behavioural model, `build/plots/model_*.png` |
 | `seacdac weights` | a schematic or extracted netlist of `sar_core` or `cdac`, and the kit's tt models or a header that signoff writes | `build/weights.json`, each capacitor's weight in LSB, measured near vcm in one ngspice run |
 | `seacdac codes` | the same | the weights, then `nmc`, `least_rk_lsb` and `dnl_max_lsb` as figures of the codes bench |
-| `seacdac settling` | a netlist of `cdac`, and the kit's tt models or a header that signoff writes | the weights, then `benches/settling.sp`, with the settling figures, the charge error at the end of each conversion and the top plate's excursion beyond the rails |
+| `seacdac settling` | a netlist of `cdac`, and the kit's tt models or a header that signoff writes | its two ngspice runs in `build/settling`, then prints the weights, the settling figures of `benches/settling.sp`, each conversion's charge error and the top plate's excursion beyond the rails |
 | `seacdac traverse` | `design/sar10.toml` or a list of weights, optionally errors on them | the DAC level of every code rising and falling under the interval-slope rule, the levels not reached, the wrong-way steps, `build/traverse/levels.csv`, `build/plots/traverse.png` |
 
 `data/matching.json`, `design/sar10.plan.toml` and `design/sar10.toml` are generated and committed. Each names its generator in its first line.
