@@ -144,8 +144,8 @@ a97ff59.
 
 The settling bench (Settling below) gives these figures for the CDAC as built, from
 ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f. The same command
-at commit 513f4cd printed the same figures, and the first trials' times come from its log of each
-switching.
+at commit 513f4cd printed the same figures but for its run times, and the first trials' times come
+from its log of each switching.
 
 .. list-table::
    :header-rows: 1

@@ -165,8 +165,8 @@ The numbers follow "Design review of the plan".
 Findings 9 to 12 are the four cases of the second review below. The figures of rows 14 and 15 come
 from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f, and that of
 row 16 from the same command at commit 88a6d88 (``doc/cdac.rst``, Settling). The same command at
-commit 513f4cd, whose CDAC is that of c0f041f, printed the same figures, and row 1's figure comes
-from its log of each switching, where the slowest first trial is at ss.
+commit 513f4cd, whose CDAC is that of c0f041f, printed the same figures but for its run times, and
+row 1's figure comes from its log of each switching, where the slowest first trial is at ss.
 
 Finding 13 in figures
 ~~~~~~~~~~~~~~~~~~~~~
