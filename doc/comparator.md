@@ -116,13 +116,13 @@ These figures come from the sign-off run inside `.ci/run` at commit fb762eb, on 
 | Gain | 5.62 | 5.12 | 5.97 | |
 | Static current with ibias (uA) | 18.4 | 19.2 | 17.2 | |
 
-The recovery bench gives these shifts of the trip point, in mV, after `inn` returns from 0.05 V (low) or from vdd - 0.05 V (high).
+The recovery bench first started from 0.05 V and vdd - 0.05 V, which gave the recovery row above. It now starts from -0.03 V (low) and vdd - 0.01 V (high), the lowest and highest top plate that the CDAC's settling bench reports at any corner, rounded outwards (`doc/cdac.rst`). `signoff sim -j 3 signoff/sar_core.toml recovery` at commit 58a4b37, on the same extracted comparator, gives these shifts of the trip point in mV.
 
-| Corner | Low, 100 ns | Low, 75 ns | Low, 50 ns | High, 100 ns | High, 75 ns | High, 50 ns |
-|---|---|---|---|---|---|---|
-| tt | 0.10 | 0.88 | 6.76 | -0.02 | -0.27 | -2.15 |
-| ss | 0.32 | 1.88 | 10.96 | -0.12 | -0.68 | -4.05 |
-| ff | 0.02 | 0.56 | 5.83 | -0.05 | -0.15 | -1.44 |
+| Corner | Low, 100 ns | Low, 75 ns | Low, 50 ns | High, 100 ns | High, 75 ns | High, 50 ns | Recovery (LSB) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.12 | 0.93 | 7.01 | -0.02 | -0.24 | -2.10 | 0.038 |
+| ss | 0.32 | 1.95 | 11.28 | -0.12 | -0.66 | -3.93 | 0.108 |
+| ff | 0.02 | 0.61 | 6.13 | -0.05 | -0.15 | -1.37 | 0.014 |
 
 At ss the shift stays within 0.25 LSB from 90 ns after the step on, and not at 85 ns (`.venv/bin/python doc/review/recovery_delays.py` at commit fb762eb, on the netlist that `signoff run signoff/sar_core.toml --only pex` extracts). So the CDAC's top plate must be settled 100 ns before each clock, with 10 ns to spare.
 
@@ -146,7 +146,7 @@ The largest kickback, 0.083 mV at ff, is 0.026 LSB of 3.22 mV, within the plan's
 
 `benches/decision.sp` drives two comparators from one clock that stays high 20 ns and low 300 ns. The first sees ideal inputs at -1 mV, +1 mV and -1 mV, and `tdec_ns` is the longest time from a clock edge to the later of the two outputs crossing vdd/2. The second compares vcm plus twice that overdrive with a 9.9 pF capacitor at vcm, and `kick_mv` is the largest excursion of the capacitor after any of the four measured clock edges. A decision that comes after the clock has fallen, or a crossing that is not found, stops the run. The bench also prints the gain and both drain-source voltages at the operating point.
 
-`benches/recovery.sp` holds `inn` at 0.05 V or at vdd - 0.05 V from the operating point on, clocks one decision during that excursion, and steps `inn` in 1 ns to vcm plus a residual. A bisection over ±200 mV to 0.025 mV finds the trip point at a clock edge 100 ns, 75 ns or 50 ns after the step, and the bench prints each trip point's shift from the trip point without an excursion. `recovery_lsb` is the larger shift at 100 ns in LSB of vdd/1024, which the row `recovery` of `signoff/sar_core.toml` holds under 0.25 LSB. `tests/test_benches.py` runs the bench on a stand-in whose threshold follows the input through a 30 ns lag and compares each shift with the stand-in's calculated trip point.
+`benches/recovery.sp` holds `inn` at -0.03 V or at vdd - 0.01 V from the operating point on, clocks one decision during that excursion, and steps `inn` in 1 ns to vcm plus a residual. A bisection over ±200 mV to 0.025 mV finds the trip point at a clock edge 100 ns, 75 ns or 50 ns after the step, and the bench prints each trip point's shift from the trip point without an excursion. `recovery_lsb` is the larger shift at 100 ns in LSB of vdd/1024, which the row `recovery` of `signoff/sar_core.toml` holds under 0.25 LSB. `tests/test_benches.py` runs the bench on a stand-in whose threshold follows the input through a 30 ns lag and compares each shift with the stand-in's calculated trip point.
 
 The decision bench also sends `inn` of its first comparator to 0.05 V for two cycles and brings it back 100 ns before a clock edge with an overdrive of -1 mV, then does the same from vdd - 0.05 V with +1 mV. Each of those decisions goes against the excursion, so a comparator that has not recovered decides the wrong way and the run stops. `tdec_ns` is the slowest of all six decisions, with 100 fF on each output, and the bench prints the static current of one comparator with its `ibias` as `static_ua`.
 
