@@ -6,13 +6,14 @@ offset search twice on the schematic with the kit's mismatch, to show that a run
 one mismatch draw across its search steps.
 """
 
+import importlib.util
 import math
 import re
 import tomllib
 
 import pytest
 
-from ngspice_run import ROOT, RunFailed, run, values
+from ngspice_run import LIMITS, ROOT, RunFailed, run, values
 from seacdac import design, netlist
 
 OFFSET = (ROOT / "benches" / "offset.sp").read_text()
@@ -266,6 +267,81 @@ def test_recovery_undecided_fails(tmp_path):
 def test_recovery_without_cell_fails(tmp_path):
     with pytest.raises(RunFailed):
         run(RECOVERY, "* no comparator here\n", tmp_path)
+
+
+
+# the recovery bench's levels against the settling bench's fixture
+
+def review(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / "review" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+settling_rc = review("settling_rc")
+
+
+def inside_levels(low_level, high_below_vdd, rows, supplies):
+    """(corner, side, top plate, level) wherever the top plate goes beyond the level the recovery bench starts from."""
+    misses = []
+    for row in rows:
+        if low_level > row["top_low_v"]:
+            misses.append((row["corner"], "low", row["top_low_v"], low_level))
+        high = supplies[row["corner"]] - high_below_vdd
+        if high < row["top_high_v"]:
+            misses.append((row["corner"], "high", row["top_high_v"], high))
+    return misses
+
+
+def fixture_rows():
+    return settling_rc.table(settling_rc.FIXTURE, ["top_low_v", "top_high_v"])
+
+
+def supplies():
+    return {entry["name"]: entry["vdd"] for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def test_recovery_levels_lie_beyond_every_top_plate_of_the_settling_fixture():
+    rows = fixture_rows()
+    assert sorted(row["corner"] for row in rows) == sorted(supplies())
+    assert inside_levels(recovery_level("low_level"), recovery_level("high_below_vdd"), rows, supplies()) == []
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_recovery_levels_just_inside_the_settling_fixture_fail(side):
+    rows = fixture_rows()
+    low = recovery_level("low_level")
+    high_below_vdd = recovery_level("high_below_vdd")
+    if side == "low":
+        low = min(row["top_low_v"] for row in rows) + 1e-4
+    else:
+        high_below_vdd = min(supplies()[row["corner"]] - row["top_high_v"] for row in rows) + 1e-4
+    misses = inside_levels(low, high_below_vdd, rows, supplies())
+    assert [miss[1] for miss in misses] == [side]
+
+
+SUPPLIES = {"tt": 3.3, "ss_3v0_125c": 3.0}
+TT = {"corner": "tt", "top_low_v": -0.020, "top_high_v": 3.280}
+SS = {"corner": "ss_3v0_125c", "top_low_v": -0.026, "top_high_v": 2.985}
+
+
+@pytest.mark.parametrize("rows", [[TT, SS], [SS, TT]])
+@pytest.mark.parametrize("low_level, high_below_vdd, missed", [
+    (-0.0261, 0.0149, []),
+    (-0.0259, 0.0149, [("ss_3v0_125c", "low")]),
+    (-0.0261, 0.0151, [("ss_3v0_125c", "high")]),
+    (-0.0199, 0.0201, [("ss_3v0_125c", "high"), ("ss_3v0_125c", "low"), ("tt", "high"), ("tt", "low")]),
+])
+def test_recovery_levels_are_judged_at_each_corner_in_either_order(rows, low_level, high_below_vdd, missed):
+    """The highest top plate of ss lies lower than that of tt, but nearer its own vdd."""
+    misses = inside_levels(low_level, high_below_vdd, rows, SUPPLIES)
+    assert sorted(miss[:2] for miss in misses) == missed
+
+
+def test_recovery_levels_need_the_vdd_of_every_corner():
+    with pytest.raises(KeyError, match="ss_3v0_125c"):
+        inside_levels(-0.03, 0.01, [TT, SS], {"tt": 3.3})
 
 
 # the benches bias the comparator as the design does

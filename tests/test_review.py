@@ -238,7 +238,7 @@ def test_bleed_shift_without_bleed_line_fails():
         bleed.shifted(".subckt comparator vdd vss inp inn ibias clk outp outn\n.ends\n", "2.05")
 
 
-# settling time constant
+# settling time constant and rise delay
 
 settling = load("settling_rc")
 
@@ -246,9 +246,19 @@ CDAC = """\
 .subckt cdac vdd vss vin vrefp vcm sample sample_d b[1] b[0] top
 Xup0 bottom[0] up_b[0] vrefp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 nf=1
 Xdown0 bottom[0] down[0] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1
+Xslow_n0 slow[0] b[0] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1
+Xslow_p0 slow[0] b[0] vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
+Xslow_cap0 vss slow[0] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
+Xlate0_n late[0] slow[0] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+Xlate0_p late[0] slow[0] vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 XC0_0 top bottom[0] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xup1 bottom[1] up_b[1] vrefp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1
+Xup1 bottom[1] up_b[1] vrefp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xdown1 bottom[1] down[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 nf=1
+Xslow_n1 slow[1] b[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslow_p1 slow[1] b[1] vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1
+Xslow_cap1 vss slow[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1
+Xlate1_n late[1] slow[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1
+Xlate1_p late[1] slow[1] vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1
 XC1_0 top bottom[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XC1_1 top bottom[1] sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCterminator top terminator sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -258,15 +268,20 @@ XCterminator top terminator sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 SETTLING_FIGURES = [("unit_ff", 10.0), ("up_ohm_0", 20000.0), ("down_ohm_0", 6000.0),
                     ("up_ohm_1", 9000.0), ("down_ohm_1", 3000.0)]
 
+# bit 0: 50 fF taken from 3.0 V to 1.0 V by 10 uA, 10 ns; bit 1: 60 fF from 3.0 V to 1.5 V by 20 uA, 4.5 ns
+DELAY_FIGURES = [("supply", 3.0), ("threshold_0", 1.0), ("pull_ua_0", 10.0), ("node_ff_0", 50.0),
+                 ("threshold_1", 1.5), ("pull_ua_1", 20.0), ("node_ff_1", 60.0)]
+
 
 def test_settling_devices_and_weights_from_the_netlist():
     found, weights, unit = settling.devices(CDAC)
     assert weights == {0: 1, 1: 2}
-    assert found[("up", 1)] == ("pfet_g5v0d10v5", "0.84", "0.5", "1")
+    assert found[("up", 1)] == ("pfet_g5v0d10v5", "0.84", "0.5", "1", " ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+    assert found[("down", 1)] == ("nfet_g5v0d10v5", "0.84", "0.5", "1", "")
     assert unit == ("cap_mim_m3_1", "2", "2")
     text = settling.deck(found, unit)
-    assert "Xup1 up1 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1" in text
-    assert "Xdown0 down0 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1" in text
+    assert "Xup1 up1 0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\n" in text
+    assert "Xdown0 down0 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1\n" in text
     assert "echo up_ohm_1 = $&up_ohm_1" in text
 
 
@@ -279,6 +294,40 @@ def test_settling_netlist_without_an_array_fails():
     text = "\n".join(line for line in CDAC.splitlines() if not line.startswith("XC"))
     with pytest.raises(settling.ReviewError, match="no array"):
         settling.devices(text)
+
+
+def test_delay_devices_and_their_deck():
+    delays = settling.delay_devices(CDAC, [0, 1])
+    assert [row[0] for row in delays[1]] == ["slow_n1", "slow_p1", "slow_cap1", "late1_n", "late1_p"]
+    assert delays[1][0] == ("slow_n1", "slow[1] b[1] vss vss", "nfet_g5v0d10v5",
+                            "w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    found, _, unit = settling.devices(CDAC)
+    text = settling.deck(found, unit, delays)
+    assert "Xthreshold0_n threshold0 threshold0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1\n" in text
+    assert "Xthreshold0_p threshold0 threshold0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1\n" in text
+    assert "Xpull1 pull1 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218" in text
+    assert "Xslow_n1 slow1 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5" in text
+    assert "Xslow_p1 slow1 vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5" in text
+    assert "Xslow_cap1 0 slow1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1\n" in text
+    assert "Xlate1_n late1 slow1 0 0 sky130_fd_pr__nfet_g5v0d10v5" in text
+    assert "Vslow1 slow1 0 dc {vdd} ac 1" in text
+    assert "let middle_1 = (v(vdd) + threshold_1)/2" in text
+    assert text.index("alter vslow1 dc = $&middle_1") < text.index("ac lin 1 1meg 1meg")
+    assert text.index("echo pull_ua_1 = $&pull_ua_1") < text.index("ac lin") < text.index("echo node_ff_1")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Xslow_cap1 ", "Xother_cap1 "), "no delay device slow_cap1"),
+    (lambda text: text.replace("Xlate0_p late[0] slow[0]", "Xlate0_p late[0] b[0]"), "connects late0_p"),
+    (lambda text: text.replace("Xslow_n1 slow[1] b[1] vss", "Xslow_n1 slow[1] late[1] vss"), "connects slow_n1"),
+    (lambda text: text.replace(".ends", "Xextra1 vss slow[1] vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1\n.ends"),
+     "Xextra1 also sits on slow"),
+    (lambda text: text.replace(".ends", "Xload1 slow[1] vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends"),
+     "Xload1 also sits on slow"),
+])
+def test_delay_devices_refuse_another_circuit(change, message):
+    with pytest.raises(settling.ReviewError, match=message):
+        settling.delay_devices(change(CDAC), [0, 1])
 
 
 def test_settling_time_constants():
@@ -303,6 +352,32 @@ def test_settling_time_constants_refuse_missing_or_garbled_figures(figures, mess
         settling.time_constants(figures, found, weights)
 
 
+def test_rise_delay_is_the_charge_over_the_current():
+    delays = settling.rise_delays(DELAY_FIGURES, [0, 1])
+    assert delays[0] == {"node_ff": 50.0, "threshold_v": 1.0, "pull_ua": 10.0, "delay_ns": pytest.approx(10.0)}
+    assert delays[1]["delay_ns"] == pytest.approx(4.5)
+
+
+def test_rise_delay_threshold_just_below_and_at_vdd():
+    figures = [(name, 2.999 if name == "threshold_0" else value) for name, value in DELAY_FIGURES]
+    assert settling.rise_delays(figures, [0])[0]["delay_ns"] == pytest.approx(50 * 0.001 / 10)
+    figures = [(name, 3.0 if name == "threshold_0" else value) for name, value in DELAY_FIGURES]
+    with pytest.raises(settling.ReviewError, match="not below vdd"):
+        settling.rise_delays(figures, [0])
+
+
+@pytest.mark.parametrize("figures, message", [
+    ([item for item in DELAY_FIGURES if item[0] != "node_ff_1"], "node_ff_1"),
+    ([item for item in DELAY_FIGURES if item[0] != "supply"], "supply"),
+    ([(name, -1.0 if name == "pull_ua_0" else value) for name, value in DELAY_FIGURES], "pull_ua_0"),
+    ([(name, float("nan") if name == "threshold_1" else value) for name, value in DELAY_FIGURES], "threshold_1"),
+    (DELAY_FIGURES + [("node_ff_0", 40.0)], "twice"),
+])
+def test_rise_delays_refuse_missing_or_garbled_figures(figures, message):
+    with pytest.raises(settling.ReviewError, match=message):
+        settling.rise_delays(figures, [0, 1])
+
+
 def test_settling_slowest_in_both_orders():
     assert settling.slowest({("up", 0): 0.3, ("down", 1): 0.2})[0] == ("up", 0)
     assert settling.slowest({("up", 0): 0.2, ("down", 1): 0.3})[0] == ("down", 1)
@@ -312,6 +387,13 @@ def test_settling_slowest_in_both_orders():
 
 def test_settling_hand_figure():
     assert settling.hand_settling_ns(1.0) == pytest.approx(np.log(5120))
+    assert settling.hand_settling_ns(0.5, 2.0, 256) == pytest.approx(2.0 + 0.5 * np.log(2560))
+
+
+def test_settling_hand_figure_refuses_a_step_within_the_band():
+    assert settling.hand_settling_ns(1.0, 0.0, 0.11) == pytest.approx(np.log(1.1))
+    with pytest.raises(settling.ReviewError, match="within the band"):
+        settling.hand_settling_ns(1.0, 0.0, 0.1)
 
 
 @pytest.mark.parametrize("ratio, inside", [(1.39, True), (1.41, False), (1 / 1.39, True), (1 / 1.41, False)])
@@ -325,17 +407,140 @@ def test_settling_agreement_refuses_non_positive_times(bench, hand):
         settling.agrees(bench, hand)
 
 
+# fixtures of the settling bench
+
+FIGURE_COLUMNS = "corner settling_time_ns top_low_v top_high_v\n"
+
+
+def test_settling_fixture_is_read_by_column_name(tmp_path):
+    path = tmp_path / "fixture.txt"
+    path.write_text("# run\ncorner top_high_v settling_time_ns top_low_v\ntt 3.2 1.5 -0.02\nss_3v0_125c 2.9 2.5 -0.03\n")
+    assert settling.bench_figure("ss_3v0_125c", path=path) == 2.5
+    assert settling.bench_figure("tt", "top_high_v", path) == 3.2
+    assert settling.bench_figure("ss_3v0_125c", "top_low_v", path) == -0.03
+
+
+def test_settling_fixture_of_the_run():
+    assert settling.FIXTURE.read_text().splitlines()[0] == (
+        "# The settling bench's figures at each corner, from: signoff sim -j 3 signoff/sar_core.toml settling "
+        "--schematic at commit c0f041f")
+    assert settling.bench_figure("ss_3v0_125c") == 12.318
+    assert settling.bench_figure("tt", "top_high_v") == 3.2871
+    assert settling.bench_figure("ff_3v6_m40c", "top_low_v") == -0.0086057
+
+
 @pytest.mark.parametrize("text, message", [
+    ("", "no first line"),
     ("tt 1.5\n", "no first line"),
-    ("# run\ntt 1.5\n", "no figure at ss_3v0_125c"),
-    ("# run\nss_3v0_125c fast\n", "unparsed"),
-    ("# run\nss_3v0_125c\n", "unparsed"),
+    ("# run\n", "no line of column names"),
+    ("# run\nss_3v0_125c 1.5 -0.02 3.2\n", "no line of column names"),
+    ("# run\ncorner settling_time_ns corner\n", "no line of column names"),
+    ("# run\ncorner top_low_v top_high_v\nss_3v0_125c -0.02 3.2\n", "no column settling_time_ns"),
+    ("# run\n" + FIGURE_COLUMNS + "tt 1.5 -0.02 3.2\n", "no figure at ss_3v0_125c"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c fast -0.02 3.2\n", "unparsed"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c 1.5 -0.02\n", "unparsed"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c 1.5 -0.02 3.2 4.0\n", "unparsed"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c nan -0.02 3.2\n", "unparsed"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c\n", "unparsed"),
+    ("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c 1.5 -0.02 3.2\nss_3v0_125c 1.6 -0.02 3.2\n", "2 rows at ss_3v0_125c"),
 ])
 def test_settling_fixture_refuses_garbled_files(tmp_path, text, message):
     path = tmp_path / "fixture.txt"
     path.write_text(text)
     with pytest.raises(settling.ReviewError, match=message):
-        settling.bench_figure("ss_3v0_125c", path)
+        settling.bench_figure("ss_3v0_125c", path=path)
+
+
+def switching_rows(settling_ns, words, corner="ss_3v0_125c"):
+    lines = ["# run", "corner switching settling_ns word"]
+    lines += [f"{corner} {index} {value} {word}" for index, (value, word) in enumerate(zip(settling_ns, words))]
+    return "\n".join(lines) + "\n"
+
+
+# One conversion: the first trial with the 512 up, the 512 falls as the 256 rises, then each bit
+# rises alone down to the 1, the 16 before the 16r.
+WORDS = [1024, 512, 768, 640, 576, 528, 560, 568, 572, 574, 575]
+TIMES = [3.0, 6.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 4.0]
+
+
+def test_switchings_and_what_each_raises(tmp_path):
+    path = tmp_path / "switchings.txt"
+    path.write_text(switching_rows(TIMES, WORDS))
+    found = settling.switchings("ss_3v0_125c", path)
+    assert found[1] == (6.0, 512)
+    assert settling.change(found, 1) == ([9], [10])
+    assert settling.change(found, 6) == ([5], [])
+    assert settling.slowest_switching(found) == (1, 6.0, 9)
+    assert settling.slowest_lone_rise(found, 0) == (10, 4.0)
+
+
+def test_slowest_switching_and_lone_rise_in_both_orders(tmp_path):
+    path = tmp_path / "switchings.txt"
+    times = TIMES + [3.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 5.0, 4.5]
+    path.write_text(switching_rows(times, WORDS * 2))
+    found = settling.switchings("ss_3v0_125c", path)
+    assert settling.slowest_switching(found) == (1, 6.0, 9)
+    assert settling.slowest_lone_rise(found, 0) == (21, 4.5)
+    times = TIMES[:1] + [5.9] + TIMES[2:-1] + [4.5] + [3.0, 6.1] + TIMES[2:-1] + [4.0]
+    path.write_text(switching_rows(times, WORDS * 2))
+    found = settling.switchings("ss_3v0_125c", path)
+    assert settling.slowest_switching(found) == (12, 6.1, 9)
+    assert settling.slowest_lone_rise(found, 0) == (10, 4.5)
+
+
+def test_slowest_switching_must_raise_one_bit(tmp_path):
+    path = tmp_path / "switchings.txt"
+    path.write_text(switching_rows([7.0] + TIMES[1:], WORDS))
+    with pytest.raises(settling.ReviewError, match="first trial"):
+        settling.slowest_switching(settling.switchings("ss_3v0_125c", path))
+    path.write_text(switching_rows(TIMES, [1024, 1536 + 256] + WORDS[2:]))
+    with pytest.raises(settling.ReviewError, match="raises 2 bits"):
+        settling.slowest_switching(settling.switchings("ss_3v0_125c", path))
+    with pytest.raises(settling.ReviewError, match="raises bit 10 alone"):
+        settling.slowest_lone_rise(settling.switchings("ss_3v0_125c", path), 10)
+
+
+@pytest.mark.parametrize("text, message", [
+    (switching_rows(TIMES[:10], WORDS[:10]), "not whole conversions"),
+    (switching_rows(TIMES, WORDS).replace("ss_3v0_125c 3 ", "ss_3v0_125c 30 "), "not whole conversions"),
+    (switching_rows(TIMES, WORDS) + "ss_3v0_125c 3 5.0 640\n", "switching 3 twice"),
+    (switching_rows(TIMES, WORDS, corner="tt"), "not whole conversions"),
+    (switching_rows(TIMES, WORDS).replace(" 640\n", " 640.5\n"), "unparsed"),
+    (switching_rows(TIMES, WORDS).replace("switching settling_ns", "switching time"), "no column settling_ns"),
+])
+def test_switchings_refuse_garbled_files(tmp_path, text, message):
+    path = tmp_path / "switchings.txt"
+    path.write_text(text)
+    with pytest.raises(settling.ReviewError, match=message):
+        settling.switchings("ss_3v0_125c", path)
+
+
+def test_switchings_of_the_run_agree_with_the_figures_and_the_slowest_raises_the_256():
+    assert settling.SWITCHINGS.read_text().startswith("# Generated by awk from the switching lines of: signoff sim ")
+    for corner in ("tt", "ss_3v0_125c", "ff_3v6_m40c"):
+        found = settling.switchings(corner)
+        assert len(found) == 77
+        index, bench, bit = settling.slowest_switching(found)
+        assert bench == pytest.approx(settling.bench_figure(corner), rel=1e-4)
+        assert (index, bit, settling.change(found, index)) == (12, 9, ([9], [10])), corner
+
+
+def test_comparisons_take_the_hand_figure_of_each_switching(tmp_path):
+    figures = tmp_path / "figures.txt"
+    figures.write_text("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c 6.0 -0.02 2.99\n")
+    path = tmp_path / "switchings.txt"
+    path.write_text(switching_rows(TIMES, WORDS))
+    weights = {10: 512, 9: 256, 0: 1}
+    taus = {("up", 10): 0.2, ("down", 10): 0.1, ("up", 9): 0.25, ("down", 9): 0.1, ("up", 0): 0.3, ("down", 0): 0.1}
+    delays = {10: {"delay_ns": 3.0}, 9: {"delay_ns": 3.5}, 0: {"delay_ns": 4.0}}
+    rows = settling.comparisons(taus, delays, weights, "ss_3v0_125c", figures, path)
+    assert rows[0] == ("512 LSB through the up of bit 0", "none", pytest.approx(4.0 + 0.3 * np.log(5120)), 6.0)
+    assert rows[1] == ("bit 9 rising, 256 LSB", 1, pytest.approx(3.5 + 0.25 * np.log(2560)), 6.0)
+    assert rows[2] == ("bit 0 rising alone, 1 LSB", 10, pytest.approx(4.0 + 0.3 * np.log(10)), 4.0)
+
+    figures.write_text("# run\n" + FIGURE_COLUMNS + "ss_3v0_125c 6.01 -0.02 2.99\n")
+    with pytest.raises(settling.ReviewError, match="different runs"):
+        settling.comparisons(taus, delays, weights, "ss_3v0_125c", figures, path)
 
 
 def test_settling_fails_without_ngspice(tmp_path, monkeypatch):
@@ -344,11 +549,25 @@ def test_settling_fails_without_ngspice(tmp_path, monkeypatch):
         settling.measure("ss_3v0_125c", tmp_path)
 
 
+@pytest.fixture(scope="module")
+def settling_at_ss(tmp_path_factory):
+    (taus, _), delays, weights = settling.measure("ss_3v0_125c", tmp_path_factory.mktemp("settling_rc"))
+    return {row[0]: row for row in settling.comparisons(taus, delays, weights, "ss_3v0_125c")}
+
+
 @pytest.mark.slow
-def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(tmp_path):
-    (taus, _), _ = settling.measure("ss_3v0_125c", tmp_path)
-    hand = settling.hand_settling_ns(settling.slowest(taus)[1])
-    assert settling.agrees(settling.bench_figure("ss_3v0_125c"), hand)
+def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(settling_at_ss):
+    """The bench's slowest switching raises the 256 as the 512 falls, so the hand figure takes that step."""
+    _, index, hand, bench = settling_at_ss["bit 9 rising, 256 LSB"]
+    assert index == 12
+    assert settling.agrees(bench, hand)
+
+
+@pytest.mark.slow
+def test_lone_rise_of_the_1_within_a_factor_of_the_hand_delay_at_ss(settling_at_ss):
+    """The 1's own step settles in ln(10) time constants, so the delay makes most of this figure."""
+    _, _, hand, bench = settling_at_ss["bit 0 rising alone, 1 LSB"]
+    assert settling.agrees(bench, hand)
 
 
 # switching of the CDAC
