@@ -382,58 +382,116 @@ commit 3b7d460 took 38 s at tt alone, from ``signoff sim signoff/sar_core.toml s
 Against a hand figure
 ~~~~~~~~~~~~~~~~~~~~~
 
-``doc/review/settling_rc.py`` takes each bottom-plate driver of the rendered ``cdac`` netlist and
-reads its on-resistance at an ngspice operating point, as 10 mV over the drain current with the gate
-at the rail. An AC run at 1 MHz gives the unit's capacitance at the same corner. Each bit's time
-constant is that resistance times the bit's capacitance. The pfet is the slower switch at every
-corner, and since the switches scale with the weight, every bit has nearly the same time constant.
-The hand settling time takes the slowest one through the largest step of the top plate, 512 LSB, to
-0.1 LSB, which is ln(5120) = 8.5 time constants.
+``doc/review/settling_rc.py`` adds a bit's rise delay to the time constant of its bottom-plate
+switch. It takes both from the rendered ``cdac`` netlist and ngspice operating points at one corner.
+Each driver's on-resistance is 10 mV over its drain current with the gate at the rail, and times the
+bit's capacitance, from an AC run of the unit at 1 MHz, it gives the bit's time constant. The delay
+is the charge that takes slow[i] from vdd down to the threshold of the late inverter, over the
+saturation current of the long nfet.
+
+.. code-block:: text
+
+   delay = C(slow[i]) * (vdd - threshold) / I(long nfet)
+
+The threshold is the operating point of the late inverter with its input on its output, and the
+current is that of the long nfet with its gate and drain at vdd. The capacitance is an AC reading at
+1 MHz of slow[i] with every device on it and b[i] high, taken halfway between vdd and the threshold.
+Every bit has the same delay devices, so every bit has the same hand delay.
+
+A hand settling time is the delay plus the time constants that take a step to 0.1 LSB. The bench's
+slowest switching at every corner is the 256 rising 1 ns after the 512 falls, in conversion 1, and
+not a step of 512 LSB, since the 512 rises while the input is tracked and never at a switching. We
+therefore compare that switching with the delay plus ln(2560) = 7.85 time constants of the 256's
+pfet. To check the delay by itself we also take the bench's slowest switching in which the 1 rises
+alone. Its step of 1 LSB settles in ln(10) = 2.3 time constants, so the delay makes most of that
+figure.
 
 The hand figures come from ``.venv/bin/python doc/review/settling_rc.py --corner CORNER`` at commit
-3b3b12a, and the bench's figures from the first table of Results.
+8f3191d. The bench's figures come from ``signoff sim -j 3 signoff/sar_core.toml settling
+--schematic`` at commit c0f041f, and each switching's settling time from the log of the same command
+at commit 513f4cd, which has the same CDAC and bench and printed the same figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Unit (fF)
-     - Slowest switch
-     - Time constant (ns)
-     - Hand settling (ns)
-     - Bench (ns)
+     - slow[i] (fF)
+     - Threshold (V)
+     - Long nfet (uA)
+     - Delay (ns)
+     - 256's pfet (ns)
+     - 1's pfet (ns)
+   * - tt
+     - 56.0
+     - 1.516
+     - 24.5
+     - 4.09
+     - 0.153
+     - 0.158
+   * - ss_3v0_125c
+     - 55.6
+     - 1.418
+     - 12.0
+     - 7.31
+     - 0.266
+     - 0.296
+   * - ff_3v6_m40c
+     - 56.6
+     - 1.642
+     - 46.1
+     - 2.41
+     - 0.091
+     - 0.088
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 256 rising, hand (ns)
+     - 256 rising, bench (ns)
+     - Bench over hand
+     - 1 rising alone, hand (ns)
+     - 1 rising alone, bench (ns)
      - Bench over hand
    * - tt
-     - 9.245
-     - pfet of the 2
-     - 0.161
-     - 1.37
-     - 1.54
-     - 1.12
+     - 5.29
+     - 7.21
+     - 1.36
+     - 4.45
+     - 5.44
+     - 1.22
    * - ss_3v0_125c
-     - 11.24
-     - pfet of the 1
-     - 0.296
-     - 2.53
-     - 2.38
-     - 0.94
+     - 9.40
+     - 12.32
+     - 1.31
+     - 8.00
+     - 9.55
+     - 1.19
    * - ff_3v6_m40c
-     - 7.517
-     - pfet of the 4
-     - 0.094
-     - 0.80
-     - 1.05
-     - 1.32
+     - 3.12
+     - 4.49
+     - 1.44
+     - 2.61
+     - 3.29
+     - 1.26
 
-The bench's slowest switching is now the first trial at 1023.7 LSB, where the nfets pull the
-bottom plates down and the 512's plate stays at vrefp, so the slower pfet does not carry the step.
-That is why the bench comes out 6 % faster than the hand figure at ss. At tt and ff it is slower,
-since the hand figure leaves out the delay of the gate drivers, the start of a large step where the
-switch is saturated, the switches' junction capacitance and the other bits' switches in the path
-of the charge. Where one capacitor falls as another rises, one of the two edges comes 1 ns before
-the switching, so those switchings no longer give the slowest time. ``tests/test_review.py`` holds
-the bench's time at ss, kept in ``tests/fixtures/settling_schematic.txt`` from the run of Results,
-within a factor of 1.4 of the hand figure, so a factor of 2 either way fails.
+The bench is slower than the hand figure at every corner. The hand figure leaves out the 1 ns edge
+of b[i], from whose middle the bench counts, and the end of the swing, where the long nfet leaves
+saturation. It also leaves out the late inverter's own delay into its bit's NAND and NOR, whose
+gates grow with the weight, and the NAND or NOR that turns on the switch. The growing gates are why
+the 256 lies further from its hand figure than the 1. At ff the 256 takes 1.44 times its hand
+figure, outside a factor of 1.4.
+
+The delay plus ln(5120) time constants of the slowest switch, the earlier form of the hand figure,
+gives 5.46 ns at tt, 9.84 ns at ss and 3.21 ns at ff. The bench's slowest switching takes 1.32, 1.25
+and 1.40 times as long, but that figure describes no switching of the bench, and no test holds it.
+
+``tests/test_review.py`` holds both comparisons at ss within a factor of 1.4. A delay off by a
+factor of 2 either way fails the comparison of the 1. The comparison of the 256 alone would let a
+delay twice too long pass, at 0.74. The bench's figures are kept in
+``tests/fixtures/settling_schematic.txt`` and each switching's in
+``tests/fixtures/settling_switchings.txt``, and a test holds that the slowest switching of the
+second takes the time of the first at every corner.
 
 Tests
 ~~~~~
