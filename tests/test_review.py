@@ -594,10 +594,14 @@ def fake_ngspice(folder, text):
     program.chmod(0o755)
 
 
-def stub_runner(tmp_path):
+def stub_runner(tmp_path, monkeypatch):
+    """The project's test runner, with a kit of one spinit file under tmp_path."""
+    runner = switching.load(switching.ROOT / "tests/ngspice_run.py")
     spinit = tmp_path / "spinit"
     spinit.write_text("* kit\n")
-    return SimpleNamespace(SPINIT=spinit, PDK_ROOT=tmp_path)
+    monkeypatch.setattr(runner, "SPINIT", spinit)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return runner
 
 
 def test_line_fit_against_a_hand_calculation_falling_and_rising():
@@ -649,8 +653,7 @@ def test_parse_refuses_a_missing_or_garbled_log(change, message):
 
 
 def test_switching_deck_drives_the_cell_in_its_port_order():
-    cell = ".subckt cdac " + " ".join(switching.PORTS) + "\n.ends\n"
-    text = switching.deck(cell, "tt", 3.3, "* models\n")
+    text = switching.deck("tt", 3.3)
     assert "Xdut vdd vss vin vrefp vcm sample sample_d b[10] b[9] b[8] b[7] b[6] b[5] b[4] b[3] b[2] b[1] b[0] top cdac" in text
     assert "Vsample sample 0 pwl(0 {vdd} 100.0n {vdd} 101.0n 0)" in text
     assert "Vsample_d sample_d 0 pwl(0 {vdd} 105.0n {vdd} 106.0n 0)" in text
@@ -671,25 +674,25 @@ def test_switching_refuses_a_netlist_without_the_cell(tmp_path, text, message):
 
 
 def test_switching_fails_on_an_early_stop_and_on_an_empty_run(tmp_path, monkeypatch):
-    runner = stub_runner(tmp_path)
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    runner = stub_runner(tmp_path, monkeypatch)
     fake_ngspice(tmp_path / "early", "Error: the transient hand_0875 stopped early")
     monkeypatch.setenv("PATH", f"{tmp_path / 'early'}:/usr/bin:/bin")
     with pytest.raises(switching.ReviewError, match="stopped early"):
-        switching.run("deck\n", tmp_path / "run_early", runner)
+        switching.run("deck\n", "* cell\n", "tt", tmp_path / "run_early", runner)
 
     fake_ngspice(tmp_path / "empty", "Note: done")
     monkeypatch.setenv("PATH", f"{tmp_path / 'empty'}:/usr/bin:/bin")
-    output = switching.run("deck\n", tmp_path / "run_empty", runner)
+    output = switching.run("deck\n", "* cell\n", "tt", tmp_path / "run_empty", runner)
     assert (tmp_path / "run_empty/.spiceinit").read_text() == "* kit\nset num_threads=1\n"
     with pytest.raises(switching.ReviewError, match="printed no"):
         switching.parse(output, switching.figure_names())
 
 
 def test_switching_fails_without_ngspice(tmp_path, monkeypatch):
+    runner = stub_runner(tmp_path, monkeypatch)
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(switching.ReviewError, match="ngspice is not on PATH"):
-        switching.run("deck\n", tmp_path / "run", stub_runner(tmp_path))
+        switching.run("deck\n", "* cell\n", "tt", tmp_path / "run", runner)
 
 
 def switching_fixture(path=SWITCHING_FIXTURE):

@@ -9,10 +9,7 @@ inputs, and the charge that each switching loses against one that raises the 256
 import argparse
 import importlib.util
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -128,7 +125,7 @@ def case(name, level, lead, stop, windows):
     return lines
 
 
-def deck(netlist, corner_name, vdd, header):
+def deck(corner_name, vdd):
     rest = "\n".join(f"Vb{bit} b[{bit}] 0 0" for bit in range(8, -1, -1))
     sources = SOURCES.format(sample=SAMPLE, sample_end=SAMPLE + 1, hand_over=SAMPLE + GAP,
                              hand_over_end=SAMPLE + GAP + 1, switch=SWITCH, switch_end=SWITCH + 1, rest=rest,
@@ -148,7 +145,7 @@ def deck(netlist, corner_name, vdd, header):
         control += case(switch_name(lead), 0, lead, SWITCH_STOP, windows)
     control += [".endc", ".end"]
     title = f"CDAC hand-over and bit switching at {corner_name}"
-    return "\n".join([title, header, netlist, sources, *control]) + "\n"
+    return "\n".join([title, sources, *control]) + "\n"
 
 
 def parse(text, names):
@@ -196,30 +193,13 @@ def charge_lost(level, reference, lsb):
     return (level - reference) / lsb
 
 
-def run(text, folder, runner):
-    """ngspice's output of one batch run of the deck in folder, with its log kept there."""
-    if shutil.which("ngspice") is None:
-        raise ReviewError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise ReviewError("PDK_ROOT is not set; it names the folder that holds sky130A")
-    if not runner.SPINIT.is_file():
-        raise ReviewError(f"no kit at {runner.PDK_ROOT}: {runner.SPINIT} is missing")
+def run(deck_text, netlist, corner_name, folder, runner):
+    """ngspice's output of one batch run of the deck on the netlist at a corner, in folder."""
     folder.mkdir(parents=True, exist_ok=True)
-
-    # One thread a run: OMP_NUM_THREADS does not bind ngspice, its num_threads does.
-    (folder / ".spiceinit").write_text(runner.SPINIT.read_text() + "set num_threads=1\n")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    output = result.stdout + result.stderr
-    (folder / "run.log").write_text(output)
-    errors = [line.strip() for line in output.splitlines()
-              if line.strip().lower().startswith("error") or "failed!" in line]
-    if errors:
-        raise ReviewError(f"ngspice in {folder}: {errors[0]}")
-    if result.returncode != 0:
-        raise ReviewError(f"ngspice in {folder} exited with status {result.returncode}")
-    return result.stdout
+    try:
+        return runner.output(deck_text, netlist, folder, corner_name)
+    except runner.RunFailed as error:
+        raise ReviewError(f"ngspice in {folder}: {str(error).splitlines()[0]}") from None
 
 
 def tables(values, vdd):
@@ -279,7 +259,7 @@ def main():
             (ROOT / "build/review").mkdir(parents=True, exist_ok=True)
             folder = Path(tempfile.mkdtemp(prefix=f"switching-{arguments.corner}-", dir=ROOT / "build/review"))
         start = time.monotonic()
-        output = run(deck(netlist, arguments.corner, vdd, runner.header(arguments.corner)), folder.resolve(), runner)
+        output = run(deck(arguments.corner, vdd), netlist, arguments.corner, folder.resolve(), runner)
         values = parse(output, figure_names())
         lsb, hand, switching = tables(values, vdd)
     except ReviewError as error:
