@@ -1,6 +1,6 @@
 * match_capacitor: {{ pairs }} pairs of {{ model }} units, W = {{ w }} um, L = {{ l }} um
 .option seed={{ seed }}
-.lib "{{ library }}" {{ section }}
+{{ models }}
 .temp {{ temperature }}
 
 * Each unit sees 1 V of AC, and a zero-volt source in series reads its current.

@@ -1,6 +1,6 @@
 * match_pair: {{ pairs }} pairs of {{ model }}, W = {{ w }} um, L = {{ l }} um, {{ current }} uA each at Vds = {{ drain }} V
 .option seed={{ seed }}
-.lib "{{ library }}" {{ section }}
+{{ models }}
 .temp {{ temperature }}
 
 * An amplifier on each gate holds the drain at the drain voltage while the current source feeds it.

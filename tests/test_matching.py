@@ -260,6 +260,47 @@ def test_missing_section_is_refused(tmp_path):
         matching.kit_devices(library, "ss_mm")
 
 
+SECTIONS = """* kit
+.lib tt
+.param switch=0
+* models
+.include "models/fet.spice"
+.include models/cap.spice
+.endl tt
+.lib ss
+.param switch=1
+.include "models/slow.spice"
+.endl ss
+"""
+
+
+def test_section_lines_hold_one_section_with_absolute_includes(tmp_path):
+    library = tmp_path / "kit.lib.spice"
+    library.write_text(SECTIONS)
+    folder = tmp_path.resolve() / "models"
+    assert matching.section_lines(library, "tt").splitlines() == [
+        ".param switch=0", f'.include "{folder / "fet.spice"}"', f'.include "{folder / "cap.spice"}"']
+    assert matching.section_lines(library, "ss").splitlines() == [
+        ".param switch=1", f'.include "{folder / "slow.spice"}"']
+
+
+@pytest.mark.parametrize("text, section, message", [
+    (SECTIONS, "ff", "no section ff"),
+    (SECTIONS.replace(".endl tt", ".lib other.spice tt\n.endl tt"), "tt", "names another section"),
+    (SECTIONS.replace(".endl tt\n", ""), "tt", None),
+    (None, "tt", "cannot read the model library"),
+])
+def test_section_lines_refuse_a_missing_or_garbled_section(tmp_path, text, section, message):
+    library = tmp_path / "kit.lib.spice"
+    if text is not None:
+        library.write_text(text)
+    if message is None:
+        # Without its .endl the section runs into the next one, which names .lib again.
+        message = "names another section"
+    with pytest.raises(SeacdacError, match=message):
+        matching.section_lines(library, section)
+
+
 def test_ngspice_failure_writes_nothing(tmp_path):
     library = fake_library(tmp_path, BROKEN_DEVICE)
     out = tmp_path / "matching.json"
@@ -380,10 +421,12 @@ def test_capacitor_sizes_begin_at_the_generator_minimum(tmp_path):
     assert [entry["w_um"] for entry in unit["points"]] == [2.5, 3.0, 4.0, 6.0]
 
 
-def test_rendered_deck_has_every_pair_and_the_seed():
-    deck = matching.render("nfet_g5v0d10v5", 80.0, 1.0, 5.0, 1234, "/kit/lib.spice", pairs=3)
+def test_rendered_deck_has_every_pair_and_the_seed(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    deck = matching.render("nfet_g5v0d10v5", 80.0, 1.0, 5.0, 1234, library, pairs=3)
     assert ".option seed=1234" in deck
-    assert '.lib "/kit/lib.spice" tt_mm' in deck
+    assert f'.include "{tmp_path.resolve() / "devices.spice"}"' in deck
+    assert ".lib" not in deck
     for side in ("a", "b"):
         for index in range(3):
             assert (f"X{side}{index} d{side}{index} g{side}{index} 0 0 sky130_fd_pr__nfet_g5v0d10v5 "
@@ -394,16 +437,18 @@ def test_rendered_deck_has_every_pair_and_the_seed():
     assert "Ia3" not in deck
 
 
-def test_pfet_deck_runs_below_ground():
-    deck = matching.render("pfet_g5v0d10v5", 8.0, 1.0, 0.5, 1234, "/kit/lib.spice", pairs=2)
+def test_pfet_deck_runs_below_ground(tmp_path):
+    deck = matching.render("pfet_g5v0d10v5", 8.0, 1.0, 0.5, 1234, fake_library(tmp_path, RANDOM_DEVICE), pairs=2)
     assert "Vdrain drain 0 dc -1\n" in deck
     assert "Ia1 da1 0 dc 0.5u" in deck and "Ib0 db0 0 dc 0.5u" in deck
     assert "Xa0 da0 ga0 0 0 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1" in deck
 
 
-def test_rendered_capacitor_deck_has_every_unit():
-    deck = matching.render_capacitors("cap_mim_m3_1", 2.0, 2.0, 77, "/kit/lib.spice", pairs=3)
+def test_rendered_capacitor_deck_has_every_unit(tmp_path):
+    library = fake_library(tmp_path, RANDOM_DEVICE)
+    deck = matching.render_capacitors("cap_mim_m3_1", 2.0, 2.0, 77, library, pairs=3)
     assert ".option seed=77" in deck and "ac lin 1 1e+06 1e+06" in deck
+    assert f'.include "{tmp_path.resolve() / "devices.spice"}"' in deck
     for side in ("a", "b"):
         for index in range(3):
             assert f"X{side}{index} drive t{side}{index} sky130_fd_pr__cap_mim_m3_1 w=2 l=2" in deck
@@ -500,7 +545,7 @@ def test_ac_raw_file_gives_capacitances(tmp_path, monkeypatch):
     omega = 2 * math.pi * 1e6
     path.write_text(ac_raw_text(1, [f"0.0,{omega * 9e-15!r}", f"1e-12,{omega * 9.1e-15!r}"]))
     monkeypatch.setattr(matching, "_simulate", lambda deck, folder, where: None)
-    a, b = matching.run_capacitors("cap_fake", 2.0, 2.0, 1, tmp_path, "/kit/lib.spice", pairs=1)
+    a, b = matching.run_capacitors("cap_fake", 2.0, 2.0, 1, tmp_path, fake_library(tmp_path, RANDOM_DEVICE), pairs=1)
     assert a == pytest.approx([9.0]) and b == pytest.approx([9.1])
 
 
@@ -515,4 +560,4 @@ def test_bad_ac_raw_file_fails(tmp_path, monkeypatch, currents, message):
     path.write_text(text)
     monkeypatch.setattr(matching, "_simulate", lambda deck, folder, where: None)
     with pytest.raises(SeacdacError, match=message):
-        matching.run_capacitors("cap_fake", 2.0, 2.0, 1, tmp_path, "/kit/lib.spice", pairs=1)
+        matching.run_capacitors("cap_fake", 2.0, 2.0, 1, tmp_path, fake_library(tmp_path, RANDOM_DEVICE), pairs=1)

@@ -94,17 +94,39 @@ def kit_library(pdk_root=None):
     return library
 
 
-def kit_devices(library, section=SECTION):
-    """Names of the subcircuits that a section of a library defines, through every include."""
-    library = Path(library)
+def _section(library, section):
     text = _read(library, "model library")
     body = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
     if not body:
         raise SeacdacError(f"{library}: no section {section}")
+    return body.group(1)
 
+
+def section_lines(library, section=SECTION):
+    """The lines of one section of a library, with each include made absolute.
+
+    ngspice reads every section of a library that .lib names, which takes some 6 s on the kit's
+    combined library, where the includes of one section take under 1 s. The models are the same.
+    """
+    library = Path(library)
+    lines = []
+    for line in _section(library, section).splitlines():
+        include = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?\s*$', line.strip())
+        if include:
+            line = f'.include "{(library.parent / include.group(1)).resolve()}"'
+        elif re.match(r"(?i)^\s*\.lib\b", line):
+            raise SeacdacError(f"{library}: section {section} names another section ({line.strip()}), which "
+                               "the benches do not follow")
+        lines.append(line)
+    return "\n".join(line for line in lines if line.strip() and not line.lstrip().startswith("*"))
+
+
+def kit_devices(library, section=SECTION):
+    """Names of the subcircuits that a section of a library defines, through every include."""
+    library = Path(library)
     names = set()
     seen = set()
-    pending = [(library.parent, body.group(1))]
+    pending = [(library.parent, _section(library, section))]
     while pending:
         folder, text = pending.pop()
         names.update(name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text))
@@ -153,7 +175,7 @@ def render(model, width, length, current_ua, seed, library, section=SECTION, pai
     sign = polarity(model)
     return template.render(
         model=model, w=f"{width:g}", l=f"{length:g}", current=f"{current_ua:.6g}",
-        seed=seed, library=str(library), section=section, temperature=TEMPERATURE_C, pairs=pairs,
+        seed=seed, models=section_lines(library, section), temperature=TEMPERATURE_C, pairs=pairs,
         drain=f"{sign * DRAIN_V:g}", gain=f"{GAIN:g}", channel="n" if sign > 0 else "p",
         thresholds=[threshold_vector(model, side, index) for index in range(pairs) for side in ("a", "b")],
     )
@@ -162,7 +184,7 @@ def render(model, width, length, current_ua, seed, library, section=SECTION, pai
 def render_capacitors(model, width, length, seed, library, section=SECTION, pairs=PAIRS):
     template = netlist.environment().get_template("match_capacitor.spice.j2")
     return template.render(
-        model=model, w=f"{width:g}", l=f"{length:g}", seed=seed, library=str(library), section=section,
+        model=model, w=f"{width:g}", l=f"{length:g}", seed=seed, models=section_lines(library, section),
         temperature=TEMPERATURE_C, pairs=pairs, frequency=f"{FREQUENCY_HZ:g}",
     )
 

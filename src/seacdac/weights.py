@@ -306,7 +306,8 @@ def header_text(header=None):
     """(the deck's model lines, vdd): the kit's tt section, or a header such as signoff writes."""
     if header is None:
         library = matching.kit_library()
-        return f'.lib "{library}" {SECTION}\n.temp {TEMPERATURE_C}\n.param vdd={VDD:g}\n.option seed={SEED}', VDD
+        models = matching.section_lines(library, SECTION)
+        return f'{models}\n.temp {TEMPERATURE_C}\n.param vdd={VDD:g}\n.option seed={SEED}', VDD
     header = Path(header)
     text = files.read_text(header, "header", "a SPICE header")
     values = PARAMETER_VDD.findall(text)
