@@ -53,7 +53,9 @@ while search lt $searches
       * one decision at this differential input
       alter Vplus dc = differential/2
       alter Vminus dc = differential/2
-      tran 0.1n 71n
+      * Steps of up to 0.5 ns, where 0.1 ns found the same trip points within one step of the
+      * bisection on 40 draws and took 2.5 times as long.
+      tran 0.1n 71n 0 0.5n
       let last = length(time) - 1
       let decided = v(outp)[last] - v(outn)[last]
       let undecided = abs(decided) lt v(vdd)[last]/2
