@@ -29,6 +29,9 @@ Vbit{{ bit }} bit{{ bit }} 0 pwl(0 0 1 0)
 Xdut {{ nets | join(" ") }} {{ cell }}
 
 .control
+* Keep the top plate alone, since the bench reads nothing else.
+save {{ saved }}
+
 * Vectors made before the first analysis live in the constant plot and survive destroy.
 let weights_level = vector({{ levels }})
 let weights_window = 0

@@ -119,6 +119,21 @@ def test_a_header_needs_exactly_one_vdd(tmp_path):
         weights.header_text(header)
 
 
+def test_without_a_header_the_deck_includes_the_kits_tt_section_alone(tmp_path, monkeypatch):
+    kit = tmp_path / "sky130A" / "libs.tech" / "combined"
+    kit.mkdir(parents=True)
+    (kit / "sky130.lib.spice").write_text(".lib tt\n.include \"tt/fet.spice\"\n.endl tt\n"
+                                          ".lib ss\n.include \"ss/fet.spice\"\n.endl ss\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text, vdd = weights.header_text()
+    assert text.splitlines() == [f'.include "{kit.resolve() / "tt" / "fet.spice"}"', ".temp 27", ".param vdd=3.3",
+                                 ".option seed=1"]
+    assert vdd == 3.3
+    (kit / "sky130.lib.spice").write_text(".lib ss\n.endl ss\n")
+    with pytest.raises(SeacdacError, match="no section tt"):
+        weights.header_text()
+
+
 # Plan
 
 def test_each_weight_from_32_up_is_measured_against_smaller_ones_of_equal_total():

@@ -35,19 +35,20 @@ SCALE_LSB = 8
 # A level further from vcm than its nominal place plus this shows that the cell is no working CDAC.
 PLACE_TOLERANCE_LSB = 16
 
-# Times in ns. The top plate settles within 1 uV about 10 ns after a step near vcm. Raised alone,
-# the 512 takes the top plate near vdd, where the preamplifier's tail needs some 50 ns to follow.
-# A step raised as smaller ones fall settles longer, because the CDAC lowers first and raises only
-# after its rise delay, so the top plate dips by the step's weight for some 5 ns at tt and the
-# preamplifier on it must come back.
+# Times in ns. A step near vcm settles within 1 uV in about 10 ns. The 512 raised alone takes the
+# top plate near vdd, where the preamplifier's tail needs some 50 ns to follow. A swap settles
+# longer, since the CDAC raises only after its rise delay and the top plate dips meanwhile.
 SAMPLE_FALL_NS = 2.0
 SAMPLE_D_FALL_NS = 6.0
 EDGE_NS = 0.5
 SETTLE_NS = 20.0
 SWAP_SETTLE_NS = 60.0
 ALONE_SETTLE_NS = 200.0
-WINDOW_NS = 1.0
-STEP_NS = 0.5
+
+# Steps of up to 2 ns read each weight within 0.001 LSB of 0.5 ns steps, with 30 % fewer points.
+# A level is the mean over the last window of its word, which ends on a breakpoint.
+WINDOW_NS = 2.0
+STEP_NS = 2.0
 
 DRIVEN = {"vdd", "vss", "vin", "vrefp", "vcm", "sample", "sample_d"}
 COMPARATOR = {"ibias", "clk", "outp", "outn"}
@@ -299,7 +300,8 @@ def render(cell, paths, connected, probe, ports, header, vdd, bits, steps, measu
         cell=cell, header=header, netlists=[str(Path(path).resolve()) for path in paths], vdd=f"{vdd:g}",
         vcm=f"{vdd / 2:.12g}", ports=ports, ibias=IBIAS, edge=EDGE_NS * 1e-9,
         sample_fall=SAMPLE_FALL_NS * 1e-9, sample_d_fall=SAMPLE_D_FALL_NS * 1e-9, bits=range(len(steps)),
-        nets=connected, levels=count, transients=transients, step=_seconds(STEP_NS), probe=probe)
+        nets=connected, levels=count, transients=transients, step=_seconds(STEP_NS), probe=probe,
+        saved=probe[2:-1])
 
 
 def header_text(header=None):
