@@ -7,7 +7,7 @@ the table into the design file so that the template and the layout read one sour
 
 # Widths are the total of one device in um, fingers the count the layout draws.
 # Pairs marked matched are split into two halves each for the ABBA layout.
-# Offset shares are input-referred sigmas at tt, as doc/comparator.md estimates them.
+# Offset shares are input-referred sigmas at tt, as doc/comparator.rst estimates them.
 DEVICES = {
     # W from `seacdac size`; L at the 1 um floor; 5 um fingers in each half.
     "input": {"model": "nfet_g5v0d10v5", "w": None, "l": 1.0, "nf": 8, "matched": True},
@@ -43,5 +43,6 @@ DEVICES = {
 }
 
 # Current into the ibias pin, in uA. With the tail and the cascode sink the preamplifier
-# draws 15 uA, the plan's budget, and the two bleed devices 2.5 uA more.
+# draws 15 uA, its budget in Design of the block, section Budgets, and the two bleed devices
+# 2.5 uA more.
 IBIAS_UA = 2.5
