@@ -1,9 +1,10 @@
 CDAC top-plate settling and charge over seven conversions of 333 ns cycles
 * The top plate must lie within 0.1 LSB of its final value 100 ns before each clock edge, so
 * that the comparator's preamplifier has come back from the step. The clock comes 280 ns after
-* each switching, as the plan gives the DAC, so we read the plate 180 ns after it. The final
-* value of each word comes from a second transient that holds every word for 1 us. The lines
-* of each conversion give seacdac settling what it needs to check the charge on the top plate.
+* each switching, as Design of the block, section Converter, gives the DAC, so we read the plate
+* 180 ns after it. The final value of each word comes from a second transient that holds every
+* word for 1 us. The lines of each conversion give seacdac settling what it needs to check the
+* charge on the top plate.
 
 * reltol=2e-4, because at the default of 1e-3 the solver alone moves the floating top plate by
 * about 0.1 LSB after a large step, and at 1e-4 the transient at ff crawled for over 10 minutes

@@ -53,7 +53,7 @@ the inverter that gives ``enable``. ``enable_b`` is one inverter after it. Each 
 pfet to vrefp, is gated by a NAND of ``late[i]`` and ``enable``, and its down driver, an nfet to vss,
 by a NOR of ``late[i]`` and ``enable_b``, where ``late[i]`` is b[i] after its rise delay. On the
 falling edge of ``sample_d`` each plate therefore goes straight from ``vin`` to its first-trial
-level, with the 512 already raised by the register (finding 1 of ``doc/design_review.rst``). The up
+level, with the 512 already raised by the register (Design review, finding 1). The up
 drivers see their enable one inverter before the down drivers see theirs.
 
 The input gates take ``hold`` and ``hold_b``, which follow ``enable_b`` through two minimum-size
@@ -62,13 +62,13 @@ overlap a plate is driven both by its input gate and by its driver, and ``vin`` 
 drive current into each other through the two switches. We accept that current, because a plate
 that nothing drives follows the other plates through the top plate. At the hand-over such a plate
 took the top plate below ground, where the top-plate nfet conducts and the sampled charge leaks away
-(finding 14 of the design review). The overlap comes after ``sample`` has fallen, so it does not
+(Design review, finding 14). The overlap comes after ``sample`` has fallen, so it does not
 touch the charge on the floating top plate.
 
 A rising bit reaches its drivers only after a delay, and a falling bit at once, so that in every
 switching the plates that fall move before those that rise. Where the search drops one capacitor
 and raises the next, a rising plate that led the falling one would take the top plate above vdd,
-where the top-plate gate conducts (finding 15 of the design review). b[i] drives an inverter whose
+where the top-plate gate conducts (Design review, finding 15). b[i] drives an inverter whose
 nfet is long and narrow, and whose output ``slow[i]`` carries an nfet as a MOS capacitor. A rising
 bit discharges ``slow[i]`` slowly through that nfet, a falling bit charges it at once through a wider
 pfet, and a second inverter gives ``late[i]``. The delay is the same circuit in every bit and must
@@ -188,8 +188,8 @@ excursion is the lowest top plate's depth below ground. The slowest switching is
 the 256's rise at 0.3 LSB with the rising edge behind, where the 256 waits for its delay after its
 edge. Each corner took about 2 minutes of one core.
 
-``sar_core`` puts the top plate on the comparator's inn and vcm on its inp, with the pins of the
-plan's table.
+``sar_core`` puts the top plate on the comparator's inn and vcm on its inp, with the ports of
+Design of the block, Cells and ports.
 
 
 Coverage of the netlist
@@ -209,7 +209,7 @@ Settling
 
 After each switching the top plate must lie within 0.1 LSB of its final value 100 ns before the
 next clock edge. The comparator's preamplifier needs about that long at ss to come back from a large
-step (seacdac architecture, Comparator), so a plate that still moves then shifts the decision. The
+step (Design of the block, Comparator), so a plate that still moves then shifts the decision. The
 floating top plate must also keep the charge that it sampled. A review of the schematic of commit
 3b7d460 found that it lost charge during a switching. At the hand-over a bottom plate floated and
 the top plate dipped below ground, and when a rising plate led a falling one the top plate overshot
@@ -284,7 +284,7 @@ one.
      - 512
      - the reference, whose first trial lies 0.3 LSB below vcm
 
-The plan gives the DAC about 280 ns of each cycle (seacdac architecture, Converter), so the next
+The design gives the DAC about 280 ns of each cycle (Design of the block, Converter), so the next
 clock edge comes 280 ns after a switching, and the bench reads the plate 180 ns after it. The end of
 a cycle is read 2 ns before the next switching, which leaves 0.5 ns before the earliest edge of that
 switching can start.

@@ -3,8 +3,10 @@ Design review
 
 seacdac sizes the redundant CDAC and the comparator of a 10-bit, 3.3 V, 200 kS/s SAR ADC on SKY130's
 thick-oxide devices and proves them in ngspice and in layout. This document keeps the findings of the
-plan's review ("Design review of the plan"), a finding of the sizing work and the cases of two later
-reviews, each with its fix and the test or run that covers it.
+design review, a finding of the sizing work and the cases of a review of the comparator as built, each
+with its fix and the test or run that covers it. The design review read the design that Design of the
+block describes, first as a plan and again as the comparator and the CDAC schematic were built. We
+keep its findings in our own words and under its own numbers, 1 to 21.
 
 At present the project builds the comparator, the planner, the conversion mapping, the behavioural
 model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and
@@ -15,10 +17,11 @@ extracted weights, the Verilog-A view and the conversion benches are not built y
 of those parts names the row of ``signoff/pending`` that stays open until the part covers it.
 
 
-Findings of the plan's review
------------------------------
+Findings of the design review
+------------------------------
 
-The numbers follow "Design review of the plan".
+The numbers are those of the design review. Findings 9 to 12 came from a second reading, and findings
+17 to 21 have a table of their own below, since we have not acted on them yet.
 
 .. list-table::
    :header-rows: 1
@@ -200,8 +203,9 @@ At ss the shift without the bleed is 2.88 mV at 100 ns and 49 mV at 50 ns after 
 0.05 V. With it, ``doc/review/recovery_delays.py`` at commit fb762eb finds 90 ns the shortest
 delay that holds at ss. The bleed costs 2.5 uA and 198 um2 of layout, lowers the gain at tt from 6.0
 to 5.4, and adds 0.20 mV of offset sigma (``doc/review/bleed_share.py``).
-The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the plan's row
-``settling``, and the rows of the conversion bench say so.
+The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the project's row
+``settling`` (Design of the block, Corners and specification), and the rows of the conversion bench
+say so.
 
 
 Findings 14 to 16 in figures
@@ -355,10 +359,71 @@ corner, rounded outwards to 10 mV, and the highest is taken against vdd since th
 vdd. Its figures are in the closing table.
 
 
+Findings 17 to 21
+~~~~~~~~~~~~~~~~~
+
+The design review's last five findings came after the repair of the switching. We have not acted on
+them yet, and none of them has a row in ``signoff/pending``. The figures in the table are those of the
+review's own runs, which we have not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 37 32 28
+
+   * - #
+     - Failing case
+     - Fix that the review asks for
+     - What stands now
+   * - 17
+     - The input gates open after the drivers engage, so for 1 ns to 2.4 ns every plate is driven by
+       vin and by a reference at once. On the CDAC schematic that draws 66 pC to 80 pC a conversion
+       between vin and the references, a waste of reference current and a kick on the input driver
+       that depends on the signal. With 50 Ω in series with vin and vrefp the top plate falls to
+       -0.57 V at ff. Every bench drives from ideal sources, so none sees it.
+     - A break-before-make hand-over (Design of the block, Switching), benches that drive vin and
+       vrefp through 50 Ω, and the row input_kick on the charge drawn from vin at the hand-over.
+     - The CDAC keeps the overlap (CDAC, Design), its benches use ideal sources, and the
+       configuration has no row input_kick.
+   * - 18
+     - The range rows convert 3 LSB over full scale, and that hand-over takes the top plate to
+       -0.036 V at ss, below the -0.03 V from which the recovery bench starts, because the settling
+       bench converts nothing above 1023.7 LSB.
+     - The settling bench converts up to 3 LSB over full scale, and the recovery bench starts from
+       the extremes of that run.
+     - The settling bench stops at 1023.7 LSB.
+   * - 19
+     - The bottom-plate switches are about four times larger than settling needs. Their width was
+       scaled up from the kit's minimum device rather than down from a budget, and it sets the peak
+       currents of the hand-over, the gate charge that vdd delivers each conversion and several
+       thousand µm² of the switch bank.
+     - ``seacdac size`` picks the width for each unit of weight from the settling budget at ss with
+       about three times margin, and the template takes it from the design file.
+     - The switches are 0.42 µm a unit of weight.
+   * - 20
+     - The first trials near vrefp lie below the line through mid-range first trials, because the
+       half-size dummies of the top-plate gate turn on and off as the top plate crosses their
+       thresholds, a capacitance that depends on the voltage. At 1023.7 LSB and tt the first trial
+       lies 0.40 LSB below the line with the dummies and 0.011 LSB without them. Decisions near vcm
+       see the same charge as at sampling, so the codes and the row charge do not move.
+     - None in the circuit. The CDAC's document names the cause with a run, and the comparator's
+       input pair, which adds the same kind of capacitance in sar_core, is measured the same way once
+       the block is laid out.
+     - Findings 14 to 16 in figures record the offset and leave its cause untraced.
+   * - 21
+     - Nothing planted proves that the rows charge and excursion guard the switching order. With the
+       rise delay moved onto the falling path in a copy of the template, the settling bench reads a
+       charge error of 5.9 LSB at tt and 7.2 LSB at ff and an excursion of 0.77 V and 0.84 V, while
+       the row settling still passes. Only a run by hand shows it.
+     - Planted faults reversed_delay, which moves the delay onto the falling path, and
+       overlapping_handover, which leaves the input gates on after the drivers engage, each caught by
+       the sign-off in CI.
+     - Neither fault is written.
+
+
 Finding of the sizing work
 --------------------------
 
-The sizing of the input pair raised one more finding, which does not belong to the plan's review.
+The sizing of the input pair raised one more finding, which does not belong to the design review.
 
 .. list-table::
    :header-rows: 1
@@ -369,7 +434,7 @@ The sizing of the input pair raised one more finding, which does not belong to t
      - Fix, or the reason for none
      - Covered by
      - Figure
-   * - The plan picks the NMOS pair because a PMOS pair would have no headroom at 3.0 V. At the
+   * - The NMOS pair was first chosen because a PMOS pair would have no headroom at 3.0 V. At the
        preamplifier's current density the measured pfet needs \|Vgs\| = 1.016 V at tt, which leaves
        its tail 0.48 V at vdd = 3.0 V and vcm = 1.5 V, so that reason does not hold at tt.
      - low
@@ -383,7 +448,8 @@ The sizing of the input pair raised one more finding, which does not belong to t
 Second review
 -------------
 
-A second review of the plan raised four cases. Each is worked below with the shortest calculation or
+A second review of the design, by reading, raised four cases, which are findings 9 to 12 of the design
+review in the order of the table below. Each is worked below with the shortest calculation or
 simulation that shows whether it holds. The outputs of cases 2 and 4 were made at commit 816d528,
 that of case 1 at commit 1422761 and that of case 3 at commit d04332d. Case 1 does not hold for
 ngspice 45, and the offset bench avoids
@@ -400,8 +466,8 @@ its premise all the same. Cases 2 to 4 hold.
      - Covered by
      - Figure
    * - 1
-     - The plan's offset search steps the input with alterparam and reset. A reset could draw the
-       mismatch anew, so one search would not follow one device pair.
+     - The offset search as first designed stepped the input with alterparam and reset. A reset
+       could draw the mismatch anew, so one search would not follow one device pair.
      - high
      - The offset bench steps its input with alter and runs no reset, so one run keeps one mismatch
        draw whatever reset does.
@@ -462,8 +528,8 @@ test repeats the whole search within one run and gets the same offset.
 Case 2. The slope rule
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The plan's 128 weighs 134 in this case. The set-and-down search keeps a plate when the DAC does not
-exceed the input, as the plan's full-scale case does. Section 2.2 of "A 12-Bit 2.4 GS/s Four-Channel
+In this case the 128 weighs 134. The set-and-down search keeps a plate when the DAC does not exceed
+the input (Design of the block, Weights and redundancy). Section 2.2 of "A 12-Bit 2.4 GS/s Four-Channel
 Pipelined ADC with a Novel On-Chip Timing Mismatch Calibration" defines the rule for a delay-line DAC,
 so we read it for a SAR as follows. The interval code is the code divided by 16, and when it falls
 from the previous conversion the two 16s no longer stand for 32, so the 16r is not credited. The script
@@ -542,7 +608,7 @@ Case 4. The r_k test of a mismatch draw
 Each weight errs with a sigma of the unit sigma times the square root of its unit count, and the
 terminating unit errs like one unit. The input spans the sampled charge, which is the binary weights
 plus the terminating unit. The r_k test passes a draw when every r_k is 0 or more and the weights add
-up to at least 1023, as the plan states. The exact test walks the search over the input on a grid of
+up to at least 1023, as the design first stated. The exact test walks the search over the input on a grid of
 1/64 LSB, rounds and clips the credited sum, and passes a draw when all 1024 codes appear.
 
 ``.venv/bin/python doc/review/missing_code_yield.py``::
@@ -589,7 +655,7 @@ paper's missing codes 128 to 133 and 384 to 389 for the 9-bit binary array with 
 Review of the comparator as built
 ---------------------------------
 
-A third review read the specification, the plan, and the comparator as built, and simulated the
+A third review read the specification, the design and the comparator as built, and simulated the
 suspected cases on the schematic comparator of commit 31d548e, whose netlist later commits leave
 unchanged. The decks are in ``doc/review/comparator/``, whose ``.spiceinit`` keeps ngspice to one
 thread. Each runs
@@ -607,7 +673,7 @@ from that folder with ``ngspice -b DECK`` after ``make netlists``.
      - Figure
    * - 1
      - After a large step of the top plate the preamplifier needs about 100 ns at ss to recover, and
-       the plan gives the DAC 280 ns of a 333 ns cycle to settle. A top plate that settles late
+       the design gives the DAC 280 ns of a 333 ns cycle to settle (Design of the block, Converter). A top plate that settles late
        shifts the trip point.
      - medium
      - The top plate must be final 100 ns before each clock at ss. That is a requirement on the CDAC's
@@ -635,7 +701,8 @@ from that folder with ``ngspice -b DECK`` after ``make netlists``.
    * - 4
      - The offset bench costs about 20 s a sample, a large share of the CI budget on two cores.
      - low
-     - None yet. The sign-off part of ``.ci/run`` fits the plan's budget, and the hysteresis search
+     - None yet. The sign-off part of ``.ci/run`` fits its time budget (Design of the block, Continuous
+       integration), and the hysteresis search
        found a real effect of the layout, so it stays.
      - The time of ``.ci/run`` in the closing note.
      - about 20 s a sample at tt

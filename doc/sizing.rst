@@ -14,7 +14,7 @@ Design
 The sizing makes two choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps the
 planned array free of missing codes and whose kT/C noise stays small against the quantization noise.
 The input pair is the polarity with enough tail headroom and the smaller gate area, sized for its
-share of the offset budget in the Comparator section of the architecture. Every other comparator
+share of the offset budget (Design of the block, Budgets). Every other comparator
 device keeps the size that ``src/seacdac/comparator.py`` gives it.
 
 The design file's first line names ``seacdac size`` as its generator and the two files it read. It

@@ -27,7 +27,7 @@ A weight of 32 and above is raised while smaller capacitors fall, and its words 
 The CDAC lowers the falling capacitors first and raises the weight only after its rise delay
 (CDAC, Design). For that delay the top plate lies about the weight below vcm, for the 512 near
 ground, and on ``sar_core`` the comparator's preamplifier must come back from there before the level
-is read (seacdac architecture, Comparator). A capacitor raised alone is held for 200 ns, since the 512
+is read (Design of the block, Comparator). A capacitor raised alone is held for 200 ns, since the 512
 then takes the top plate near vdd.
 
 .. list-table::
@@ -61,7 +61,7 @@ then takes the top plate near vdd.
 
 We measure every step near vcm because that is where the decisions of a conversion balance. Far
 from vcm the comparator's input charge changes the top plate's capacitance, and the preamplifier
-takes some 50 ns to follow (finding 11 of the design review). The 32 is measured against the 16 and
+takes some 50 ns to follow (Design review, finding 11). The 32 is measured against the 16 and
 the 16r, and each larger weight against the next smaller ones down to the 16r, so the residual step
 is near zero. An error in a small weight therefore grows into the large ones, which is why the
 scale and the small steps must be read to a fraction of a microvolt.
@@ -95,7 +95,7 @@ The codes bench
 
 The bench ``codes`` of ``signoff/sar_core.toml`` runs ``seacdac codes`` on ``sar_core`` once for each
 corner and mismatch sample that signoff asks for. It credits each capacitor with its measured weight
-and walks the search with the planner, which is the one definition of a missing code (finding 12).
+and walks the search with the planner, which is the one definition of a missing code (Design review, finding 12).
 
 .. list-table::
    :header-rows: 1

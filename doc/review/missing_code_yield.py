@@ -28,7 +28,7 @@ def redundancy(weights):
 
 
 def passes_redundancy(weights, codes=CODES):
-    """The plan's test: every r_k at 0 or more and the weights adding up to at least codes - 1, row by row."""
+    """The first design's test: every r_k at 0 or more and the weights adding up to at least codes - 1, row by row."""
     weights = np.asarray(weights, dtype=float)
     rows = np.atleast_2d(weights)
     later = np.cumsum(rows[:, ::-1], axis=1)[:, ::-1] - rows
