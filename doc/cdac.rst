@@ -10,7 +10,7 @@ Design
 ------
 
 The array has one cap_mim_m3_1 instance per unit, of the unit that ``seacdac size`` chose
-(2 um by 2 um, 9.24 fF, from the run of ``seacdac size`` at commit a9fbad6 in ``doc/sizing.rst``). The bits take their unit counts from the design file's one table of
+(2 µm by 2 µm, 9.24 fF, from the run of ``seacdac size`` at commit a9fbad6 in ``doc/sizing.rst``). The bits take their unit counts from the design file's one table of
 weights and bit indices, so b[4] is the 16, b[5] the 16r and b[10] the 512. With the terminating
 unit there are 1040 active units, about 9.6 pF on the top plate.
 
@@ -82,7 +82,7 @@ and never floats. The terminating unit samples ``vin`` through its own input gat
 through an nfet on ``enable``, with the same overlap as the bits.
 
 Every switch grows with its bit's weight, so that every bottom plate sees the same RC and every
-bit settles alike. The smallest bit has the kit's minimum device, 0.42 um by 0.5 um. The delay and
+bit settles alike. The smallest bit has the kit's minimum device, 0.42 µm by 0.5 µm. The delay and
 the inverter after it are the same in every bit. The sizes live in the ``[switch]`` table of the
 design file, which ``src/seacdac/cdac.py`` fills.
 
@@ -93,50 +93,50 @@ design file, which ``src/seacdac/cdac.py`` fills.
      - Width
      - Length
    * - input gate, nfet and pfet, per bit and for the terminating unit
-     - 0.42 um a unit of weight
-     - 0.5 um
+     - 0.42 µm a unit of weight
+     - 0.5 µm
    * - driver, nfet and pfet, per bit and for the terminating unit
-     - 0.42 um a unit of weight
-     - 0.5 um
+     - 0.42 µm a unit of weight
+     - 0.5 µm
    * - NAND and NOR devices, per bit
-     - 0.42 um for each 8 units, at least 0.42 um
-     - 0.5 um
+     - 0.42 µm for each 8 units, at least 0.42 µm
+     - 0.5 µm
    * - delay, nfet per bit
-     - 0.42 um
-     - 4 um
+     - 0.42 µm
+     - 4 µm
    * - delay, pfet per bit
-     - 2 um
-     - 0.5 um
+     - 2 µm
+     - 0.5 µm
    * - delay, nfet MOS capacitor per bit
-     - 4 um
-     - 4 um
+     - 4 µm
+     - 4 µm
    * - inverter after the delay, nfet and pfet, per bit
-     - 2 um and 4 um
-     - 0.5 um
+     - 2 µm and 4 µm
+     - 0.5 µm
    * - top-plate gate, nfet and pfet
-     - 10 um and 20 um, dummies half of that
-     - 0.5 um
+     - 10 µm and 20 µm, dummies half of that
+     - 0.5 µm
    * - complement of sample, nfet and pfet
-     - 2 um and 4 um
-     - 0.5 um
+     - 2 µm and 4 µm
+     - 0.5 µm
    * - inverters of enable and enable_b, nfet and pfet
-     - 4 um and 8 um
-     - 0.5 um
+     - 4 µm and 8 µm
+     - 0.5 µm
    * - first two stages of hold, nfet and pfet
-     - 0.42 um and 0.84 um
-     - 0.5 um
+     - 0.42 µm and 0.84 µm
+     - 0.5 µm
    * - buffers of hold_b and hold, nfet and pfet
-     - 20 um and 40 um
-     - 0.5 um
+     - 20 µm and 40 µm
+     - 0.5 µm
 
 Every device is an nfet_g5v0d10v5, a pfet_g5v0d10v5 or a cap_mim_m3_1 unit, and every logic level
 of ``sample``, ``sample_d`` and ``b[10:0]`` is at vdd. The enables and complements are made inside
 the cell.
 
-A device wider than 5 um is split into fingers of at most 5 um. Every transistor of the CDAC and of
+A device wider than 5 µm is split into fingers of at most 5 µm. Every transistor of the CDAC and of
 the comparator carries the areas and perimeters of its drain and source, ``ad``, ``as``, ``pd`` and
 ``ps``, from its fingers, so that the schematic has the junction capacitance of a layout. Each
-diffusion is 0.29 um long, as the kit's Magic generator draws it, and a diffusion between two fingers
+diffusion is 0.29 µm long, as the kit's Magic generator draws it, and a diffusion between two fingers
 is shared by both. ``junctions`` in ``src/seacdac/netlist.py`` computes them, and
 ``tests/test_cdac.py`` holds them to Magic's extraction of the comparator. netgen ignores these
 properties, and ``signoff run signoff/sar_core.toml --only lvs`` passed on the comparator at commit
@@ -376,7 +376,7 @@ We run the solver at reltol = 2e-4 with Gear integration, and kept both for the 
 the default reltol of 1e-3 the solver alone moved the top plate by about 0.1 LSB after the 512 fell
 at tt, and the trapezoidal rule stalled at the first trial at vin = 0.3337 vdd at tt. At 1e-4 the
 transient at ff crawled for over 10 minutes once the widest switches took their exact width of
-215.04 um instead of 215 um. The transient at the converter's cycle takes steps of at most 2 ns,
+215.04 µm instead of 215 µm. The transient at the converter's cycle takes steps of at most 2 ns,
 with which the bench reads a tail of 20 ns about 2 % low. The transient with long holds takes steps
 of at most 10 ns.
 

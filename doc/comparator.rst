@@ -108,8 +108,8 @@ a limit of 2.0 mV.
 Offset against a hand estimate
 ------------------------------
 
-The pair coefficients of the model card are 11.6 mV um for the nfet and 17.0 mV um for the pfet (8.2
-and 12 mV um for one device). Loads and latch input refer to the input through the gain of 5.44 at
+The pair coefficients of the model card are 11.6 mV·µm for the nfet and 17.0 mV·µm for the pfet (8.2
+and 12 mV·µm for one device). Loads and latch input refer to the input through the gain of 5.44 at
 tt. The bleed devices refer to it through the ratio of their transconductance to the input pair's,
 so we take their share from an operating point instead. ``doc/review/bleed_share.py`` puts the pair
 sigma of their gates, 2.05 mV, on one of them and finds the trip point 0.20 mV away (10.3 uS against
@@ -119,7 +119,7 @@ sigma of their gates, 2.05 mV, on one of them and finds the trip point 0.20 mV a
    :header-rows: 1
 
    * - Share
-     - Area of one side (um2)
+     - Area of one side (µm²)
      - Sigma at the input (mV)
    * - Input pair
      - 80
@@ -158,7 +158,7 @@ beside the drain tracks.
 Each net has a horizontal metal4 track, and each pin a vertical metal3 stub to it. The floorplan
 names, for each group of tracks, a ring or the channel above a row of rings, and the order of the
 nets in the group. The generator lays each group on the first free grid rows at its place and starts
-the next row of rings one track pitch (0.7 um) above the last track of the channel below, so the
+the next row of rings one track pitch (0.7 µm) above the last track of the channel below, so the
 channels follow the device sizes. A pin that finds no free column to its net's track takes the
 nearest other track of its net, which is a shield of a supply, or else a feeder. A feeder is a piece
 of metal4 on a free row of a channel that carries the pin sideways to a column from which a stub
@@ -175,9 +175,9 @@ of beside the pairs' rings. A flip of the SR latch kicks the preamplifier output
 wiring, so the router leaves three free columns between the stubs of ``pre_p`` or ``pre_n`` and
 those of ``outp`` or ``outn``.
 
-At commit 3f8e82a the committed sizes give a cell of 49.63 um by 68.62 um, which the sign-off counts
-as 3,446 um2. The bleed ring adds 198 um2 to the 3,247 um2 of commit e7e4d33, and the cell is 446
-um2 over the budget of 3,000 um2 for the comparator (Design of the block, Budgets).
+At commit 3f8e82a the committed sizes give a cell of 49.63 µm by 68.62 µm, which the sign-off counts
+as 3,446 µm². The bleed ring adds 198 µm² to the 3,247 µm² of commit e7e4d33, and the cell is 446
+µm² over the budget of 3,000 µm² for the comparator (Design of the block, Budgets).
 
 ``seacdac symmetry NETLIST`` compares, for each differential pair and every other net, the coupling
 of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they
@@ -209,7 +209,7 @@ feeders on one more row under the loads.
 
    * - Set
      - Sizes that differ from the committed design
-     - Cell (um)
+     - Cell (µm)
      - Feeder rows
    * - ``committed``
      - none
@@ -465,7 +465,7 @@ before each clock, with 10 ns to spare.
    * - Offset sigma with the planted small_input_pair fault
      - 2.10 mV
    * - Area
-     - 49.63 um x 68.62 um = 3,446 um2
+     - 49.63 µm x 68.62 µm = 3,446 µm²
    * - Wiring capacitance
      - 543 fF
 
@@ -477,8 +477,8 @@ by a margin of only 0.10 mV on these fixed draws.
 The largest kickback, 0.083 mV at ff, is 0.026 LSB of 3.22 mV, within its budget of 0.05 LSB (Design
 of the block, Budgets). It fell from 0.192 mV at ff at commit e7e4d33, while the schematic's
 kickback stayed near 0.024 mV at ff, so the change came with the new layout. We have not traced it
-further. The area is 446 um2 over the comparator's budget of 3,000 um2, which the block's limit of
-50,000 um2 absorbs.
+further. The area is 446 µm² over the comparator's budget of 3,000 µm², which the block's limit of
+50,000 µm² absorbs.
 
 
 Benches

@@ -96,7 +96,7 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
      - Halving L in the small-pair fault can fall below the kit's shortest model bin. ngspice then
        stops, and a crash is no catch.
      - medium
-     - The fault cuts W to a quarter at the same L, and ``seacdac size`` keeps L at 1 um or more.
+     - The fault cuts W to a quarter at the same L, and ``seacdac size`` keeps L at 1 µm or more.
      - The small_input_pair fault of the sign-off run must fail ``spec:offset_sigma``
        (``sar_core:faults:small_input_pair``).
      - see the closing table
@@ -201,7 +201,7 @@ netlist of commit e7e4d33, run through ``tests/ngspice_run.py``.
 
 At ss the shift without the bleed is 2.88 mV at 100 ns and 49 mV at 50 ns after the return from
 0.05 V. With it, ``doc/review/recovery_delays.py`` at commit fb762eb finds 90 ns the shortest
-delay that holds at ss. The bleed costs 2.5 uA and 198 um2 of layout, lowers the gain at tt from 6.0
+delay that holds at ss. The bleed costs 2.5 uA and 198 µm² of layout, lowers the gain at tt from 6.0
 to 5.4, and adds 0.20 mV of offset sigma (``doc/review/bleed_share.py``).
 The CDAC's top plate must therefore settle within 0.1 LSB 100 ns before each clock, the project's row
 ``settling`` (Design of the block, Corners and specification), and the rows of the conversion bench
@@ -439,8 +439,8 @@ The sizing of the input pair raised one more finding, which does not belong to t
        its tail 0.48 V at vdd = 3.0 V and vcm = 1.5 V, so that reason does not hold at tt.
      - low
      - The choice stands on area instead. ``seacdac size`` sizes both polarities for 1.3 mV, lets a
-       polarity qualify with 0.3 V of tail headroom, and takes the smaller gate area, 80 um2 for
-       the nfet against 176 um2 for the pfet. The headroom at ss and 125 C is not checked.
+       polarity qualify with 0.3 V of tail headroom, and takes the smaller gate area, 80 µm² for
+       the nfet against 176 µm² for the pfet. The headroom at ss and 125 C is not checked.
      - ``tests/test_sizing.py``, and the printed table of ``seacdac size`` at commit a9fbad6
      - nfet 0.755 V, pfet 0.484 V
 
@@ -509,7 +509,7 @@ Case 1. The offset search and the mismatch draw
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The case supposes that ``reset`` evaluates the kit's random mismatch parameters again. The script
-biases eight nfet_g5v0d10v5 devices of 1 um by 0.5 um at 1 uA each from the kit's tt_mm section,
+biases eight nfet_g5v0d10v5 devices of 1 µm by 0.5 µm at 1 uA each from the kit's tt_mm section,
 and compares their gate voltages before a reset, after it, after ``alterparam`` and a reset, and with
 another seed.
 
@@ -570,7 +570,7 @@ Case 3. Large weights measured far from vcm
 
 Raising the 512 alone moves the top plate, and with it the comparator's inn pin, from 1.65 V to about
 3.27 V. We simulated the comparator netlist from ``make netlists`` at tt, 3.3 V and 27 C, with the kit's
-combined library, 2.5 uA into ibias, clk low and inp at vcm. The input pair is 80 um by 1 um a side.
+combined library, 2.5 uA into ibias, clk low and inp at vcm. The input pair is 80 µm by 1 µm a side.
 The deck sweeps the small-signal capacitance of inn in steps of 10 mV, integrates it to a charge, and
 checks that charge with a 10 us ramp of inn. One LSB of charge is the unit of 9.9 pF / 1040 times
 3.3 V, 31.41 fC. The excess charge is the charge drawn beyond the capacitance at vcm times the step.
@@ -626,8 +626,8 @@ The case holds, and the r_k yield is far below the review's 8 %. The five condit
 steps have no margin, so their share is near 0.02 % for any unit sigma. Over the first 500 draws at
 1 % and 2 %, a grid of 1/256 LSB gives the same counts as 1/64 LSB (152 and 427 draws with missing
 codes, from ``--draws 500 --sigma 0.01 0.02`` with and without ``--grid 0.00390625``). By a hand
-calculation from the model card, the kit's MIM mismatch coefficient of 0.47 % um gives the planned
-2 um by 2 um unit about 0.24 %, between the first two rows. The no_missing_codes row needs 95 %, which the r_k
+calculation from the model card, the kit's MIM mismatch coefficient of 0.47 %·µm gives the planned
+2 µm by 2 µm unit about 0.24 %, between the first two rows. The no_missing_codes row needs 95 %, which the r_k
 test could never give.
 
 The new reasons are these.

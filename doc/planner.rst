@@ -110,7 +110,7 @@ smallest binary weight above it. ``make plan`` runs the proposal for the design.
    plot written to build/plots/plan.png
 
 The Makefile passes 0.5 %, about twice the 0.228 % that the fit of ``seacdac match`` gives for one
-2 um by 2 um unit (``doc/matching.rst``) and the 0.24 % that case 4 of the second review in
+2 µm by 2 µm unit (``doc/matching.rst``) and the 0.24 % that case 4 of the second review in
 ``doc/design_review.rst`` estimates by hand. ``seacdac size`` then judges the unit on the
 measurement (``doc/sizing.rst``). The plot shows the
 transfer of input to code with the missing codes marked, and r_k of each step.

@@ -43,7 +43,7 @@ holds the following tables.
      - the capacitance on the top plate, its kT/C noise, and the noise limit
    * - ``[unit]``
      - model, w, l, capacitance_ff
-     - cap_mim_m3_1, the unit's sides in um, and its capacitance
+     - cap_mim_m3_1, the unit's sides in µm, and its capacitance
    * - ``[[weight]]``, one per capacitor in search order
      - bit, weight, label
      - as in the plan
@@ -52,7 +52,7 @@ holds the following tables.
      - the device's model and size
 
 ``design.check`` refuses a design file without a ``[unit]`` table, with a model other than
-cap_mim_m3_1, with a unit that is not square, or with a side under the 2 um that the kit's generator
+cap_mim_m3_1, with a unit that is not square, or with a side under the 2 µm that the kit's generator
 draws. It also refuses an input pair in any model but nfet_g5v0d10v5, as the comparator template's
 preamplifier is an NMOS pair.
 
@@ -64,7 +64,7 @@ The matching data gives the sigma of the ratio of two units of W by L as ratio_a
 in percent. One unit's relative sigma is that figure over sqrt(2), and the planner draws each
 capacitor of n units with n times that variance.
 
-We try square sides from the generator's minimum upwards in steps of 0.5 um, up to the side of the
+We try square sides from the generator's minimum upwards in steps of 0.5 µm, up to the side of the
 largest measured area. Past the measured sizes the fit would be an extrapolation, so we stop there.
 The first side that meets both of the following limits is the unit.
 
@@ -84,9 +84,9 @@ lowers the noise.
 Input pair
 ----------
 
-For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 um for 1.3 mV of pair offset,
+For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 µm for 1.3 mV of pair offset,
 sigma = pair_avt_mv_um / sqrt(W L). Each side of the pair is two halves of eight fingers, and a
-finger's width is rounded up to 0.5 um, so W moves in steps of 8 um.
+finger's width is rounded up to 0.5 µm, so W moves in steps of 8 µm.
 
 The tail needs headroom below the pair's sources with the gates at vcm = vdd / 2. At vdd = 3.0 V the
 nfet pair leaves vcm - Vgs and the pfet pair vdd - vcm - \|Vgs\|. We take Vgs from the measured point
@@ -112,7 +112,7 @@ The sizing stops with an error and writes nothing in the following cases.
      - the file and the fault
    * - a coefficient, Vgs or measured point missing or not a positive number
      - the device and the field
-   * - no measured pair point at L = 1 um
+   * - no measured pair point at L = 1 µm
      - the device
    * - the largest measured unit under the generator's minimum
      - both sides
@@ -150,7 +150,7 @@ Results
    * - Figure
      - Value
    * - Unit
-     - 2 um x 2 um, 9.244 fF
+     - 2 µm x 2 µm, 9.244 fF
    * - Relative sigma of one unit
      - 0.228 %
    * - Yield over 1000 draws
@@ -159,12 +159,12 @@ Results
      - 9.614 pF
    * - kT/C noise at 125 C
      - 23.9 uV, against a limit of 211.4 uV
-   * - nfet pair at L = 1 um
-     - W = 80 um, 80 um2, 0.755 V of headroom
-   * - pfet pair at L = 1 um
-     - W = 176 um, 176 um2, 0.484 V of headroom
+   * - nfet pair at L = 1 µm
+     - W = 80 µm, 80 µm², 0.755 V of headroom
+   * - pfet pair at L = 1 µm
+     - W = 176 µm, 176 µm², 0.484 V of headroom
    * - Input pair
-     - nfet_g5v0d10v5, W = 80 um, L = 1 um, 1.284 mV
+     - nfet_g5v0d10v5, W = 80 µm, L = 1 µm, 1.284 mV
 
 The smallest unit that the kit's generator draws already meets both limits, so the walk tries no
 other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 % and 98.8 %

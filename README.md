@@ -4,7 +4,7 @@ seacdac sizes the capacitor DAC and the comparator of a 10-bit, 3.3 V, 200 kS/s 
 
 ## Status
 
-The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.rst`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 um MIM unit and the 80 um / 1 um nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The redundant CDAC and the block `sar_core` are generated as schematics from templates, and their benches run on the schematics, since they have no layout yet (see `doc/cdac.rst` and `doc/weights.rst`). The CDAC holds each bottom plate until its driver has taken over and lowers plates before it raises others, so that no switching loses the sampled charge, and the project's rows charge and excursion are met on the schematic. The layouts of the CDAC and of `sar_core` come in a later issue, so the sign-off cannot yet end in SIGNOFF PASS. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design.rst` gives the design of the block and its verification plan, and `doc/design_review.rst` keeps the findings of its reviews.
+The comparator is built from template to layout: a cascoded NMOS preamplifier, a StrongARM latch and an SR latch. Its layout passes DRC, LVS, extraction and the LEF check, and meets the offset and decision-time rows of the specification and the project's own recovery row on its extracted netlist at every corner (see `doc/comparator.rst`). `seacdac match` measures the mismatch of both transistor pairs and of the MIM unit on the kit's models, and each fit agrees with the kit's model cards (see `doc/matching.rst`). `seacdac size` picks the 2 µm MIM unit and the 80 µm / 1 µm nfet input pair from those fits (see `doc/sizing.rst`). The planner proposes the capacitor weights and checks which codes the search reaches with them (see `doc/planner.rst`). The code mapping turns the decisions of a conversion into its code, and runs the paper's traversal rule on a DAC code that moves (see `doc/code_mapping.rst`). The redundant CDAC and the block `sar_core` are generated as schematics from templates, and their benches run on the schematics, since they have no layout yet (see `doc/cdac.rst` and `doc/weights.rst`). The CDAC holds each bottom plate until its driver has taken over and lowers plates before it raises others, so that no switching loses the sampled charge, and the project's rows charge and excursion are met on the schematic. The layouts of the CDAC and of `sar_core` come in a later issue, so the sign-off cannot yet end in SIGNOFF PASS. Every item that is not met or not built yet stands in `signoff/pending`, which CI prints. `doc/design.rst` gives the design of the block and its verification plan, and `doc/design_review.rst` keeps the findings of its reviews.
 
 ## Setting up
 
