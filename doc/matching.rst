@@ -93,7 +93,7 @@ Results
      - 3.8 %
      - 0.6405 %·µm
 
-At the preamplifier's current density the nfet needs |Vgs| = 0.745 V and the pfet 1.016 V at
+At the preamplifier's current density the nfet needs \|Vgs\| = 0.745 V and the pfet 1.016 V at
 80 µm / 1 µm. The mean MIM capacitance follows C = 2.000 fF/µm² · W L + 0.1504 fF/µm · 2 (W + L) +
 0.041 fF, which is 9.245 fF for the 2 µm unit.
 
