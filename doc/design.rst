@@ -17,9 +17,9 @@ The converter is single-ended. The input ``vin`` spans 0 V to ``vrefp``, and eve
 negative reference is ``vss``. The comparator compares the CDAC's top plate with ``vcm``, which is
 vdd/2 from a low-impedance reference outside the block.
 
-The SAR logic stays outside the block. In the benches an XSPICE register stands in for it. A later
-release brings it in sky130_fd_sc_hd at 1.8 V, behind level shifters on ``b[10:0]``, ``sample``,
-``sample_d`` and ``clk``.
+The SAR logic stays outside the block. In the conversion bench an XSPICE register stands in for it.
+A later release brings it in sky130_fd_sc_hd at 1.8 V, behind level shifters on ``b[10:0]``,
+``sample``, ``sample_d`` and ``clk``.
 
 A conversion takes 5 µs. The input is tracked for 1 µs, and 12 cycles of 333 ns follow for the 11
 decisions and the output. In each cycle the comparator has 20 ns to decide, the DAC about 280 ns to
@@ -180,10 +180,10 @@ With the actual weights w, the redundancy of step k is
    r_k = 1 + (sum of the weights after step k) - w_k
 
 Nominally the 16r and the four smallest steps have r_k = 0, which is the paper's condition that the
-five smallest weights stay proportional. The paper's claim that a weight above the five smallest may err by
-up to 16 LSB holds for one weight at a time. Errors on several weights add up in the r_k of the steps above
-them, so two weights that are both 16 LSB low already leave a gap (Planner, The examples of the
-paper).
+five smallest weights stay proportional. The paper's claim that a weight above the five smallest may
+err by up to 16 LSB holds for one weight at a time. Errors on several weights add up in the r_k of
+the steps above them, so two weights that are both 16 LSB low already leave a gap (Planner, The
+examples of the paper).
 
 r_k of 0 or more keeps the credited sum free of gaps, but it is no test of a mismatch draw. Nearly
 every draw makes one of the zero r_k slightly negative, and the gap that this leaves is a small
@@ -200,9 +200,9 @@ finding 10). The paper's interval-slope rule belongs to a DAC whose code travers
 
 The calibrated weights come from the extracted netlist. We measure each step near ``vcm``, where the
 decisions of a conversion balance. A weight of 32 and above is raised while measured smaller
-capacitors of nearly equal total fall, and the small residual step is added (Capacitor weights and the
-codes bench). Raised alone, the 512 would take the top plate near ``vdd``, where the comparator's
-input charge differs, and read about 3 LSB low (Design review, finding 11).
+capacitors of nearly equal total fall, and the small residual step is added (Capacitor weights and
+the codes bench). Raised alone, the 512 would take the top plate near ``vdd``, where the
+comparator's input charge differs, and read about 3 LSB low (Design review, finding 11).
 
 
 Comparator
@@ -220,9 +220,9 @@ size of the latch, and the offset budget can be met.
 
 We use an NMOS input pair. Both polarities leave the tail enough headroom at 3.0 V and tt, and the
 NMOS pair needs less than half the gate area of a PMOS pair for the same offset (Sizing). The pair's
-offset sigma is the pair coefficient that ``seacdac match`` measures over sqrt(W L), and
-``seacdac size`` picks W for the pair's share of the offset budget (Budgets). L stays at 1 µm or more,
-for matching and for the cascode's headroom. A larger pair would add input capacitance, kickback and
+offset sigma is the pair coefficient that ``seacdac match`` measures over sqrt(W L), and ``seacdac
+size`` picks W for the pair's share of the offset budget (Budgets). L stays at 1 µm or more, for
+matching and for the cascode's headroom. A larger pair would add input capacitance, kickback and
 decision time, and no row of the specification would gain from it.
 
 During the first trials the top plate sits up to vdd/2 away from ``vcm``, and one side of the input
@@ -265,7 +265,8 @@ reference (Design review, findings 14 and 17).
 
 In every later switching the plates that fall move before those that rise. The CDAC enforces this
 order itself, with a delay on each rising bit, because a register built from standard cells behind
-level shifters skews its outputs by up to 1 ns in either order (Design review, finding 15).
+level shifters may skew its outputs, which we take as up to 1 ns in either order (Design review,
+finding 15).
 
 Each bottom-plate switch scales with its capacitor's weight, so that every bit settles alike. The
 width for each unit of weight should come from the settling budget at ss with about three times
@@ -541,15 +542,15 @@ its schematic to each row, and ``signoff/pending`` lists every row that is not m
      - not built
 
 The decision and recovery benches also decide after an excursion of ``inn`` to a rail, where a
-comparator that has not recovered decides the wrong way (Comparator, Benches). The offset bench steps its
-input with ``alter`` and reruns without ``reset``, so that every step of the search tests the same
-mismatch draw (Design review, finding 9).
+comparator that has not recovered decides the wrong way (Comparator, Benches). The offset bench
+steps its input with ``alter`` and reruns without ``reset``, so that every step of the search tests
+the same mismatch draw (Design review, finding 9).
 
 The settling bench converts inputs from the bottom to the top of the range, each with the word's
 edges skewed by 1 ns in either order. It checks the level near vcm at the end of each conversion
 against the residue that charge conservation predicts, so that charge lost during a switching shows
 (Design review, finding 16). It is to convert up to 3 LSB over full scale, drive its sources through
-50 Ω and print the charge drawn from ``vin`` at the hand-over (findings 17 and 18).
+50 Ω and print the charge drawn from ``vin`` at the hand-over (Design review, findings 17 and 18).
 
 The codes bench measures each capacitor's step near vcm and walks the search with those weights. It
 prints analog figures beside the 0 or 1 of ``nmc``, so that a bench which printed the same value for
