@@ -18,7 +18,7 @@ of those parts names the row of ``signoff/pending`` that stays open until the pa
 
 
 Findings of the design review
-------------------------------
+-----------------------------
 
 The numbers are those of the design review. Findings 9 to 12 came from a second reading, and findings
 17 to 21 have a table of their own below, since we have not acted on them yet.
