@@ -2,8 +2,12 @@
 
 import argparse
 import sys
+from importlib.metadata import PackageNotFoundError, version
 
 from seacdac.errors import SeacdacError
+
+# Exit status of a command stopped by Ctrl-C, 128 plus SIGINT, as a shell reports it.
+INTERRUPTED = 130
 
 
 def _netlist(arguments):
@@ -90,6 +94,21 @@ def _settling(arguments):
     settling.main(arguments)
 
 
+class Version(argparse.Action):
+    """Looks the version up only when asked, so that a source tree without installed metadata still runs."""
+
+    def __init__(self, option_strings, dest, **options):
+        super().__init__(option_strings, dest, nargs=0, default=argparse.SUPPRESS, **options)
+
+    def __call__(self, parser, namespace, values, option_string=None):
+        try:
+            found = version("seacdac")
+        except PackageNotFoundError:
+            parser.exit(2, "seacdac: the package is not installed, so it has no version; run make setup\n")
+        print(f"seacdac {found}")
+        parser.exit()
+
+
 class Help(argparse.ArgumentDefaultsHelpFormatter):
     """Each help text ends in its default, except where the argument has none."""
 
@@ -108,7 +127,10 @@ class Parser(argparse.ArgumentParser):
 def parser():
     top = Parser(prog="seacdac", description="Sizes and draws the capacitor DAC and the comparator of a 10-bit SAR ADC "
                  "on SKY130. Run it from the project's root: every path, given or default, is relative to the folder "
-                 "where it runs.")
+                 "where it runs.",
+                 epilog="seacdac COMMAND -h lists the options of a command with their defaults. Ctrl-C stops a "
+                        "command with exit status 130.")
+    top.add_argument("--version", action=Version, help="print the version of the installed package and exit")
     commands = top.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("match", help="measure device mismatch on the kit's models")
@@ -282,12 +304,20 @@ def _measurement_arguments(command, work):
 
 
 def main(argv=None):
+    try:
+        return _run(argv)
+    except KeyboardInterrupt:
+        print("seacdac: stopped by Ctrl-C", file=sys.stderr)
+        return INTERRUPTED
+
+
+def _run(argv):
     arguments = parser().parse_args(argv)
     arguments.words = list(sys.argv[1:] if argv is None else argv)
     try:
         from seacdac import netlist
 
-        # A copy of the package outside the project is refused before any command writes.
+        # Refuse a copy of the package outside the project before any command writes.
         netlist.check()
         arguments.run(arguments)
     except SeacdacError as error:
