@@ -104,6 +104,8 @@ and walks the search with the planner, which is the one definition of a missing 
      - Meaning
    * - ``nmc``
      - 1 when every code from 0 to 1023 appears after rounding, else 0
+   * - ``missing_codes``
+     - the count of codes that do not appear, which no row judges
    * - ``least_rk_lsb``
      - the least redundancy r_k of the search's steps
    * - ``dnl_max_lsb``

@@ -1,5 +1,6 @@
 """seacdac weights and seacdac codes: the netlist, the plan of the transients, the figures, and runs in ngspice."""
 
+import argparse
 import re
 import subprocess
 import sys
@@ -363,9 +364,23 @@ def test_codes_on_the_fake_kit_prints_its_figures(netlists, tmp_path, fake_heade
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert set(figures) == {f"weight_{label}_lsb" for label in ("1", "2", "4", "8", "16", "16r", "32", "64", "128",
                                                                  "256", "512")} | {"nmc", "least_rk_lsb",
-                                                                                    "dnl_max_lsb", "simulation_s"}
-    assert figures["nmc"] == "1"
+                                                                                    "dnl_max_lsb", "simulation_s",
+                                                                                    "missing_codes"}
+    assert (figures["nmc"], figures["missing_codes"]) == ("1", "0")
     assert abs(float(figures["least_rk_lsb"])) < 0.05 and 0 <= float(figures["dnl_max_lsb"]) < 0.05
+
+
+def test_codes_prints_the_count_of_missing_codes_beside_nmc(monkeypatch, capsys):
+    # The 128 at 134 LSB without the 16r, whose transfer misses 24 codes.
+    bits, steps = planner.arrange([1, 2, 4, 8, 16, 32, 64, 128, 256, 512])
+    by_bit = np.array([1, 2, 4, 8, 16, 32, 64, 134, 256, 512], dtype=float)
+    measured = weights.Result(cell="cdac", bits=bits, steps=steps, weights=by_bit, alone={}, scale_v=1.0, share=0.0,
+                              level_count=0, seconds=1.0, measurements=())
+    monkeypatch.setattr(weights, "measure", lambda *arguments: measured)
+    weights.codes_main(argparse.Namespace(netlist="cdac.spice", cell=None, header=None, work="unused", out=None))
+    lines = capsys.readouterr().out.splitlines()
+    at = lines.index("nmc = 0")
+    assert lines[at + 1] == "missing_codes = 24"
 
 
 @pytest.mark.slow

@@ -275,7 +275,8 @@ def parser():
     command.set_defaults(run=_weights)
 
     command = commands.add_parser("codes", help="measure the weights as seacdac weights does, and print nmc, the "
-                                                "least r_k and the largest DNL for signoff")
+                                                "count of missing codes, the least r_k and the largest DNL for "
+                                                "signoff")
     _measurement_arguments(command, "build/codes")
     command.add_argument("--out", help="weights file to write as well (none without it)")
     command.set_defaults(run=_codes)

@@ -478,10 +478,10 @@ def main(arguments):
 
 def codes_main(arguments):
     result = measure(arguments.netlist, arguments.cell, arguments.header, arguments.work)
-    found, _ = figures(search_order(result.weights, result.steps), result.bits)
+    found, missing = figures(search_order(result.weights, result.steps), result.bits)
     if arguments.out:
         files.replace(arguments.out, mapping.weights_text(result.weights, result.steps), "weights")
     lines = [f"weight_{step.label}_lsb = {result.weights[step.bit]:.6f}" for step in result.steps]
-    lines += [f"nmc = {found['nmc']}", f"least_rk_lsb = {found['least_rk_lsb']:.6f}",
+    lines += [f"nmc = {found['nmc']}", f"missing_codes = {missing.size}", f"least_rk_lsb = {found['least_rk_lsb']:.6f}",
               f"dnl_max_lsb = {found['dnl_max_lsb']:.6f}", f"simulation_s = {result.seconds:.1f}"]
     print("\n".join(lines))
