@@ -120,7 +120,7 @@ def design_text(change):
      "bit 4 is the 16x of weight 16, where the search order puts the 16 of weight 16 on it"),
     (lambda text: re.sub(r"\[unit\]\n(.*\n)*?\n", "", text, count=1), "no [unit] table"),
     (lambda text: text.replace("[unit]\nmodel = \"cap_mim_m3_1\"\nw = 2.0\n", "[unit]\nmodel = \"cap_mim_m3_1\"\n"),
-     "unit.w must be a positive number"),
+     "no w in [unit], the unit's width in um"),
     (lambda text: text.replace("unit_w = 0.42", "unit_w = 0.3"), "switch.unit_w is 0.3 um"),
 ])
 def test_design_the_template_cannot_build_writes_nothing(tmp_path, capsys, change, message):

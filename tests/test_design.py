@@ -37,7 +37,7 @@ def test_missing_device_role(tmp_path, table):
     del table["device"]["tail"]
     path = tmp_path / "sar10.toml"
     path.write_text(sizing.to_toml(table))
-    with pytest.raises(SeacdacError, match="no size for device tail"):
+    with pytest.raises(SeacdacError, match="no \\[device.tail\\] table, the size of the comparator's tail device"):
         design.load(path)
 
 
@@ -96,7 +96,9 @@ def test_committed_design_holds_the_weights_by_bit(root):
     (lambda weights: weights[6].update(label=""), "label must be a name"),
     (lambda weights: weights[6].update(bit=-5), "bit must be a whole number of 0 or more"),
     (lambda weights: weights[6].update(bit=5.0), "bit must be a whole number of 0 or more"),
-    (lambda weights: weights[6].pop("label"), "weight 7 must hold bit, weight and label"),
+    (lambda weights: weights[6].pop("label"), "no label in weight 7, the capacitor's name, such as 16r"),
+    (lambda weights: weights[6].update(size=16), "weight 7: unknown key size"),
+    (lambda weights: weights.__setitem__(6, 16), "weight 7 must be a table of bit, weight and label, not 16"),
     (lambda weights: weights[6].update(weight=15.5), "bit 5 weighs 15.5, less than the 16 of bit 4"),
 ])
 def test_garbled_weight_table_fails(table, change, message):
@@ -124,12 +126,14 @@ def test_committed_design_holds_a_square_unit(root):
     (lambda table: table.pop("unit"), "no \\[unit\\] table"),
     (lambda table: table.update(unit=2.0), "no \\[unit\\] table"),
     (lambda table: table["unit"].update(model="cap_mim_m4_2"), "unit.model must be cap_mim_m3_1, not 'cap_mim_m4_2'"),
-    (lambda table: table["unit"].pop("model"), "unit.model must be cap_mim_m3_1, not None"),
+    (lambda table: table["unit"].pop("model"), "no model in \\[unit\\], the unit's model, cap_mim_m3_1"),
+    (lambda table: table["unit"].update(model=None), "unit.model must be cap_mim_m3_1, not None"),
     (lambda table: table["unit"].update(w=3.0), "the unit is 3 um x 2 um, and it must be square"),
     (lambda table: table["unit"].update(l=0.0), "unit.l must be a positive number"),
     (lambda table: table["unit"].update(w=-2.0), "unit.w must be a positive number"),
     (lambda table: table["unit"].update(w="2"), "unit.w must be a positive number"),
-    (lambda table: table["unit"].pop("capacitance_ff"), "unit.capacitance_ff must be a positive number"),
+    (lambda table: table["unit"].pop("capacitance_ff"), "no capacitance_ff in \\[unit\\], the unit's capacitance in fF"),
+    (lambda table: table["unit"].update(capacitance_ff=0.0), "unit.capacitance_ff must be a positive number, not 0.0"),
     (lambda table: table["unit"].update(w=1.99, l=1.99), "unit.w is 1.99 um, under the 2 um that the kit's generator"),
 ])
 def test_garbled_unit_table_fails(table, change, message):
@@ -163,3 +167,113 @@ def test_delay_length_just_under_the_kit_minimum(table, key):
         design.check(table)
     table["switch"][key] = 0.5
     design.check(table)
+
+
+# Missing keys, garbled values and limits
+
+PATH = "design/sar10.toml"
+
+
+def test_a_missing_vdd_names_the_supply(table):
+    del table["design"]["vdd"]
+    with pytest.raises(SeacdacError) as caught:
+        design.check(table, PATH)
+    assert str(caught.value) == "design/sar10.toml: no vdd in [design], the supply voltage in V"
+
+
+def test_every_switch_size_has_its_words():
+    from seacdac.cdac import SWITCH
+
+    assert set(design.SWITCH_KEYS) == set(SWITCH)
+
+
+def tables(table):
+    """(parent, key, where it is, its words) for every key that design.check needs."""
+    found = [(table["design"], key, "[design]", words) for key, words in design.DESIGN_KEYS.items()]
+    for role in table["device"]:
+        found += [(table["device"][role], key, f"[device.{role}]", words) for key, words in design.DEVICE_KEYS.items()]
+    found += [(table["unit"], key, "[unit]", words) for key, words in design.UNIT_KEYS.items()]
+    found += [(table["switch"], key, "[switch]", words) for key, words in design.SWITCH_KEYS.items()]
+    for position, entry in enumerate(table["weight"], start=1):
+        found += [(entry, key, f"weight {position}", words) for key, words in design.WEIGHT_KEYS.items()]
+    return found
+
+
+def test_each_missing_key_is_named_with_its_table_and_meaning(table):
+    for parent, key, where, words in tables(table):
+        value = parent.pop(key)
+        with pytest.raises(SeacdacError) as caught:
+            design.check(table, PATH)
+        assert str(caught.value) == f"{PATH}: no {key} in {where}, {words}"
+        parent[key] = value
+    design.check(table, PATH)
+
+
+def numbers(table):
+    """(parent, key, dotted name) of every size that must be a positive number."""
+    found = [(table["design"], key, f"design.{key}") for key in ("vdd", "ibias_ua")]
+    for role, device in table["device"].items():
+        found += [(device, key, f"device.{role}.{key}") for key in ("w", "l", "nf")]
+    found += [(table["unit"], key, f"unit.{key}") for key in ("w", "l", "capacitance_ff")]
+    found += [(table["switch"], key, f"switch.{key}") for key in table["switch"]]
+    found += [(entry, "weight", f"weight {position}.weight") for position, entry in enumerate(table["weight"], start=1)]
+    return found
+
+
+@pytest.mark.parametrize("garbled", ["2.0", True, float("nan"), float("inf"), 0.0, -1.0])
+def test_each_size_that_is_not_a_positive_number_fails(table, garbled):
+    for parent, key, name in numbers(table):
+        value = parent[key]
+        parent[key] = garbled
+        with pytest.raises(SeacdacError) as caught:
+            design.check(table, PATH)
+        assert str(caught.value).startswith(f"{PATH}: {name} ")
+        if not isinstance(garbled, str):
+            assert str(caught.value) == f"{PATH}: {name} must be a positive number, not {garbled!r}", name
+        parent[key] = value
+    design.check(table, PATH)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table["design"].update(name=""), "design.name must be a name, not ''"),
+    (lambda table: table["design"].update(name=10), "design.name must be a name, not 10"),
+    (lambda table: table["device"]["tail"].update(matched="no"), "device.tail.matched must be true or false, not 'no'"),
+    (lambda table: table["device"]["tail"].update(nf=1.5), "device.tail.nf must be a whole number, not 1.5"),
+    (lambda table: table["switch"].update(logic_units=7.5), "switch.logic_units must be a whole number, not 7.5"),
+    (lambda table: table["device"]["tail"].update(model=None), "device.tail.model must be one of"),
+    (lambda table: table["switch"].update(width=1.0), "unknown switch.width"),
+    (lambda table: table["device"].update(extra={}), "unknown device extra"),
+    (lambda table: table.pop("device"), "no \\[device\\] tables"),
+    (lambda table: table.pop("switch"), "no \\[switch\\] table"),
+    (lambda table: table.pop("design"), "no \\[design\\] table"),
+])
+def test_garbled_design_values_fail(table, change, message):
+    change(table)
+    with pytest.raises(SeacdacError, match=message):
+        design.check(table)
+
+
+@pytest.mark.parametrize("key", ["unit_w", "top_n_w", "delay_n_w", "finger_w"])
+def test_switch_width_just_under_the_kit_minimum(table, key):
+    table["switch"][key] = 0.419
+    with pytest.raises(SeacdacError, match=f"switch.{key} is 0.419 um, narrower than the 0.42 um"):
+        design.check(table)
+    table["switch"][key] = 0.42
+    design.check(table)
+
+
+def test_switch_length_just_under_the_kit_minimum(table):
+    table["switch"]["l"] = 0.49
+    with pytest.raises(SeacdacError, match="switch.l is 0.49 um, under the 0.5 um"):
+        design.check(table)
+    table["switch"]["l"] = 0.5
+    design.check(table)
+
+
+def test_one_finger_passes_and_none_fails(table):
+    table["device"]["tail"].update(w=0.42, nf=1)
+    design.check(table)
+    table["device"]["tail"]["nf"] = 0
+    with pytest.raises(SeacdacError, match="device.tail.nf must be a positive number, not 0"):
+        design.check(table)
+

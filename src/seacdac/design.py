@@ -19,6 +19,57 @@ UNIT_MODEL = "cap_mim_m3_1"
 # Smallest side that the kit's MIM generator draws.
 MINIMUM_UNIT_UM = 2.0
 
+# Meaning of each key, for errors.
+DESIGN_KEYS = {
+    "name": "the design's name, such as sar10",
+    "vdd": "the supply voltage in V",
+    "ibias_ua": "the comparator's bias current in uA",
+}
+DEVICE_KEYS = {
+    "model": f"the device's model, {' or '.join(MODELS)}",
+    "w": "the device's total width in um",
+    "l": "the device's gate length in um",
+    "nf": "the device's number of fingers",
+    "matched": "true for a pair drawn as two halves, else false",
+}
+UNIT_KEYS = {
+    "model": f"the unit's model, {UNIT_MODEL}",
+    "w": "the unit's width in um",
+    "l": "the unit's length in um",
+    "capacitance_ff": "the unit's capacitance in fF",
+}
+WEIGHT_KEYS = {
+    "bit": "the capacitor's bit, 0 for the smallest",
+    "weight": "the capacitor's size in units",
+    "label": "the capacitor's name, such as 16r",
+}
+SWITCH_PARTS = {
+    "top": "the top-plate gate to vcm",
+    "sample": "the inverter of sample",
+    "enable": "the inverters of the driver enables",
+    "hold": "the buffers of the input gates",
+    "delay": "the delay of a rising bit",
+    "late": "the inverter after the delay",
+}
+SWITCH_KEYS = {
+    "unit_w": "the width of each input-gate and driver device per unit of weight in um",
+    "logic_w": "the width of each logic device per logic_units units of weight in um",
+    "logic_units": "the units of weight for each logic_w of width",
+    "l": "the gate length of every switch device but the delay's in um",
+    "finger_w": "the widest finger of a wide device in um",
+    **{f"{part}_{kind}_w": f"the {kind}fet width of {words} in um"
+       for part, words in SWITCH_PARTS.items() for kind in "np"},
+    "delay_l": "the gate length of the delay's nfet in um",
+    "delay_cap_w": "the width of the delay's MOS capacitor in um",
+    "delay_cap_l": "the length of the delay's MOS capacitor in um",
+}
+
+
+def _key(table, key, path, where, words):
+    if key not in table:
+        raise SeacdacError(f"{path}: no {key} in {where}, {words}")
+    return table[key]
+
 
 def _number(value, where, integer=False):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
@@ -35,8 +86,13 @@ def check_weights(weights, path="design"):
     by_bit, labels = {}, set()
     for position, entry in enumerate(weights, start=1):
         where = f"{path}: weight {position}"
-        if not isinstance(entry, dict) or set(entry) != {"bit", "weight", "label"}:
-            raise SeacdacError(f"{where} must hold bit, weight and label, not {entry!r}")
+        if not isinstance(entry, dict):
+            raise SeacdacError(f"{where} must be a table of bit, weight and label, not {entry!r}")
+        for key, words in WEIGHT_KEYS.items():
+            _key(entry, key, path, f"weight {position}", words)
+        unknown = sorted(set(entry) - set(WEIGHT_KEYS))
+        if unknown:
+            raise SeacdacError(f"{where}: unknown key {unknown[0]}; a weight holds bit, weight and label")
         bit = entry["bit"]
         if isinstance(bit, bool) or not isinstance(bit, int) or bit < 0:
             raise SeacdacError(f"{where}: bit must be a whole number of 0 or more, not {bit!r}")
@@ -65,9 +121,8 @@ def check_switch(switch, path="design"):
 
     if not isinstance(switch, dict):
         raise SeacdacError(f"{path}: no [switch] table")
-    missing = sorted(set(SWITCH) - set(switch))
-    if missing:
-        raise SeacdacError(f"{path}: no switch.{missing[0]}")
+    for key in SWITCH:
+        _key(switch, key, path, "[switch]", SWITCH_KEYS[key])
     unknown = sorted(set(switch) - set(SWITCH))
     if unknown:
         raise SeacdacError(f"{path}: unknown switch.{unknown[0]}")
@@ -87,11 +142,12 @@ def check_unit(unit, path="design"):
     """The [unit] table: a square cap_mim_m3_1 unit the generator can draw, and its capacitance."""
     if not isinstance(unit, dict):
         raise SeacdacError(f"{path}: no [unit] table")
-    if unit.get("model") != UNIT_MODEL:
-        raise SeacdacError(f"{path}: unit.model must be {UNIT_MODEL}, not {unit.get('model')!r}")
-    width = _number(unit.get("w"), f"{path}: unit.w")
-    length = _number(unit.get("l"), f"{path}: unit.l")
-    _number(unit.get("capacitance_ff"), f"{path}: unit.capacitance_ff")
+    values = {key: _key(unit, key, path, "[unit]", words) for key, words in UNIT_KEYS.items()}
+    if values["model"] != UNIT_MODEL:
+        raise SeacdacError(f"{path}: unit.model must be {UNIT_MODEL}, not {values['model']!r}")
+    width = _number(values["w"], f"{path}: unit.w")
+    length = _number(values["l"], f"{path}: unit.l")
+    _number(values["capacitance_ff"], f"{path}: unit.capacitance_ff")
     if width != length:
         raise SeacdacError(f"{path}: the unit is {width:g} um x {length:g} um, and it must be square")
     if width < MINIMUM_UNIT_UM:
@@ -100,42 +156,53 @@ def check_unit(unit, path="design"):
     return unit
 
 
+def check_device(device, role, path="design"):
+    """One [device.ROLE] table: a model of the kit, and a gate and fingers that its bins cover."""
+    where = f"{path}: device.{role}"
+    if not isinstance(device, dict):
+        raise SeacdacError(f"{where} must be a table, not {device!r}")
+    for key, words in DEVICE_KEYS.items():
+        _key(device, key, path, f"[device.{role}]", words)
+    if device["model"] not in MODELS:
+        raise SeacdacError(f"{where}.model must be one of {', '.join(MODELS)}, not {device['model']!r}")
+    for key in ("w", "l"):
+        _number(device[key], f"{where}.{key}")
+    _number(device["nf"], f"{where}.nf", integer=True)
+    if not isinstance(device["matched"], bool):
+        raise SeacdacError(f"{where}.matched must be true or false, not {device['matched']!r}")
+    if device["l"] < MINIMUM_L_UM:
+        raise SeacdacError(f"{where}.l is {device['l']:g} um, under the {MINIMUM_L_UM:g} um of {device['model']}")
+    finger = device["w"] / device["nf"] / (2 if device["matched"] else 1)
+    if finger < MINIMUM_FINGER_UM:
+        raise SeacdacError(f"{where}: a finger of {finger:g} um is narrower than the "
+                           f"{MINIMUM_FINGER_UM:g} um of {device['model']}")
+    return device
+
+
 def check(table, path="design"):
     """The design as a dict, or SeacdacError naming the first fault."""
     design = table.get("design")
     if not isinstance(design, dict):
         raise SeacdacError(f"{path}: no [design] table")
-    if not isinstance(design.get("name"), str) or not design["name"]:
-        raise SeacdacError(f"{path}: [design] has no name")
+    for key, words in DESIGN_KEYS.items():
+        _key(design, key, path, "[design]", words)
+    if not isinstance(design["name"], str) or not design["name"]:
+        raise SeacdacError(f"{path}: design.name must be a name, not {design['name']!r}")
     for key in ("vdd", "ibias_ua"):
-        _number(design.get(key), f"{path}: design.{key}")
+        _number(design[key], f"{path}: design.{key}")
 
     devices = table.get("device")
     if not isinstance(devices, dict):
         raise SeacdacError(f"{path}: no [device] tables")
     missing = sorted(set(DEVICES) - set(devices))
     if missing:
-        raise SeacdacError(f"{path}: no size for device {', '.join(missing)}")
+        raise SeacdacError(f"{path}: no [device.{missing[0]}] table, the size of the comparator's "
+                           f"{missing[0]} device")
     unknown = sorted(set(devices) - set(DEVICES))
     if unknown:
         raise SeacdacError(f"{path}: unknown device {', '.join(unknown)}")
     for role, device in devices.items():
-        where = f"{path}: device.{role}"
-        if not isinstance(device, dict):
-            raise SeacdacError(f"{where} must be a table, not {device!r}")
-        if device.get("model") not in MODELS:
-            raise SeacdacError(f"{where}.model must be one of {', '.join(MODELS)}, not {device.get('model')!r}")
-        for key in ("w", "l"):
-            _number(device.get(key), f"{where}.{key}")
-        _number(device.get("nf"), f"{where}.nf", integer=True)
-        if not isinstance(device.get("matched"), bool):
-            raise SeacdacError(f"{where}.matched must be true or false")
-        if device["l"] < MINIMUM_L_UM:
-            raise SeacdacError(f"{where}.l is {device['l']:g} um, under the {MINIMUM_L_UM:g} um of {device['model']}")
-        finger = device["w"] / device["nf"] / (2 if device["matched"] else 1)
-        if finger < MINIMUM_FINGER_UM:
-            raise SeacdacError(f"{where}: a finger of {finger:g} um is narrower than the "
-                               f"{MINIMUM_FINGER_UM:g} um of {device['model']}")
+        check_device(device, role, path)
     template = DEVICES["input"]["model"]
     if devices["input"]["model"] != template:
         raise SeacdacError(f"{path}: device.input.model is {devices['input']['model']}, but the comparator "
