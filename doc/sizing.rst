@@ -3,8 +3,9 @@ Sizing
 
 ``seacdac size`` picks the unit capacitor of the CDAC and the input pair of the comparator from the
 fits that ``seacdac match`` writes to ``data/matching.json``, and carries the weights of
-``design/sar10.plan.toml`` over unchanged. It writes ``design/sar10.toml``, which the templates and
-the layout read. The code is in ``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests
+``design/sar10.plan.toml`` over unchanged. It sizes the input pair for the offset target in the
+``[design]`` table of ``design/sar10.toml``, and writes that file anew for the templates and the
+layout, keeping the target. The code is in ``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests
 are in ``tests/test_sizing.py`` and ``tests/test_design.py``.
 
 
@@ -13,12 +14,12 @@ Design
 
 The sizing makes two choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps the
 planned array free of missing codes and whose kT/C noise stays small against the quantization noise.
-The input pair is the polarity with enough tail headroom and the smaller gate area, sized for its
-share of the offset budget in the Comparator section of the architecture. Every other comparator
-device keeps the size that ``src/seacdac/comparator.py`` gives it.
+The input pair is the polarity with enough tail headroom and the smaller gate area, sized for the
+offset target of the design file. Every other comparator device keeps the size that
+``src/seacdac/comparator.py`` gives it.
 
-The design file's first line names ``seacdac size`` as its generator and the two files it read. It
-holds the following tables.
+The design file's first line names ``seacdac size`` as its generator, and the matching data and the
+plan that it sized from. It holds the following tables.
 
 .. list-table::
    :header-rows: 1
@@ -29,9 +30,12 @@ holds the following tables.
    * - ``[design]``
      - name, vdd, ibias_ua
      - design name, nominal supply in V, and bias current in uA
+   * -
+     - pair_offset_target_mv
+     - the input pair's offset target in mV, the one value that ``seacdac size`` reads from the file
    * - ``[sizing]``
      - pair_avt_mv_um, pair_offset_target_mv, pair_offset_mv
-     - pair coefficient of the chosen polarity, the pair's offset target, and the offset it reaches
+     - pair coefficient of the chosen polarity, the target it was sized for, and the offset it reaches
    * -
      - pair_model, nfet_pair_avt_mv_um, pfet_pair_avt_mv_um
      - the chosen polarity, and the pair coefficients of both
@@ -84,9 +88,17 @@ lowers the noise.
 Input pair
 ----------
 
-For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 um for 1.3 mV of pair offset,
-sigma = pair_avt_mv_um / sqrt(W L). Each side of the pair is two halves of eight fingers, and a
-finger's width is rounded up to 0.5 um, so W moves in steps of 8 um.
+For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 um for the offset target
+pair_offset_target_mv of the design file, with sigma = pair_avt_mv_um / sqrt(W L). Each side of the
+pair is two halves of eight fingers, and a finger's width is rounded up to 0.5 um, so W moves in
+steps of 8 um.
+
+The target is 1.3 mV. It is the pair's share of a 1.5 mV offset budget, 75 % of the 2.0 mV limit,
+with 0.6 mV for the loads and 0.4 mV for the latch. A larger pair would add input capacitance,
+kickback and decision time for no figure of the specification. The design file gives these reasons
+above the target, and a designer who changes the target changes it there. ``seacdac size`` keeps it
+when it writes the file anew. A new design therefore starts from a copy of ``design/sar10.toml``,
+since ``seacdac size`` reads the target before it writes anything.
 
 The tail needs headroom below the pair's sources with the gates at vcm = vdd / 2. At vdd = 3.0 V the
 nfet pair leaves vcm - Vgs and the pfet pair vdd - vcm - \|Vgs\|. We take Vgs from the measured point
@@ -108,6 +120,8 @@ The sizing stops with an error and writes nothing in the following cases.
 
    * - Case
      - Error names
+   * - the design file missing or not TOML, or its offset target missing or not a positive number
+     - the design file and the key
    * - ``data/matching.json`` missing, not JSON, or not written by ``seacdac match``
      - the file and the fault
    * - a coefficient, Vgs or measured point missing or not a positive number

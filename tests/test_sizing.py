@@ -52,8 +52,18 @@ def plan_file(folder, bits=6, redundancy=4, draws=200):
     return path
 
 
+# The design file before sizing, which holds the target of the input pair.
+EARLIER = "[design]\npair_offset_target_mv = 1.3\n"
+
+
+def earlier_design(folder, text=EARLIER):
+    path = folder / "sar.toml"
+    path.write_text(text)
+    return path
+
+
 def size(folder, matching, plan):
-    design_path = folder / "sar.toml"
+    design_path = earlier_design(folder)
     table, lines = sizing.write(matching, design_path, plan)
     return table, lines, design_path
 
@@ -109,12 +119,11 @@ def test_the_walk_takes_the_first_size_that_meets_both_limits(tmp_path):
 
 def test_no_size_meets_the_yield(tmp_path, capsys):
     matching = matching_file(tmp_path, ratio=40.0)
-    design_path = tmp_path / "sar.toml"
-    design_path.write_text("earlier design\n")
+    design_path = earlier_design(tmp_path)
     assert cli.main(["size", "--matching", str(matching), "--plan", str(plan_file(tmp_path)),
                      "--design", str(design_path)]) == 2
     assert "no cap_mim_m3_1 unit from 2 um to 8 um meets both limits. The best yield is" in capsys.readouterr().err
-    assert design_path.read_text() == "earlier design\n"
+    assert design_path.read_text() == EARLIER
 
 
 def test_sizes_run_from_the_generator_minimum_to_the_largest_measured_unit():
@@ -149,7 +158,7 @@ def test_noise_just_under_and_just_over_its_limit(tmp_path, capsys, scale, passe
     array_f = KT_125C / (LIMIT_6_BITS_UV * 1e-6) ** 2
     area = array_f * 1e15 / UNITS_6_BITS / 4 * scale
     matching = matching_file(tmp_path, area=area, perimeter=0.0, corner=0.0, sizes=(2.0,))
-    design_path = tmp_path / "sar.toml"
+    design_path = earlier_design(tmp_path)
     code = cli.main(["size", "--matching", str(matching), "--plan", str(plan_file(tmp_path)),
                      "--design", str(design_path)])
     if passes:
@@ -160,7 +169,7 @@ def test_noise_just_under_and_just_over_its_limit(tmp_path, capsys, scale, passe
     else:
         assert code == 2
         assert "the least kT/C noise is 3382.9 uV at 2 um, against 3382.9 uV" in capsys.readouterr().err
-        assert not design_path.exists()
+        assert design_path.read_text() == EARLIER
 
 
 def test_noise_over_its_limit_moves_the_walk_to_a_larger_unit(tmp_path):
@@ -180,14 +189,14 @@ def test_array_counts_the_terminating_unit():
 # Input pair
 
 def test_target_just_met_on_the_grid():
-    width = sizing.pair_width(EXACT_AVT)
+    width = sizing.pair_width(EXACT_AVT, 1.3)
     assert width == 80.0
     assert sizing.pair_offset(EXACT_AVT, width, 1.0) == pytest.approx(1.3, rel=1e-12)
 
 
 def test_target_just_missed_rounds_the_width_up():
     avt = EXACT_AVT * 1.0001
-    width = sizing.pair_width(avt)
+    width = sizing.pair_width(avt, 1.3)
     assert width == 88.0
     assert sizing.pair_offset(avt, width, 1.0) <= 1.3
     assert sizing.pair_offset(avt, width - 2 * 8 * sizing.FINGER_GRID_UM, 1.0) > 1.3
@@ -195,14 +204,14 @@ def test_target_just_missed_rounds_the_width_up():
 
 def test_length_under_one_um_is_refused():
     with pytest.raises(SeacdacError, match="L of 0.99 um is under the 1 um floor"):
-        sizing.pair_width(11.5, length_um=0.99)
-    assert sizing.pair_width(EXACT_AVT, length_um=1.0) == 80.0
+        sizing.pair_width(11.5, 1.3, length_um=0.99)
+    assert sizing.pair_width(EXACT_AVT, 1.3, length_um=1.0) == 80.0
 
 
 @pytest.mark.parametrize("model", [NFET, PFET])
 def test_headroom_just_at_the_limit_qualifies(model):
-    assert sizing.pair_option(sizing.PairFit(model, 11.48, 1.2)).qualifies
-    assert not sizing.pair_option(sizing.PairFit(model, 11.48, 1.2 + 1e-6)).qualifies
+    assert sizing.pair_option(sizing.PairFit(model, 11.48, 1.2), 1.3).qualifies
+    assert not sizing.pair_option(sizing.PairFit(model, 11.48, 1.2 + 1e-6), 1.3).qualifies
 
 
 def test_headroom_of_each_polarity():
@@ -244,17 +253,17 @@ def test_vgs_comes_from_the_widest_point_at_the_pair_length(tmp_path):
 
 
 def test_pfet_with_the_smaller_area_stops_the_sizing(tmp_path, capsys):
-    design_path = tmp_path / "sar.toml"
+    design_path = earlier_design(tmp_path)
     assert cli.main(["size", "--matching", str(matching_file(tmp_path, pfet_avt=8.0)), "--plan",
                      str(plan_file(tmp_path)), "--design", str(design_path)]) == 2
     assert "cannot build it" in capsys.readouterr().err
-    assert not design_path.exists()
+    assert design_path.read_text() == EARLIER
 
 
 # Design file
 
 def test_size_writes_the_design_file(tmp_path, capsys):
-    design_path = tmp_path / "sar6.toml"
+    design_path = earlier_design(tmp_path)
     assert cli.main(["size", "--matching", str(matching_file(tmp_path)), "--design", str(design_path),
                      "--plan", str(plan_file(tmp_path))]) == 0
     text = design_path.read_text()
@@ -296,12 +305,11 @@ def test_size_without_a_plan_fails_and_writes_nothing(tmp_path, capsys, text, me
     plan = tmp_path / "sar10.plan.toml"
     if text is not None:
         plan.write_text(text)
-    design_path = tmp_path / "sar10.toml"
-    design_path.write_text("earlier design\n")
+    design_path = earlier_design(tmp_path)
     assert cli.main(["size", "--matching", str(matching_file(tmp_path)), "--design", str(design_path),
                      "--plan", str(plan)]) == 2
     assert message in capsys.readouterr().err
-    assert design_path.read_text() == "earlier design\n"
+    assert design_path.read_text() == EARLIER
 
 
 @pytest.mark.parametrize("change, message", [
@@ -376,18 +384,71 @@ def test_bad_matching_data_fails_and_writes_nothing(tmp_path, capsys, content, m
         table = copy.deepcopy(matching_table())
         content(table)
         matching.write_text(json.dumps(table))
-    design_path = tmp_path / "sar10.toml"
-    design_path.write_text("earlier design\n")
+    design_path = earlier_design(tmp_path)
 
     assert cli.main(["size", "--matching", str(matching), "--design", str(design_path),
                      "--plan", str(plan_file(tmp_path))]) == 2
     assert message in capsys.readouterr().err
-    assert design_path.read_text() == "earlier design\n"
+    assert design_path.read_text() == EARLIER
     assert not list(tmp_path.glob("*.partial"))
 
 
 def test_committed_design_follows_the_committed_matching_and_plan(root):
     matching = sizing.read_matching(root / "data" / "matching.json")
     plan = sizing.read_plan(root / "design" / "sar10.plan.toml")
-    expected = sizing.to_toml(sizing.design(matching, plan)[0], "data/matching.json", "design/sar10.plan.toml")
+    target = design.read_target(root / "design" / "sar10.toml")
+    expected = sizing.to_toml(sizing.design(matching, plan, target)[0], "data/matching.json", "design/sar10.plan.toml")
     assert (root / "design" / "sar10.toml").read_text() == expected
+
+
+# Offset target
+
+def test_the_committed_target_carries_its_reason(root):
+    text = (root / "design" / "sar10.toml").read_text()
+    assert "\n".join(f"# {line}" for line in sizing.TARGET_REASON) + "\npair_offset_target_mv = 1.3\n" in text
+    assert design.read_target(root / "design" / "sar10.toml") == 1.3
+
+
+def test_size_sizes_the_pair_for_the_target_of_the_design_file_and_keeps_it(tmp_path, capsys):
+    design_path = earlier_design(tmp_path, "[design]\npair_offset_target_mv = 0.65\n")
+    assert cli.main(["size", "--matching", str(matching_file(tmp_path, nfet_avt=EXACT_AVT)), "--design",
+                     str(design_path), "--plan", str(plan_file(tmp_path))]) == 0
+    table = design.load(design_path)
+    assert table["device"]["input"]["w"] == 320.0
+    assert table["design"]["pair_offset_target_mv"] == table["sizing"]["pair_offset_target_mv"] == 0.65
+    assert "input pair at L = 1 um for 0.65 mV" in capsys.readouterr().out
+    assert design.read_target(design_path) == 0.65
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "sar.toml: cannot read the design file (No such file or directory); seacdac size reads the input pair's "
+           "offset target from it"),
+    ("[design\n", "sar.toml: not a TOML file"),
+    ("[sizing]\npair_offset_target_mv = 1.3\n", "sar.toml: no [design] table"),
+    ('[design]\nname = "sar10"\n', "sar.toml: no pair_offset_target_mv in [design], the input pair's offset target "
+                                    "in mV"),
+    ('[design]\npair_offset_target_mv = "1.3"\n', "sar.toml: design.pair_offset_target_mv must be a positive "
+                                                    "number, not '1.3'"),
+    ("[design]\npair_offset_target_mv = true\n", "design.pair_offset_target_mv must be a positive number, not True"),
+    ("[design]\npair_offset_target_mv = nan\n", "design.pair_offset_target_mv must be a positive number, not nan"),
+    ("[design]\npair_offset_target_mv = 0.0\n", "design.pair_offset_target_mv must be a positive number, not 0.0"),
+    ("[design]\npair_offset_target_mv = -1.3\n", "design.pair_offset_target_mv must be a positive number, not -1.3"),
+])
+def test_a_missing_or_garbled_target_fails_in_one_line_and_writes_nothing(tmp_path, capsys, text, message):
+    design_path = tmp_path / "sar.toml"
+    if text is not None:
+        design_path.write_text(text)
+    assert cli.main(["size", "--matching", str(matching_file(tmp_path)), "--design", str(design_path),
+                     "--plan", str(plan_file(tmp_path))]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("seacdac size: ") and message in error and error.count("\n") == 1
+    if text is None:
+        assert not design_path.exists()
+    else:
+        assert design_path.read_text() == text
+    assert not list(tmp_path.glob("*.partial"))
+
+
+def test_a_target_just_over_zero_is_read(tmp_path):
+    design_path = earlier_design(tmp_path, "[design]\npair_offset_target_mv = 1e-3\n")
+    assert design.read_target(design_path) == 1e-3

@@ -22,9 +22,16 @@ from seacdac.errors import SeacdacError
 GENERATOR = "seacdac size"
 UNIT_MODEL = design_file.UNIT_MODEL
 PAIR_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
-PAIR_OFFSET_MV = 1.3
 PAIR_L_UM = 1.0
 VDD = 3.3
+
+# Written above the offset target in the design file, where the designer sets it.
+TARGET_REASON = (
+    "The input pair's offset target, which seacdac size reads from here and keeps. It is the pair's",
+    "share of a 1.5 mV offset budget, 75 % of the 2.0 mV limit, with 0.6 mV for the loads and 0.4 mV",
+    "for the latch. A larger pair would add input capacitance, kickback and decision time for no",
+    "figure of the specification.",
+)
 
 # Round the width of one finger up to this grid, in um.
 FINGER_GRID_UM = 0.5
@@ -268,7 +275,7 @@ def pair_offset(avt_mv_um, width_um, length_um):
     return avt_mv_um / math.sqrt(width_um * length_um)
 
 
-def pair_width(avt_mv_um, target_mv=PAIR_OFFSET_MV, length_um=PAIR_L_UM, fingers=DEVICES["input"]["nf"]):
+def pair_width(avt_mv_um, target_mv, length_um=PAIR_L_UM, fingers=DEVICES["input"]["nf"]):
     """Width of one side of the pair, split into two halves of `fingers` fingers each."""
     if length_um < PAIR_L_UM:
         raise SeacdacError(f"input pair L of {length_um:g} um is under the {PAIR_L_UM:g} um floor")
@@ -279,7 +286,7 @@ def pair_width(avt_mv_um, target_mv=PAIR_OFFSET_MV, length_um=PAIR_L_UM, fingers
     finger = math.ceil(finger / FINGER_GRID_UM * (1 - 1e-12)) * FINGER_GRID_UM
     width = finger * 2 * fingers
     if pair_offset(avt_mv_um, width, length_um) > target_mv * (1 + 1e-9):
-        raise SeacdacError(f"input pair W of {width:g} um misses the {target_mv} mV target")
+        raise SeacdacError(f"input pair W of {width:g} um misses the {target_mv:g} mV target")
     return width
 
 
@@ -291,8 +298,8 @@ def headroom(fit, vdd=CORNER_VDD):
     return vdd - common - fit.vgs_v
 
 
-def pair_option(fit):
-    width = pair_width(fit.avt_mv_um)
+def pair_option(fit, target_mv):
+    width = pair_width(fit.avt_mv_um, target_mv)
     room = headroom(fit)
     return PairOption(fit.model, fit.avt_mv_um, width, width * PAIR_L_UM, room,
                       room >= TAIL_HEADROOM_V - ROUNDING)
@@ -320,19 +327,19 @@ def weights(steps):
     return [{"bit": step.bit, "weight": step.weight, "label": step.label} for step in steps]
 
 
-def design(matching, plan):
-    """(design table, unit trials, pair options, chosen unit, chosen pair)."""
+def design(matching, plan, target_mv):
+    """(design table, unit trials, pair options, chosen unit, chosen pair) for an input pair offset of target_mv."""
     unit, trials = choose_unit(matching.unit, plan)
-    options = [pair_option(matching.pairs[model]) for model in PAIR_MODELS]
+    options = [pair_option(matching.pairs[model], target_mv) for model in PAIR_MODELS]
     pair = choose_pair(options)
 
     devices = {role: dict(size) for role, size in DEVICES.items()}
     devices["input"].update(model=pair.model, w=pair.width_um, l=PAIR_L_UM)
     table = {
-        "design": {"name": "sar10", "vdd": VDD, "ibias_ua": IBIAS_UA},
+        "design": {"name": "sar10", "vdd": VDD, "ibias_ua": IBIAS_UA, design_file.TARGET_KEY: target_mv},
         "sizing": {
             "pair_avt_mv_um": round(pair.avt_mv_um, 4),
-            "pair_offset_target_mv": PAIR_OFFSET_MV,
+            "pair_offset_target_mv": target_mv,
             "pair_offset_mv": round(pair_offset(pair.avt_mv_um, pair.width_um, PAIR_L_UM), 4),
             "pair_model": pair.model,
             "nfet_pair_avt_mv_um": round(matching.pairs["nfet_g5v0d10v5"].avt_mv_um, 4),
@@ -353,7 +360,7 @@ def design(matching, plan):
     return design_file.check(table), trials, options, unit, pair
 
 
-def report(plan, trials, options, unit, pair):
+def report(plan, trials, options, unit, pair, target_mv):
     """The reasoning as lines of text."""
     limit = noise_limit(plan.bits)
     lines = [f"{UNIT_MODEL} unit, {array_units(plan.steps)} of them on the top plate, needing {YIELD_PER_MILLE / 10:g} % of "
@@ -365,7 +372,7 @@ def report(plan, trials, options, unit, pair):
                      f"{trial.noise_uv:8.1f}  {limit:8.1f}")
 
     lines += ["",
-              f"input pair at L = {PAIR_L_UM:g} um for {PAIR_OFFSET_MV} mV, needing {TAIL_HEADROOM_V:g} V of tail "
+              f"input pair at L = {PAIR_L_UM:g} um for {target_mv:g} mV, needing {TAIL_HEADROOM_V:g} V of tail "
               f"headroom at vdd {CORNER_VDD:g} V and vcm {CORNER_VDD / 2:g} V",
               f"{'model':<15}  {'Avt mV um':>9}  {'W um':>6}  {'area um2':>8}  {'headroom V':>10}  verdict"]
     for option in options:
@@ -395,7 +402,10 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
              "not this file.", ""]
     for section in ("design", "sizing", "unit", "switch"):
         lines.append(f"[{section}]")
-        lines += [f"{key} = {_value(value)}" for key, value in table[section].items()]
+        for key, value in table[section].items():
+            if section == "design" and key == design_file.TARGET_KEY:
+                lines += [f"# {line}" for line in TARGET_REASON]
+            lines.append(f"{key} = {_value(value)}")
         lines.append("")
     for weight in table["weight"]:
         lines.append("[[weight]]")
@@ -411,8 +421,9 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
 def write(matching_path, design_path, plan_path="design/sar10.plan.toml"):
     """(design table, report lines). Size the design, then write the file in one step, so that a failure
     writes nothing."""
+    target = design_file.read_target(design_path)
     matching = read_matching(matching_path)
     plan = read_plan(plan_path)
-    table, trials, options, unit, pair = design(matching, plan)
+    table, trials, options, unit, pair = design(matching, plan, target)
     files.replace(design_path, to_toml(table, matching_path, plan_path), "design file")
-    return table, report(plan, trials, options, unit, pair)
+    return table, report(plan, trials, options, unit, pair, target)
