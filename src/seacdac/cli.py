@@ -6,7 +6,7 @@ from importlib.metadata import PackageNotFoundError, version
 
 from seacdac.errors import SeacdacError
 
-# Exit status of a command stopped by Ctrl-C, 128 plus SIGINT, as a shell reports it.
+# Exit status after Ctrl-C.
 INTERRUPTED = 130
 
 

@@ -10,13 +10,13 @@ from seacdac.errors import SeacdacError
 
 MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 
-# Shortest gate and narrowest finger that the kit's bins of both models cover.
+# Smallest sizes both models' bins cover.
 MINIMUM_L_UM = 0.5
 MINIMUM_FINGER_UM = 0.42
 
 UNIT_MODEL = "cap_mim_m3_1"
 
-# Smallest side that the kit's MIM generator draws.
+# Smallest side the MIM generator draws.
 MINIMUM_UNIT_UM = 2.0
 
 # Meaning of each key, for errors.

@@ -1,9 +1,9 @@
 """Sizing of the CDAC unit and the comparator input pair from the measured mismatch.
 
-`seacdac size` reads the fits of `seacdac match` and the weights of `seacdac plan`. It takes the
-smallest MIM unit whose mismatch keeps the plan free of missing codes and whose kT/C noise stays
-small against the quantization noise, and the input pair's polarity and W for the pair's share of
-the offset budget. It writes the design file that the templates and the layout read.
+`seacdac size` reads the fits of `seacdac match`, the weights of `seacdac plan` and the input
+pair's offset target in the design file. It takes the smallest MIM unit whose mismatch keeps the
+plan free of missing codes and whose kT/C noise stays small against the quantization noise, and the
+input pair's polarity and W for the target. It writes the design file anew, keeping the target.
 """
 
 import json
@@ -25,7 +25,7 @@ PAIR_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PAIR_L_UM = 1.0
 VDD = 3.3
 
-# Written above the offset target in the design file, where the designer sets it.
+# Reason for the target, written above it in the design file.
 TARGET_REASON = (
     "The input pair's offset target, which seacdac size reads from here and keeps. It is the pair's",
     "share of a 1.5 mV offset budget, 75 % of the 2.0 mV limit, with 0.6 mV for the loads and 0.4 mV",
@@ -33,19 +33,19 @@ TARGET_REASON = (
     "figure of the specification.",
 )
 
-# Round the width of one finger up to this grid, in um.
+# Grid of a finger's width, in um.
 FINGER_GRID_UM = 0.5
 
 UNIT_STEP_UM = 0.5
 
-# Least yield of full coverage, in draws per thousand.
+# Least yield, per thousand draws.
 YIELD_PER_MILLE = 999
 
-# Share of the quantization noise that the array's kT/C noise must stay under.
+# Largest kT/C share of the quantization noise.
 NOISE_SHARE = 0.25
 
-# The ss_3v0_125c corner of signoff/sar_core.limits.toml, with the highest temperature and the
-# lowest supply, so kT/C noise is largest against the LSB. The pair's headroom takes its supply.
+# Judge kT/C noise at the ss_3v0_125c corner, where the temperature is highest and the LSB smallest.
+# The pair's headroom takes its supply too.
 CORNER_VDD = 3.0
 CORNER_TEMPERATURE_C = 125.0
 
