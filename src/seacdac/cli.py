@@ -172,7 +172,8 @@ def parser():
     command = commands.add_parser("size", help="pick the CDAC unit and the input pair, and write the design file")
     command.add_argument("--matching", default="data/matching.json", help="matching data to read")
     command.add_argument("--plan", default="design/sar10.plan.toml", help="plan of the weights to carry over")
-    command.add_argument("--design", default="design/sar10.toml", help="design file to write")
+    command.add_argument("--design", default="design/sar10.toml",
+                         help="design file to write, whose [design] table gives the input pair's offset target")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("netlist", help="render cell netlists from the design file")
