@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from seacdac.errors import SeacdacError
 
@@ -21,10 +22,17 @@ def _size(arguments):
     print(f"design written to {arguments.design}")
 
 
-def _plan(arguments):
-    from seacdac import planner
+def _command_line(arguments):
+    return " ".join(["seacdac", *arguments.words])
 
-    planner.main(arguments)
+
+def _plan(arguments):
+    from seacdac import planner, plots
+
+    coverage = planner.compute(arguments)
+    plots.coverage(coverage.bits, coverage.steps, coverage.redundancy, coverage.inputs, coverage.codes,
+                   coverage.missing, arguments.plot, share=coverage.share, source=_command_line(arguments))
+    planner.finish(arguments, coverage)
 
 
 def _match(arguments):
@@ -49,9 +57,12 @@ def _symmetry(arguments):
 
 
 def _traverse(arguments):
-    from seacdac import traversal
+    from seacdac import plots, traversal
 
-    traversal.main(arguments)
+    found = traversal.compute(arguments)
+    plots.traversal(found.array.bits, found.directions, found.together, found.first, arguments.plot,
+                    rule=found.rule.name, source=found.command)
+    traversal.finish(arguments, found)
 
 
 def _plot(arguments):
@@ -67,9 +78,16 @@ def _map(arguments):
 
 
 def _model(arguments):
-    from seacdac import model
+    from seacdac import model, plots
 
-    model.main(arguments)
+    result, lines = model.compute(arguments)
+    folder = Path(arguments.plots)
+    drawings = ((plots.model_transfer, "model_transfer.png"), (plots.model_linearity, "model_dnl.png"),
+                (plots.model_spectrum, "model_spectrum.png"))
+    for draw, name in drawings:
+        draw(result, folder / name, _command_line(arguments))
+        lines.append(f"plot written to {folder / name}")
+    print("\n".join(lines))
 
 
 def _weights(arguments):

@@ -9,7 +9,6 @@ beside those of the ramp.
 
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -263,6 +262,18 @@ class Result:
     walked: np.ndarray | None
     spectrum: Spectrum
 
+    @property
+    def worst_dnl(self):
+        return worst(self.dnl, 1)
+
+    @property
+    def dnl_extremes(self):
+        return extremes(self.dnl, 1)
+
+    @property
+    def inl_extremes(self):
+        return extremes(self.inl, 1)
+
 
 def run(converter, ramp_samples=RAMP_SAMPLES, length=FFT_LENGTH, cycles=None, dbfs=AMPLITUDE_DBFS, seed=SEED):
     """The ramp, then the sine, from one generator of the seed.
@@ -307,10 +318,10 @@ def report(result, source):
         if not np.array_equal(result.walked, missing):
             lines.append(f"the ramp and the walk disagree: a tread shorter than the ramp's step of "
                          f"{histogram.step:.3g} LSB, or a code reached only beyond the input range")
-    low, low_code, high, high_code = extremes(result.dnl, 1)
+    low, low_code, high, high_code = result.dnl_extremes
     lines.append(f"DNL of codes 1 to {codes - 2}: from {low:+.3f} LSB at code {low_code} to {high:+.3f} LSB at "
                  f"code {high_code}")
-    low, low_code, high, high_code = extremes(result.inl, 1)
+    low, low_code, high, high_code = result.inl_extremes
     lines.append(f"INL of codes 1 to {codes - 1}, end-point fit: from {low:+.3f} LSB at code {low_code} to "
                  f"{high:+.3f} LSB at code {high_code}")
     length = 2 * (figures.dbfs.size - 1)
@@ -320,9 +331,8 @@ def report(result, source):
     return lines
 
 
-def main(arguments):
-    from seacdac import plots
-
+def compute(arguments):
+    """(Result, report lines) of the model that the command line describes."""
     bits, steps = mapping.table(arguments.design)
     analog = mapping.nominal(steps) if arguments.weights is None else mapping.read_weights(arguments.weights, steps)
     calibrated = None
@@ -334,12 +344,4 @@ def main(arguments):
 
     source = (f"analog weights {arguments.weights or 'nominal'}, mapping weights "
               f"{arguments.mapping_weights or 'the analog ones'}, seed {arguments.seed}")
-    lines = report(result, source)
-    command = " ".join(["seacdac", *getattr(arguments, "words", ["model"])])
-    folder = Path(arguments.plots)
-    paths = [folder / name for name in ("model_transfer.png", "model_dnl.png", "model_spectrum.png")]
-    plots.model_transfer(result, paths[0], command)
-    plots.model_linearity(result, paths[1], command)
-    plots.model_spectrum(result, paths[2], command)
-    lines += [f"plot written to {path}" for path in paths]
-    print("\n".join(lines))
+    return result, report(result, source)

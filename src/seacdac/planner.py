@@ -548,9 +548,23 @@ def report(bits, steps, actual, missing, source, errors=None):
     return lines
 
 
-def main(arguments):
-    from seacdac import plots
+@dataclass(frozen=True)
+class Coverage:
+    """What seacdac plan found for one array: its report lines, and the data of its plot and plan file."""
 
+    bits: int
+    steps: tuple
+    actual: np.ndarray
+    redundancy: np.ndarray
+    inputs: np.ndarray
+    codes: np.ndarray
+    missing: np.ndarray
+    share: float | None
+    redundancy_lsb: int
+    lines: tuple
+
+
+def compute(arguments):
     errors = parse_errors(arguments.error)
     given = arguments.weights is not None or arguments.netlist is not None
     if arguments.weights is not None and arguments.netlist is not None:
@@ -601,15 +615,20 @@ def main(arguments):
                      f"{arguments.seed}) have no missing code; the worst draw misses {int(lost.max())}")
 
     values, codes = transfer(actual, bits)
-    plots.coverage(bits, steps, actual, values, codes, missing, arguments.plot, share=share,
-                   source=" ".join(["seacdac", *getattr(arguments, "words", ["plan"])]))
-    lines.append(f"plot written to {arguments.plot}")
+    return Coverage(bits, steps, actual, redundancy(actual), values, codes, missing, share, redundancy_lsb,
+                    tuple(lines))
+
+
+def finish(arguments, coverage):
+    """Check --every-code, write the plan file and print the report, once the plot is drawn."""
+    bits, missing = coverage.bits, coverage.missing
+    lines = [*coverage.lines, f"plot written to {arguments.plot}"]
     if arguments.every_code and len(missing):
         print("\n".join(lines))
         raise SeacdacError(f"{len(missing)} of {1 << bits} codes missing ({ranges(missing)}), where --every-code "
                            "asks for all")
     if arguments.out:
-        files.replace(arguments.out, plan_text(bits, redundancy_lsb, arguments.unit_sigma, arguments.draws,
-                                               arguments.seed, arguments.grid, share, steps), "plan")
+        files.replace(arguments.out, plan_text(bits, coverage.redundancy_lsb, arguments.unit_sigma, arguments.draws,
+                                               arguments.seed, arguments.grid, coverage.share, coverage.steps), "plan")
         lines.append(f"plan written to {arguments.out}")
     print("\n".join(lines))

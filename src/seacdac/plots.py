@@ -253,18 +253,15 @@ def main(arguments):
         print(path)
 
 
-def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, source="seacdac plan"):
+def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, source="seacdac plan"):
     """The search's transfer of input to code with the missing codes marked, and r_k of each step.
 
     inputs and codes are where the code steps, from planner.transfer. The upper right panel
     widens the neighbourhood of the first missing code, or of the MSB's step when none is missing.
     """
-    from seacdac import planner
-
     full = 1 << bits
     edges = np.append(inputs, full)
     levels = np.append(codes, codes[-1])
-    r = planner.redundancy(actual)
     labels = [step.label for step in steps]
 
     figure = Figure(figsize=(11, 8), layout="constrained")
@@ -293,9 +290,9 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     near.legend(loc="upper left", fontsize=8)
 
     positions = np.arange(len(steps))
-    colours = ["tab:red" if value < 0 else "tab:blue" for value in r]
-    bars.bar(positions, r, color=colours)
-    for position, value in zip(positions, r):
+    colours = ["tab:red" if value < 0 else "tab:blue" for value in redundancy]
+    bars.bar(positions, redundancy, color=colours)
+    for position, value in zip(positions, redundancy):
         bars.annotate(f"{value:.3g}", (position, value), textcoords="offset points",
                       xytext=(0, 3 if value >= 0 else -11), ha="center", fontsize=8)
     bars.axhline(0, color="gray", linewidth=1)
@@ -325,14 +322,12 @@ def _model_title(result):
 
 def model_transfer(result, out, source="seacdac model"):
     """The model's transfer from the ramp's code counts, near its worst DNL, and the start of each code less its nominal start."""
-    from seacdac import model
-
     histogram = result.ramp
     codes = 1 << result.converter.bits
     starts = histogram.transitions()
     edges = np.concatenate([[histogram.start], starts, [histogram.stop]])
     levels = np.arange(codes)
-    _, centre = model.worst(result.dnl, 1)
+    _, centre = result.worst_dnl
     low, high = max(histogram.start, centre - 12.0), min(histogram.stop, centre + 12.0)
 
     figure = Figure(figsize=(11, 8), layout="constrained")
@@ -373,8 +368,6 @@ def model_transfer(result, out, source="seacdac model"):
 
 def model_linearity(result, out, source="seacdac model"):
     """DNL and INL of the model's ramp, with the missing codes marked."""
-    from seacdac import model
-
     codes = 1 << result.converter.bits
     figure = Figure(figsize=(11, 7), layout="constrained")
     top, bottom = figure.subplots(2, 1, sharex=True)
@@ -385,7 +378,7 @@ def model_linearity(result, out, source="seacdac model"):
     if missing:
         top.plot(missing, result.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
                  label=f"missing code ({len(missing)} between the end codes)")
-    low, low_code, high, high_code = model.extremes(result.dnl, 1)
+    low, low_code, high, high_code = result.dnl_extremes
     top.axhline(0, color="gray", linewidth=1)
     top.set_ylabel("DNL (LSB)")
     top.set_title(f"DNL of codes 1 to {codes - 2}: {low:+.3f} LSB at {low_code} to {high:+.3f} LSB at {high_code}")
@@ -393,7 +386,7 @@ def model_linearity(result, out, source="seacdac model"):
     top.legend(loc="upper right", fontsize=8)
     top.margins(y=0.15)
 
-    low, low_code, high, high_code = model.extremes(result.inl, 1)
+    low, low_code, high, high_code = result.inl_extremes
     bottom.plot(np.arange(1, codes), result.inl, color="tab:green", linewidth=0.8)
     bottom.axhline(0, color="gray", linewidth=1)
     bottom.set_xlim(0, codes)
@@ -434,21 +427,15 @@ def model_spectrum(result, out, source="seacdac model"):
     _save(figure, out)
 
 
-def traversal(array, rising, falling, out, rule="interval slope", source="seacdac traverse"):
+def traversal(bits, directions, together, first, out, rule="interval slope", source="seacdac traverse"):
     """The DAC level of every code rising and falling, the codes near the first level missed, and level less code.
 
-    array, rising and falling come from seacdac.traversal. The upper right panel shows the codes
+    directions, together and first come from seacdac.traversal. The upper right panel shows the codes
     from 16 below to 32 above the first level that either direction misses, or the middle of the
     range when neither misses one.
     """
-    from seacdac import traversal as rule_module
-
-    full = 1 << array.bits
-    directions = (("rising", rising, "tab:blue"), ("falling", falling, "tab:orange"))
-    levels = {name: walk.levels(array.actual) for name, walk, _ in directions}
-    missing = {name: np.flatnonzero(rule_module.unreached(levels[name], array.bits)[0]) for name, _, _ in directions}
-    wrong = {name: rule_module.wrong_way(walk, levels[name]) for name, walk, _ in directions}
-    together = np.intersect1d(missing["rising"], missing["falling"])
+    full = 1 << bits
+    colours = ("tab:blue", "tab:orange")
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     # Leave a strip at the bottom for the source line, which the layout does not place.
@@ -458,23 +445,22 @@ def traversal(array, rising, falling, out, rule="interval slope", source="seacda
     near = figure.add_subplot(grid[0, 1])
     error = figure.add_subplot(grid[1, :])
 
-    first = rule_module.first_unreached(missing.values())
     centre = float(first) if first is not None else full / 2
     low, high = max(0.0, centre - 16), min(float(full - 1), centre + 32)
 
     for axes, span in ((whole, (0, full - 1)), (near, (low, high))):
-        for name, walk, colour in directions:
-            order = np.argsort(walk.codes)
-            codes, values = walk.codes[order], levels[name][order]
+        for direction, colour in zip(directions, colours):
+            order = np.argsort(direction.codes)
+            codes, values = direction.codes[order], direction.levels[order]
             axes.step(codes, values, where="mid", color=colour, linewidth=1,
-                      label=f"{name}, {len(missing[name])} levels not reached")
-            shown = [level for level in missing[name] if span[0] <= level <= span[1]]
+                      label=f"{direction.name}, {len(direction.missing)} levels not reached")
+            shown = [level for level in direction.missing if span[0] <= level <= span[1]]
             if shown:
                 axes.plot(shown, shown, "x", color=colour, markersize=6 if axes is near else 3)
-            for position in wrong[name]:
-                code = walk.codes[position + 1]
+            for position in direction.wrong:
+                code = direction.codes[position + 1]
                 if span[0] <= code <= span[1]:
-                    axes.plot(code, levels[name][position + 1], "o", markerfacecolor="none", color="tab:red",
+                    axes.plot(code, direction.levels[position + 1], "o", markerfacecolor="none", color="tab:red",
                               markersize=8 if axes is near else 5)
         axes.plot(span, span, color="gray", linewidth=0.8, linestyle=":", label="level equal to the code")
         axes.set_xlim(span[0] - 0.5, span[1] + 0.5)
@@ -484,15 +470,15 @@ def traversal(array, rising, falling, out, rule="interval slope", source="seacda
         axes.grid(True, alpha=0.3)
     summary = (f"every level from 0 to {full - 1} reached rising and falling together" if not len(together)
                else f"{len(together)} levels not reached rising and falling together")
-    figure.suptitle(f"{array.bits}-bit traversal under the {rule} rule: {summary}", fontsize=11)
+    figure.suptitle(f"{bits}-bit traversal under the {rule} rule: {summary}", fontsize=11)
     whole.set_title("every code", fontsize=10)
     near.set_title(f"codes {low:g} to {high:g} (x a level not reached, o a wrong-way step)", fontsize=10)
     near.legend(loc="upper left", fontsize=8)
 
-    for name, walk, colour in directions:
-        order = np.argsort(walk.codes)
-        error.step(walk.codes[order], levels[name][order] - walk.codes[order], where="mid", color=colour,
-                   linewidth=1, label=name)
+    for direction, colour in zip(directions, colours):
+        order = np.argsort(direction.codes)
+        error.step(direction.codes[order], direction.levels[order] - direction.codes[order], where="mid",
+                   color=colour, linewidth=1, label=direction.name)
     error.axhline(0, color="gray", linewidth=1)
     error.set_xlim(-0.5, full - 0.5)
     error.set_xlabel("code")

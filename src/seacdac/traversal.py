@@ -378,9 +378,43 @@ def levels_text(array, rule, rising, falling, command):
     return "\n".join(lines) + "\n"
 
 
-def main(arguments):
-    from seacdac import plots
+@dataclass(frozen=True)
+class Direction:
+    """One direction of the traversal for its plot: codes in walk order, their levels, the levels not reached and
+    the positions of the wrong-way steps."""
 
+    name: str
+    codes: np.ndarray
+    levels: np.ndarray
+    missing: np.ndarray
+    wrong: np.ndarray
+
+
+def directions(array, rising, falling):
+    found = []
+    for name, sequence in (("rising", rising), ("falling", falling)):
+        levels = sequence.levels(array.actual)
+        found.append(Direction(name, sequence.codes, levels, np.flatnonzero(unreached(levels, array.bits)[0]),
+                               wrong_way(sequence, levels)))
+    return tuple(found)
+
+
+@dataclass(frozen=True)
+class Traversal:
+    """What seacdac traverse found: its report lines, and the data of its plot and levels file."""
+
+    array: Array
+    rule: Rule
+    rising: Walk
+    falling: Walk
+    directions: tuple
+    together: np.ndarray
+    first: int | None
+    lines: tuple
+    command: str
+
+
+def compute(arguments):
     errors = planner.parse_errors(arguments.error)
     if arguments.weights is not None and arguments.design is not None:
         raise SeacdacError("give the weights by --weights or by --design, not both")
@@ -406,8 +440,15 @@ def main(arguments):
         lines += enumeration_lines(array, found, arguments.single_errors, arguments.error_step)
 
     command = " ".join(["seacdac", *getattr(arguments, "words", ["traverse"])])
-    plots.traversal(array, rising, falling, arguments.plot, rule=rule.name, source=command)
-    files.replace(arguments.levels, levels_text(array, rule, rising, falling, command), "levels")
-    lines.append(f"levels of every code written to {arguments.levels}")
-    lines.append(f"plot written to {arguments.plot}")
+    both = directions(array, rising, falling)
+    together = np.intersect1d(both[0].missing, both[1].missing)
+    first = first_unreached(direction.missing for direction in both)
+    return Traversal(array, rule, rising, falling, both, together, first, tuple(lines), command)
+
+
+def finish(arguments, traversal):
+    """Write the levels file and print the report, once the plot is drawn."""
+    files.replace(arguments.levels, levels_text(traversal.array, traversal.rule, traversal.rising, traversal.falling,
+                                                traversal.command), "levels")
+    lines = [*traversal.lines, f"levels of every code written to {arguments.levels}", f"plot written to {arguments.plot}"]
     print("\n".join(lines))
