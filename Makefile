@@ -48,7 +48,8 @@ layout: netlists
 coverage: netlists
 	$(SEACDAC) plan --from build/netlists/cdac.spice --error 128=+6 --every-code --plot build/plots/coverage.png
 
-# The offset histogram needs a signoff run of the offset bench first (see seacdac plot --help).
+# Without a signoff run of the offset bench, seacdac plot draws the matching fit alone and names the
+# command that makes the run.
 plots: venv
 	$(SEACDAC) plot
 

@@ -192,9 +192,53 @@ def test_plot_command_writes_both_files(tmp_path, capsys):
     arguments = ["plot", "--matching", str(ROOT / "data" / "matching.json"), "--offset-runs", str(folder),
                  "--out", str(out)]
     assert cli.main(arguments) == 0
-    assert capsys.readouterr().out.split() == [str(out / "matching.png"), str(out / "offset.png")]
+    printed = capsys.readouterr()
+    assert printed.out.split() == [str(out / "matching.png"), str(out / "offset.png")]
+    assert printed.err == ""
     assert_png(out / "matching.png")
     assert_png(out / "offset.png")
+
+
+def test_plot_command_on_a_fresh_clone_draws_the_matching_fit_and_names_the_offset_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["plot", "--matching", str(ROOT / "data" / "matching.json")]) == 0
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["build/plots/matching.png"]
+    assert printed.err.splitlines() == [
+        "seacdac plot: no offset.png, as there is no offset run in build/signoff/sar_core.sim.offset/spec; "
+        "'signoff sim signoff/sar_core.toml offset --corner tt --samples 40' makes one"]
+    assert_png(tmp_path / "build" / "plots" / "matching.png")
+    assert not (tmp_path / "build" / "plots" / "offset.png").exists()
+
+
+def _garble_values(folder):
+    (folder / "values.csv").write_text("row,where\nnot a signoff table\n")
+
+
+def _remove_values(folder):
+    (folder / "values.csv").unlink()
+
+
+def _remove_sample(folder):
+    (folder / "offset" / "tt_sample_3" / "run.log").unlink()
+
+
+@pytest.mark.parametrize("garble, message", [
+    (_garble_values, "values.csv: no column value"),
+    (_remove_values, "values.csv: cannot read the signoff values"),
+    (_remove_sample, "tt_sample_3/run.log: cannot read the sample log"),
+])
+def test_plot_command_with_a_garbled_offset_run_fails(tmp_path, capsys, garble, message):
+    folder = signoff_folder(tmp_path / "spec", fixture_samples())
+    garble(folder)
+    out = tmp_path / "plots"
+    arguments = ["plot", "--matching", str(ROOT / "data" / "matching.json"), "--offset-runs", str(folder),
+                 "--out", str(out)]
+    assert cli.main(arguments) == 2
+    printed = capsys.readouterr()
+    assert len(printed.err.splitlines()) == 1
+    assert printed.err.startswith("seacdac plot: ") and message in printed.err
+    assert not (out / "offset.png").exists()
 
 
 def test_plot_command_without_offset_runs_fails(tmp_path, capsys):

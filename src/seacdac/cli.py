@@ -212,7 +212,8 @@ def parser():
     command.set_defaults(run=_traverse)
 
     command = commands.add_parser("plot", help="draw the Pelgrom fit and the histogram of the offset samples")
-    command.add_argument("plots", nargs="*", help="matching, offset or both (default: both)")
+    command.add_argument("plots", nargs="*", help="matching, offset or both (default: both, or matching alone "
+                                                  "while there is no offset run)")
     command.add_argument("--matching", default="data/matching.json", help="matching data from seacdac match")
     command.add_argument("--offset-runs", default="build/signoff/sar_core.sim.offset/spec",
                          help="folder that 'signoff sim signoff/sar_core.toml offset --corner tt --samples 40' "

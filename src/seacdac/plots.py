@@ -10,6 +10,7 @@ import json
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -247,6 +248,11 @@ def main(arguments):
         if which == "matching":
             path = out / "matching.png"
             pelgrom(read_matching(arguments.matching), path, arguments.matching)
+        elif not arguments.plots and not Path(arguments.offset_runs).exists():
+            # A fresh clone has no offset run, so the default plots draw without it. A run that is there must read.
+            print(f"seacdac plot: no offset.png, as there is no offset run in {arguments.offset_runs}; "
+                  f"'{OFFSET_COMMAND}' makes one", file=sys.stderr)
+            continue
         else:
             path = out / "offset.png"
             offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
