@@ -1,10 +1,8 @@
 """Behavioural model of the converter.
 
 The set-and-down search runs on analog weights with a comparator offset and input-referred noise,
-and its decisions go through the conversion mapping as raw words. A ramp gives the code histogram
-with the missing codes, DNL and INL, and a coherent sine gives the spectrum and the ENOB. Without
-noise the search is the planner's, and the planner's walk gives the missing codes of the weights
-beside those of the ramp.
+and its decisions go through the conversion mapping as raw words. A ramp gives the missing codes,
+DNL and INL, and a coherent sine gives the ENOB.
 """
 
 import math
@@ -20,15 +18,14 @@ FFT_LENGTH = 1 << 13
 AMPLITUDE_DBFS = -0.2
 SEED = 1
 
-# The fewest ramp samples a code that a histogram is taken from.
 LEAST_SAMPLES_A_CODE = 16
 
-# The ramp runs past both ends of the input range by this much, plus the offset and six sigmas of
+# Run the ramp past both ends of the input range by this much, plus the offset and six sigmas of
 # the noise, so that the end codes are found whatever the offset.
 RAMP_MARGIN_LSB = 4.0
 NOISE_SIGMAS = 6.0
 
-# Samples converted at once, so that a long ramp needs no more than some tens of megabytes.
+# Convert this many samples at once, so that a long ramp needs no more than some tens of megabytes.
 BATCH = 1 << 16
 
 
@@ -62,7 +59,6 @@ class Converter:
 
     @property
     def search_weights(self):
-        """Analog weights in search order."""
         return self.analog[[step.bit for step in self.steps]]
 
     def convert(self, inputs, generator=None):
@@ -133,7 +129,6 @@ def ramp_span(converter):
 
 
 def ramp(converter, samples=RAMP_SAMPLES, generator=None):
-    """The Ramp of a converter over the input range and its margin."""
     codes = 1 << converter.bits
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < LEAST_SAMPLES_A_CODE * codes:
         raise SeacdacError(f"a ramp needs a whole number of samples of at least {LEAST_SAMPLES_A_CODE} a code, "
@@ -203,7 +198,6 @@ def check_sine(bits, length, cycles, amplitude):
 
 
 def sine(bits, length, cycles, amplitude):
-    """A coherent sine in LSB about the middle of the input range."""
     check_sine(bits, length, cycles, amplitude)
     return (1 << (bits - 1)) + amplitude * np.sin(2 * np.pi * cycles * np.arange(length) / length)
 

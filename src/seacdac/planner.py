@@ -30,8 +30,8 @@ MOST_BITS = 14
 PLAN_KEYS = ("bits", "redundancy_lsb", "unit_sigma", "draws", "seed", "grid_lsb", "yield")
 STEP_KEYS = ("bit", "weight", "label", "redundancy_lsb")
 
-# Elements of one array of search inputs. Larger walks go in batches of draws, and a batch of
-# about a megabyte runs three times faster than one of tens, as it stays in the cache.
+# Walk the draws in batches of about this many search inputs, a megabyte, since a batch that size
+# runs three times faster than one of tens of megabytes, as it stays in the cache.
 BATCH_ELEMENTS = 1 << 17
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -530,7 +530,6 @@ def read_plan_file(path):
 # Report
 
 def report(bits, steps, actual, missing, source, errors=None):
-    """The coverage report as lines of text."""
     r = redundancy(actual)
     codes = 1 << bits
     lines = [f"{bits}-bit array of {len(steps)} capacitors ({source}), input 0 to {codes} LSB, "
@@ -547,6 +546,8 @@ def report(bits, steps, actual, missing, source, errors=None):
     lines.append(f"missing codes ({len(missing)}): {ranges(missing)}" if len(missing) else "missing codes: none")
     return lines
 
+
+# Command
 
 @dataclass(frozen=True)
 class Coverage:

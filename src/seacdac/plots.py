@@ -1,8 +1,9 @@
-"""Plots of the matching fit and of the comparator's offset samples.
+"""Plots of the tool's results, each written to one PNG file.
 
-The offset samples come from a run of signoff's offset bench. Its spec/values.csv holds only
-the sigma that signoff judged, so the samples are read from the run.log of each sample, and
-their sigma must agree with the one in values.csv.
+The plots draw the data they are given and import no module that computes, so the command line
+asks the computing module for the data and hands it over. The offset samples are read from the
+run.log of each sample of a signoff run, since its values.csv holds only the sigma that signoff
+judged, and their sigma must agree with that one.
 """
 
 import csv
@@ -31,6 +32,8 @@ NETLISTS = {"layout": "extracted", "schematic": "schematic"}
 # The run logs print six significant digits, from which signoff takes its sigma as well.
 AGREE_RELATIVE = 1e-6
 
+
+# Files
 
 def _number(text, what):
     try:
@@ -158,6 +161,8 @@ def _save(figure, path):
         raise SeacdacError(f"{path}: cannot write the plot ({error.strerror})") from None
 
 
+# Matching and offset
+
 def _pelgrom_panel(top, bottom, curves, unit, coefficient_unit):
     largest = 0.0
     handles = []
@@ -209,7 +214,6 @@ def pelgrom(matching, out, source="data/matching.json"):
 
 
 def offset_histogram(offset, out, source="a signoff run"):
-    """Histogram of the offset samples with the normal of their mean and sigma."""
     samples = offset["samples"]
     sigma = offset["sigma_mv"]
     mean = float(samples.mean())
@@ -236,6 +240,8 @@ def offset_histogram(offset, out, source="a signoff run"):
     _save(figure, out)
 
 
+# Plot command
+
 PLOTS = ("matching", "offset")
 
 
@@ -249,7 +255,7 @@ def main(arguments):
             path = out / "matching.png"
             pelgrom(read_matching(arguments.matching), path, arguments.matching)
         elif not arguments.plots and not Path(arguments.offset_runs).exists():
-            # A fresh clone has no offset run, so the default plots draw without it. A run that is there must read.
+            # Leave out the offset plot when its run is absent, as on a fresh clone. A run that is there must read.
             print(f"seacdac plot: no offset.png, as there is no offset run in {arguments.offset_runs}; "
                   f"'{OFFSET_COMMAND}' makes one", file=sys.stderr)
             continue
@@ -258,6 +264,8 @@ def main(arguments):
             offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
         print(path)
 
+
+# Plan
 
 def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, source="seacdac plan"):
     """The search's transfer of input to code with the missing codes marked, and r_k of each step.
@@ -314,6 +322,8 @@ def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, s
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
     _save(figure, out)
 
+
+# Model
 
 def _model_source(figure, source):
     """The command under the figure, in a strip kept free of the axes."""
@@ -432,6 +442,8 @@ def model_spectrum(result, out, source="seacdac model"):
     _model_source(figure, source)
     _save(figure, out)
 
+
+# Traversal
 
 def traversal(bits, directions, together, first, out, rule="interval slope", source="seacdac traverse"):
     """The DAC level of every code rising and falling, the codes near the first level missed, and level less code.

@@ -1,10 +1,9 @@
 """The interval-slope traversal of Section 2.2 of "A 12-Bit 2.4 GS/s Four-Channel Pipelined ADC with
 a Novel On-Chip Timing Mismatch Calibration".
 
-It drives the CDAC as a DAC whose code moves, encodes each code in binary or with the redundant
-weight paired in, as the slope of the interval code decides, and reports the DAC level of every code
-rising and falling, the levels that no code reaches, and the steps that go the wrong way.
-doc/code_mapping.rst states the rule.
+We drive the CDAC as a DAC whose code moves, and encode each code in binary or with the redundant
+weight paired in, as the slope of the interval code decides. Code mapping, section Traversal,
+states the rule.
 """
 
 from dataclasses import dataclass
@@ -140,7 +139,6 @@ def encode(steps, codes, encodings):
 
 
 def slope_between(previous, current):
-    """Slope of the interval code from one interval to the next."""
     return RISES if current > previous else FALLS if current < previous else SAME
 
 
@@ -165,7 +163,7 @@ def walk(bits, steps, codes, rule=SLOPE, first=RISES):
     encodings, encoding = [], None
     for code, slope in zip(codes, slopes):
         encoding = choose(rule, slope, encoding)
-        # Below the first interval only the binary encoding exists.
+        # Encode in binary below the first interval, where no paired encoding exists.
         encodings.append(encoding if code >= interval else BINARY)
     return Walk(codes, intervals, tuple(slopes), tuple(encodings), encode(steps, codes, encodings))
 
@@ -378,10 +376,11 @@ def levels_text(array, rule, rising, falling, command):
     return "\n".join(lines) + "\n"
 
 
+# Command
+
 @dataclass(frozen=True)
 class Direction:
-    """One direction of the traversal for its plot: codes in walk order, their levels, the levels not reached and
-    the positions of the wrong-way steps."""
+    """One direction for the plot: codes in walk order, their levels, the levels not reached and the wrong-way steps."""
 
     name: str
     codes: np.ndarray
