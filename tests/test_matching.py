@@ -6,6 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from ngspice_run import ROOT
 from seacdac import cli, matching
 from seacdac.errors import SeacdacError
 
@@ -516,3 +517,45 @@ def test_bad_ac_raw_file_fails(tmp_path, monkeypatch, currents, message):
     monkeypatch.setattr(matching, "_simulate", lambda deck, folder, where: None)
     with pytest.raises(SeacdacError, match=message):
         matching.run_capacitors("cap_fake", 2.0, 2.0, 1, tmp_path, "/kit/lib.spice", pairs=1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the matching data"),
+    ("{", "not JSON"),
+    ('{"devices": {}}', "no devices"),
+    ('{"devices": {"nfet": {}}}', "no capacitors"),
+    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5}}, '
+     '"capacitors": {"mim": {}}}', "no entry 'pair_avt_count_error_mv_um'"),
+    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5, '
+     '"pair_avt_count_error_mv_um": 0.1, "points": []}}, "capacitors": {"mim": {"ratio_ac_pct_um": 0.6}}}',
+     "nfet: needs two points or more"),
+])
+def test_missing_or_garbled_matching_table_fails(tmp_path, text, message):
+    path = tmp_path / "matching.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SeacdacError, match=message):
+        matching.read_fits(path)
+
+
+@pytest.mark.parametrize("group, name, key", [
+    ("devices", "nfet_g5v0d10v5", "sigma_mv"),
+    ("devices", "pfet_g5v0d10v5", "sigma_mv"),
+    ("capacitors", "cap_mim_m3_1", "ratio_sigma_pct"),
+])
+def test_matching_table_with_a_zero_sigma_fails(tmp_path, group, name, key):
+    table = json.loads((ROOT / "data" / "matching.json").read_text())
+    table[group][name]["points"][2][key] = 0
+    path = tmp_path / "matching.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(SeacdacError, match=f"{name}: needs two points or more, each of positive area and sigma"):
+        matching.read_fits(path)
+
+
+def test_matching_table_without_the_unit_coefficient_fails(tmp_path):
+    table = json.loads((ROOT / "data" / "matching.json").read_text())
+    del table["capacitors"]["cap_mim_m3_1"]["ratio_ac_count_error_pct_um"]
+    path = tmp_path / "matching.json"
+    path.write_text(json.dumps(table))
+    with pytest.raises(SeacdacError, match="cap_mim_m3_1: no entry 'ratio_ac_count_error_pct_um'"):
+        matching.read_fits(path)

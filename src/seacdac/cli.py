@@ -65,10 +65,29 @@ def _traverse(arguments):
     traversal.finish(arguments, found)
 
 
-def _plot(arguments):
-    from seacdac import plots
+PLOTS = ("matching", "offset")
 
-    plots.main(arguments)
+
+def _plot(arguments):
+    from seacdac import matching, offset, plots
+
+    out = Path(arguments.out)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        raise SeacdacError(f"no plot {unknown[0]}; choose from {', '.join(PLOTS)}")
+    for which in arguments.plots or PLOTS:
+        if which == "matching":
+            path = out / "matching.png"
+            plots.pelgrom(matching.read_fits(arguments.matching), path, arguments.matching)
+        elif not arguments.plots and not Path(arguments.offset_runs).exists():
+            # Leave out the offset plot when its run is absent, as on a fresh clone. A run that is there must read.
+            print(f"seacdac plot: no offset.png, as there is no offset run in {arguments.offset_runs}; "
+                  f"'{offset.RUN_COMMAND}' makes one", file=sys.stderr)
+            continue
+        else:
+            path = out / "offset.png"
+            plots.offset_histogram(offset.read_run(arguments.offset_runs), path, arguments.offset_runs)
+        print(path)
 
 
 def _map(arguments):
@@ -211,13 +230,14 @@ def parser():
     command.add_argument("--plot", default="build/plots/traverse.png", help="PNG of both transfers")
     command.set_defaults(run=_traverse)
 
+    from seacdac import offset
+
     command = commands.add_parser("plot", help="draw the Pelgrom fit and the histogram of the offset samples")
     command.add_argument("plots", nargs="*", help="matching, offset or both (default: both, or matching alone "
                                                   "while there is no offset run)")
     command.add_argument("--matching", default="data/matching.json", help="matching data from seacdac match")
     command.add_argument("--offset-runs", default="build/signoff/sar_core.sim.offset/spec",
-                         help="folder that 'signoff sim signoff/sar_core.toml offset --corner tt --samples 40' "
-                              "leaves, with values.csv and a folder per sample")
+                         help=f"folder that '{offset.RUN_COMMAND}' leaves, with values.csv and a folder per sample")
     command.add_argument("--out", default="build/plots", help="folder of the PNG files")
     command.set_defaults(run=_plot)
 

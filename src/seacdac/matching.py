@@ -590,6 +590,59 @@ def summary(table):
     return lines
 
 
+def _number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
+    if not math.isfinite(value):
+        raise SeacdacError(f"{what}: {text!r} is not a finite number")
+    return value
+
+
+def _curves(entries, path, coefficient_key, sigma_key, error_key):
+    curves = {}
+    for name, entry in entries.items():
+        where = f"{path}: {name}"
+        try:
+            coefficient = _number(entry[coefficient_key], f"{where} {coefficient_key}")
+            count_error = _number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
+                "_pct_um", "_count_error_pct_um")], f"{where} count error")
+            points = [(_number(point["area_um2"], f"{where} area_um2"),
+                       _number(point[sigma_key], f"{where} {sigma_key}"),
+                       _number(point[error_key], f"{where} {error_key}"))
+                      for point in entry["points"]]
+        except (KeyError, TypeError) as error:
+            raise SeacdacError(f"{where}: no entry {error}") from None
+        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
+            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
+        curves[name] = {"avt": coefficient, "count_error": count_error, "points": np.array(points)}
+    return curves
+
+
+def read_fits(path):
+    """The Pelgrom fits of a matching table with their points, as (area, sigma, count error) rows."""
+    text = files.read_text(path, "matching data", "a JSON file")
+    try:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SeacdacError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    devices = table.get("devices") if isinstance(table, dict) else None
+    if not devices or not isinstance(devices, dict):
+        raise SeacdacError(f"{path}: no devices")
+    capacitors = table.get("capacitors")
+    if not capacitors or not isinstance(capacitors, dict):
+        raise SeacdacError(f"{path}: no capacitors")
+
+    curves = _curves(devices, path, "pair_avt_mv_um", "sigma_mv", "sigma_count_error_mv")
+    units = _curves(capacitors, path, "ratio_ac_pct_um", "ratio_sigma_pct", "sigma_count_error_pct")
+    try:
+        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves,
+                "capacitors": units}
+    except KeyError as error:
+        raise SeacdacError(f"{path}: no entry {error}") from None
+
+
 def main(arguments):
     start = time.monotonic()
     table = write(arguments.out, arguments.work, arguments.jobs, report=lambda line: print(line, flush=True))

@@ -1,17 +1,11 @@
 """Plots of the tool's results, each written to one PNG file.
 
-The plots draw the data they are given and import no module that computes, so the command line
-asks the computing module for the data and hands it over. The offset samples are read from the
-run.log of each sample of a signoff run, since its values.csv holds only the sigma that signoff
-judged, and their sigma must agree with that one.
+The plots draw the plain data they are given and import no module that computes or reads, so the
+command line asks the other modules for the data and hands it over.
 """
 
-import csv
-import json
 import math
 import os
-import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -19,133 +13,6 @@ from matplotlib.figure import Figure
 from scipy import stats
 
 from seacdac.errors import SeacdacError
-
-OFFSET_COMMAND = "signoff sim signoff/sar_core.toml offset --corner tt --samples 40"
-OFFSET_ROW = "offset_sigma"
-OFFSET_BENCH = "offset"
-COLUMNS = ("row", "where", "value", "unit", "netlist")
-WHERE = re.compile(r"^(?P<corner>\w+), sigma of (?P<count>\d+) samples$")
-SAMPLE_LINE = re.compile(r"^vos_mv\s*=")
-SAMPLE_VALUE = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$")
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
-
-# The run logs print six significant digits, from which signoff takes its sigma as well.
-AGREE_RELATIVE = 1e-6
-
-
-# Files
-
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
-    if not math.isfinite(value):
-        raise SeacdacError(f"{what}: {text!r} is not a finite number")
-    return value
-
-
-def _read_run_file(path, what):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}), "
-                           f"which '{OFFSET_COMMAND}' writes") from None
-
-
-def _curves(entries, path, coefficient_key, sigma_key, error_key):
-    curves = {}
-    for name, entry in entries.items():
-        where = f"{path}: {name}"
-        try:
-            coefficient = _number(entry[coefficient_key], f"{where} {coefficient_key}")
-            count_error = _number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
-                "_pct_um", "_count_error_pct_um")], f"{where} count error")
-            points = [(_number(point["area_um2"], f"{where} area_um2"),
-                       _number(point[sigma_key], f"{where} {sigma_key}"),
-                       _number(point[error_key], f"{where} {error_key}"))
-                      for point in entry["points"]]
-        except (KeyError, TypeError) as error:
-            raise SeacdacError(f"{where}: no entry {error}") from None
-        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
-            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
-        curves[name] = {"avt": coefficient, "count_error": count_error, "points": np.array(points)}
-    return curves
-
-
-def read_matching(path):
-    try:
-        table = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the matching data ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
-    devices = table.get("devices") if isinstance(table, dict) else None
-    if not devices or not isinstance(devices, dict):
-        raise SeacdacError(f"{path}: no devices")
-    capacitors = table.get("capacitors")
-    if not capacitors or not isinstance(capacitors, dict):
-        raise SeacdacError(f"{path}: no capacitors")
-
-    curves = _curves(devices, path, "pair_avt_mv_um", "sigma_mv", "sigma_count_error_mv")
-    units = _curves(capacitors, path, "ratio_ac_pct_um", "ratio_sigma_pct", "sigma_count_error_pct")
-    try:
-        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves,
-                "capacitors": units}
-    except KeyError as error:
-        raise SeacdacError(f"{path}: no entry {error}") from None
-
-
-def read_offset_samples(folder, row=OFFSET_ROW, bench=OFFSET_BENCH):
-    """Offsets in mV of every sample of one signoff run, checked against its sigma."""
-    folder = Path(folder)
-    values_path = folder / "values.csv"
-    reader = csv.DictReader(_read_run_file(values_path, "signoff values").splitlines())
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SeacdacError(f"{values_path}: no column {missing[0]}")
-    rows = [entry for entry in reader if entry["row"] == row]
-    if len(rows) != 1:
-        raise SeacdacError(f"{values_path}: {len(rows)} rows {row}, where one was expected")
-    entry = rows[0]
-    if None in entry.values() or None in entry:
-        raise SeacdacError(f"{values_path}: the row {row} has a wrong number of fields")
-    where = WHERE.match(entry["where"])
-    if not where:
-        raise SeacdacError(f"{values_path}: the row {row} is at {entry['where']!r}, not at a corner's sigma of samples")
-    if entry["unit"] != "mV":
-        raise SeacdacError(f"{values_path}: the row {row} is in {entry['unit']!r}, not in mV")
-    if entry["netlist"] not in NETLISTS:
-        raise SeacdacError(f"{values_path}: the row {row} is on the netlist {entry['netlist']!r}, "
-                           f"not one of {', '.join(NETLISTS)}")
-    sigma = _number(entry["value"], f"{values_path}: {row}")
-    corner, count = where["corner"], int(where["count"])
-    if count < 2:
-        raise SeacdacError(f"{values_path}: {count} samples are too few for a sigma")
-
-    runs = folder / bench
-    expected = {f"{corner}_sample_{index}" for index in range(1, count + 1)}
-    found = {path.name for path in runs.glob(f"{corner}_sample_*")}
-    if found != expected:
-        extra = sorted(found - expected)
-        lacking = sorted(expected - found, key=lambda name: int(name.rpartition("_")[2]))
-        detail = f"no folder {lacking[0]}" if lacking else f"an extra folder {extra[0]}"
-        raise SeacdacError(f"{runs}: {len(found)} sample folders for {count} samples, {detail}")
-
-    samples = []
-    for index in range(1, count + 1):
-        log = runs / f"{corner}_sample_{index}" / "run.log"
-        lines = [line for line in _read_run_file(log, "sample log").splitlines() if SAMPLE_LINE.match(line)]
-        if len(lines) != 1:
-            raise SeacdacError(f"{log}: {len(lines)} lines vos_mv, where one was expected")
-        value = SAMPLE_VALUE.match(lines[0])
-        samples.append(_number(value.group(1) if value else lines[0], f"{log}: vos_mv"))
-    samples = np.array(samples)
-
-    measured = float(np.std(samples, ddof=1))
-    if not math.isclose(measured, sigma, rel_tol=AGREE_RELATIVE):
-        raise SeacdacError(f"{folder}: the samples give sigma {measured:.6g} mV, where values.csv has {sigma:.6g} mV")
-    return {"samples": samples, "sigma_mv": sigma, "corner": corner, "netlist": NETLISTS[entry["netlist"]]}
 
 
 def _save(figure, path):
@@ -238,31 +105,6 @@ def offset_histogram(offset, out, source="a signoff run"):
     axes.legend(loc="upper left")
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
     _save(figure, out)
-
-
-# Plot command
-
-PLOTS = ("matching", "offset")
-
-
-def main(arguments):
-    out = Path(arguments.out)
-    unknown = [name for name in arguments.plots if name not in PLOTS]
-    if unknown:
-        raise SeacdacError(f"no plot {unknown[0]}; choose from {', '.join(PLOTS)}")
-    for which in arguments.plots or PLOTS:
-        if which == "matching":
-            path = out / "matching.png"
-            pelgrom(read_matching(arguments.matching), path, arguments.matching)
-        elif not arguments.plots and not Path(arguments.offset_runs).exists():
-            # Leave out the offset plot when its run is absent, as on a fresh clone. A run that is there must read.
-            print(f"seacdac plot: no offset.png, as there is no offset run in {arguments.offset_runs}; "
-                  f"'{OFFSET_COMMAND}' makes one", file=sys.stderr)
-            continue
-        else:
-            path = out / "offset.png"
-            offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
-        print(path)
 
 
 # Plan
