@@ -148,6 +148,16 @@ def test_the_worst_dnl_follows_the_unequal_sixteens_in_both_orders(sixteen, redu
     assert found == code and value == pytest.approx(0.4, abs=0.01)
 
 
+@pytest.mark.parametrize("sixteen, redundant, code", [(15.6, 16.6, 31), (16.6, 15.6, 32)])
+def test_the_plot_data_centres_on_the_worst_dnl_in_both_orders(sixteen, redundant, code):
+    result = model.run(design_converter({"16": sixteen, "16r": redundant}), 1 << 18, 1024)
+    data = model.plot_data(result)
+    assert data.worst_dnl_code == code
+    assert np.array_equal(data.transitions, result.ramp.transitions())
+    assert (data.ramp_start, data.ramp_stop, data.ramp_samples) == (-4.0, 1028.0, 1 << 18)
+    assert data.dnl_extremes == model.extremes(result.dnl, 1) and data.inl_extremes == model.extremes(result.inl, 1)
+
+
 # Spectrum
 
 @pytest.mark.parametrize("weights, bits", [(PAPER_9 + [512], 10), (PAPER_9, 9)])

@@ -115,7 +115,8 @@ def test_coverage_plot_of_the_paper_example(tmp_path):
     actual = planner.apply_errors(steps, {"128": 6})
     inputs, codes = planner.transfer(actual, bits)
     out = tmp_path / "plots" / "plan.png"
-    plots.coverage(bits, steps, planner.redundancy(actual), inputs, codes, planner.missing_codes(actual, bits), out)
+    labels = [step.label for step in steps]
+    plots.coverage(bits, labels, planner.redundancy(actual), inputs, codes, planner.missing_codes(actual, bits), out)
     assert_png(out)
     assert not out.with_name("plan.png.partial").exists()
 
@@ -126,6 +127,7 @@ def test_coverage_plot_into_a_file_that_is_a_folder_fails(tmp_path):
     bits, steps = planner.propose(4, 2)
     actual = planner.nominal(steps)
     inputs, codes = planner.transfer(actual, bits)
+    labels = [step.label for step in steps]
     (tmp_path / "plan.png").mkdir()
     with pytest.raises(SeacdacError, match="cannot write the plot"):
-        plots.coverage(bits, steps, planner.redundancy(actual), inputs, codes, [], tmp_path / "plan.png")
+        plots.coverage(bits, labels, planner.redundancy(actual), inputs, codes, [], tmp_path / "plan.png")

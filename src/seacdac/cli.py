@@ -30,8 +30,9 @@ def _plan(arguments):
     from seacdac import planner, plots
 
     coverage = planner.compute(arguments)
-    plots.coverage(coverage.bits, coverage.steps, coverage.redundancy, coverage.inputs, coverage.codes,
-                   coverage.missing, arguments.plot, share=coverage.share, source=_command_line(arguments))
+    labels = [step.label for step in coverage.steps]
+    plots.coverage(coverage.bits, labels, coverage.redundancy, coverage.inputs, coverage.codes, coverage.missing,
+                   arguments.plot, share=coverage.share, source=_command_line(arguments))
     planner.finish(arguments, coverage)
 
 
@@ -100,11 +101,12 @@ def _model(arguments):
     from seacdac import model, plots
 
     result, lines = model.compute(arguments)
+    data = model.plot_data(result)
     folder = Path(arguments.plots)
     drawings = ((plots.model_transfer, "model_transfer.png"), (plots.model_linearity, "model_dnl.png"),
                 (plots.model_spectrum, "model_spectrum.png"))
     for draw, name in drawings:
-        draw(result, folder / name, _command_line(arguments))
+        draw(data, folder / name, _command_line(arguments))
         lines.append(f"plot written to {folder / name}")
     print("\n".join(lines))
 

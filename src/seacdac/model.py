@@ -256,18 +256,6 @@ class Result:
     walked: np.ndarray | None
     spectrum: Spectrum
 
-    @property
-    def worst_dnl(self):
-        return worst(self.dnl, 1)
-
-    @property
-    def dnl_extremes(self):
-        return extremes(self.dnl, 1)
-
-    @property
-    def inl_extremes(self):
-        return extremes(self.inl, 1)
-
 
 def run(converter, ramp_samples=RAMP_SAMPLES, length=FFT_LENGTH, cycles=None, dbfs=AMPLITUDE_DBFS, seed=SEED):
     """The ramp, then the sine, from one generator of the seed.
@@ -312,10 +300,10 @@ def report(result, source):
         if not np.array_equal(result.walked, missing):
             lines.append(f"the ramp and the walk disagree: a tread shorter than the ramp's step of "
                          f"{histogram.step:.3g} LSB, or a code reached only beyond the input range")
-    low, low_code, high, high_code = result.dnl_extremes
+    low, low_code, high, high_code = extremes(result.dnl, 1)
     lines.append(f"DNL of codes 1 to {codes - 2}: from {low:+.3f} LSB at code {low_code} to {high:+.3f} LSB at "
                  f"code {high_code}")
-    low, low_code, high, high_code = result.inl_extremes
+    low, low_code, high, high_code = extremes(result.inl, 1)
     lines.append(f"INL of codes 1 to {codes - 1}, end-point fit: from {low:+.3f} LSB at code {low_code} to "
                  f"{high:+.3f} LSB at code {high_code}")
     length = 2 * (figures.dbfs.size - 1)
@@ -324,6 +312,37 @@ def report(result, source):
                  f"ENOB {figures.enob:.3f} bits")
     return lines
 
+
+# Plots
+
+@dataclass(frozen=True, eq=False)
+class PlotData:
+    """What the plots of seacdac model draw, all computed here so that the plots run no model code."""
+
+    bits: int
+    offset: float
+    noise: float
+    ramp_start: float
+    ramp_stop: float
+    ramp_samples: int
+    transitions: np.ndarray
+    missing: np.ndarray
+    worst_dnl_code: int
+    dnl: np.ndarray
+    inl: np.ndarray
+    dnl_extremes: tuple
+    inl_extremes: tuple
+    spectrum: Spectrum
+
+
+def plot_data(result):
+    adc, histogram = result.converter, result.ramp
+    return PlotData(adc.bits, adc.offset, adc.noise, histogram.start, histogram.stop, histogram.samples,
+                    histogram.transitions(), histogram.missing, worst(result.dnl, 1)[1], result.dnl, result.inl,
+                    extremes(result.dnl, 1), extremes(result.inl, 1), result.spectrum)
+
+
+# Command
 
 def compute(arguments):
     """(Result, report lines) of the model that the command line describes."""

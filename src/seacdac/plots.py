@@ -109,7 +109,7 @@ def offset_histogram(offset, out, source="a signoff run"):
 
 # Plan
 
-def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, source="seacdac plan"):
+def coverage(bits, labels, redundancy, inputs, codes, missing, out, share=None, source="seacdac plan"):
     """The search's transfer of input to code with the missing codes marked, and r_k of each step.
 
     inputs and codes are where the code steps, from planner.transfer. The upper right panel
@@ -118,7 +118,6 @@ def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, s
     full = 1 << bits
     edges = np.append(inputs, full)
     levels = np.append(codes, codes[-1])
-    labels = [step.label for step in steps]
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
@@ -145,7 +144,7 @@ def coverage(bits, steps, redundancy, inputs, codes, missing, out, share=None, s
     near.set_title(f"input {low:g} to {high:g} LSB")
     near.legend(loc="upper left", fontsize=8)
 
-    positions = np.arange(len(steps))
+    positions = np.arange(len(labels))
     colours = ["tab:red" if value < 0 else "tab:blue" for value in redundancy]
     bars.bar(positions, redundancy, color=colours)
     for position, value in zip(positions, redundancy):
@@ -173,20 +172,21 @@ def _model_source(figure, source):
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
 
 
-def _model_title(result):
-    model = result.converter
-    return f"{model.bits}-bit model, offset {model.offset:+g} LSB, noise {model.noise:g} LSB rms"
+def _model_title(data):
+    return f"{data.bits}-bit model, offset {data.offset:+g} LSB, noise {data.noise:g} LSB rms"
 
 
-def model_transfer(result, out, source="seacdac model"):
-    """The model's transfer from the ramp's code counts, near its worst DNL, and the start of each code less its nominal start."""
-    histogram = result.ramp
-    codes = 1 << result.converter.bits
-    starts = histogram.transitions()
-    edges = np.concatenate([[histogram.start], starts, [histogram.stop]])
+def model_transfer(data, out, source="seacdac model"):
+    """The model's transfer from the ramp's code counts, near its worst DNL, and each code's start less k.
+
+    data is a seacdac.model.PlotData.
+    """
+    codes = 1 << data.bits
+    starts = data.transitions
+    edges = np.concatenate([[data.ramp_start], starts, [data.ramp_stop]])
     levels = np.arange(codes)
-    _, centre = result.worst_dnl
-    low, high = max(histogram.start, centre - 12.0), min(histogram.stop, centre + 12.0)
+    centre = data.worst_dnl_code
+    low, high = max(data.ramp_start, centre - 12.0), min(data.ramp_stop, centre + 12.0)
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
@@ -194,8 +194,8 @@ def model_transfer(result, out, source="seacdac model"):
     near = figure.add_subplot(grid[0, 1])
     error = figure.add_subplot(grid[1, :])
 
-    missing = histogram.missing
-    for axes, span in ((whole, (histogram.start, histogram.stop)), (near, (low, high))):
+    missing = data.missing
+    for axes, span in ((whole, (data.ramp_start, data.ramp_stop)), (near, (low, high))):
         axes.stairs(levels, edges, color="tab:blue", linewidth=1, baseline=None, label="code of the model")
         axes.plot(span, np.asarray(span) - 0.5, color="gray", linewidth=0.8, linestyle=":",
                   label="ideal, code k from k to k + 1 LSB")
@@ -208,7 +208,7 @@ def model_transfer(result, out, source="seacdac model"):
         axes.set_xlabel("input (LSB)")
         axes.set_ylabel("output code")
         axes.grid(True, alpha=0.3)
-    whole.set_title(f"transfer from {histogram.samples} ramp samples, {codes - len(missing)} of {codes} codes")
+    whole.set_title(f"transfer from {data.ramp_samples} ramp samples, {codes - len(missing)} of {codes} codes")
     near.set_title(f"input {low:g} to {high:g} LSB, around the worst DNL at code {centre}")
     near.legend(loc="upper left", fontsize=8)
 
@@ -219,24 +219,24 @@ def model_transfer(result, out, source="seacdac model"):
     error.set_ylabel("start less k (LSB)")
     error.set_title("input at which each code k begins, less k")
     error.grid(True, alpha=0.3)
-    figure.suptitle(_model_title(result))
+    figure.suptitle(_model_title(data))
     _model_source(figure, source)
     _save(figure, out)
 
 
-def model_linearity(result, out, source="seacdac model"):
+def model_linearity(data, out, source="seacdac model"):
     """DNL and INL of the model's ramp, with the missing codes marked."""
-    codes = 1 << result.converter.bits
+    codes = 1 << data.bits
     figure = Figure(figsize=(11, 7), layout="constrained")
     top, bottom = figure.subplots(2, 1, sharex=True)
 
     inner = np.arange(1, codes - 1)
-    top.plot(inner, result.dnl, color="tab:blue", linewidth=0.8, label="DNL")
-    missing = [code for code in result.ramp.missing if 1 <= code <= codes - 2]
+    top.plot(inner, data.dnl, color="tab:blue", linewidth=0.8, label="DNL")
+    missing = [code for code in data.missing if 1 <= code <= codes - 2]
     if missing:
-        top.plot(missing, result.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
+        top.plot(missing, data.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
                  label=f"missing code ({len(missing)} between the end codes)")
-    low, low_code, high, high_code = result.dnl_extremes
+    low, low_code, high, high_code = data.dnl_extremes
     top.axhline(0, color="gray", linewidth=1)
     top.set_ylabel("DNL (LSB)")
     top.set_title(f"DNL of codes 1 to {codes - 2}: {low:+.3f} LSB at {low_code} to {high:+.3f} LSB at {high_code}")
@@ -244,8 +244,8 @@ def model_linearity(result, out, source="seacdac model"):
     top.legend(loc="upper right", fontsize=8)
     top.margins(y=0.15)
 
-    low, low_code, high, high_code = result.inl_extremes
-    bottom.plot(np.arange(1, codes), result.inl, color="tab:green", linewidth=0.8)
+    low, low_code, high, high_code = data.inl_extremes
+    bottom.plot(np.arange(1, codes), data.inl, color="tab:green", linewidth=0.8)
     bottom.axhline(0, color="gray", linewidth=1)
     bottom.set_xlim(0, codes)
     bottom.set_xlabel("code")
@@ -254,14 +254,14 @@ def model_linearity(result, out, source="seacdac model"):
                      f"{high:+.3f} LSB at {high_code}")
     bottom.grid(True, alpha=0.3)
     bottom.margins(y=0.15)
-    figure.suptitle(_model_title(result))
+    figure.suptitle(_model_title(data))
     _model_source(figure, source)
     _save(figure, out)
 
 
-def model_spectrum(result, out, source="seacdac model"):
+def model_spectrum(data, out, source="seacdac model"):
     """Single-sided spectrum of the model's codes of a coherent sine, in dBFS."""
-    figures = result.spectrum
+    figures = data.spectrum
     bins = np.arange(figures.dbfs.size)
     length = 2 * (figures.dbfs.size - 1)
     frequency = bins / length
@@ -277,7 +277,7 @@ def model_spectrum(result, out, source="seacdac model"):
     axes.set_xlim(0, 0.5)
     axes.set_xlabel("frequency (fraction of the sample rate)")
     axes.set_ylabel("power of the bin (dBFS)")
-    axes.set_title(f"{_model_title(result)}: {length}-point FFT, SINAD {figures.sinad_db:.2f} dB, "
+    axes.set_title(f"{_model_title(data)}: {length}-point FFT, SINAD {figures.sinad_db:.2f} dB, "
                    f"SFDR {figures.sfdr_db:.1f} dB, ENOB {figures.enob:.3f} bits")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
