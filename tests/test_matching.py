@@ -559,3 +559,10 @@ def test_matching_table_without_the_unit_coefficient_fails(tmp_path):
     path.write_text(json.dumps(table))
     with pytest.raises(SeacdacError, match="cap_mim_m3_1: no entry 'ratio_ac_count_error_pct_um'"):
         matching.read_fits(path)
+
+
+def test_matching_table_that_is_not_text_fails(tmp_path):
+    path = tmp_path / "matching.json"
+    path.write_bytes(b"\xff\xfe\x00")
+    with pytest.raises(SeacdacError, match="not a JSON file"):
+        matching.read_fits(path)
