@@ -3,6 +3,7 @@
 import argparse
 import sys
 from importlib.metadata import PackageNotFoundError, version
+from pathlib import Path
 
 from seacdac.errors import SeacdacError
 
@@ -25,10 +26,18 @@ def _size(arguments):
     print(f"design written to {arguments.design}")
 
 
-def _plan(arguments):
-    from seacdac import planner
+def _command_line(arguments):
+    return " ".join(["seacdac", *arguments.words])
 
-    planner.main(arguments)
+
+def _plan(arguments):
+    from seacdac import planner, plots
+
+    coverage = planner.compute(arguments)
+    labels = [step.label for step in coverage.steps]
+    plots.coverage(coverage.bits, labels, coverage.redundancy, coverage.inputs, coverage.codes, coverage.missing,
+                   arguments.plot, share=coverage.share, source=_command_line(arguments))
+    planner.finish(arguments, coverage)
 
 
 def _match(arguments):
@@ -53,15 +62,37 @@ def _symmetry(arguments):
 
 
 def _traverse(arguments):
-    from seacdac import traversal
+    from seacdac import plots, traversal
 
-    traversal.main(arguments)
+    found = traversal.compute(arguments)
+    plots.traversal(found.array.bits, found.directions, found.together, found.first, arguments.plot,
+                    rule=found.rule.name, source=found.command)
+    traversal.finish(arguments, found)
+
+
+PLOTS = ("matching", "offset")
 
 
 def _plot(arguments):
-    from seacdac import plots
+    from seacdac import matching, offset, plots
 
-    plots.main(arguments)
+    out = Path(arguments.out)
+    unknown = [name for name in arguments.plots if name not in PLOTS]
+    if unknown:
+        raise SeacdacError(f"no plot {unknown[0]}; choose from {', '.join(PLOTS)}")
+    for which in arguments.plots or PLOTS:
+        if which == "matching":
+            path = out / "matching.png"
+            plots.pelgrom(matching.read_fits(arguments.matching), path, arguments.matching)
+        elif not arguments.plots and not Path(arguments.offset_runs).exists():
+            # Leave out the offset plot when its run is absent, as on a fresh clone. A run that is there must read.
+            print(f"seacdac plot: no offset.png, as there is no offset run in {arguments.offset_runs}; "
+                  f"'{offset.RUN_COMMAND}' makes one", file=sys.stderr)
+            continue
+        else:
+            path = out / "offset.png"
+            plots.offset_histogram(offset.read_run(arguments.offset_runs), path, arguments.offset_runs)
+        print(path)
 
 
 def _map(arguments):
@@ -71,9 +102,17 @@ def _map(arguments):
 
 
 def _model(arguments):
-    from seacdac import model
+    from seacdac import model, plots
 
-    model.main(arguments)
+    result, lines = model.compute(arguments)
+    data = model.plot_data(result)
+    folder = Path(arguments.plots)
+    drawings = ((plots.model_transfer, "model_transfer.png"), (plots.model_linearity, "model_dnl.png"),
+                (plots.model_spectrum, "model_spectrum.png"))
+    for draw, name in drawings:
+        draw(data, folder / name, _command_line(arguments))
+        lines.append(f"plot written to {folder / name}")
+    print("\n".join(lines))
 
 
 def _weights(arguments):
@@ -216,12 +255,14 @@ def parser():
     command.add_argument("--plot", default="build/plots/traverse.png", help="PNG of both transfers")
     command.set_defaults(run=_traverse)
 
+    from seacdac import offset
+
     command = commands.add_parser("plot", help="draw the Pelgrom fit and the histogram of the offset samples")
-    command.add_argument("plots", nargs="*", help="matching, offset or both (default: both)")
+    command.add_argument("plots", nargs="*", help="matching, offset or both (default: both, or matching alone "
+                                                  "while there is no offset run)")
     command.add_argument("--matching", default="data/matching.json", help="matching data from seacdac match")
     command.add_argument("--offset-runs", default="build/signoff/sar_core.sim.offset/spec",
-                         help="folder that 'signoff sim signoff/sar_core.toml offset --corner tt --samples 40' "
-                              "leaves, with values.csv and a folder per sample")
+                         help=f"folder that '{offset.RUN_COMMAND}' leaves, with values.csv and a folder per sample")
     command.add_argument("--out", default="build/plots", help="folder of the PNG files")
     command.set_defaults(run=_plot)
 

@@ -30,8 +30,8 @@ MOST_BITS = 14
 PLAN_KEYS = ("bits", "redundancy_lsb", "unit_sigma", "draws", "seed", "grid_lsb", "yield")
 STEP_KEYS = ("bit", "weight", "label", "redundancy_lsb")
 
-# Elements of one array of search inputs. Larger walks go in batches of draws, and a batch of
-# about a megabyte runs three times faster than one of tens, as it stays in the cache.
+# Walk the draws in batches of about this many search inputs, a megabyte, since a batch that size
+# runs three times faster than one of tens of megabytes, as it stays in the cache.
 BATCH_ELEMENTS = 1 << 17
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -530,7 +530,6 @@ def read_plan_file(path):
 # Report
 
 def report(bits, steps, actual, missing, source, errors=None):
-    """The coverage report as lines of text."""
     r = redundancy(actual)
     codes = 1 << bits
     lines = [f"{bits}-bit array of {len(steps)} capacitors ({source}), input 0 to {codes} LSB, "
@@ -548,9 +547,25 @@ def report(bits, steps, actual, missing, source, errors=None):
     return lines
 
 
-def main(arguments):
-    from seacdac import plots
+# Command
 
+@dataclass(frozen=True)
+class Coverage:
+    """What seacdac plan found for one array: its report lines, and the data of its plot and plan file."""
+
+    bits: int
+    steps: tuple
+    actual: np.ndarray
+    redundancy: np.ndarray
+    inputs: np.ndarray
+    codes: np.ndarray
+    missing: np.ndarray
+    share: float | None
+    redundancy_lsb: int
+    lines: tuple
+
+
+def compute(arguments):
     errors = parse_errors(arguments.error)
     given = arguments.weights is not None or arguments.netlist is not None
     if arguments.weights is not None and arguments.netlist is not None:
@@ -601,15 +616,20 @@ def main(arguments):
                      f"{arguments.seed}) have no missing code; the worst draw misses {int(lost.max())}")
 
     values, codes = transfer(actual, bits)
-    plots.coverage(bits, steps, actual, values, codes, missing, arguments.plot, share=share,
-                   source=" ".join(["seacdac", *getattr(arguments, "words", ["plan"])]))
-    lines.append(f"plot written to {arguments.plot}")
+    return Coverage(bits, steps, actual, redundancy(actual), values, codes, missing, share, redundancy_lsb,
+                    tuple(lines))
+
+
+def finish(arguments, coverage):
+    """Check --every-code, write the plan file and print the report, once the plot is drawn."""
+    bits, missing = coverage.bits, coverage.missing
+    lines = [*coverage.lines, f"plot written to {arguments.plot}"]
     if arguments.every_code and len(missing):
         print("\n".join(lines))
         raise SeacdacError(f"{len(missing)} of {1 << bits} codes missing ({ranges(missing)}), where --every-code "
                            "asks for all")
     if arguments.out:
-        files.replace(arguments.out, plan_text(bits, redundancy_lsb, arguments.unit_sigma, arguments.draws,
-                                               arguments.seed, arguments.grid, share, steps), "plan")
+        files.replace(arguments.out, plan_text(bits, coverage.redundancy_lsb, arguments.unit_sigma, arguments.draws,
+                                               arguments.seed, arguments.grid, coverage.share, coverage.steps), "plan")
         lines.append(f"plan written to {arguments.out}")
     print("\n".join(lines))

@@ -1,15 +1,11 @@
-"""Plots of the matching fit and of the comparator's offset samples.
+"""Plots of the tool's results, each written to one PNG file.
 
-The offset samples come from a run of signoff's offset bench. Its spec/values.csv holds only
-the sigma that signoff judged, so the samples are read from the run.log of each sample, and
-their sigma must agree with the one in values.csv.
+The plots draw the plain data they are given and import no module that computes or reads, so the
+command line asks the other modules for the data and hands it over.
 """
 
-import csv
-import json
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -17,131 +13,6 @@ from matplotlib.figure import Figure
 from scipy import stats
 
 from seacdac.errors import SeacdacError
-
-OFFSET_COMMAND = "signoff sim signoff/sar_core.toml offset --corner tt --samples 40"
-OFFSET_ROW = "offset_sigma"
-OFFSET_BENCH = "offset"
-COLUMNS = ("row", "where", "value", "unit", "netlist")
-WHERE = re.compile(r"^(?P<corner>\w+), sigma of (?P<count>\d+) samples$")
-SAMPLE_LINE = re.compile(r"^vos_mv\s*=")
-SAMPLE_VALUE = re.compile(r"^vos_mv\s*=\s*(\S+)\s*$")
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
-
-# The run logs print six significant digits, from which signoff takes its sigma as well.
-AGREE_RELATIVE = 1e-6
-
-
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
-    if not math.isfinite(value):
-        raise SeacdacError(f"{what}: {text!r} is not a finite number")
-    return value
-
-
-def _read_run_file(path, what):
-    try:
-        return Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}), "
-                           f"which '{OFFSET_COMMAND}' writes") from None
-
-
-def _curves(entries, path, coefficient_key, sigma_key, error_key):
-    curves = {}
-    for name, entry in entries.items():
-        where = f"{path}: {name}"
-        try:
-            coefficient = _number(entry[coefficient_key], f"{where} {coefficient_key}")
-            count_error = _number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
-                "_pct_um", "_count_error_pct_um")], f"{where} count error")
-            points = [(_number(point["area_um2"], f"{where} area_um2"),
-                       _number(point[sigma_key], f"{where} {sigma_key}"),
-                       _number(point[error_key], f"{where} {error_key}"))
-                      for point in entry["points"]]
-        except (KeyError, TypeError) as error:
-            raise SeacdacError(f"{where}: no entry {error}") from None
-        if len(points) < 2 or any(area <= 0 or sigma <= 0 for area, sigma, _ in points):
-            raise SeacdacError(f"{where}: needs two points or more, each of positive area and sigma")
-        curves[name] = {"avt": coefficient, "count_error": count_error, "points": np.array(points)}
-    return curves
-
-
-def read_matching(path):
-    try:
-        table = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise SeacdacError(f"{path}: cannot read the matching data ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
-    devices = table.get("devices") if isinstance(table, dict) else None
-    if not devices or not isinstance(devices, dict):
-        raise SeacdacError(f"{path}: no devices")
-    capacitors = table.get("capacitors")
-    if not capacitors or not isinstance(capacitors, dict):
-        raise SeacdacError(f"{path}: no capacitors")
-
-    curves = _curves(devices, path, "pair_avt_mv_um", "sigma_mv", "sigma_count_error_mv")
-    units = _curves(capacitors, path, "ratio_ac_pct_um", "ratio_sigma_pct", "sigma_count_error_pct")
-    try:
-        return {"section": table["section"], "temperature_c": table["temperature_c"], "devices": curves,
-                "capacitors": units}
-    except KeyError as error:
-        raise SeacdacError(f"{path}: no entry {error}") from None
-
-
-def read_offset_samples(folder, row=OFFSET_ROW, bench=OFFSET_BENCH):
-    """Offsets in mV of every sample of one signoff run, checked against its sigma."""
-    folder = Path(folder)
-    values_path = folder / "values.csv"
-    reader = csv.DictReader(_read_run_file(values_path, "signoff values").splitlines())
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or [])]
-    if missing:
-        raise SeacdacError(f"{values_path}: no column {missing[0]}")
-    rows = [entry for entry in reader if entry["row"] == row]
-    if len(rows) != 1:
-        raise SeacdacError(f"{values_path}: {len(rows)} rows {row}, where one was expected")
-    entry = rows[0]
-    if None in entry.values() or None in entry:
-        raise SeacdacError(f"{values_path}: the row {row} has a wrong number of fields")
-    where = WHERE.match(entry["where"])
-    if not where:
-        raise SeacdacError(f"{values_path}: the row {row} is at {entry['where']!r}, not at a corner's sigma of samples")
-    if entry["unit"] != "mV":
-        raise SeacdacError(f"{values_path}: the row {row} is in {entry['unit']!r}, not in mV")
-    if entry["netlist"] not in NETLISTS:
-        raise SeacdacError(f"{values_path}: the row {row} is on the netlist {entry['netlist']!r}, "
-                           f"not one of {', '.join(NETLISTS)}")
-    sigma = _number(entry["value"], f"{values_path}: {row}")
-    corner, count = where["corner"], int(where["count"])
-    if count < 2:
-        raise SeacdacError(f"{values_path}: {count} samples are too few for a sigma")
-
-    runs = folder / bench
-    expected = {f"{corner}_sample_{index}" for index in range(1, count + 1)}
-    found = {path.name for path in runs.glob(f"{corner}_sample_*")}
-    if found != expected:
-        extra = sorted(found - expected)
-        lacking = sorted(expected - found, key=lambda name: int(name.rpartition("_")[2]))
-        detail = f"no folder {lacking[0]}" if lacking else f"an extra folder {extra[0]}"
-        raise SeacdacError(f"{runs}: {len(found)} sample folders for {count} samples, {detail}")
-
-    samples = []
-    for index in range(1, count + 1):
-        log = runs / f"{corner}_sample_{index}" / "run.log"
-        lines = [line for line in _read_run_file(log, "sample log").splitlines() if SAMPLE_LINE.match(line)]
-        if len(lines) != 1:
-            raise SeacdacError(f"{log}: {len(lines)} lines vos_mv, where one was expected")
-        value = SAMPLE_VALUE.match(lines[0])
-        samples.append(_number(value.group(1) if value else lines[0], f"{log}: vos_mv"))
-    samples = np.array(samples)
-
-    measured = float(np.std(samples, ddof=1))
-    if not math.isclose(measured, sigma, rel_tol=AGREE_RELATIVE):
-        raise SeacdacError(f"{folder}: the samples give sigma {measured:.6g} mV, where values.csv has {sigma:.6g} mV")
-    return {"samples": samples, "sigma_mv": sigma, "corner": corner, "netlist": NETLISTS[entry["netlist"]]}
 
 
 def _save(figure, path):
@@ -156,6 +27,8 @@ def _save(figure, path):
         partial.unlink(missing_ok=True)
         raise SeacdacError(f"{path}: cannot write the plot ({error.strerror})") from None
 
+
+# Matching and offset
 
 def _pelgrom_panel(top, bottom, curves, unit, coefficient_unit):
     largest = 0.0
@@ -208,7 +81,6 @@ def pelgrom(matching, out, source="data/matching.json"):
 
 
 def offset_histogram(offset, out, source="a signoff run"):
-    """Histogram of the offset samples with the normal of their mean and sigma."""
     samples = offset["samples"]
     sigma = offset["sigma_mv"]
     mean = float(samples.mean())
@@ -235,37 +107,17 @@ def offset_histogram(offset, out, source="a signoff run"):
     _save(figure, out)
 
 
-PLOTS = ("matching", "offset")
+# Plan
 
-
-def main(arguments):
-    out = Path(arguments.out)
-    unknown = [name for name in arguments.plots if name not in PLOTS]
-    if unknown:
-        raise SeacdacError(f"no plot {unknown[0]}; choose from {', '.join(PLOTS)}")
-    for which in arguments.plots or PLOTS:
-        if which == "matching":
-            path = out / "matching.png"
-            pelgrom(read_matching(arguments.matching), path, arguments.matching)
-        else:
-            path = out / "offset.png"
-            offset_histogram(read_offset_samples(arguments.offset_runs), path, arguments.offset_runs)
-        print(path)
-
-
-def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, source="seacdac plan"):
+def coverage(bits, labels, redundancy, inputs, codes, missing, out, share=None, source="seacdac plan"):
     """The search's transfer of input to code with the missing codes marked, and r_k of each step.
 
     inputs and codes are where the code steps, from planner.transfer. The upper right panel
     widens the neighbourhood of the first missing code, or of the MSB's step when none is missing.
     """
-    from seacdac import planner
-
     full = 1 << bits
     edges = np.append(inputs, full)
     levels = np.append(codes, codes[-1])
-    r = planner.redundancy(actual)
-    labels = [step.label for step in steps]
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
@@ -292,10 +144,10 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     near.set_title(f"input {low:g} to {high:g} LSB")
     near.legend(loc="upper left", fontsize=8)
 
-    positions = np.arange(len(steps))
-    colours = ["tab:red" if value < 0 else "tab:blue" for value in r]
-    bars.bar(positions, r, color=colours)
-    for position, value in zip(positions, r):
+    positions = np.arange(len(labels))
+    colours = ["tab:red" if value < 0 else "tab:blue" for value in redundancy]
+    bars.bar(positions, redundancy, color=colours)
+    for position, value in zip(positions, redundancy):
         bars.annotate(f"{value:.3g}", (position, value), textcoords="offset points",
                       xytext=(0, 3 if value >= 0 else -11), ha="center", fontsize=8)
     bars.axhline(0, color="gray", linewidth=1)
@@ -312,28 +164,29 @@ def coverage(bits, steps, actual, inputs, codes, missing, out, share=None, sourc
     _save(figure, out)
 
 
+# Model
+
 def _model_source(figure, source):
     """The command under the figure, in a strip kept free of the axes."""
     figure.get_layout_engine().set(rect=(0, 0.025, 1, 0.975))
     figure.text(0.99, 0.005, f"from {source}", ha="right", va="bottom", fontsize=7, color="gray")
 
 
-def _model_title(result):
-    model = result.converter
-    return f"{model.bits}-bit model, offset {model.offset:+g} LSB, noise {model.noise:g} LSB rms"
+def _model_title(data):
+    return f"{data.bits}-bit model, offset {data.offset:+g} LSB, noise {data.noise:g} LSB rms"
 
 
-def model_transfer(result, out, source="seacdac model"):
-    """The model's transfer from the ramp's code counts, near its worst DNL, and the start of each code less its nominal start."""
-    from seacdac import model
+def model_transfer(data, out, source="seacdac model"):
+    """The model's transfer from the ramp's code counts, near its worst DNL, and each code's start less k.
 
-    histogram = result.ramp
-    codes = 1 << result.converter.bits
-    starts = histogram.transitions()
-    edges = np.concatenate([[histogram.start], starts, [histogram.stop]])
+    data is a seacdac.model.PlotData.
+    """
+    codes = 1 << data.bits
+    starts = data.transitions
+    edges = np.concatenate([[data.ramp_start], starts, [data.ramp_stop]])
     levels = np.arange(codes)
-    _, centre = model.worst(result.dnl, 1)
-    low, high = max(histogram.start, centre - 12.0), min(histogram.stop, centre + 12.0)
+    centre = data.worst_dnl_code
+    low, high = max(data.ramp_start, centre - 12.0), min(data.ramp_stop, centre + 12.0)
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     grid = figure.add_gridspec(2, 2, height_ratios=[3, 2])
@@ -341,8 +194,8 @@ def model_transfer(result, out, source="seacdac model"):
     near = figure.add_subplot(grid[0, 1])
     error = figure.add_subplot(grid[1, :])
 
-    missing = histogram.missing
-    for axes, span in ((whole, (histogram.start, histogram.stop)), (near, (low, high))):
+    missing = data.missing
+    for axes, span in ((whole, (data.ramp_start, data.ramp_stop)), (near, (low, high))):
         axes.stairs(levels, edges, color="tab:blue", linewidth=1, baseline=None, label="code of the model")
         axes.plot(span, np.asarray(span) - 0.5, color="gray", linewidth=0.8, linestyle=":",
                   label="ideal, code k from k to k + 1 LSB")
@@ -355,7 +208,7 @@ def model_transfer(result, out, source="seacdac model"):
         axes.set_xlabel("input (LSB)")
         axes.set_ylabel("output code")
         axes.grid(True, alpha=0.3)
-    whole.set_title(f"transfer from {histogram.samples} ramp samples, {codes - len(missing)} of {codes} codes")
+    whole.set_title(f"transfer from {data.ramp_samples} ramp samples, {codes - len(missing)} of {codes} codes")
     near.set_title(f"input {low:g} to {high:g} LSB, around the worst DNL at code {centre}")
     near.legend(loc="upper left", fontsize=8)
 
@@ -366,26 +219,24 @@ def model_transfer(result, out, source="seacdac model"):
     error.set_ylabel("start less k (LSB)")
     error.set_title("input at which each code k begins, less k")
     error.grid(True, alpha=0.3)
-    figure.suptitle(_model_title(result))
+    figure.suptitle(_model_title(data))
     _model_source(figure, source)
     _save(figure, out)
 
 
-def model_linearity(result, out, source="seacdac model"):
+def model_linearity(data, out, source="seacdac model"):
     """DNL and INL of the model's ramp, with the missing codes marked."""
-    from seacdac import model
-
-    codes = 1 << result.converter.bits
+    codes = 1 << data.bits
     figure = Figure(figsize=(11, 7), layout="constrained")
     top, bottom = figure.subplots(2, 1, sharex=True)
 
     inner = np.arange(1, codes - 1)
-    top.plot(inner, result.dnl, color="tab:blue", linewidth=0.8, label="DNL")
-    missing = [code for code in result.ramp.missing if 1 <= code <= codes - 2]
+    top.plot(inner, data.dnl, color="tab:blue", linewidth=0.8, label="DNL")
+    missing = [code for code in data.missing if 1 <= code <= codes - 2]
     if missing:
-        top.plot(missing, result.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
+        top.plot(missing, data.dnl[np.asarray(missing) - 1], "x", color="tab:red", markersize=6,
                  label=f"missing code ({len(missing)} between the end codes)")
-    low, low_code, high, high_code = model.extremes(result.dnl, 1)
+    low, low_code, high, high_code = data.dnl_extremes
     top.axhline(0, color="gray", linewidth=1)
     top.set_ylabel("DNL (LSB)")
     top.set_title(f"DNL of codes 1 to {codes - 2}: {low:+.3f} LSB at {low_code} to {high:+.3f} LSB at {high_code}")
@@ -393,8 +244,8 @@ def model_linearity(result, out, source="seacdac model"):
     top.legend(loc="upper right", fontsize=8)
     top.margins(y=0.15)
 
-    low, low_code, high, high_code = model.extremes(result.inl, 1)
-    bottom.plot(np.arange(1, codes), result.inl, color="tab:green", linewidth=0.8)
+    low, low_code, high, high_code = data.inl_extremes
+    bottom.plot(np.arange(1, codes), data.inl, color="tab:green", linewidth=0.8)
     bottom.axhline(0, color="gray", linewidth=1)
     bottom.set_xlim(0, codes)
     bottom.set_xlabel("code")
@@ -403,14 +254,14 @@ def model_linearity(result, out, source="seacdac model"):
                      f"{high:+.3f} LSB at {high_code}")
     bottom.grid(True, alpha=0.3)
     bottom.margins(y=0.15)
-    figure.suptitle(_model_title(result))
+    figure.suptitle(_model_title(data))
     _model_source(figure, source)
     _save(figure, out)
 
 
-def model_spectrum(result, out, source="seacdac model"):
+def model_spectrum(data, out, source="seacdac model"):
     """Single-sided spectrum of the model's codes of a coherent sine, in dBFS."""
-    figures = result.spectrum
+    figures = data.spectrum
     bins = np.arange(figures.dbfs.size)
     length = 2 * (figures.dbfs.size - 1)
     frequency = bins / length
@@ -426,7 +277,7 @@ def model_spectrum(result, out, source="seacdac model"):
     axes.set_xlim(0, 0.5)
     axes.set_xlabel("frequency (fraction of the sample rate)")
     axes.set_ylabel("power of the bin (dBFS)")
-    axes.set_title(f"{_model_title(result)}: {length}-point FFT, SINAD {figures.sinad_db:.2f} dB, "
+    axes.set_title(f"{_model_title(data)}: {length}-point FFT, SINAD {figures.sinad_db:.2f} dB, "
                    f"SFDR {figures.sfdr_db:.1f} dB, ENOB {figures.enob:.3f} bits")
     axes.grid(True, alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
@@ -434,21 +285,17 @@ def model_spectrum(result, out, source="seacdac model"):
     _save(figure, out)
 
 
-def traversal(array, rising, falling, out, rule="interval slope", source="seacdac traverse"):
+# Traversal
+
+def traversal(bits, directions, together, first, out, rule="interval slope", source="seacdac traverse"):
     """The DAC level of every code rising and falling, the codes near the first level missed, and level less code.
 
-    array, rising and falling come from seacdac.traversal. The upper right panel shows the codes
+    directions, together and first come from seacdac.traversal. The upper right panel shows the codes
     from 16 below to 32 above the first level that either direction misses, or the middle of the
     range when neither misses one.
     """
-    from seacdac import traversal as rule_module
-
-    full = 1 << array.bits
-    directions = (("rising", rising, "tab:blue"), ("falling", falling, "tab:orange"))
-    levels = {name: walk.levels(array.actual) for name, walk, _ in directions}
-    missing = {name: np.flatnonzero(rule_module.unreached(levels[name], array.bits)[0]) for name, _, _ in directions}
-    wrong = {name: rule_module.wrong_way(walk, levels[name]) for name, walk, _ in directions}
-    together = np.intersect1d(missing["rising"], missing["falling"])
+    full = 1 << bits
+    colours = ("tab:blue", "tab:orange")
 
     figure = Figure(figsize=(11, 8), layout="constrained")
     # Leave a strip at the bottom for the source line, which the layout does not place.
@@ -458,23 +305,22 @@ def traversal(array, rising, falling, out, rule="interval slope", source="seacda
     near = figure.add_subplot(grid[0, 1])
     error = figure.add_subplot(grid[1, :])
 
-    first = rule_module.first_unreached(missing.values())
     centre = float(first) if first is not None else full / 2
     low, high = max(0.0, centre - 16), min(float(full - 1), centre + 32)
 
     for axes, span in ((whole, (0, full - 1)), (near, (low, high))):
-        for name, walk, colour in directions:
-            order = np.argsort(walk.codes)
-            codes, values = walk.codes[order], levels[name][order]
+        for direction, colour in zip(directions, colours):
+            order = np.argsort(direction.codes)
+            codes, values = direction.codes[order], direction.levels[order]
             axes.step(codes, values, where="mid", color=colour, linewidth=1,
-                      label=f"{name}, {len(missing[name])} levels not reached")
-            shown = [level for level in missing[name] if span[0] <= level <= span[1]]
+                      label=f"{direction.name}, {len(direction.missing)} levels not reached")
+            shown = [level for level in direction.missing if span[0] <= level <= span[1]]
             if shown:
                 axes.plot(shown, shown, "x", color=colour, markersize=6 if axes is near else 3)
-            for position in wrong[name]:
-                code = walk.codes[position + 1]
+            for position in direction.wrong:
+                code = direction.codes[position + 1]
                 if span[0] <= code <= span[1]:
-                    axes.plot(code, levels[name][position + 1], "o", markerfacecolor="none", color="tab:red",
+                    axes.plot(code, direction.levels[position + 1], "o", markerfacecolor="none", color="tab:red",
                               markersize=8 if axes is near else 5)
         axes.plot(span, span, color="gray", linewidth=0.8, linestyle=":", label="level equal to the code")
         axes.set_xlim(span[0] - 0.5, span[1] + 0.5)
@@ -484,15 +330,15 @@ def traversal(array, rising, falling, out, rule="interval slope", source="seacda
         axes.grid(True, alpha=0.3)
     summary = (f"every level from 0 to {full - 1} reached rising and falling together" if not len(together)
                else f"{len(together)} levels not reached rising and falling together")
-    figure.suptitle(f"{array.bits}-bit traversal under the {rule} rule: {summary}", fontsize=11)
+    figure.suptitle(f"{bits}-bit traversal under the {rule} rule: {summary}", fontsize=11)
     whole.set_title("every code", fontsize=10)
     near.set_title(f"codes {low:g} to {high:g} (x a level not reached, o a wrong-way step)", fontsize=10)
     near.legend(loc="upper left", fontsize=8)
 
-    for name, walk, colour in directions:
-        order = np.argsort(walk.codes)
-        error.step(walk.codes[order], levels[name][order] - walk.codes[order], where="mid", color=colour,
-                   linewidth=1, label=name)
+    for direction, colour in zip(directions, colours):
+        order = np.argsort(direction.codes)
+        error.step(direction.codes[order], direction.levels[order] - direction.codes[order], where="mid",
+                   color=colour, linewidth=1, label=direction.name)
     error.axhline(0, color="gray", linewidth=1)
     error.set_xlim(-0.5, full - 0.5)
     error.set_xlabel("code")

@@ -1,10 +1,9 @@
 """The interval-slope traversal of Section 2.2 of "A 12-Bit 2.4 GS/s Four-Channel Pipelined ADC with
 a Novel On-Chip Timing Mismatch Calibration".
 
-It drives the CDAC as a DAC whose code moves, encodes each code in binary or with the redundant
-weight paired in, as the slope of the interval code decides, and reports the DAC level of every code
-rising and falling, the levels that no code reaches, and the steps that go the wrong way.
-doc/code_mapping.rst states the rule.
+We drive the CDAC as a DAC whose code moves, and encode each code in binary or with the redundant
+weight paired in, as the slope of the interval code decides. Code mapping, section Traversal,
+states the rule.
 """
 
 from dataclasses import dataclass
@@ -140,7 +139,6 @@ def encode(steps, codes, encodings):
 
 
 def slope_between(previous, current):
-    """Slope of the interval code from one interval to the next."""
     return RISES if current > previous else FALLS if current < previous else SAME
 
 
@@ -165,7 +163,7 @@ def walk(bits, steps, codes, rule=SLOPE, first=RISES):
     encodings, encoding = [], None
     for code, slope in zip(codes, slopes):
         encoding = choose(rule, slope, encoding)
-        # Below the first interval only the binary encoding exists.
+        # Encode in binary below the first interval, where no paired encoding exists.
         encodings.append(encoding if code >= interval else BINARY)
     return Walk(codes, intervals, tuple(slopes), tuple(encodings), encode(steps, codes, encodings))
 
@@ -378,9 +376,44 @@ def levels_text(array, rule, rising, falling, command):
     return "\n".join(lines) + "\n"
 
 
-def main(arguments):
-    from seacdac import plots
+# Command
 
+@dataclass(frozen=True)
+class Direction:
+    """One direction for the plot: codes in walk order, their levels, the levels not reached and the wrong-way steps."""
+
+    name: str
+    codes: np.ndarray
+    levels: np.ndarray
+    missing: np.ndarray
+    wrong: np.ndarray
+
+
+def directions(array, rising, falling):
+    found = []
+    for name, sequence in (("rising", rising), ("falling", falling)):
+        levels = sequence.levels(array.actual)
+        found.append(Direction(name, sequence.codes, levels, np.flatnonzero(unreached(levels, array.bits)[0]),
+                               wrong_way(sequence, levels)))
+    return tuple(found)
+
+
+@dataclass(frozen=True)
+class Traversal:
+    """What seacdac traverse found: its report lines, and the data of its plot and levels file."""
+
+    array: Array
+    rule: Rule
+    rising: Walk
+    falling: Walk
+    directions: tuple
+    together: np.ndarray
+    first: int | None
+    lines: tuple
+    command: str
+
+
+def compute(arguments):
     errors = planner.parse_errors(arguments.error)
     if arguments.weights is not None and arguments.design is not None:
         raise SeacdacError("give the weights by --weights or by --design, not both")
@@ -406,8 +439,15 @@ def main(arguments):
         lines += enumeration_lines(array, found, arguments.single_errors, arguments.error_step)
 
     command = " ".join(["seacdac", *getattr(arguments, "words", ["traverse"])])
-    plots.traversal(array, rising, falling, arguments.plot, rule=rule.name, source=command)
-    files.replace(arguments.levels, levels_text(array, rule, rising, falling, command), "levels")
-    lines.append(f"levels of every code written to {arguments.levels}")
-    lines.append(f"plot written to {arguments.plot}")
+    both = directions(array, rising, falling)
+    together = np.intersect1d(both[0].missing, both[1].missing)
+    first = first_unreached(direction.missing for direction in both)
+    return Traversal(array, rule, rising, falling, both, together, first, tuple(lines), command)
+
+
+def finish(arguments, traversal):
+    """Write the levels file and print the report, once the plot is drawn."""
+    files.replace(arguments.levels, levels_text(traversal.array, traversal.rule, traversal.rising, traversal.falling,
+                                                traversal.command), "levels")
+    lines = [*traversal.lines, f"levels of every code written to {arguments.levels}", f"plot written to {arguments.plot}"]
     print("\n".join(lines))
