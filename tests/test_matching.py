@@ -566,12 +566,14 @@ def test_bad_ac_raw_file_fails(tmp_path, monkeypatch, currents, message):
 
 @pytest.mark.parametrize("text, message", [
     (None, "cannot read the matching data"),
-    ("{", "not JSON"),
-    ('{"devices": {}}', "no devices"),
-    ('{"devices": {"nfet": {}}}', "no capacitors"),
-    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5}}, '
+    ("{", "not a JSON file"),
+    ("[1, 2]", "not written by seacdac match"),
+    ('{"devices": {"nfet": {}}}', "not written by seacdac match"),
+    ('{"generator": "seacdac match", "devices": {}}', "no devices"),
+    ('{"generator": "seacdac match", "devices": {"nfet": {}}}', "no capacitors"),
+    ('{"generator": "seacdac match", "section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5}}, '
      '"capacitors": {"mim": {}}}', "no entry 'pair_avt_count_error_mv_um'"),
-    ('{"section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5, '
+    ('{"generator": "seacdac match", "section": "tt_mm", "temperature_c": 27, "devices": {"nfet": {"pair_avt_mv_um": 11.5, '
      '"pair_avt_count_error_mv_um": 0.1, "points": []}}, "capacitors": {"mim": {"ratio_ac_pct_um": 0.6}}}',
      "nfet: needs two points or more"),
 ])

@@ -642,14 +642,22 @@ def _curves(entries, path, coefficient_key, sigma_key, error_key):
     return curves
 
 
-def read_fits(path):
-    """The Pelgrom fits of a matching table with their points, as (area, sigma, count error) rows."""
+def read_table(path):
+    """The matching table that seacdac match wrote, as a dict."""
     text = files.read_text(path, "matching data", "a JSON file")
     try:
         table = json.loads(text)
     except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
-    devices = table.get("devices") if isinstance(table, dict) else None
+        raise SeacdacError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
+    if not isinstance(table, dict) or table.get("generator") != "seacdac match":
+        raise SeacdacError(f"{path}: not written by seacdac match")
+    return table
+
+
+def read_fits(path):
+    """The Pelgrom fits of a matching table with their points, as (area, sigma, count error) rows."""
+    table = read_table(path)
+    devices = table.get("devices")
     if not devices or not isinstance(devices, dict):
         raise SeacdacError(f"{path}: no devices")
     capacitors = table.get("capacitors")

@@ -15,6 +15,7 @@ import numpy as np
 
 from seacdac import design as design_file
 from seacdac import files, planner
+from seacdac import matching as matching_file
 from seacdac.cdac import SWITCH
 from seacdac.comparator import DEVICES, IBIAS_UA
 from seacdac.errors import SeacdacError
@@ -171,13 +172,7 @@ def _unit_fit(capacitors, path):
 def read_matching(path):
     """The pair fits of both polarities and the MIM unit's fit, from `seacdac match`."""
     path = Path(path)
-    text = files.read_text(path, "matching data", "a JSON file")
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not a JSON file ({error})") from None
-    if not isinstance(table, dict) or table.get("generator") != "seacdac match":
-        raise SeacdacError(f"{path}: not written by seacdac match")
+    table = matching_file.read_table(path)
     devices = _table(table, "devices", str(path))
     pairs = {model: _pair_fit(devices, model, path) for model in PAIR_MODELS}
     return Matching(pairs, _unit_fit(_table(table, "capacitors", str(path)), path))
