@@ -70,9 +70,37 @@ The deck integrates with Gear's method. The trapezoidal rule rings on the floati
 about 8 uV from one time point to the next, which is 0.003 LSB, and an error in the 16 and the 16r
 reaches the 512 sixteen times over.
 
+The deck steps at most 2 ns, reads each level as the mean over the last 2 ns of its word, and
+saves the top plate alone. Until commit ddbe1f4 it stepped at most 0.5 ns over a 1 ns window.
+``.venv/bin/python doc/review/weights_step.py build/netlists/sar_core.spice`` runs the bench both
+ways at each corner and at four mismatch draws at tt. At commit ddbe1f4 the largest difference of a
+weight was 0.00093 LSB, on the 512 at ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Largest difference (LSB)
+     - On the
+   * - tt
+     - -0.00012
+     - 256
+   * - ss, 3.0 V, 125 C
+     - +0.00019
+     - 256
+   * - ff, 3.6 V, -40 C
+     - +0.00093
+     - 512
+   * - tt, draws 1 to 4
+     - -0.00035, +0.00035, +0.00042, +0.00038
+     - 512
+
 The kit's models come from the tt section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
 at 27 C and 3.3 V, or from a header that ``--header`` names, such as ``$SIGNOFF_HEADER``. The header
-must set ``.param vdd``, and ``vrefp`` is tied to vdd and ``vcm`` to vdd/2.
+must set ``.param vdd``, and ``vrefp`` is tied to vdd and ``vcm`` to vdd/2. The deck includes the
+files of the tt section one by one instead of naming the section with ``.lib``, because ngspice then
+reads every section of the library, which takes about 6 s. The weights come out the same to the
+last digit.
 
 A netlist that uses a cell without defining it takes that cell from a file of its name beside it,
 as ``seacdac netlist`` writes them. ``build/netlists/sar_core.spice`` thus brings in ``cdac.spice``
