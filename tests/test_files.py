@@ -1,6 +1,9 @@
-import pytest
+import os
 
-from seacdac import files
+import pytest
+from matplotlib.figure import Figure
+
+from seacdac import files, plots
 from seacdac.errors import SeacdacError
 
 
@@ -29,3 +32,16 @@ def test_read_text_names_what_and_kind(tmp_path):
         files.read_text(path, "design file", "a TOML file")
     path.write_text("[design]\n")
     assert files.read_text(path, "design file", "a TOML file") == "[design]\n"
+
+
+@pytest.mark.parametrize("writer", ["replace", "plot"])
+def test_a_path_that_is_not_a_regular_file_is_not_replaced(tmp_path, writer):
+    pipe = tmp_path / "pipe"
+    os.mkfifo(pipe)
+    with pytest.raises(SeacdacError, match="pipe: not a regular file, so the .* does not replace it"):
+        if writer == "replace":
+            files.replace(pipe, "text", "report")
+        else:
+            plots._save(Figure(), pipe)
+    assert pipe.is_fifo()
+    assert not (tmp_path / "pipe.partial").exists()

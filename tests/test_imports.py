@@ -9,7 +9,7 @@ from ngspice_run import ROOT
 PACKAGE = ROOT / "src" / "seacdac"
 PLOTS = "seacdac.plots"
 DRAWS = "seacdac.cli"
-PLOTS_MAY_IMPORT = {"seacdac.errors"}
+PLOTS_MAY_IMPORT = {"seacdac.errors", "seacdac.files"}
 
 
 def module_name(path):
@@ -71,7 +71,7 @@ def test_the_package_keeps_the_rule():
     ("seacdac.plots", "def coverage():\n    from seacdac import planner\n", "seacdac.planner"),
     ("seacdac.plots", "from seacdac.model import worst\n", "seacdac.model"),
     ("seacdac.plots", "from .traversal import unreached\n", "seacdac.traversal"),
-    ("seacdac.plots", "import seacdac.files\n", "seacdac.files"),
+    ("seacdac.plots", "import seacdac.mapping\n", "seacdac.mapping"),
 ])
 def test_a_planted_import_breaks_the_rule(name, text, breach):
     modules = package_modules()
@@ -82,6 +82,7 @@ def test_a_planted_import_breaks_the_rule(name, text, breach):
 @pytest.mark.parametrize("name, text", [
     ("seacdac.cli", "from seacdac import plots\n"),
     ("seacdac.plots", "from seacdac.errors import SeacdacError\n"),
+    ("seacdac.plots", "import seacdac.files\n"),
     ("seacdac.plots", "import numpy as np\nfrom matplotlib.figure import Figure\n"),
 ])
 def test_an_allowed_import_keeps_the_rule(name, text):

@@ -6,9 +6,17 @@ from pathlib import Path
 from seacdac.errors import SeacdacError
 
 
+def check_target(path, what):
+    """Refuse to replace anything at path but a regular file, such as /dev/null or a pipe."""
+    path = Path(path)
+    if (path.exists() or path.is_symlink()) and not path.is_file() and not path.is_dir():
+        raise SeacdacError(f"{path}: not a regular file, so the {what} does not replace it")
+
+
 def replace(path, text, what):
     """Write text beside path, then move it over path, so that a failure leaves the old file or none."""
     path = Path(path)
+    check_target(path, what)
     partial = path.with_name(path.name + ".partial")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)

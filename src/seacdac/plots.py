@@ -12,12 +12,14 @@ import numpy as np
 from matplotlib.figure import Figure
 from scipy import stats
 
+from seacdac import files
 from seacdac.errors import SeacdacError
 
 
 def _save(figure, path):
     """Write the figure beside path, then move it over path."""
     path = Path(path)
+    files.check_target(path, "plot")
     partial = path.with_name(path.name + ".partial")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
