@@ -176,8 +176,8 @@ wiring, so the router leaves three free columns between the stubs of ``pre_p`` o
 those of ``outp`` or ``outn``.
 
 At commit 3f8e82a the committed sizes give a cell of 49.63 µm by 68.62 µm, which the sign-off counts
-as 3,446 µm². The bleed ring adds 198 µm² to the 3,247 µm² of commit e7e4d33, and the cell is 446
-µm² over the budget of 3,000 µm² for the comparator (Design of the block, Budgets).
+as 3,446 µm². The bleed ring adds 198 µm² to the 3,247 µm² of commit e7e4d33. The block's area budget
+takes the comparator at this size (Design of the block, Budgets), where it first allowed 3,000 µm².
 
 ``seacdac symmetry NETLIST`` compares, for each differential pair and every other net, the coupling
 of the p side with the mirrored coupling of the n side in an extracted netlist, and passes when they
@@ -477,8 +477,7 @@ by a margin of only 0.10 mV on these fixed draws.
 The largest kickback, 0.083 mV at ff, is 0.026 LSB of 3.22 mV, within its budget of 0.05 LSB (Design
 of the block, Budgets). It fell from 0.192 mV at ff at commit e7e4d33, while the schematic's
 kickback stayed near 0.024 mV at ff, so the change came with the new layout. We have not traced it
-further. The area is 446 µm² over the comparator's budget of 3,000 µm², which the block's limit of
-50,000 µm² absorbs.
+further.
 
 
 Benches

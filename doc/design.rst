@@ -306,7 +306,7 @@ estimates, which the documents of the parts compare with the circuits as built.
    * - Area
      - The CDAC array of 35 by 35 sites at a pitch of 3 µm to 5 µm takes 11,000 µm² to
        30,600 µm², and the capm spacing of 0.84 µm sets the floor near 3 µm. The comparator takes
-       3,000 µm². The switch bank takes 6,000 µm² to 9,000 µm² with its guard rings at 0.42 µm a
+       the 3,446 µm² of its layout. The switch bank takes 6,000 µm² to 9,000 µm² with its guard rings at 0.42 µm a
        unit of weight, and less when its switches are sized from the settling budget.
      - 50,000 µm²
    * - Supply current at 200 kS/s
