@@ -45,11 +45,9 @@ FREQUENCY_HZ = 1e6
 # Every size runs at the preamplifier's current per square, 5 uA in 80 um / 1 um.
 CURRENT_PER_SQUARE_UA = 5.0 / 80.0
 
-# Drain voltage of every device, and the gain of the amplifier that holds it there.
-# Hold the drain fixed, as the cascode does in the preamplifier, because a diode
-# connection lets DIBL read the gate difference up to 5 % low at L = 0.5 um. A gain of
-# 100 passes 1 % of the gate difference to the drain, which is harmless, and converges
-# twice as fast as 1000. The pfet runs with its drain and gate below its grounded source.
+# Hold each drain fixed, as the cascode does in the preamplifier, because a diode connection lets
+# DIBL read the gate difference up to 5 % low at L = 0.5 um. A gain of 100 leaves 1 % of the
+# difference on the drain and converges twice as fast as 1000. The pfet runs below ground.
 DRAIN_V = 1.0
 GAIN = 100
 

@@ -3,7 +3,7 @@
 A weight is a capacitor's step on the top plate in LSB of the input, one LSB being the step that
 1/1024 of the sampled full scale gives. We read every step near vcm, where the decisions of a
 conversion balance, because far from it the comparator's input charge changes the top plate's
-capacitance (finding 11 of the design review). The codes bench judges the measured weights with
+capacitance (Design review, finding 11). The codes bench judges the measured weights with
 the planner's coverage walk.
 """
 import itertools
