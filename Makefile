@@ -9,8 +9,10 @@ DESIGN ?= design/sar10.toml
 PLAN ?= design/sar10.plan.toml
 NETLISTS = comparator cdac sar_core
 LAYOUTS = comparator
+# Cores that seacdac match and pytest may use at once, each running one ngspice or Magic at a time.
+JOBS ?= $(shell nproc)
 
-.PHONY: all setup venv match plan size netlists layout coverage plots test signoff check clean
+.PHONY: all setup venv jobs match plan size netlists layout coverage plots test signoff check clean
 
 all: match plan size netlists layout
 
@@ -27,8 +29,11 @@ setup:
 venv:
 	@test -x $(VENV)/bin/python || { echo "no $(VENV) in $(CURDIR): run make setup first" >&2; exit 1; }
 
-match: venv
-	$(SEACDAC) match
+jobs:
+	@case "$(JOBS)" in ""|0*|*[!0-9]*) echo "JOBS=$(JOBS) is not a number of cores (1 or more)" >&2; exit 1;; esac
+
+match: venv jobs
+	$(SEACDAC) match --jobs $(JOBS)
 
 # The plan judges its weights at a unit sigma of 0.5 %, about twice what the fit of seacdac match gives
 # for the 2 um unit. seacdac size then judges the unit on the measurement.
@@ -52,8 +57,8 @@ coverage: netlists
 plots: venv
 	$(SEACDAC) plot
 
-test: venv
-	$(RUN) -m pytest -q
+test: venv jobs
+	$(RUN) -m pytest -q -n $(JOBS)
 
 signoff:
 	signoff run signoff/sar_core.toml -v

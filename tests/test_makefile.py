@@ -1,5 +1,6 @@
 """make setup and the targets that need its virtual environment, with a stand-in Python."""
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -31,10 +32,12 @@ def project(tmp_path):
     return tmp_path
 
 
-def make(project, *words):
+def make(project, *words, cores=None):
+    """make's result and the commands that the stand-in logged; cores, if given, are those that make may use."""
     environment = {"PATH": "/usr/bin:/bin", "LOG": str(project / "log")}
+    bind = (lambda: os.sched_setaffinity(0, cores)) if cores else None
     done = subprocess.run(["make", "-s", *words], cwd=project, env=environment, capture_output=True, text=True,
-                          timeout=60)
+                          timeout=60, preexec_fn=bind)
     log = (project / "log").read_text().splitlines() if (project / "log").exists() else []
     (project / "log").unlink(missing_ok=True)
     return done, [line.replace(str(project) + "/", "") for line in log]
@@ -89,10 +92,40 @@ def test_the_targets_run_the_python_of_the_environment(project):
 
 def test_all_runs_match_plan_size_netlist_and_layout_in_that_order(project):
     make(project, "setup", "PYTHON=pythons/one")
-    done, log = make(project, "all")
+    done, log = make(project, "all", "JOBS=3")
     assert done.returncode == 0, done.stderr
-    assert log == [".venv/bin/python -m seacdac match",
+    assert log == [".venv/bin/python -m seacdac match --jobs 3",
                    ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --out design/sar10.plan.toml",
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml",
                    ".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator cdac sar_core",
                    ".venv/bin/python -m seacdac layout --design design/sar10.toml comparator"]
+
+
+# JOBS
+
+@pytest.mark.parametrize("jobs", ["1", "3", "12"])
+def test_jobs_given_go_to_match_and_pytest(project, jobs):
+    make(project, "setup", "PYTHON=pythons/one")
+    done, log = make(project, "match", "test", f"JOBS={jobs}")
+    assert done.returncode == 0, done.stderr
+    assert log == [f".venv/bin/python -m seacdac match --jobs {jobs}", f".venv/bin/python -m pytest -q -n {jobs}"]
+
+
+def test_jobs_default_to_the_cores_that_make_may_use(project):
+    make(project, "setup", "PYTHON=pythons/one")
+    allowed = os.sched_getaffinity(0)
+    for cores in ({min(allowed)}, allowed):
+        done, log = make(project, "match", "test", cores=cores)
+        assert done.returncode == 0, done.stderr
+        assert log == [f".venv/bin/python -m seacdac match --jobs {len(cores)}",
+                       f".venv/bin/python -m pytest -q -n {len(cores)}"]
+
+
+@pytest.mark.parametrize("target", ["match", "test"])
+@pytest.mark.parametrize("jobs", ["0", "", "two", "-1", "2.5"])
+def test_jobs_that_are_no_number_of_cores_fail_and_run_nothing(project, target, jobs):
+    make(project, "setup", "PYTHON=pythons/one")
+    done, log = make(project, target, f"JOBS={jobs}")
+    assert done.returncode != 0
+    assert f"JOBS={jobs} is not a number of cores (1 or more)" in done.stderr
+    assert log == []
