@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -23,7 +22,6 @@ from seacdac.layout.route import PITCH, SPACE, Crowded, Router, Track
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "design" / "sar10.toml"
 SIZES = ROOT / "tests" / "cases" / "sizes.toml"
-MAGIC_RUNS = 3  # Magic runs at once, one core each
 
 
 def arguments(design_path, out, cells=("comparator",)):
@@ -269,12 +267,14 @@ def test_the_generator_draws_what_the_model_expects(tmp_path, model, w, l, nf):
 
 @pytest.mark.magic
 @needs_magic
-def test_magic_draws_the_comparator(tmp_path):
-    main.main(arguments(DESIGN, tmp_path))
-    assert (tmp_path / "gds" / "comparator.gds").stat().st_size > 0
-    assert "MACRO comparator" in (tmp_path / "lef" / "comparator.lef").read_text()
-    assert (tmp_path / "mag" / "comparator.mag").is_file()
-    assert list((tmp_path / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
+@pytest.mark.xdist_group("committed_layout")
+def test_magic_draws_the_comparator(committed_drawing):
+    code, output, out = committed_drawing
+    assert code == 0, output
+    assert (out / "gds" / "comparator.gds").stat().st_size > 0
+    assert "MACRO comparator" in (out / "lef" / "comparator.lef").read_text()
+    assert (out / "mag" / "comparator.mag").is_file()
+    assert list((out / "mag").glob("sky130_fd_pr__nfet_g5v0d10v5_*.mag"))
 
 
 # Placement
@@ -338,8 +338,13 @@ CASES = size_cases()
 
 
 def as_params(cases):
-    return [pytest.param(case, id=case[0], marks=[pytest.mark.xfail(strict=True, reason=case[2])] if case[2] else [])
-            for case in cases]
+    params = []
+    for case in cases:
+        marks = [pytest.mark.xfail(strict=True, reason=case[2])] if case[2] else []
+        if case[0] == "committed":
+            marks.append(pytest.mark.xdist_group("committed_layout"))
+        params.append(pytest.param(case, id=case[0], marks=marks))
+    return params
 
 
 def test_the_size_cases_span_what_sizing_and_a_user_may_choose():
@@ -408,31 +413,33 @@ def test_a_size_that_cannot_be_routed_is_refused_before_magic_runs(tmp_path, mon
     assert not marker.exists()
 
 
-@pytest.fixture(scope="module")
-def drawn_cases(tmp_path_factory):
-    """{name: (exit code, output, out folder)} of `seacdac layout` on every size case, MAGIC_RUNS at once."""
-    folder = tmp_path_factory.mktemp("sizes")
+def draw_case(case, folder):
+    """(exit code, output, out folder) of `seacdac layout` on a size case, drawn in folder."""
+    name, table, _ = case
+    path = folder / f"{name}.toml"
+    path.write_text(sizing.to_toml(table))
+    out = folder / name
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
+    done = subprocess.run([sys.executable, "-m", "seacdac", "layout", "--design", str(path), "--out", str(out), "comparator"],
+                          cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return done.returncode, done.stdout + done.stderr, out
 
-    def draw(case):
-        name, table, _ = case
-        path = folder / f"{name}.toml"
-        path.write_text(sizing.to_toml(table))
-        out = folder / name
-        done = subprocess.run([sys.executable, "-m", "seacdac", "layout", "--design", str(path), "--out", str(out), "comparator"],
-                              cwd=ROOT, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        return name, (done.returncode, done.stdout + done.stderr, out)
 
-    with ThreadPoolExecutor(max_workers=MAGIC_RUNS) as pool:
-        return dict(pool.map(draw, CASES))
+# One drawing of the committed sizes serves its size case and the test of the outputs.
+@pytest.fixture(scope="module")
+def committed_drawing(tmp_path_factory):
+    return draw_case(next(case for case in CASES if case[0] == "committed"), tmp_path_factory.mktemp("committed"))
 
 
 @pytest.mark.magic
 @needs_magic
 @pytest.mark.parametrize("case", as_params(CASES))
-def test_magic_draws_every_size_case_clean_with_every_device(case, drawn_cases):
+def test_magic_draws_every_size_case_clean_with_every_device(case, tmp_path, request):
     name, table, _ = case
-    code, output, out = drawn_cases[name]
+    if name == "committed":
+        code, output, out = request.getfixturevalue("committed_drawing")
+    else:
+        code, output, out = draw_case(case, tmp_path)
     assert code == 0, output
     count = re.search(r"Magic DRC (\d+) errors", output)
     assert count and int(count[1]) == 0, output
