@@ -1,7 +1,6 @@
 import json
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -147,11 +146,10 @@ def test_one_run_against_separate_runs(tmp_path):
     library = matching.kit_library()
     width, length = 8.0, 1.0
     runs = [(2001, 300), (2002, 100), (2003, 100), (2004, 100)]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        differences = list(pool.map(
-            lambda run: matching.run_point(MODEL, width, length, run[0], tmp_path / str(run[0]), library,
-                                           pairs=run[1]),
-            runs))
+
+    # One run at a time, since pytest -n already gives each worker one core.
+    differences = [matching.run_point(MODEL, width, length, seed, tmp_path / str(seed), library, pairs=pairs)
+                   for seed, pairs in runs]
 
     one = differences[0]
     separate = np.concatenate(differences[1:])
