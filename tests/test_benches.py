@@ -14,7 +14,6 @@ import tomllib
 import pytest
 
 from ngspice_run import LIMITS, ROOT, RunFailed, run, values
-from seacdac import design, netlist
 
 OFFSET = (ROOT / "benches" / "offset.sp").read_text()
 DECISION = (ROOT / "benches" / "decision.sp").read_text()
@@ -108,18 +107,15 @@ def test_offset_without_cell_fails(tmp_path):
         offset_run(tmp_path, "* no comparator here\n")
 
 
-def test_offset_repeated_search_same_draw(tmp_path):
+@pytest.mark.xdist_group("schematic_offset")
+def test_offset_repeated_search_same_draw(tmp_path, committed_comparator, schematic_offset):
     """On the schematic, with the kit's mismatch of seed 1: two searches in one run agree."""
-    table = design.load(ROOT / "design" / "sar10.toml")
-    cell = netlist.render("comparator", table)
-    deck = OFFSET.replace("set searches = 1", "set searches = 2")
-    first = values(run(deck, cell, tmp_path, corner_name="tt", seed=1, mismatch=True), "vos_mv")
+    first = values(schematic_offset, "vos_mv")
     assert len(first) == 2
     assert first[0] == first[1]
+
     # a second draw gives another offset, so the mismatch is on
-    other = tmp_path / "seed2"
-    other.mkdir()
-    second = values(run(OFFSET, cell, other, corner_name="tt", seed=2, mismatch=True), "vos_mv")
+    second = values(run(OFFSET, committed_comparator, tmp_path, corner_name="tt", seed=2, mismatch=True), "vos_mv")
     assert abs(second[0] - first[0]) > 0.1
 
 

@@ -37,14 +37,12 @@ def other_order(cell):
     return cell
 
 
-def test_nand_order_keeps_hysteresis_small(tmp_path, cell):
+@pytest.mark.xdist_group("schematic_offset")
+def test_nand_order_keeps_hysteresis_small(tmp_path, cell, schematic_offset):
     """The offset bench at tt, seed 1: the held state moves the threshold little, unlike the other order."""
     assert other_order(cell) != cell
-    (tmp_path / "this").mkdir()
-    (tmp_path / "other").mkdir()
-    this = values(run(OFFSET, cell, tmp_path / "this", corner_name="tt", seed=1, mismatch=True), "hysteresis_mv")
-    other = values(run(OFFSET, other_order(cell), tmp_path / "other", corner_name="tt", seed=1, mismatch=True),
-                   "hysteresis_mv")
+    this = values(schematic_offset, "hysteresis_mv")
+    other = values(run(OFFSET, other_order(cell), tmp_path, corner_name="tt", seed=1, mismatch=True), "hysteresis_mv")
     assert abs(this[0]) < 0.1
     assert abs(other[0]) > 0.5
 
