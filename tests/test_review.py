@@ -549,6 +549,7 @@ def test_settling_fails_without_ngspice(tmp_path, monkeypatch):
         settling.measure("ss_3v0_125c", tmp_path)
 
 
+# Its users carry xdist_group("settling_at_ss"), so that pytest -n runs them on one worker, which runs it once.
 @pytest.fixture(scope="module")
 def settling_at_ss(tmp_path_factory):
     (taus, _), delays, weights = settling.measure("ss_3v0_125c", tmp_path_factory.mktemp("settling_rc"))
@@ -556,6 +557,7 @@ def settling_at_ss(tmp_path_factory):
 
 
 @pytest.mark.slow
+@pytest.mark.xdist_group("settling_at_ss")
 def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(settling_at_ss):
     """The bench's slowest switching raises the 256 as the 512 falls, so the hand figure takes that step."""
     _, index, hand, bench = settling_at_ss["bit 9 rising, 256 LSB"]
@@ -564,6 +566,7 @@ def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(settling_at_ss)
 
 
 @pytest.mark.slow
+@pytest.mark.xdist_group("settling_at_ss")
 def test_lone_rise_of_the_1_within_a_factor_of_the_hand_delay_at_ss(settling_at_ss):
     """The 1's own step settles in ln(10) time constants, so the delay makes most of this figure."""
     _, _, hand, bench = settling_at_ss["bit 0 rising alone, 1 LSB"]

@@ -134,6 +134,7 @@ def level(sum_lsb, input_lsb, gain=1.0):
     return VCM + SCALE * (sum_lsb - gain * input_lsb)
 
 
+# Its users carry xdist_group("settling_fast"), so that pytest -n runs them on one worker, which runs it once.
 @pytest.fixture(scope="module")
 def fast(tmp_path_factory):
     """The log of one run on the stand-in with every branch fast."""
@@ -163,6 +164,7 @@ def test_the_search_of_each_conversion_ends_near_vcm():
         assert sum(WEIGHTS[bit] for bit in ORDER[:-1] if kept[bit]) + 1 == end
 
 
+@pytest.mark.xdist_group("settling_fast")
 def test_fast_array_settles_in_nanoseconds(fast):
     printed = settling.parse(fast, 77)
     assert printed.figures["top_lsb_mv"] == pytest.approx(1000 * SCALE, rel=1e-4)
@@ -171,6 +173,7 @@ def test_fast_array_settles_in_nanoseconds(fast):
     assert printed.figures["hold_drift_lsb"] < 1e-3
 
 
+@pytest.mark.xdist_group("settling_fast")
 def test_fast_array_prints_the_words_and_levels_of_each_conversion(fast):
     printed = settling.parse(fast, 77)
     words = [conversion.word for conversion in printed.conversions]
@@ -183,6 +186,7 @@ def test_fast_array_prints_the_words_and_levels_of_each_conversion(fast):
     assert printed.conversions[2].end_v == pytest.approx(level(1023, 1023.7) - VCM, abs=1e-6)
 
 
+@pytest.mark.xdist_group("settling_fast")
 def test_fast_array_swings_as_the_skewed_edges_take_it(fast):
     conversions = settling.parse(fast, 77).conversions
     # the 256 rising 1 ns ahead of the 512 falling, at vin = 0.3 LSB
@@ -194,6 +198,7 @@ def test_fast_array_swings_as_the_skewed_edges_take_it(fast):
     assert conversions[5].low_v == pytest.approx(level(0, 341.7), abs=0.05)
 
 
+@pytest.mark.xdist_group("settling_fast")
 def test_fast_array_keeps_its_charge(fast):
     printed = settling.parse(fast, 77)
     found, charge = settling.figures(printed, [WEIGHTS[bit] for bit in range(11)], SCALE, 10, VDD)
