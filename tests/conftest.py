@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture
 def root():
     return ROOT
+
+
+def pytest_collection_modifyitems(items):
+    # Under pytest -n, start the kit's simulations and then Magic first, so that no worker is
+    # left running a long test alone at the end. Every worker sorts alike, as xdist requires.
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        items.sort(key=lambda item: 0 if item.get_closest_marker("slow") else 1 if item.get_closest_marker("magic") else 2)
 
 
 @pytest.fixture(scope="session")

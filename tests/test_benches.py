@@ -107,6 +107,7 @@ def test_offset_without_cell_fails(tmp_path):
         offset_run(tmp_path, "* no comparator here\n")
 
 
+@pytest.mark.slow
 @pytest.mark.xdist_group("schematic_offset")
 def test_offset_repeated_search_same_draw(tmp_path, committed_comparator, schematic_offset):
     """On the schematic, with the kit's mismatch of seed 1: two searches in one run agree."""

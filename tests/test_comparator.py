@@ -37,6 +37,7 @@ def other_order(cell):
     return cell
 
 
+@pytest.mark.slow
 @pytest.mark.xdist_group("schematic_offset")
 def test_nand_order_keeps_hysteresis_small(tmp_path, cell, schematic_offset):
     """The offset bench at tt, seed 1: the held state moves the threshold little, unlike the other order."""
