@@ -363,7 +363,9 @@ Findings 17 to 21
 ~~~~~~~~~~~~~~~~~
 
 The design review's last five findings came after the repair of the switching. We have not acted on
-them yet, and none of them has a row in ``signoff/pending``. The figures in the table are those of the
+them yet. ``signoff/pending`` cannot hold them, since its locked list names neither the two
+planted faults of finding 21 nor a row input_kick before the configuration has one, so this table
+keeps them open. The figures in the table are those of the
 review's own runs, which we have not repeated.
 
 .. list-table::
