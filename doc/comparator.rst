@@ -487,10 +487,13 @@ Benches
 held state of the SR latch, and prints their mean as ``vos_mv`` and half their difference as
 ``hysteresis_mv``. At the start of each step two bench sources pull ``outp`` and ``outn`` to the
 chosen state for 0.5 ns, and the clock rises 60 ns later. Each step alters the input sources and
-reruns a 71 ns transient without ``reset``, so a run keeps one mismatch draw. With ``searches`` set
-to 2 the run repeats the whole search. For seed 1 both searches give the same offset, and seed 2
-gives another (``tests/test_benches.py``). A run stops with an error when the offset lies outside
-the range or an output does not settle.
+reruns a 71 ns transient without ``reset``, so a run keeps one mismatch draw. The transient steps at
+most 0.5 ns. We reran the 40 decks of the sign-off run inside ``.ci/run`` at commit f96c2b1, which
+stepped at most 0.1 ns, with the new step, and every trip point came out within one step of the
+bisection of the first. The sign-off's sigma went from 1.3727 mV at f96c2b1 to 1.3734 mV at commit
+6b96f3d, in 40 % of the time. With ``searches`` set to 2 the run repeats the whole search. For seed
+1 both searches give the same offset, and seed 2 gives another (``tests/test_benches.py``). A run
+stops with an error when the offset lies outside the range or an output does not settle.
 
 ``benches/decision.sp`` drives two comparators from one clock that stays high 20 ns and low 300 ns.
 The first sees ideal inputs at -1 mV, +1 mV and -1 mV, and ``tdec_ns`` is the longest time from a
@@ -522,7 +525,7 @@ with 100 fF on each output, and the bench prints the static current of one compa
    * - Bench
      - Time of one run
    * - offset, one sample
-     - about 25 s
+     - about 7 s
    * - decision, one corner
      - about 40 s
    * - recovery, one corner

@@ -642,6 +642,84 @@ added.
    * - whole run
      - 53 min
 
+Measured times
+^^^^^^^^^^^^^^
+
+We ran ``.ci/run`` on two clean clones with an empty HOME at the same time on one machine, commit
+f96c2b1 under ``taskset -c 2,3`` and commit 6b96f3d under ``taskset -c 0,1``. Both ended in SIGNOFF
+OPEN with every failing item on a pending row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - f96c2b1
+     - 6b96f3d
+   * - installation
+     - 29 s
+     - 31 s
+   * - pytest
+     - 271 s on one core
+     - 146 s on two workers
+   * - netlists and layout
+     - 5 s
+     - 4 s
+   * - sign-off, DRC, LVS, extraction and LEF
+     - 9 s
+     - 9 s
+   * - sign-off, spec group
+     - 912 s
+     - 718 s
+   * - sign-off, faults
+     - 608 s
+     - 236 s
+   * - whole run
+     - 30 min 25 s
+     - 18 min 56 s
+
+In the spec group of 6b96f3d the offset bench's 40 samples took 2 min 19 s, the codes bench's 40
+samples 4 min 10 s, and the decision, recovery and settling benches at three corners about 5 min
+together, most of it the settling bench's 110 s a corner. The faults are mostly the offset bench
+again, with the small input pair.
+
+Coming benches
+^^^^^^^^^^^^^^
+
+The layouts of the CDAC and of ``sar_core`` bring the benches below. Their times are our estimates
+on two cores, which take an extracted netlist at twice the run time of the schematic. Each may take
+at most the time in the table. A bench that needs more is shortened before it is added, so that the
+whole run stays under 50 minutes, with room under the limit of 60 minutes for a slower machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or check
+     - Estimate
+     - What it replaces
+   * - DRC, LVS and extraction of ``cdac`` and ``sar_core``
+     - 5 min
+     - nothing
+   * - codes bench on the extracted block, 40 samples
+     - 7 min
+     - the schematic's run of about 4 min
+   * - settling bench on the extracted CDAC at three corners, with 50 Ω sources
+     - 7 min
+     - the schematic's run of about 4 min
+   * - kickback at three corners
+     - 2 min
+     - nothing
+   * - conversion bench with the XSPICE register at three corners, for carry_codes, range_codes and
+       supply_current
+     - 10 min
+     - nothing
+   * - the planted faults of the layout rules and of the switching order
+     - 4 min
+     - nothing
+
+Less the two schematic runs that they replace, these add about 27 minutes to the 19 minutes of
+commit 6b96f3d, which makes about 46 minutes. The run then no longer meets our goal of 30 minutes,
+which holds for the benches built so far.
+
 
 References
 ----------
