@@ -45,3 +45,20 @@ def test_a_path_that_is_not_a_regular_file_is_not_replaced(tmp_path, writer):
             plots._save(Figure(), pipe)
     assert pipe.is_fifo()
     assert not (tmp_path / "pipe.partial").exists()
+
+
+@pytest.mark.parametrize("text, value", [("1.5", 1.5), (" -2e-3 ", -0.002), (7, 7.0)])
+def test_number_reads_a_finite_number(text, value):
+    assert files.number(text, "x") == value
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "unparsed value None"),
+    ("", "unparsed value ''"),
+    ("1.5 mV", "unparsed value '1.5 mV'"),
+    ("nan", "'nan' is not a finite number"),
+    ("-inf", "'-inf' is not a finite number"),
+])
+def test_number_refuses_a_missing_or_garbled_text(text, message):
+    with pytest.raises(SeacdacError, match=f"values.csv: sigma: {message}"):
+        files.number(text, "values.csv: sigma")

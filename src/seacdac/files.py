@@ -1,5 +1,6 @@
 """Reading an input file and writing a generated file in one step."""
 
+import math
 import os
 from pathlib import Path
 
@@ -39,3 +40,14 @@ def read_text(path, what, kind, hint=""):
         raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}){hint}") from None
     except UnicodeDecodeError:
         raise SeacdacError(f"{path}: not {kind} (not a text file)") from None
+
+
+def number(text, what):
+    """The finite number that a text read from a file holds, or SeacdacError naming the what."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
+    if not math.isfinite(value):
+        raise SeacdacError(f"{what}: {text!r} is not a finite number")
+    return value

@@ -610,27 +610,17 @@ def summary(table):
     return lines
 
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
-    if not math.isfinite(value):
-        raise SeacdacError(f"{what}: {text!r} is not a finite number")
-    return value
-
-
 def _curves(entries, path, coefficient_key, sigma_key, error_key):
     curves = {}
     for name, entry in entries.items():
         where = f"{path}: {name}"
         try:
-            coefficient = _number(entry[coefficient_key], f"{where} {coefficient_key}")
-            count_error = _number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
+            coefficient = files.number(entry[coefficient_key], f"{where} {coefficient_key}")
+            count_error = files.number(entry[coefficient_key.replace("_mv_um", "_count_error_mv_um").replace(
                 "_pct_um", "_count_error_pct_um")], f"{where} count error")
-            points = [(_number(point["area_um2"], f"{where} area_um2"),
-                       _number(point[sigma_key], f"{where} {sigma_key}"),
-                       _number(point[error_key], f"{where} {error_key}"))
+            points = [(files.number(point["area_um2"], f"{where} area_um2"),
+                       files.number(point[sigma_key], f"{where} {sigma_key}"),
+                       files.number(point[error_key], f"{where} {error_key}"))
                       for point in entry["points"]]
         except (KeyError, TypeError) as error:
             raise SeacdacError(f"{where}: no entry {error}") from None

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
+from seacdac import files
 from seacdac.errors import SeacdacError
 
 RUN_COMMAND = "signoff sim signoff/sar_core.toml offset --corner tt --samples 40"
@@ -63,16 +64,6 @@ def estimate(table, gain, nfet_pair_mv_um, pfet_pair_mv_um):
 
 # Signoff run
 
-def _number(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise SeacdacError(f"{what}: unparsed value {text!r}") from None
-    if not math.isfinite(value):
-        raise SeacdacError(f"{what}: {text!r} is not a finite number")
-    return value
-
-
 def _read_run_file(path, what):
     try:
         return Path(path).read_text(errors="replace")
@@ -102,7 +93,7 @@ def read_run(folder, row=SIGMA_ROW, bench=BENCH):
     if entry["netlist"] not in NETLISTS:
         raise SeacdacError(f"{values_path}: the row {row} is on the netlist {entry['netlist']!r}, "
                            f"not one of {', '.join(NETLISTS)}")
-    sigma = _number(entry["value"], f"{values_path}: {row}")
+    sigma = files.number(entry["value"], f"{values_path}: {row}")
     corner, count = where["corner"], int(where["count"])
     if count < 2:
         raise SeacdacError(f"{values_path}: {count} samples are too few for a sigma")
@@ -123,7 +114,7 @@ def read_run(folder, row=SIGMA_ROW, bench=BENCH):
         if len(lines) != 1:
             raise SeacdacError(f"{log}: {len(lines)} lines vos_mv, where one was expected")
         value = SAMPLE_VALUE.match(lines[0])
-        samples.append(_number(value.group(1) if value else lines[0], f"{log}: vos_mv"))
+        samples.append(files.number(value.group(1) if value else lines[0], f"{log}: vos_mv"))
     samples = np.array(samples)
 
     measured = float(np.std(samples, ddof=1))
