@@ -90,7 +90,8 @@ The ports of ``sar_core`` are the following, in the order of the sign-off's conf
      - output
      - comparator decision, outp high when vin is above the DAC level
 
-The layout labels the top plate ``top`` and the preamplifier outputs, so that benches can probe them.
+The layout of ``sar_core`` is to label the top plate ``top`` and the preamplifier outputs, so that
+benches can probe them.
 
 
 Weights and redundancy
@@ -258,10 +259,10 @@ plate stays within vcm ± vdd/2. If every plate fell to ``vss`` first, the top p
 vcm - vin, which is 1.6 V below ground at full scale. The top-plate gate and its junctions would
 conduct there, and the sampled charge would leak away (Design review, finding 1).
 
-The hand-over is break-before-make. Every input gate opens first, and after a non-overlap of about
+The hand-over is to be break-before-make. Every input gate opens first, and after a non-overlap of about
 0.5 ns every up and down driver engages at once, with both enables taken from one edge through
 matched paths. No plate is then driven while another floats, and ``vin`` never drives into a
-reference (Design review, findings 14 and 17).
+reference (Design review, findings 14 and 17). The CDAC as built does not do this yet.
 
 In every later switching the plates that fall move before those that rise. The CDAC enforces this
 order itself, with a delay on each rising bit, because a register built from standard cells behind
@@ -282,12 +283,12 @@ stay open.
 Layout
 ------
 
-The CDAC is a common-centroid array on a square grid. Every active unit has a unit on all eight
-sides, and one full ring of dummy units surrounds the array. Extraction cannot see the ring, since
-shorted dummies drop out of LVS, so the tool's own layout rules check the centroid of each bit and
-the ring on the GDS. The comparator has each matched pair drawn as ABBA in its own guard ring
-(Comparator, Layout). ``sar_core`` places and routes the two cells. Only the comparator has a layout
-so far.
+The CDAC is to be a common-centroid array on a square grid, where every active unit has a unit on
+all eight sides and one full ring of dummy units surrounds the array. Extraction cannot see the
+ring, since shorted dummies drop out of LVS, so the tool's own layout rules are to check the
+centroid of each bit and the ring on the GDS. The comparator has each matched pair drawn as ABBA in
+its own guard ring (Comparator, Layout). ``sar_core`` is to place and route the two cells. Only the
+comparator has a layout so far.
 
 
 Budgets

@@ -1,7 +1,7 @@
 """Plots of the tool's results, each written to one PNG file.
 
-The plots draw the plain data they are given and import no module that computes or reads, so the
-command line asks the other modules for the data and hands it over.
+The plots draw the plain data they are given and import no module that computes, so the command
+line asks the other modules for the data and hands it over.
 """
 
 import math
