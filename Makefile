@@ -37,8 +37,11 @@ match: venv jobs
 
 # The plan judges its weights at a unit sigma of 0.5 %, about twice what the fit of seacdac match gives
 # for the 2 um unit. seacdac size then judges the unit on the measurement.
+# The input pair's offset target of 1.3 mV is its share of a 1.5 mV offset budget, 75 % of the
+# 2.0 mV limit, with 0.6 mV for the loads and 0.4 mV for the latch. A larger pair would add input
+# capacitance, kickback and decision time for no figure of the specification.
 plan: venv
-	$(SEACDAC) plan --unit-sigma 0.005 --out $(PLAN)
+	$(SEACDAC) plan --unit-sigma 0.005 --offset-target-mv 1.3 --out $(PLAN)
 
 size: venv
 	$(SEACDAC) size --plan $(PLAN) --design $(DESIGN)

@@ -85,7 +85,7 @@ redundant weight R, tested right after the binary weight R. Every larger step th
 the search reaches R - 1 LSB above full scale. A budget that is not a power of two is tested after the
 smallest binary weight above it. ``make plan`` runs the proposal for the design.
 
-``seacdac plan --unit-sigma 0.005 --out design/sar10.plan.toml``::
+``seacdac plan --unit-sigma 0.005 --offset-target-mv 1.3 --out design/sar10.plan.toml``::
 
    10-bit array of 11 capacitors (proposed for a redundancy of 16 LSB), input 0 to 1024 LSB, output codes 0 to 1023, search MSB first
    step  bit  label  weight   error    actual       r_k
@@ -137,6 +137,9 @@ bit, weight and label.
    * -
      - yield
      - share of the draws with no missing code
+   * - ``[comparator]``
+     - pair_offset_target_mv
+     - the input pair's offset sigma in mV that ``seacdac size`` sizes it for (Sizing, Input pair)
    * - ``[[step]]``, one per capacitor in search order
      - bit, weight, label, redundancy_lsb
      - bit index, nominal weight in LSB, label such as "16r", and r_k of the nominal weights

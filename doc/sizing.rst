@@ -3,10 +3,10 @@ Sizing
 
 ``seacdac size`` picks the unit capacitor of the CDAC and the input pair of the comparator from the
 fits that ``seacdac match`` writes to ``data/matching.json``, and carries the weights of
-``design/sar10.plan.toml`` over unchanged. It sizes the input pair for the offset target in the
-``[design]`` table of ``design/sar10.toml``, and writes that file anew for the templates and the
-layout, keeping the target. The code is in ``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests
-are in ``tests/test_sizing.py`` and ``tests/test_design.py``.
+``design/sar10.plan.toml`` over unchanged. It sizes the input pair for the offset target that the
+plan file carries, and writes ``design/sar10.toml`` for the templates and the layout. The code is in
+``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests are in ``tests/test_sizing.py``
+and ``tests/test_design.py``.
 
 
 Design
@@ -15,8 +15,8 @@ Design
 The sizing makes two choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps the
 planned array free of missing codes and whose kT/C noise stays small against the quantization noise.
 The input pair is the polarity with enough tail headroom and the smaller gate area, sized for its
-share of the offset budget (Design of the block, Budgets), the offset target of the design file. Every other comparator device keeps the size that
-``src/seacdac/comparator.py`` gives it.
+share of the offset budget (Design of the block, Budgets). Every other comparator device keeps the
+size that ``src/seacdac/comparator.py`` gives it.
 
 The design file's first line names ``seacdac size`` as its generator, and the matching data and the
 plan that it sized from. It holds the following tables.
@@ -30,9 +30,6 @@ plan that it sized from. It holds the following tables.
    * - ``[design]``
      - name, vdd, ibias_ua
      - design name, nominal supply in V, and bias current in uA
-   * -
-     - pair_offset_target_mv
-     - the input pair's offset target in mV, the one value that ``seacdac size`` reads from the file
    * - ``[sizing]``
      - pair_avt_mv_um, pair_offset_target_mv, pair_offset_mv
      - pair coefficient of the chosen polarity, the target it was sized for, and the offset it reaches
@@ -89,16 +86,16 @@ Input pair
 ----------
 
 For each of nfet_g5v0d10v5 and pfet_g5v0d10v5 we size the pair at L = 1 µm for the offset target
-pair_offset_target_mv of the design file, with sigma = pair_avt_mv_um / sqrt(W L). Each side of the
+pair_offset_target_mv of the plan file's ``[comparator]`` table, with sigma = pair_avt_mv_um /
+sqrt(W L). Each side of the
 pair is two halves of eight fingers, and a finger's width is rounded up to 0.5 µm, so W moves in
 steps of 8 µm.
 
 The target is 1.3 mV. It is the pair's share of a 1.5 mV offset budget, 75 % of the 2.0 mV limit,
 with 0.6 mV for the loads and 0.4 mV for the latch. A larger pair would add input capacitance,
-kickback and decision time for no figure of the specification. The design file gives these reasons
-above the target, and a designer who changes the target changes it there. ``seacdac size`` keeps it
-when it writes the file anew. A new design therefore starts from a copy of ``design/sar10.toml``,
-since ``seacdac size`` reads the target before it writes anything.
+kickback and decision time for no figure of the specification. ``make plan`` passes the target to
+``seacdac plan --offset-target-mv``, and the Makefile gives these reasons beside it. The plan file
+carries it to ``seacdac size``, which records it in the ``[sizing]`` table of the design file.
 
 The tail needs headroom below the pair's sources with the gates at vcm = vdd / 2. At vdd = 3.0 V the
 nfet pair leaves vcm - Vgs and the pfet pair vdd - vcm - \|Vgs\|. We take Vgs from the measured point
@@ -120,8 +117,8 @@ The sizing stops with an error and writes nothing in the following cases.
 
    * - Case
      - Error names
-   * - the design file missing or not TOML, or its offset target missing or not a positive number
-     - the design file and the key
+   * - the plan's offset target missing or not a positive number
+     - the plan file and the key
    * - ``data/matching.json`` missing, not JSON, or not written by ``seacdac match``
      - the file and the fault
    * - a coefficient, Vgs or measured point missing or not a positive number

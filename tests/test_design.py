@@ -276,14 +276,3 @@ def test_one_finger_passes_and_none_fails(table):
     table["device"]["tail"]["nf"] = 0
     with pytest.raises(SeacdacError, match="device.tail.nf must be a positive number, not 0"):
         design.check(table)
-
-
-# Offset target
-
-def test_the_committed_offset_target(root):
-    assert design.read_target(root / "design" / "sar10.toml") == 1.3
-
-
-def test_a_design_file_without_a_target_still_builds(table):
-    del table["design"]["pair_offset_target_mv"]
-    design.check(table)

@@ -95,7 +95,8 @@ def test_all_runs_match_plan_size_netlist_and_layout_in_that_order(project):
     done, log = make(project, "all", "JOBS=3")
     assert done.returncode == 0, done.stderr
     assert log == [".venv/bin/python -m seacdac match --jobs 3",
-                   ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --out design/sar10.plan.toml",
+                   ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --offset-target-mv 1.3 "
+                   "--out design/sar10.plan.toml",
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml",
                    ".venv/bin/python -m seacdac netlist --design design/sar10.toml comparator cdac sar_core",
                    ".venv/bin/python -m seacdac layout --design design/sar10.toml comparator"]

@@ -45,15 +45,15 @@ def matching_file(folder, table=None, **changes):
     return path
 
 
-def plan_file(folder, bits=6, redundancy=4, draws=200):
+def plan_file(folder, bits=6, redundancy=4, draws=200, target=1.3):
     _, steps = planner.propose(bits, redundancy)
     path = folder / f"sar{bits}.plan.toml"
-    path.write_text(planner.plan_text(bits, redundancy, 0.01, draws, 1, planner.GRID_LSB, 1.0, steps))
+    path.write_text(planner.plan_text(bits, redundancy, 0.01, draws, 1, planner.GRID_LSB, 1.0, steps, target))
     return path
 
 
-# The design file before sizing, which holds the target of the input pair.
-EARLIER = "[design]\npair_offset_target_mv = 1.3\n"
+# A design file that sizing must leave alone when it fails.
+EARLIER = "earlier design\n"
 
 
 def earlier_design(folder, text=EARLIER):
@@ -82,7 +82,7 @@ def test_unit_at_the_yield_limit(monkeypatch, passing, chosen):
     missing = np.array([0] * passing + [1] * (1000 - passing))
     monkeypatch.setattr(planner, "mismatch_yield", lambda *arguments: (passing / 1000, missing))
     bits, steps = planner.propose(6, 4)
-    plan = sizing.Plan(bits, steps, 1000, 1, planner.GRID_LSB)
+    plan = sizing.Plan(bits, steps, 1000, 1, planner.GRID_LSB, 1.3)
     fit = sizing.UnitFit(2.0, 2.0, 0.66, 2.0, 0.15, 0.045)
     if chosen:
         assert sizing.choose_unit(fit, plan)[0].passing == 999
@@ -102,7 +102,7 @@ def test_failure_names_the_best_yield_in_either_order(monkeypatch, counts, best)
 
     monkeypatch.setattr(planner, "mismatch_yield", fake)
     bits, steps = planner.propose(6, 4)
-    plan = sizing.Plan(bits, steps, 1000, 1, planner.GRID_LSB)
+    plan = sizing.Plan(bits, steps, 1000, 1, planner.GRID_LSB, 1.3)
     with pytest.raises(SeacdacError, match=f"from 2 um to 2.5 um meets both limits. The best yield is {best}"):
         sizing.choose_unit(sizing.UnitFit(2.0, 2.5, 0.66, 2.0, 0.15, 0.045), plan)
 
@@ -289,7 +289,7 @@ def test_size_writes_the_design_file(tmp_path, capsys):
 def test_size_carries_the_plan_weights_over_unchanged(tmp_path):
     plan = tmp_path / "sar6.plan.toml"
     assert cli.main(["plan", "--bits", "6", "--redundancy", "4", "--unit-sigma", "0", "--draws", "1",
-                     "--out", str(plan), "--plot", str(tmp_path / "plan.png")]) == 0
+                     "--offset-target-mv", "1.3", "--out", str(plan), "--plot", str(tmp_path / "plan.png")]) == 0
     _, _, design_path = size(tmp_path, matching_file(tmp_path), plan)
     steps = tomllib.loads(plan.read_text())["step"]
     weights = tomllib.loads(design_path.read_text())["weight"]
@@ -396,59 +396,59 @@ def test_bad_matching_data_fails_and_writes_nothing(tmp_path, capsys, content, m
 def test_committed_design_follows_the_committed_matching_and_plan(root):
     matching = sizing.read_matching(root / "data" / "matching.json")
     plan = sizing.read_plan(root / "design" / "sar10.plan.toml")
-    target = design.read_target(root / "design" / "sar10.toml")
-    expected = sizing.to_toml(sizing.design(matching, plan, target)[0], "data/matching.json", "design/sar10.plan.toml")
+    expected = sizing.to_toml(sizing.design(matching, plan)[0], "data/matching.json", "design/sar10.plan.toml")
     assert (root / "design" / "sar10.toml").read_text() == expected
 
 
 # Offset target
 
-def test_the_committed_target_carries_its_reason(root):
-    text = (root / "design" / "sar10.toml").read_text()
-    assert "\n".join(f"# {line}" for line in sizing.TARGET_REASON) + "\npair_offset_target_mv = 1.3\n" in text
-    assert design.read_target(root / "design" / "sar10.toml") == 1.3
+def test_the_committed_plan_carries_the_target(root):
+    assert sizing.read_plan(root / "design" / "sar10.plan.toml").offset_target_mv == 1.3
+    table = design.load(root / "design" / "sar10.toml")
+    assert table["sizing"]["pair_offset_target_mv"] == 1.3
+    assert "pair_offset_target_mv" not in table["design"]
 
 
-def test_size_sizes_the_pair_for_the_target_of_the_design_file_and_keeps_it(tmp_path, capsys):
-    design_path = earlier_design(tmp_path, "[design]\npair_offset_target_mv = 0.65\n")
+def test_size_sizes_the_pair_for_the_target_of_the_plan(tmp_path, capsys):
+    design_path = tmp_path / "sar.toml"
     assert cli.main(["size", "--matching", str(matching_file(tmp_path, nfet_avt=EXACT_AVT)), "--design",
-                     str(design_path), "--plan", str(plan_file(tmp_path))]) == 0
+                     str(design_path), "--plan", str(plan_file(tmp_path, target=0.65))]) == 0
     table = design.load(design_path)
     assert table["device"]["input"]["w"] == 320.0
-    assert table["design"]["pair_offset_target_mv"] == table["sizing"]["pair_offset_target_mv"] == 0.65
+    assert table["sizing"]["pair_offset_target_mv"] == 0.65
     assert "input pair at L = 1 um for 0.65 mV" in capsys.readouterr().out
-    assert design.read_target(design_path) == 0.65
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "sar.toml: cannot read the design file (No such file or directory); seacdac size reads the input pair's "
-           "offset target from it"),
-    ("[design\n", "sar.toml: not a TOML file"),
-    ("[sizing]\npair_offset_target_mv = 1.3\n", "sar.toml: no [design] table"),
-    ('[design]\nname = "sar10"\n', "sar.toml: no pair_offset_target_mv in [design], the input pair's offset target "
-                                    "in mV"),
-    ('[design]\npair_offset_target_mv = "1.3"\n', "sar.toml: design.pair_offset_target_mv must be a positive "
-                                                    "number, not '1.3'"),
-    ("[design]\npair_offset_target_mv = true\n", "design.pair_offset_target_mv must be a positive number, not True"),
-    ("[design]\npair_offset_target_mv = nan\n", "design.pair_offset_target_mv must be a positive number, not nan"),
-    ("[design]\npair_offset_target_mv = 0.0\n", "design.pair_offset_target_mv must be a positive number, not 0.0"),
-    ("[design]\npair_offset_target_mv = -1.3\n", "design.pair_offset_target_mv must be a positive number, not -1.3"),
+TARGET_LINE = "pair_offset_target_mv = 1.3\n"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("[comparator]\n" + TARGET_LINE, ""), "no [comparator] table"),
+    (lambda text: text.replace(TARGET_LINE, ""), "[comparator] has no pair_offset_target_mv"),
+    (lambda text: text.replace(TARGET_LINE, 'pair_offset_target_mv = "1.3"\n'),
+     "[comparator] pair_offset_target_mv is '1.3', not a positive number"),
+    (lambda text: text.replace(TARGET_LINE, "pair_offset_target_mv = true\n"),
+     "[comparator] pair_offset_target_mv is True, not a positive number"),
+    (lambda text: text.replace(TARGET_LINE, "pair_offset_target_mv = nan\n"),
+     "[comparator] pair_offset_target_mv is nan, not a positive number"),
+    (lambda text: text.replace(TARGET_LINE, "pair_offset_target_mv = 0.0\n"),
+     "[comparator] pair_offset_target_mv is 0.0, not a positive number"),
+    (lambda text: text.replace(TARGET_LINE, "pair_offset_target_mv = -1.3\n"),
+     "[comparator] pair_offset_target_mv is -1.3, not a positive number"),
 ])
-def test_a_missing_or_garbled_target_fails_in_one_line_and_writes_nothing(tmp_path, capsys, text, message):
-    design_path = tmp_path / "sar.toml"
-    if text is not None:
-        design_path.write_text(text)
+def test_a_missing_or_garbled_target_fails_in_one_line_and_writes_nothing(tmp_path, capsys, change, message):
+    plan = plan_file(tmp_path)
+    text = plan.read_text()
+    assert TARGET_LINE in text
+    plan.write_text(change(text))
+    design_path = earlier_design(tmp_path)
     assert cli.main(["size", "--matching", str(matching_file(tmp_path)), "--design", str(design_path),
-                     "--plan", str(plan_file(tmp_path))]) == 2
+                     "--plan", str(plan)]) == 2
     error = capsys.readouterr().err
     assert error.startswith("seacdac size: ") and message in error and error.count("\n") == 1
-    if text is None:
-        assert not design_path.exists()
-    else:
-        assert design_path.read_text() == text
+    assert design_path.read_text() == EARLIER
     assert not list(tmp_path.glob("*.partial"))
 
 
 def test_a_target_just_over_zero_is_read(tmp_path):
-    design_path = earlier_design(tmp_path, "[design]\npair_offset_target_mv = 1e-3\n")
-    assert design.read_target(design_path) == 1e-3
+    assert sizing.read_plan(plan_file(tmp_path, target=1e-3)).offset_target_mv == 1e-3

@@ -195,6 +195,9 @@ def parser():
     command.add_argument("--unit-sigma", type=float,
                          help="sigma of one unit capacitor as a fraction, for the yield over mismatch draws "
                               "(no yield without it)")
+    command.add_argument("--offset-target-mv", type=float,
+                         help="offset sigma in mV that seacdac size sizes the comparator's input pair for, which "
+                              "the plan file carries (needed with --out)")
     command.add_argument("--draws", type=int, default=planner.DRAWS, help="mismatch draws")
     command.add_argument("--seed", type=int, default=planner.SEED, help="seed of the mismatch draws")
     command.add_argument("--grid", type=float, default=planner.GRID_LSB,
@@ -211,8 +214,7 @@ def parser():
     command = commands.add_parser("size", help="pick the CDAC unit and the input pair, and write the design file")
     command.add_argument("--matching", default="data/matching.json", help="matching data to read")
     command.add_argument("--plan", default="design/sar10.plan.toml", help="plan of the weights to carry over")
-    command.add_argument("--design", default="design/sar10.toml",
-                         help="design file to write, whose [design] table gives the input pair's offset target")
+    command.add_argument("--design", default="design/sar10.toml", help="design file to write")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("netlist", help="render cell netlists from the design file")

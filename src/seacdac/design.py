@@ -25,8 +25,6 @@ DESIGN_KEYS = {
     "vdd": "the supply voltage in V",
     "ibias_ua": "the comparator's bias current in uA",
 }
-TARGET_KEY = "pair_offset_target_mv"
-TARGET_WORDS = "the input pair's offset target in mV"
 DEVICE_KEYS = {
     "model": f"the device's model, {' or '.join(MODELS)}",
     "w": "the device's total width in um",
@@ -215,22 +213,11 @@ def check(table, path="design"):
     return table
 
 
-def _table(path, hint=""):
+def load(path):
     path = Path(path)
-    text = files.read_text(path, "design file", "a TOML file", hint)
+    text = files.read_text(path, "design file", "a TOML file")
     try:
-        return tomllib.loads(text)
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SeacdacError(f"{path}: not a TOML file ({error})") from None
-
-
-def load(path):
-    return check(_table(path), str(path))
-
-
-def read_target(path):
-    """The input pair's offset target in mV, the one value of the design file that `seacdac size` reads."""
-    design = _table(path, "; seacdac size reads the input pair's offset target from it").get("design")
-    if not isinstance(design, dict):
-        raise SeacdacError(f"{path}: no [design] table")
-    return _number(_key(design, TARGET_KEY, path, "[design]", TARGET_WORDS), f"{path}: design.{TARGET_KEY}")
+    return check(table, str(path))

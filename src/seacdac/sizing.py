@@ -1,9 +1,9 @@
 """Sizing of the CDAC unit and the comparator input pair from the measured mismatch.
 
-`seacdac size` reads the fits of `seacdac match`, the weights of `seacdac plan` and the input
-pair's offset target in the design file. It takes the smallest MIM unit whose mismatch keeps the
-plan free of missing codes and whose kT/C noise stays small against the quantization noise, and the
-input pair's polarity and W for the target. It writes the design file anew, keeping the target.
+`seacdac size` reads the fits of `seacdac match`, and the weights and the input pair's offset target
+of `seacdac plan`. It takes the smallest MIM unit whose mismatch keeps the plan free of missing codes
+and whose kT/C noise stays small against the quantization noise, and the input pair's polarity and W
+for the target. It writes the design file that the templates and the layout read.
 """
 
 import json
@@ -25,14 +25,6 @@ UNIT_MODEL = design_file.UNIT_MODEL
 PAIR_MODELS = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
 PAIR_L_UM = 1.0
 VDD = 3.3
-
-# Reason for the target, written above it in the design file.
-TARGET_REASON = (
-    "The input pair's offset target, which seacdac size reads from here and keeps. It is the pair's",
-    "share of a 1.5 mV offset budget, 75 % of the 2.0 mV limit, with 0.6 mV for the loads and 0.4 mV",
-    "for the latch. A larger pair would add input capacitance, kickback and decision time for no",
-    "figure of the specification.",
-)
 
 # Grid of a finger's width, in um.
 FINGER_GRID_UM = 0.5
@@ -91,6 +83,7 @@ class Plan:
     draws: int
     seed: int
     grid: float
+    offset_target_mv: float
 
 
 @dataclass(frozen=True)
@@ -181,15 +174,16 @@ def read_matching(path):
 # Plan
 
 def read_plan(path):
-    """The plan's steps and the draws, seed and grid of its yield."""
-    plan, bits, steps = planner.read_plan_file(path)
+    """The plan's steps, the draws, seed and grid of its yield, and the input pair's offset target."""
+    plan, comparator, bits, steps = planner.read_plan_file(path)
     draws, seed = plan["draws"], plan["seed"]
     if isinstance(draws, bool) or not isinstance(draws, int) or draws < 1:
         raise SeacdacError(f"{path}: [plan] draws is {draws!r}, not a whole number of 1 or more")
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
         raise SeacdacError(f"{path}: [plan] seed is {seed!r}, not a whole number of 0 or more")
     grid = _number(plan["grid_lsb"], f"{path}: [plan] grid_lsb")
-    return Plan(bits, steps, draws, seed, grid)
+    target = _number(comparator["pair_offset_target_mv"], f"{path}: [comparator] pair_offset_target_mv")
+    return Plan(bits, steps, draws, seed, grid, target)
 
 
 # Unit
@@ -322,8 +316,9 @@ def weights(steps):
     return [{"bit": step.bit, "weight": step.weight, "label": step.label} for step in steps]
 
 
-def design(matching, plan, target_mv):
-    """(design table, unit trials, pair options, chosen unit, chosen pair) for an input pair offset of target_mv."""
+def design(matching, plan):
+    """(design table, unit trials, pair options, chosen unit, chosen pair)."""
+    target_mv = plan.offset_target_mv
     unit, trials = choose_unit(matching.unit, plan)
     options = [pair_option(matching.pairs[model], target_mv) for model in PAIR_MODELS]
     pair = choose_pair(options)
@@ -331,7 +326,7 @@ def design(matching, plan, target_mv):
     devices = {role: dict(size) for role, size in DEVICES.items()}
     devices["input"].update(model=pair.model, w=pair.width_um, l=PAIR_L_UM)
     table = {
-        "design": {"name": "sar10", "vdd": VDD, "ibias_ua": IBIAS_UA, design_file.TARGET_KEY: target_mv},
+        "design": {"name": "sar10", "vdd": VDD, "ibias_ua": IBIAS_UA},
         "sizing": {
             "pair_avt_mv_um": round(pair.avt_mv_um, 4),
             "pair_offset_target_mv": target_mv,
@@ -355,7 +350,7 @@ def design(matching, plan, target_mv):
     return design_file.check(table), trials, options, unit, pair
 
 
-def report(plan, trials, options, unit, pair, target_mv):
+def report(plan, trials, options, unit, pair):
     """The reasoning as lines of text."""
     limit = noise_limit(plan.bits)
     lines = [f"{UNIT_MODEL} unit, {array_units(plan.steps)} of them on the top plate, needing {YIELD_PER_MILLE / 10:g} % of "
@@ -367,7 +362,7 @@ def report(plan, trials, options, unit, pair, target_mv):
                      f"{trial.noise_uv:8.1f}  {limit:8.1f}")
 
     lines += ["",
-              f"input pair at L = {PAIR_L_UM:g} um for {target_mv:g} mV, needing {TAIL_HEADROOM_V:g} V of tail "
+              f"input pair at L = {PAIR_L_UM:g} um for {plan.offset_target_mv:g} mV, needing {TAIL_HEADROOM_V:g} V of tail "
               f"headroom at vdd {CORNER_VDD:g} V and vcm {CORNER_VDD / 2:g} V",
               f"{'model':<15}  {'Avt mV um':>9}  {'W um':>6}  {'area um2':>8}  {'headroom V':>10}  verdict"]
     for option in options:
@@ -397,10 +392,7 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
              "not this file.", ""]
     for section in ("design", "sizing", "unit", "switch"):
         lines.append(f"[{section}]")
-        for key, value in table[section].items():
-            if section == "design" and key == design_file.TARGET_KEY:
-                lines += [f"# {line}" for line in TARGET_REASON]
-            lines.append(f"{key} = {_value(value)}")
+        lines += [f"{key} = {_value(value)}" for key, value in table[section].items()]
         lines.append("")
     for weight in table["weight"]:
         lines.append("[[weight]]")
@@ -416,9 +408,8 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
 def write(matching_path, design_path, plan_path="design/sar10.plan.toml"):
     """(design table, report lines). Size the design, then write the file in one step, so that a failure
     writes nothing."""
-    target = design_file.read_target(design_path)
     matching = read_matching(matching_path)
     plan = read_plan(plan_path)
-    table, trials, options, unit, pair = design(matching, plan, target)
+    table, trials, options, unit, pair = design(matching, plan)
     files.replace(design_path, to_toml(table, matching_path, plan_path), "design file")
-    return table, report(plan, trials, options, unit, pair, target)
+    return table, report(plan, trials, options, unit, pair)
