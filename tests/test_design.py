@@ -160,15 +160,6 @@ def test_unit_survives_the_round_trip(tmp_path, table):
     assert design.load(path)["unit"] == table["unit"]
 
 
-@pytest.mark.parametrize("key", ["delay_l", "delay_cap_l"])
-def test_delay_length_just_under_the_kit_minimum(table, key):
-    table["switch"][key] = 0.49
-    with pytest.raises(SeacdacError, match=f"switch.{key} is 0.49 um, under the 0.5 um"):
-        design.check(table)
-    table["switch"][key] = 0.5
-    design.check(table)
-
-
 # Missing keys, garbled values and limits
 
 PATH = "design/sar10.toml"
@@ -253,20 +244,15 @@ def test_garbled_design_values_fail(table, change, message):
         design.check(table)
 
 
-@pytest.mark.parametrize("key", ["unit_w", "top_n_w", "delay_n_w", "finger_w"])
-def test_switch_width_just_under_the_kit_minimum(table, key):
-    table["switch"][key] = 0.419
-    with pytest.raises(SeacdacError, match=f"switch.{key} is 0.419 um, narrower than the 0.42 um"):
+@pytest.mark.parametrize("key, under, least, words", [
+    *[(key, 0.419, 0.42, "narrower than") for key in ("unit_w", "top_n_w", "delay_n_w", "finger_w")],
+    *[(key, 0.49, 0.5, "under") for key in ("l", "delay_l", "delay_cap_l")],
+])
+def test_switch_size_just_under_the_kit_minimum(table, key, under, least, words):
+    table["switch"][key] = under
+    with pytest.raises(SeacdacError, match=f"switch.{key} is {under:g} um, {words} the {least:g} um"):
         design.check(table)
-    table["switch"][key] = 0.42
-    design.check(table)
-
-
-def test_switch_length_just_under_the_kit_minimum(table):
-    table["switch"]["l"] = 0.49
-    with pytest.raises(SeacdacError, match="switch.l is 0.49 um, under the 0.5 um"):
-        design.check(table)
-    table["switch"]["l"] = 0.5
+    table["switch"][key] = least
     design.check(table)
 
 
