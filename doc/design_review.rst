@@ -415,7 +415,7 @@ review's own runs, which we have not repeated.
      - Nothing planted proves that the rows charge and excursion guard the switching order. With the
        rise delay moved onto the falling path in a copy of the template, the settling bench reads a
        charge error of 5.9 LSB at tt and 7.2 LSB at ff and an excursion of 0.77 V and 0.84 V, while
-       the row settling still passes. Only a run by hand shows it.
+       the row settling still passes. Only a run outside CI shows it.
      - Planted faults reversed_delay, which moves the delay onto the falling path, and
        overlapping_handover, which leaves the input gates on after the drivers engage, each caught by
        the sign-off in CI.
