@@ -12,9 +12,9 @@ LAYOUTS = comparator
 # Cores that seacdac match and pytest may use at once, each running one ngspice or Magic at a time.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup venv jobs match plan size netlists layout coverage plots test signoff check clean
+.PHONY: all setup venv jobs match switch plan size netlists layout coverage plots test signoff check clean
 
-all: match plan size netlists layout
+all: match switch plan size netlists layout
 
 # A virtual environment in the project, since Debian's Python refuses pip installs outside one.
 # It is made anew when PYTHON names another Python than the one that made it, because venv
@@ -34,6 +34,9 @@ jobs:
 
 match: venv jobs
 	$(SEACDAC) match --jobs $(JOBS)
+
+switch: venv
+	$(SEACDAC) switch
 
 # The plan judges its weights at a unit sigma of 0.5 %, about twice what the fit of seacdac match gives
 # for the 2 um unit. seacdac size then judges the unit on the measurement.

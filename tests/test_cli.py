@@ -45,8 +45,8 @@ def test_every_subcommand_has_a_help_text():
     assert all(listed.values())
 
 
-@pytest.mark.parametrize("name", ["match", "plan", "size", "netlist", "layout", "symmetry", "map", "model", "traverse",
-                                  "weights", "codes", "settling"])
+@pytest.mark.parametrize("name", ["match", "switch", "plan", "size", "netlist", "layout", "symmetry", "map", "model",
+                                  "traverse", "weights", "codes", "settling"])
 def test_every_option_has_a_help_text_with_its_default(name):
     command = subcommands()[name]
     text = " ".join(command.format_help().split())

@@ -74,7 +74,7 @@ def test_setup_with_a_missing_python_fails_and_makes_nothing(project):
     assert log == [] and not (project / ".venv").exists()
 
 
-@pytest.mark.parametrize("target", ["match", "plan", "size", "netlists", "layout", "test"])
+@pytest.mark.parametrize("target", ["match", "switch", "plan", "size", "netlists", "layout", "test"])
 def test_a_target_before_setup_says_to_run_setup(project, target):
     done, log = make(project, target)
     assert done.returncode != 0
@@ -90,11 +90,12 @@ def test_the_targets_run_the_python_of_the_environment(project):
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml"]
 
 
-def test_all_runs_match_plan_size_netlist_and_layout_in_that_order(project):
+def test_all_runs_match_switch_plan_size_netlist_and_layout_in_that_order(project):
     make(project, "setup", "PYTHON=pythons/one")
     done, log = make(project, "all", "JOBS=3")
     assert done.returncode == 0, done.stderr
     assert log == [".venv/bin/python -m seacdac match --jobs 3",
+                   ".venv/bin/python -m seacdac switch",
                    ".venv/bin/python -m seacdac plan --unit-sigma 0.005 --offset-target-mv 1.3 "
                    "--out design/sar10.plan.toml",
                    ".venv/bin/python -m seacdac size --plan design/sar10.plan.toml --design design/sar10.toml",

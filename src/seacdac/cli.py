@@ -46,6 +46,12 @@ def _match(arguments):
     matching.main(arguments)
 
 
+def _switch(arguments):
+    from seacdac import switch
+
+    switch.main(arguments)
+
+
 def _layout(arguments):
     from seacdac.layout import main as layout_main
 
@@ -177,6 +183,12 @@ def parser():
     command.add_argument("--jobs", type=int, default=0, help="ngspice runs at once; 0 runs one for each core")
     command.add_argument("--work", default="build/match", help="folder for the ngspice runs")
     command.set_defaults(run=_match)
+
+    command = commands.add_parser("switch", help="measure the on-resistance of the CDAC's switches on the kit's "
+                                                 "models at ss, 3.0 V and 125 C")
+    command.add_argument("--out", default="data/switch.json", help="switch data to write")
+    command.add_argument("--work", default="build/switch", help="folder for the ngspice run")
+    command.set_defaults(run=_switch)
 
     from seacdac import planner
 

@@ -92,6 +92,15 @@ def kit_library(pdk_root=None):
     return library
 
 
+def library_name(library):
+    """The library's path under PDK_ROOT, or as given when it lies elsewhere."""
+    root = os.environ.get("PDK_ROOT")
+    try:
+        return str(Path(library).resolve().relative_to(Path(root).resolve())) if root else str(library)
+    except ValueError:
+        return str(library)
+
+
 def _section(library, section):
     text = _read(library, "model library")
     body = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
@@ -550,14 +559,9 @@ def measure(models=MODELS, work="build/match", jobs=0, library=None, section=SEC
             raise error
     results = [future.result()[0] for future in futures]
 
-    root = os.environ.get("PDK_ROOT")
-    try:
-        shown = str(library.resolve().relative_to(Path(root).resolve())) if root else str(library)
-    except ValueError:
-        shown = str(library)
     table = {
         "generator": "seacdac match",
-        "library": shown,
+        "library": library_name(library),
         "section": section,
         "temperature_c": TEMPERATURE_C,
         "devices": {},
