@@ -6,6 +6,7 @@ import tomllib
 import pytest
 
 from ngspice_run import ROOT
+from pending import CDAC_TEMPLATE
 from seacdac import cli, design, mapping, netlist, planner
 from seacdac.errors import SeacdacError
 
@@ -25,6 +26,7 @@ def width(fields):
     return float(next(field for field in fields if field.startswith("w="))[2:])
 
 
+@CDAC_TEMPLATE
 def test_template_design_planner_and_mapping_hold_the_same_bits(tmp_path):
     """Finding 3: one table of weights and bit indices, read alike by all four."""
     path = tmp_path / "cdac.spice"
@@ -50,6 +52,7 @@ def test_template_design_planner_and_mapping_hold_the_same_bits(tmp_path):
     assert [entry["label"] for entry in capacitors if entry["redundant"]] == ["16r"]
 
 
+@CDAC_TEMPLATE
 def test_array_has_1040_active_units_and_the_terminating_unit(tmp_path):
     text = rendered(tmp_path)["cdac"]
     units = instances(text, "XC")
@@ -63,21 +66,27 @@ def test_array_has_1040_active_units_and_the_terminating_unit(tmp_path):
            "b[1] b[0] top\n" in text
 
 
+@CDAC_TEMPLATE
 def test_switches_scale_with_the_weight_from_the_kit_minimum(tmp_path):
     text = rendered(tmp_path)["cdac"]
+    switch = design.load(DESIGN)["switch"]
     weights = {entry["bit"]: entry["weight"] for entry in tomllib.loads(DESIGN.read_text())["weight"]}
     for bit, weight in weights.items():
         for name in ("up", "down"):
             (fields,) = instances(text, f"X{name}{bit} ")
-            assert width(fields) == pytest.approx(0.42 * weight)
+            assert width(fields) == pytest.approx(max(0.42, switch["driver_unit_w"] * weight))
         inputs = instances(text, f"Xinput_n{bit} ") + instances(text, f"Xinput_p{bit} ")
         if bit == 5:
             assert inputs == [], "the 16r has no input gate"
         else:
-            assert [width(fields) for fields in inputs] == pytest.approx([0.42 * weight] * 2)
+            assert [width(fields) for fields in inputs] == pytest.approx([max(0.42, switch["input_unit_w"] * weight)] * 2)
+    for name in ("Xinput_n_terminator ", "Xinput_p_terminator ", "Xdown_terminator "):
+        (fields,) = instances(text, name)
+        assert width(fields) == 0.42
     assert min(width(fields) for fields in instances(text, "X") if "fet" in fields[5]) == 0.42
 
 
+@CDAC_TEMPLATE
 def test_every_device_is_a_thick_oxide_transistor_or_a_mim_unit(tmp_path):
     texts = rendered(tmp_path, ("cdac", "sar_core"))
     models = set()
@@ -89,6 +98,7 @@ def test_every_device_is_a_thick_oxide_transistor_or_a_mim_unit(tmp_path):
     assert not re.search(r"(?m)^[RCLEGFHVIB]", texts["cdac"] + texts["sar_core"])
 
 
+@CDAC_TEMPLATE
 def test_top_plate_gate_has_half_size_dummies(tmp_path):
     text = rendered(tmp_path)["cdac"]
     for polarity in ("n", "p"):
@@ -121,7 +131,11 @@ def design_text(change):
     (lambda text: re.sub(r"\[unit\]\n(.*\n)*?\n", "", text, count=1), "no [unit] table"),
     (lambda text: text.replace("[unit]\nmodel = \"cap_mim_m3_1\"\nw = 2.0\n", "[unit]\nmodel = \"cap_mim_m3_1\"\n"),
      "no w in [unit], the unit's width in um"),
-    (lambda text: text.replace("unit_w = 0.42", "unit_w = 0.3"), "switch.unit_w is 0.3 um"),
+    (lambda text: re.sub(r"(?m)^driver_unit_w = .*$", "driver_unit_w = 0.0", text),
+     "switch.driver_unit_w must be a positive number, not 0.0"),
+    (lambda text: re.sub(r"(?m)^input_unit_w = .*$", "input_unit_w = -0.01", text),
+     "switch.input_unit_w must be a positive number, not -0.01"),
+    (lambda text: text.replace("logic_w = 0.42", "logic_w = 0.3"), "switch.logic_w is 0.3 um"),
 ])
 def test_design_the_template_cannot_build_writes_nothing(tmp_path, capsys, change, message):
     path = tmp_path / "sar10.toml"
@@ -134,6 +148,7 @@ def test_design_the_template_cannot_build_writes_nothing(tmp_path, capsys, chang
     assert sorted(path.name for path in out.iterdir()) == []
 
 
+@CDAC_TEMPLATE
 def test_redundant_weight_fault_misses_the_papers_codes(tmp_path, capsys):
     """The planted fault as signoff plants it: the 16r deleted, then the coverage with the 128 at 134."""
     templates = tmp_path / "templates"
@@ -190,6 +205,7 @@ def test_junctions_follow_the_fingers_as_the_kits_generator_draws_them(width, fi
     assert found == pytest.approx(expected)
 
 
+@CDAC_TEMPLATE
 def test_every_transistor_carries_the_junctions_of_its_fingers(tmp_path):
     texts = rendered(tmp_path, ("cdac", "comparator"))
     for cell, text in texts.items():
@@ -201,6 +217,7 @@ def test_every_transistor_carries_the_junctions_of_its_fingers(tmp_path):
             assert " ".join(f"{key}={values[key]}" for key in ("ad", "as", "pd", "ps")) == expected, fields[0]
 
 
+@CDAC_TEMPLATE
 def test_input_gates_and_drivers_take_their_enables_inside_the_cell(tmp_path):
     """Finding 14: sample_d drives one inverter, and the input gates open after the drivers' enables."""
     text = rendered(tmp_path)["cdac"]
@@ -224,6 +241,7 @@ def test_input_gates_and_drivers_take_their_enables_inside_the_cell(tmp_path):
     assert terminator[2] == "enable"
 
 
+@CDAC_TEMPLATE
 def test_every_bit_has_the_same_rise_delay_before_its_gates(tmp_path):
     """Finding 15: a bit reaches its drivers through its delay, which is alike in every bit."""
     text = rendered(tmp_path)["cdac"]

@@ -245,7 +245,7 @@ def test_garbled_design_values_fail(table, change, message):
 
 
 @pytest.mark.parametrize("key, under, least, words", [
-    *[(key, 0.419, 0.42, "narrower than") for key in ("unit_w", "top_n_w", "delay_n_w", "finger_w")],
+    *[(key, 0.419, 0.42, "narrower than") for key in ("logic_w", "top_n_w", "delay_n_w", "finger_w")],
     *[(key, 0.49, 0.5, "under") for key in ("l", "delay_l", "delay_cap_l")],
 ])
 def test_switch_size_just_under_the_kit_minimum(table, key, under, least, words):
@@ -254,6 +254,28 @@ def test_switch_size_just_under_the_kit_minimum(table, key, under, least, words)
         design.check(table)
     table["switch"][key] = least
     design.check(table)
+
+
+@pytest.mark.parametrize("key", ["input_unit_w", "driver_unit_w"])
+def test_a_width_per_unit_may_be_narrower_than_a_device(table, key):
+    for width in (0.419, 0.005, 1e-6):
+        table["switch"][key] = width
+        design.check(table)
+
+
+@pytest.mark.parametrize("key", ["input_unit_w", "driver_unit_w"])
+@pytest.mark.parametrize("width", [0.0, -0.005])
+def test_a_zero_or_negative_width_per_unit_is_refused(table, key, width):
+    table["switch"][key] = width
+    with pytest.raises(SeacdacError, match=f"switch.{key} must be a positive number, not {width!r}"):
+        design.check(table)
+
+
+def test_the_committed_design_has_no_width_for_both_input_gates_and_drivers(table):
+    assert "unit_w" not in table["switch"]
+    table["switch"]["unit_w"] = 0.42
+    with pytest.raises(SeacdacError, match="unknown switch.unit_w"):
+        design.check(table)
 
 
 def test_one_finger_passes_and_none_fails(table):

@@ -1,6 +1,6 @@
 import pytest
 
-from seacdac import cli
+from seacdac import cli, design, netlist
 
 
 def test_netlist_from_the_committed_design(root, tmp_path):
@@ -9,6 +9,13 @@ def test_netlist_from_the_committed_design(root, tmp_path):
     text = (tmp_path / "comparator.spice").read_text()
     assert ".subckt comparator vdd vss inp inn ibias clk outp outn" in text
     assert "Xinput_pa drain_p inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8" in text
+
+
+def test_templates_have_the_kits_minimum_width():
+    environment = netlist.environment()
+    assert environment.globals["minimum_w"] == design.MINIMUM_FINGER_UM == 0.42
+    text = environment.from_string("{{ [minimum_w, 0.015 * 2] | max }} {{ [minimum_w, 0.015 * 512] | max }}").render()
+    assert text == "0.42 7.68"
 
 
 @pytest.mark.parametrize("content, message", [

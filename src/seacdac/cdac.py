@@ -1,14 +1,17 @@
 """Switch sizes of the CDAC.
 
 Each bit's input gate, driver and gates grow with its weight, so that every bottom plate sees the
-same RC and every bit settles alike. The smallest bit has the kit's minimum device. `seacdac size`
-copies the table into the design file, which the template and the layout read.
+same RC and every bit settles alike, down to the kit's minimum device, which the smallest bits keep.
+`seacdac size` copies the table into the design file, which the template and the layout read, and
+fills in the widths per unit of weight from the settling budget.
 """
 
 # Widths and lengths in um. Every device but the delay's has the one gate length l.
 SWITCH = {
-    # Width of each input-gate and driver device per unit of the bit's weight.
-    "unit_w": 0.42,
+    # Width of each input-gate and driver device per unit of the bit's weight, which seacdac size
+    # picks from the on-resistance in data/switch.json.
+    "input_unit_w": None,
+    "driver_unit_w": None,
     # Width of each device of a bit's NAND and NOR per logic_units units of weight, at least one.
     "logic_w": 0.42,
     "logic_units": 8,
@@ -24,8 +27,8 @@ SWITCH = {
     # Inverters of the driver enables, and the two stages that delay the input gates after them.
     "enable_n_w": 4.0,
     "enable_p_w": 8.0,
-    # Buffers of the input gates. Each drives 430 um of input-gate devices, so it is wide enough
-    # to turn them over within a nanosecond.
+    # Buffers of the input gates, wide enough to turn 430 um of input-gate devices over within a
+    # nanosecond, which covers the narrower gates that seacdac size picks.
     "hold_n_w": 20.0,
     "hold_p_w": 40.0,
     # Delay of a rising bit: a long nfet discharges a MOS capacitor, about 5 ns at tt and 3 ns at

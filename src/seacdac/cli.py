@@ -21,7 +21,7 @@ def _netlist(arguments):
 def _size(arguments):
     from seacdac import sizing
 
-    _, lines = sizing.write(arguments.matching, arguments.design, arguments.plan)
+    _, lines = sizing.write(arguments.matching, arguments.design, arguments.plan, arguments.switch)
     print("\n".join(lines))
     print(f"design written to {arguments.design}")
 
@@ -223,8 +223,10 @@ def parser():
     command.add_argument("--plot", default="build/plots/plan.png", help="PNG of the transfer and of r_k")
     command.set_defaults(run=_plan)
 
-    command = commands.add_parser("size", help="pick the CDAC unit and the input pair, and write the design file")
+    command = commands.add_parser("size", help="pick the CDAC unit, the input pair and the widths of the switches, "
+                                               "and write the design file")
     command.add_argument("--matching", default="data/matching.json", help="matching data to read")
+    command.add_argument("--switch", default="data/switch.json", help="on-resistance of the switches to read")
     command.add_argument("--plan", default="design/sar10.plan.toml", help="plan of the weights to carry over")
     command.add_argument("--design", default="design/sar10.toml", help="design file to write")
     command.set_defaults(run=_size)

@@ -43,6 +43,9 @@ WEIGHT_KEYS = {
     "weight": "the capacitor's size in units",
     "label": "the capacitor's name, such as 16r",
 }
+# Widths per unit of weight, which may be narrower than a device, since each device is at least
+# MINIMUM_FINGER_UM wide.
+PER_UNIT_KEYS = ("input_unit_w", "driver_unit_w")
 SWITCH_PARTS = {
     "top": "the top-plate gate to vcm",
     "sample": "the inverter of sample",
@@ -52,7 +55,8 @@ SWITCH_PARTS = {
     "late": "the inverter after the delay",
 }
 SWITCH_KEYS = {
-    "unit_w": "the width of each input-gate and driver device per unit of weight in um",
+    "input_unit_w": "the width of each input-gate device per unit of weight in um",
+    "driver_unit_w": "the width of each driver device per unit of weight in um",
     "logic_w": "the width of each logic device per logic_units units of weight in um",
     "logic_units": "the units of weight for each logic_w of width",
     "l": "the gate length of every switch device but the delay's in um",
@@ -128,7 +132,7 @@ def check_switch(switch, path="design"):
         raise SeacdacError(f"{path}: unknown switch.{unknown[0]}")
     for key, value in switch.items():
         _number(value, f"{path}: switch.{key}", integer=key == "logic_units")
-        if key.endswith("_w") and value < MINIMUM_FINGER_UM:
+        if key.endswith("_w") and key not in PER_UNIT_KEYS and value < MINIMUM_FINGER_UM:
             raise SeacdacError(f"{path}: switch.{key} is {value:g} um, narrower than the {MINIMUM_FINGER_UM:g} um "
                                "of the kit's devices")
     for key in sorted(key for key in switch if key == "l" or key.endswith("_l")):

@@ -45,6 +45,7 @@ def environment(templates=TEMPLATES):
         lstrip_blocks=True,
     )
     environment.globals["junctions"] = junctions
+    environment.globals["minimum_w"] = design_file.MINIMUM_FINGER_UM
     return environment
 
 

@@ -1,9 +1,11 @@
-"""Sizing of the CDAC unit and the comparator input pair from the measured mismatch.
+"""Sizing of the CDAC unit, the comparator input pair and the CDAC's switches from measurements.
 
-`seacdac size` reads the fits of `seacdac match`, and the weights and the input pair's offset target
-of `seacdac plan`. It takes the smallest MIM unit whose mismatch keeps the plan free of missing codes
-and whose kT/C noise stays small against the quantization noise, and the input pair's polarity and W
-for the target. It writes the design file that the templates and the layout read.
+`seacdac size` reads the fits of `seacdac match`, the switches' on-resistance of `seacdac switch`,
+and the weights and the input pair's offset target of `seacdac plan`. It takes the smallest MIM unit
+whose mismatch keeps the plan free of missing codes and whose kT/C noise stays small against the
+quantization noise, the input pair's polarity and W for the target, and the widths of the switches
+per unit of weight from the settling budget. It writes the design file that the templates and the
+layout read.
 """
 
 import json
@@ -16,6 +18,7 @@ import numpy as np
 from seacdac import design as design_file
 from seacdac import files, planner
 from seacdac import matching as matching_file
+from seacdac import switch as switch_file
 from seacdac.cdac import SWITCH
 from seacdac.comparator import DEVICES, IBIAS_UA
 from seacdac.errors import SeacdacError
@@ -51,6 +54,19 @@ TAIL_HEADROOM_V = 0.3
 
 # Headroom and unit sizes are sums of decimal figures, so compare them with this allowance.
 ROUNDING = 1e-9
+
+# Settling of the top plate through the drivers after a switching, in ns
+CLOCK_AFTER_SWITCHING_NS = 280.0
+COMPARATOR_NS = 100.0
+DELAY_AND_LOGIC_NS = 20.0
+
+# Tracking of vin on the bottom plates through the input gates, in ns
+TRACKING_NS = 1000.0
+TOP_PLATE_EDGE_NS = 10.0
+
+SETTLED_LSB = 0.1
+SWITCH_MARGIN = 3.0
+SWITCH_GRID_UM = 0.005
 
 
 @dataclass(frozen=True)
@@ -96,6 +112,40 @@ class UnitTrial:
     array_pf: float
     noise_uv: float
     passes: bool
+
+
+@dataclass(frozen=True)
+class SwitchFit:
+    section: str
+    temperature_c: float
+    vdd_v: float
+    l_um: float
+    nfet_ohm_um: float
+    pfet_ohm_um: float
+    input_ohm_um: float
+    input_worst_v: float
+
+
+@dataclass(frozen=True)
+class SwitchBudget:
+    window_ns: float
+    step_lsb: int
+    ohm_um: float
+    time_constants: float
+    budget_ns: float
+    aim_ns: float
+    unit_w_um: float
+    obtained_ns: float
+
+
+@dataclass(frozen=True)
+class Switches:
+    driver_model: str
+    driver: SwitchBudget
+    input: SwitchBudget
+    capacitance_ff: float
+    former_um: tuple
+    sized_um: tuple
 
 
 @dataclass(frozen=True)
@@ -169,6 +219,37 @@ def read_matching(path):
     devices = _table(table, "devices", str(path))
     pairs = {model: _pair_fit(devices, model, path) for model in PAIR_MODELS}
     return Matching(pairs, _unit_fit(_table(table, "capacitors", str(path)), path))
+
+
+# Switch data
+
+def read_switch(path, length_um=SWITCH["l"]):
+    """The on-resistance of the drivers and of the input gate, from `seacdac switch`."""
+    path = Path(path)
+    table = switch_file.read_table(path)
+    drivers = _table(table, "drivers", str(path))
+    gate = _table(table, "input_gate", str(path))
+    section = table.get("section")
+    if not isinstance(section, str) or not section:
+        raise SeacdacError(f"{path}: section is {section!r}, not the name of a section of the kit's library")
+    fit = SwitchFit(
+        section,
+        _number(table.get("temperature_c"), f"{path}: temperature_c", positive=False),
+        _number(table.get("vdd_v"), f"{path}: vdd_v"),
+        _number(table.get("l_um"), f"{path}: l_um"),
+        _number(_table(drivers, switch_file.NFET, f"{path}: drivers").get("ohm_um"),
+                f"{path}: {switch_file.NFET} driver ohm_um"),
+        _number(_table(drivers, switch_file.PFET, f"{path}: drivers").get("ohm_um"),
+                f"{path}: {switch_file.PFET} driver ohm_um"),
+        _number(gate.get("ohm_um"), f"{path}: input_gate ohm_um"),
+        _number(gate.get("worst_input_v"), f"{path}: input_gate worst_input_v", positive=False),
+    )
+    if not 0 <= fit.input_worst_v <= fit.vdd_v:
+        raise SeacdacError(f"{path}: the input gate's worst input of {fit.input_worst_v:g} V lies outside 0 V "
+                           f"to vdd, {fit.vdd_v:g} V")
+    if abs(fit.l_um - length_um) > ROUNDING:
+        raise SeacdacError(f"{path}: measured at L = {fit.l_um:g} um, where the switches have L = {length_um:g} um")
+    return fit
 
 
 # Plan
@@ -309,6 +390,62 @@ def choose_pair(options):
     return chosen
 
 
+# Switches
+
+def loop_time_constant(ohm_um, capacitance_ff, unit_w_um):
+    """r C_unit / w in ns, the time constant of every bit whose switches scale with its weight."""
+    return ohm_um / unit_w_um * capacitance_ff * 1e-6
+
+
+def unit_width(ohm_um, capacitance_ff, aim_ns):
+    """The narrowest width per unit on the grid whose time constant is at most aim_ns."""
+    exact = loop_time_constant(ohm_um, capacitance_ff, 1.0) / aim_ns
+
+    # Allow for rounding of the division, so a width exactly on the grid stays there.
+    return round(math.ceil(exact / SWITCH_GRID_UM * (1 - 1e-12)) * SWITCH_GRID_UM, 6)
+
+
+def switch_budget(window_ns, step_lsb, ohm_um, capacitance_ff):
+    count = math.log(step_lsb / SETTLED_LSB)
+    budget = window_ns / count
+    aim = budget / SWITCH_MARGIN
+    width = unit_width(ohm_um, capacitance_ff, aim)
+    return SwitchBudget(window_ns, step_lsb, ohm_um, count, budget, aim, width,
+                        loop_time_constant(ohm_um, capacitance_ff, width))
+
+
+def driver_resistance(fit):
+    """(model, ohm um) of the driver with the larger resistance, the nfet on a tie."""
+    return max(((switch_file.NFET, fit.nfet_ohm_um), (switch_file.PFET, fit.pfet_ohm_um)),
+               key=lambda driver: driver[1])
+
+
+def bank_width(steps, input_unit_w, driver_unit_w):
+    """(input gates, drivers) in um of thick-oxide width, each device at least MINIMUM_FINGER_UM wide.
+
+    As the template draws them, every capacitor but the redundant one and the terminating unit have
+    an nfet and a pfet input gate, every capacitor has an up and a down driver, and the terminating
+    unit a down driver alone.
+    """
+    def device(unit_w, weight):
+        return max(design_file.MINIMUM_FINGER_UM, unit_w * weight)
+
+    gates = sum(2 * device(input_unit_w, step.weight) for step in steps if not step.redundant)
+    gates += 2 * device(input_unit_w, 1)
+    drivers = sum(2 * device(driver_unit_w, step.weight) for step in steps) + device(driver_unit_w, 1)
+    return gates, drivers
+
+
+def size_switches(fit, plan, capacitance_ff):
+    model, driver_ohm_um = driver_resistance(fit)
+    settling = CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS - DELAY_AND_LOGIC_NS
+    driver = switch_budget(settling, 1 << (plan.bits - 1), driver_ohm_um, capacitance_ff)
+    tracking = switch_budget(TRACKING_NS - TOP_PLATE_EDGE_NS, 1 << plan.bits, fit.input_ohm_um, capacitance_ff)
+    former = bank_width(plan.steps, design_file.MINIMUM_FINGER_UM, design_file.MINIMUM_FINGER_UM)
+    sized = bank_width(plan.steps, tracking.unit_w_um, driver.unit_w_um)
+    return Switches(model, driver, tracking, capacitance_ff, former, sized)
+
+
 # Design file
 
 def weights(steps):
@@ -316,12 +453,14 @@ def weights(steps):
     return [{"bit": step.bit, "weight": step.weight, "label": step.label} for step in steps]
 
 
-def design(matching, plan):
-    """(design table, unit trials, pair options, chosen unit, chosen pair)."""
+def design(matching, plan, switch_fit):
+    """(design table, unit trials, pair options, chosen unit, chosen pair, switches)."""
     target_mv = plan.offset_target_mv
     unit, trials = choose_unit(matching.unit, plan)
     options = [pair_option(matching.pairs[model], target_mv) for model in PAIR_MODELS]
     pair = choose_pair(options)
+    capacitance_ff = round(unit.capacitance_ff, 4)
+    switches = size_switches(switch_fit, plan, capacitance_ff)
 
     devices = {role: dict(size) for role, size in DEVICES.items()}
     devices["input"].update(model=pair.model, w=pair.width_um, l=PAIR_L_UM)
@@ -341,13 +480,53 @@ def design(matching, plan):
             "ktc_noise_uv": round(unit.noise_uv, 2),
             "ktc_limit_uv": round(noise_limit(plan.bits), 2),
         },
-        "unit": {"model": UNIT_MODEL, "w": unit.size_um, "l": unit.size_um,
-                 "capacitance_ff": round(unit.capacitance_ff, 4)},
-        "switch": dict(SWITCH),
+        "unit": {"model": UNIT_MODEL, "w": unit.size_um, "l": unit.size_um, "capacitance_ff": capacitance_ff},
+        "switch": {**SWITCH, "input_unit_w": switches.input.unit_w_um, "driver_unit_w": switches.driver.unit_w_um},
         "weight": weights(plan.steps),
         "device": devices,
     }
-    return design_file.check(table), trials, options, unit, pair
+    return design_file.check(table), trials, options, unit, pair, switches
+
+
+def switch_report(fit, switches, switch_path="data/switch.json"):
+    """The reasoning of the switch widths as lines of text."""
+    driver, tracking = switches.driver, switches.input
+    settling = CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS
+    minimum = design_file.MINIMUM_FINGER_UM
+    lines = [f"The switches have L = {fit.l_um:g} um. At {fit.section}, {fit.vdd_v:g} V and {fit.temperature_c:g} C, "
+             f"{switch_path} gives {fit.nfet_ohm_um:.5g} ohm um for the nfet driver, {fit.pfet_ohm_um:.5g} ohm um "
+             f"for the pfet driver, and {fit.input_ohm_um:.5g} ohm um for the input gate at its worst input of "
+             f"{fit.input_worst_v:g} V. We size the drivers for the larger of the two.",
+             f"The top plate must settle within {SETTLED_LSB:g} LSB {settling:g} ns after a switching, as the "
+             f"clock comes {CLOCK_AFTER_SWITCHING_NS:g} ns after it and the comparator needs the last "
+             f"{COMPARATOR_NS:g} ns. The rising bit's delay and the logic take {DELAY_AND_LOGIC_NS:g} ns of that. "
+             f"The largest step is {driver.step_lsb} LSB, half of full scale.",
+             f"The bottom plates must track vin within {SETTLED_LSB:g} LSB in the {TRACKING_NS:g} ns of tracking, "
+             f"less {TOP_PLATE_EDGE_NS:g} ns for the top-plate gate's edge, from a full-scale step of "
+             f"{tracking.step_lsb} LSB.",
+             f"Every switch scales with its weight and the top plate floats. A bit's own switch in series with all "
+             f"the others in parallel then drives its capacitor in series with the rest of the array, and the "
+             f"time constant is r C_unit / w for every bit, with w the width per unit of weight and C_unit = "
+             f"{switches.capacitance_ff:g} fF. The budget's time constant is the window over "
+             f"ln(step / {SETTLED_LSB:g}). We aim at 1/{SWITCH_MARGIN:g} of it and round w up to "
+             f"{SWITCH_GRID_UM:g} um. A device that this makes narrower than {minimum:g} um keeps that minimum, "
+             "which only shortens its bit's time constant.",
+             f"{'switch':<22}  {'ohm um':>7}  {'window ns':>9}  {'step LSB':>8}  {'time constants':>14}  "
+             f"{'budget ns':>9}  {'aim ns':>7}  {'um/unit':>7}  {'obtained ns':>11}"]
+    for name, budget in ((f"{switches.driver_model} driver", driver), ("input gate", tracking)):
+        lines.append(f"{name:<22}  {budget.ohm_um:7.5g}  {budget.window_ns:9g}  {budget.step_lsb:8d}  "
+                     f"{budget.time_constants:14.3f}  {budget.budget_ns:9.2f}  {budget.aim_ns:7.2f}  "
+                     f"{budget.unit_w_um:7g}  {budget.obtained_ns:11.2f}")
+
+    lines += ["",
+              f"Thick-oxide width in um of the bank's input gates and drivers, of both polarities on every "
+              f"capacitor and the terminating unit, each device at least {minimum:g} um wide",
+              f"{'devices':<12}  {f'{minimum:g} um/unit':>12}  {'sized':>8}"]
+    for name, former, sized in (("input gates", switches.former_um[0], switches.sized_um[0]),
+                                ("drivers", switches.former_um[1], switches.sized_um[1]),
+                                ("total", sum(switches.former_um), sum(switches.sized_um))):
+        lines.append(f"{name:<12}  {former:12.2f}  {sized:8.2f}")
+    return lines
 
 
 def report(plan, trials, options, unit, pair):
@@ -387,9 +566,10 @@ def _value(value):
     return repr(value)
 
 
-def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.plan.toml"):
-    lines = [f"# Generated by {GENERATOR} from {matching_path} and {plan_path}. Change the sizing code, "
-             "not this file.", ""]
+def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.plan.toml",
+            switch_path="data/switch.json"):
+    lines = [f"# Generated by {GENERATOR} from {matching_path}, {switch_path} and {plan_path}. Change the sizing "
+             "code, not this file.", ""]
     for section in ("design", "sizing", "unit", "switch"):
         lines.append(f"[{section}]")
         lines += [f"{key} = {_value(value)}" for key, value in table[section].items()]
@@ -405,11 +585,12 @@ def to_toml(table, matching_path="data/matching.json", plan_path="design/sar10.p
     return "\n".join(lines)
 
 
-def write(matching_path, design_path, plan_path="design/sar10.plan.toml"):
+def write(matching_path, design_path, plan_path="design/sar10.plan.toml", switch_path="data/switch.json"):
     """(design table, report lines). Size the design, then write the file in one step, so that a failure
     writes nothing."""
     matching = read_matching(matching_path)
+    switch_fit = read_switch(switch_path)
     plan = read_plan(plan_path)
-    table, trials, options, unit, pair = design(matching, plan)
-    files.replace(design_path, to_toml(table, matching_path, plan_path), "design file")
-    return table, report(plan, trials, options, unit, pair)
+    table, trials, options, unit, pair, switches = design(matching, plan, switch_fit)
+    files.replace(design_path, to_toml(table, matching_path, plan_path, switch_path), "design file")
+    return table, report(plan, trials, options, unit, pair) + [""] + switch_report(switch_fit, switches, switch_path)
