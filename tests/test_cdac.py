@@ -6,7 +6,6 @@ import tomllib
 import pytest
 
 from ngspice_run import ROOT
-from pending import CDAC_TEMPLATE
 from seacdac import cli, design, mapping, netlist, planner
 from seacdac.errors import SeacdacError
 
@@ -26,7 +25,6 @@ def width(fields):
     return float(next(field for field in fields if field.startswith("w="))[2:])
 
 
-@CDAC_TEMPLATE
 def test_template_design_planner_and_mapping_hold_the_same_bits(tmp_path):
     """Finding 3: one table of weights and bit indices, read alike by all four."""
     path = tmp_path / "cdac.spice"
@@ -52,7 +50,6 @@ def test_template_design_planner_and_mapping_hold_the_same_bits(tmp_path):
     assert [entry["label"] for entry in capacitors if entry["redundant"]] == ["16r"]
 
 
-@CDAC_TEMPLATE
 def test_array_has_1040_active_units_and_the_terminating_unit(tmp_path):
     text = rendered(tmp_path)["cdac"]
     units = instances(text, "XC")
@@ -66,7 +63,6 @@ def test_array_has_1040_active_units_and_the_terminating_unit(tmp_path):
            "b[1] b[0] top\n" in text
 
 
-@CDAC_TEMPLATE
 def test_switches_scale_with_the_weight_from_the_kit_minimum(tmp_path):
     text = rendered(tmp_path)["cdac"]
     switch = design.load(DESIGN)["switch"]
@@ -74,7 +70,7 @@ def test_switches_scale_with_the_weight_from_the_kit_minimum(tmp_path):
     for bit, weight in weights.items():
         for name in ("up", "down"):
             (fields,) = instances(text, f"X{name}{bit} ")
-            assert width(fields) == pytest.approx(max(0.42, switch["driver_unit_w"] * weight))
+            assert width(fields) == pytest.approx(max(0.42, switch[f"{name}_unit_w"] * weight))
         inputs = instances(text, f"Xinput_n{bit} ") + instances(text, f"Xinput_p{bit} ")
         if bit == 5:
             assert inputs == [], "the 16r has no input gate"
@@ -86,7 +82,6 @@ def test_switches_scale_with_the_weight_from_the_kit_minimum(tmp_path):
     assert min(width(fields) for fields in instances(text, "X") if "fet" in fields[5]) == 0.42
 
 
-@CDAC_TEMPLATE
 def test_every_device_is_a_thick_oxide_transistor_or_a_mim_unit(tmp_path):
     texts = rendered(tmp_path, ("cdac", "sar_core"))
     models = set()
@@ -98,7 +93,6 @@ def test_every_device_is_a_thick_oxide_transistor_or_a_mim_unit(tmp_path):
     assert not re.search(r"(?m)^[RCLEGFHVIB]", texts["cdac"] + texts["sar_core"])
 
 
-@CDAC_TEMPLATE
 def test_top_plate_gate_has_half_size_dummies(tmp_path):
     text = rendered(tmp_path)["cdac"]
     for polarity in ("n", "p"):
@@ -131,8 +125,10 @@ def design_text(change):
     (lambda text: re.sub(r"\[unit\]\n(.*\n)*?\n", "", text, count=1), "no [unit] table"),
     (lambda text: text.replace("[unit]\nmodel = \"cap_mim_m3_1\"\nw = 2.0\n", "[unit]\nmodel = \"cap_mim_m3_1\"\n"),
      "no w in [unit], the unit's width in um"),
-    (lambda text: re.sub(r"(?m)^driver_unit_w = .*$", "driver_unit_w = 0.0", text),
-     "switch.driver_unit_w must be a positive number, not 0.0"),
+    (lambda text: re.sub(r"(?m)^up_unit_w = .*$", "up_unit_w = 0.0", text),
+     "switch.up_unit_w must be a positive number, not 0.0"),
+    (lambda text: re.sub(r"(?m)^down_unit_w = .*$", "down_unit_w = -0.005", text),
+     "switch.down_unit_w must be a positive number, not -0.005"),
     (lambda text: re.sub(r"(?m)^input_unit_w = .*$", "input_unit_w = -0.01", text),
      "switch.input_unit_w must be a positive number, not -0.01"),
     (lambda text: text.replace("logic_w = 0.42", "logic_w = 0.3"), "switch.logic_w is 0.3 um"),
@@ -148,7 +144,6 @@ def test_design_the_template_cannot_build_writes_nothing(tmp_path, capsys, chang
     assert sorted(path.name for path in out.iterdir()) == []
 
 
-@CDAC_TEMPLATE
 def test_redundant_weight_fault_misses_the_papers_codes(tmp_path, capsys):
     """The planted fault as signoff plants it: the 16r deleted, then the coverage with the 128 at 134."""
     templates = tmp_path / "templates"
@@ -205,7 +200,6 @@ def test_junctions_follow_the_fingers_as_the_kits_generator_draws_them(width, fi
     assert found == pytest.approx(expected)
 
 
-@CDAC_TEMPLATE
 def test_every_transistor_carries_the_junctions_of_its_fingers(tmp_path):
     texts = rendered(tmp_path, ("cdac", "comparator"))
     for cell, text in texts.items():
@@ -217,17 +211,38 @@ def test_every_transistor_carries_the_junctions_of_its_fingers(tmp_path):
             assert " ".join(f"{key}={values[key]}" for key in ("ad", "as", "pd", "ps")) == expected, fields[0]
 
 
-@CDAC_TEMPLATE
-def test_input_gates_and_drivers_take_their_enables_inside_the_cell(tmp_path):
-    """Finding 14: sample_d drives one inverter, and the input gates open after the drivers' enables."""
+def connections(devices, output):
+    """{gate: polarity} of the devices whose drain is output, for an inverter {input: both}."""
+    found = {}
+    for fields in devices:
+        if fields[1] == output:
+            found.setdefault(fields[2], set()).add(fields[5].removeprefix("sky130_fd_pr__")[0])
+    return found
+
+
+def test_the_handover_breaks_before_it_makes(tmp_path):
+    """Finding 17: the input gates take hold, which falls before engage can rise, and the drivers take
+    enable and enable_b from engage, which also waits for hold."""
     text = rendered(tmp_path)["cdac"]
     devices = fets(text)
-    assert sorted(fields[0] for fields in devices if fields[2] == "sample_d") == ["Xenable_n", "Xenable_p"]
-    chain = ["sample_d", "enable", "enable_b", "hold_early", "hold_late_b", "hold_b", "hold"]
-    for before, after in zip(chain, chain[1:]):
-        drivers = sorted((fields[3], fields[5].removeprefix("sky130_fd_pr__")[0]) for fields in devices
-                         if fields[1] == after and fields[2] == before)
-        assert drivers == [("vdd", "p"), ("vss", "n")], after
+    assert sorted(fields[0] for fields in devices if fields[2] == "sample_d") == \
+        ["Xengage_na", "Xengage_pa", "Xsample_d_b_n", "Xsample_d_b_p"]
+
+    # the two-phase generator: a NOR of two inputs has a pfet and an nfet on each
+    assert connections(devices, "hold_pre") == {"sample_d_b": {"n"}, "enable_late": {"p", "n"}}
+    assert connections(devices, "hold_pre_series") == {"sample_d_b": {"p"}}
+    assert connections(devices, "engage") == {"sample_d": {"n"}, "hold": {"p", "n"}}
+    assert connections(devices, "engage_series") == {"sample_d": {"p"}}
+    chain = [("hold_pre", "hold_b"), ("hold_b", "hold"), ("engage", "enable_head"), ("enable_head", "enable"),
+             ("engage_pass", "enable_b"), ("enable", "enable_late_b"), ("enable_late_b", "enable_late")]
+    for before, after in chain:
+        assert connections(devices, after) == {before: {"p", "n"}}, after
+
+    # the always-on transmission gate that matches enable_b's path to enable's
+    by_name = {fields[0]: fields for fields in devices}
+    assert by_name["Xpass_n"][1:5] == ["engage_pass", "vdd", "engage", "vss"]
+    assert by_name["Xpass_p"][1:5] == ["engage_pass", "vss", "engage", "vdd"]
+
     for fields in devices:
         if fields[0].startswith("Xinput_n"):
             assert fields[2] == "hold", fields[0]
@@ -241,7 +256,6 @@ def test_input_gates_and_drivers_take_their_enables_inside_the_cell(tmp_path):
     assert terminator[2] == "enable"
 
 
-@CDAC_TEMPLATE
 def test_every_bit_has_the_same_rise_delay_before_its_gates(tmp_path):
     """Finding 15: a bit reaches its drivers through its delay, which is alike in every bit."""
     text = rendered(tmp_path)["cdac"]

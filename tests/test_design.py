@@ -256,14 +256,14 @@ def test_switch_size_just_under_the_kit_minimum(table, key, under, least, words)
     design.check(table)
 
 
-@pytest.mark.parametrize("key", ["input_unit_w", "driver_unit_w"])
+@pytest.mark.parametrize("key", ["input_unit_w", "up_unit_w", "down_unit_w"])
 def test_a_width_per_unit_may_be_narrower_than_a_device(table, key):
     for width in (0.419, 0.005, 1e-6):
         table["switch"][key] = width
         design.check(table)
 
 
-@pytest.mark.parametrize("key", ["input_unit_w", "driver_unit_w"])
+@pytest.mark.parametrize("key", ["input_unit_w", "up_unit_w", "down_unit_w"])
 @pytest.mark.parametrize("width", [0.0, -0.005])
 def test_a_zero_or_negative_width_per_unit_is_refused(table, key, width):
     table["switch"][key] = width

@@ -7,7 +7,6 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from pending import CDAC_TEMPLATE
 
 REVIEW = Path(__file__).resolve().parents[1] / "doc/review"
 
@@ -545,7 +544,6 @@ def test_comparisons_take_the_hand_figure_of_each_switching(tmp_path):
         settling.comparisons(taus, delays, weights, "ss_3v0_125c", figures, path)
 
 
-@CDAC_TEMPLATE
 def test_settling_fails_without_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(settling.ReviewError, match="ngspice is not on PATH"):
@@ -561,7 +559,6 @@ def settling_at_ss(tmp_path_factory):
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("settling_at_ss")
-@CDAC_TEMPLATE
 def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(settling_at_ss):
     """The bench's slowest switching raises the 256 as the 512 falls, so the hand figure takes that step."""
     _, index, hand, bench = settling_at_ss["bit 9 rising, 256 LSB"]
@@ -571,7 +568,6 @@ def test_settling_bench_within_a_factor_of_the_hand_figure_at_ss(settling_at_ss)
 
 @pytest.mark.slow
 @pytest.mark.xdist_group("settling_at_ss")
-@CDAC_TEMPLATE
 def test_lone_rise_of_the_1_within_a_factor_of_the_hand_delay_at_ss(settling_at_ss):
     """The 1's own step settles in ln(10) time constants, so the delay makes most of this figure."""
     _, _, hand, bench = settling_at_ss["bit 0 rising alone, 1 LSB"]

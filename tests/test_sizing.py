@@ -490,55 +490,60 @@ def test_a_time_constant_just_over_the_aim_steps_the_width_one_grid_point(scale,
 
 
 def test_switch_budgets_by_hand():
-    driver = sizing.switch_budget(160.0, 512, 9957.1, 9.244)
-    assert driver.time_constants == pytest.approx(math.log(5120))
-    assert driver.budget_ns == pytest.approx(160 / math.log(5120))
-    assert driver.aim_ns == pytest.approx(160 / math.log(5120) / 3)
-    assert 9957.1 * 9.244e-6 / driver.aim_ns == pytest.approx(0.01474, rel=1e-4)
-    assert driver.unit_w_um == 0.015
-    assert driver.obtained_ns == pytest.approx(9957.1 / 0.015 * 9.244e-6)
+    window, step, count, budget = sizing.settling_budget(10)
+    assert (window, step) == (160.0, 512)
+    assert count == pytest.approx(math.log(5120))
+    assert budget == pytest.approx(160 / math.log(5120))
 
-    tracking = sizing.switch_budget(990.0, 1024, 19958.0, 9.244)
-    assert tracking.budget_ns == pytest.approx(990 / math.log(10240))
-    assert tracking.unit_w_um == 0.01
+    up = sizing.switch_budget(budget, 9957.1, 9.244)
+    assert up.aim_ns == pytest.approx(160 / math.log(5120) / 3)
+    assert 9957.1 * 9.244e-6 / up.aim_ns == pytest.approx(0.01474, rel=1e-4)
+    assert up.unit_w_um == 0.015
+    assert up.obtained_ns == pytest.approx(9957.1 / 0.015 * 9.244e-6)
+
+    # A delay of tau moves the sample of a 1.5 V sine at 100 kHz by 2 pi 100 kHz 1.5 V tau, and
+    # 0.5 LSB of 3.0 V is 1.465 mV, so tau may be 1.554 ns.
+    assert sizing.tracking_budget(10) == pytest.approx(0.5 * 3.0 / 1024 / (2 * math.pi * 100e3 * 1.5) * 1e9)
+    assert sizing.tracking_budget(10) == pytest.approx(1.554, abs=5e-4)
+    tracking = sizing.switch_budget(sizing.tracking_budget(10), 19958.0, 9.244)
+    assert tracking.unit_w_um == 0.36
     assert tracking.obtained_ns <= tracking.aim_ns
 
 
-@pytest.mark.parametrize("nfet, pfet, expected", [(3000.0, 9000.0, (PFET, 9000.0)),
-                                                  (9000.0, 3000.0, (NFET, 9000.0)),
-                                                  (5000.0, 5000.0, (NFET, 5000.0))])
-def test_the_drivers_are_sized_for_the_larger_resistance_in_either_order(nfet, pfet, expected):
-    assert sizing.driver_resistance(switch_fit(nfet=nfet, pfet=pfet)) == expected
-
-
-@pytest.mark.parametrize("nfet, pfet, model", [(3000.0, 9000.0, PFET), (9000.0, 3000.0, NFET)])
-def test_the_driver_width_follows_the_larger_resistance_in_either_order(tmp_path, nfet, pfet, model):
+@pytest.mark.parametrize("nfet, pfet", [(3000.0, 9000.0), (9000.0, 3000.0)])
+def test_each_driver_follows_its_own_resistance_in_either_order(tmp_path, nfet, pfet):
     plan = plan_file(tmp_path)
     table, lines = sizing.write(matching_file(tmp_path), tmp_path / "sar.toml", plan,
                                 switch_file(tmp_path, nfet=nfet, pfet=pfet))
     plan = sizing.read_plan(plan)
     aim = (280 - 100 - 20) / math.log((1 << (plan.bits - 1)) / 0.1) / 3
-    assert table["switch"]["driver_unit_w"] == sizing.unit_width(9000.0, table["unit"]["capacitance_ff"], aim)
-    assert any(line.startswith(f"{model} driver ") and " 9000 " in line for line in lines)
+    capacitance = table["unit"]["capacitance_ff"]
+    assert table["switch"]["up_unit_w"] == sizing.unit_width(pfet, capacitance, aim)
+    assert table["switch"]["down_unit_w"] == sizing.unit_width(nfet, capacitance, aim)
+    assert any(line.startswith("pfet up driver ") and f" {pfet:g} " in line for line in lines)
+    assert any(line.startswith("nfet down driver ") and f" {nfet:g} " in line for line in lines)
 
 
 def test_the_budgets_follow_the_plans_bits(tmp_path):
     fit = switch_fit()
     plan = sizing.read_plan(plan_file(tmp_path, bits=6))
     switches = sizing.size_switches(fit, plan, 9.244)
-    assert (switches.driver.step_lsb, switches.input.step_lsb) == (32, 64)
-    assert (switches.driver.window_ns, switches.input.window_ns) == (160.0, 990.0)
+    assert (switches.settling_ns, switches.step_lsb) == (160.0, 32)
+    assert switches.input.budget_ns == pytest.approx(1.554 * 1024 / 64, abs=0.01)
 
 
 def test_bank_width_of_the_ten_bit_plan_by_hand():
     _, steps = planner.propose(10, 16)
     # 1023 units of binary capacitors with input gates, 1039 with drivers, each device at 0.42 um a unit.
-    assert sizing.bank_width(steps, 0.42, 0.42) == pytest.approx((2 * 0.42 * 1024, 2 * 0.42 * 1039 + 0.42))
-    # At 0.01 um a unit the 512 down to the 64 are wider than the minimum, and every other device is 0.42 um.
-    gates = 2 * (0.01 * (512 + 256 + 128 + 64) + 0.42 * 7)
-    drivers = 2 * (0.015 * (512 + 256 + 128 + 64 + 32) + 0.42 * 6) + 0.42
-    assert sizing.bank_width(steps, 0.01, 0.015) == pytest.approx((gates, drivers))
-    assert sizing.bank_width(steps, 0.42 / 512, 0.42 / 512) == pytest.approx((2 * 0.42 * 11, 2 * 0.42 * 11 + 0.42))
+    assert sizing.bank_width(steps, 0.42, 0.42, 0.42) == pytest.approx((2 * 0.42 * 1024, 2 * 0.42 * 1039 + 0.42))
+    # At 0.36 um a unit every input gate but the 1's and the terminating unit's is wider than the
+    # minimum. The up drivers from the 32 and the down drivers from the 128 are wider too.
+    gates = 2 * (0.36 * (512 + 256 + 128 + 64 + 32 + 16 + 8 + 4 + 2) + 0.42 * 2)
+    up = 0.015 * (512 + 256 + 128 + 64 + 32) + 0.42 * 6
+    down = 0.005 * (512 + 256 + 128) + 0.42 * 8
+    assert sizing.bank_width(steps, 0.36, 0.015, 0.005) == pytest.approx((gates, up + down + 0.42))
+    assert sizing.bank_width(steps, 0.42 / 512, 0.42 / 512, 0.42 / 512) == \
+        pytest.approx((2 * 0.42 * 11, 2 * 0.42 * 11 + 0.42))
 
 
 def test_size_reports_the_switch_budget(tmp_path, capsys):
@@ -547,21 +552,24 @@ def test_size_reports_the_switch_budget(tmp_path, capsys):
                      "--design", str(design_path), "--plan", str(plan_file(tmp_path))]) == 0
     out = capsys.readouterr().out
     assert "9957.1 ohm um for the pfet driver, and 19958 ohm um for the input gate at its worst input of 1.9 V" in out
-    assert "The top plate must settle within 0.1 LSB 180 ns after a switching" in out
-    assert "The largest step is 32 LSB, half of full scale." in out
-    assert "in the 1000 ns of tracking, less 10 ns for the top-plate gate's edge, from a full-scale step of 64" in out
-    rows = {" ".join(line.split()[:2]): line.split()[2:] for line in out.splitlines()}
-    assert rows["pfet_g5v0d10v5 driver"][:3] == ["9957.1", "160", "32"]
-    assert rows["input gate"][:3] == ["19958", "990", "64"]
+    assert "the top plate must settle within 0.1 LSB 180 ns after a switching" in out
+    assert "the largest step is 32 LSB, half of full scale" in out
+    assert "at the Nyquist frequency of a 200 kS/s converter must move the sample by at most 0.5 LSB" in out
+    rows = {" ".join(line.split()[:3]): line.split()[3:] for line in out.splitlines()}
+    assert rows["pfet up driver"][0] == "9957.1"
+    assert rows["nfet down driver"][0] == "3255.4"
+    assert rows["input gate 19958"][0] == f"{sizing.tracking_budget(6):.3f}"
     table = design.load(design_path)
-    assert rows["pfet_g5v0d10v5 driver"][-2] == f"{table['switch']['driver_unit_w']:g}"
-    assert rows["input gate"][-2] == f"{table['switch']['input_unit_w']:g}"
+    assert rows["pfet up driver"][-2] == f"{table['switch']['up_unit_w']:g}"
+    assert rows["nfet down driver"][-2] == f"{table['switch']['down_unit_w']:g}"
+    assert rows["input gate 19958"][-2] == f"{table['switch']['input_unit_w']:g}"
 
 
 def test_committed_design_has_the_switch_widths_of_the_budget(root):
     table = design.load(root / "design" / "sar10.toml")
-    assert (table["switch"]["input_unit_w"], table["switch"]["driver_unit_w"]) == (0.01, 0.015)
-    assert "unit_w" not in table["switch"]
+    switch = table["switch"]
+    assert (switch["input_unit_w"], switch["up_unit_w"], switch["down_unit_w"]) == (0.36, 0.015, 0.005)
+    assert "unit_w" not in switch and "driver_unit_w" not in switch
 
 
 @pytest.mark.parametrize("content, message", [

@@ -9,7 +9,6 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pending import CDAC_TEMPLATE
 from seacdac import cli, mapping, netlist, planner, weights
 from seacdac.errors import SeacdacError
 
@@ -62,7 +61,6 @@ def run_cli(*arguments):
 
 # Netlists
 
-@CDAC_TEMPLATE
 def test_sar_core_takes_its_cells_from_the_files_beside_it(netlists):
     paths, cell, ports, _ = weights.read_cell(netlists / "sar_core.spice")
     assert cell == "sar_core"
@@ -71,7 +69,6 @@ def test_sar_core_takes_its_cells_from_the_files_beside_it(netlists):
     assert weights.capacitors(paths) == WEIGHTS
 
 
-@CDAC_TEMPLATE
 def test_a_netlist_that_defines_both_cells_gives_sar_core_unless_told(netlists, tmp_path):
     both = tmp_path / "cells.spice"
     both.write_text("".join((netlists / f"{cell}.spice").read_text() for cell in netlist.CELLS))
@@ -80,7 +77,6 @@ def test_a_netlist_that_defines_both_cells_gives_sar_core_unless_told(netlists, 
     assert (paths, cell, ports[-1]) == ([both], "cdac", "top")
 
 
-@CDAC_TEMPLATE
 def test_the_top_plate_is_a_port_of_cdac_and_an_inner_net_of_sar_core(netlists):
     bits, steps = design_steps()
     for cell, probe in (("cdac", "v(top)"), ("sar_core", "v(xdut.top)")):
@@ -90,7 +86,6 @@ def test_the_top_plate_is_a_port_of_cdac_and_an_inner_net_of_sar_core(netlists):
         assert connected[ports.index("b[10]")] == "bit10" and connected[ports.index("b[0]")] == "bit0"
 
 
-@CDAC_TEMPLATE
 def test_a_missing_sibling_cell_fails(netlists, tmp_path):
     (tmp_path / "sar_core.spice").write_text((netlists / "sar_core.spice").read_text())
     (tmp_path / "comparator.spice").write_text((netlists / "comparator.spice").read_text())
@@ -98,7 +93,6 @@ def test_a_missing_sibling_cell_fails(netlists, tmp_path):
         weights.read_cell(tmp_path / "sar_core.spice")
 
 
-@CDAC_TEMPLATE
 def test_a_port_that_the_bench_does_not_drive_fails(netlists, tmp_path):
     text = (netlists / "cdac.spice").read_text().replace(" top\n", " top extra\n", 1)
     path = tmp_path / "cdac.spice"
@@ -108,7 +102,6 @@ def test_a_port_that_the_bench_does_not_drive_fails(netlists, tmp_path):
         weights.nets("cdac", ports, instances, 11)
 
 
-@CDAC_TEMPLATE
 def test_a_bit_port_that_the_capacitors_lack_fails(netlists):
     _, _, ports, instances = weights.read_cell(netlists / "cdac.spice")
     with pytest.raises(SeacdacError, match=r"bit ports b\[0\], .* b\[10\], where its capacitors need b\[0\] to b\[9\]"):
@@ -322,7 +315,6 @@ def test_the_largest_dnl_is_found_above_or_below_smaller_ones_of_either_sign(giv
 
 # Runs that fail before writing
 
-@CDAC_TEMPLATE
 def test_a_netlist_without_a_cdac_fails_and_writes_nothing(netlists, tmp_path):
     out = tmp_path / "weights.json"
     done = run_cli("weights", netlists / "comparator.spice", "--out", out, "--work", tmp_path / "work")
@@ -332,7 +324,6 @@ def test_a_netlist_without_a_cdac_fails_and_writes_nothing(netlists, tmp_path):
     assert not out.exists() and not (tmp_path / "work").exists()
 
 
-@CDAC_TEMPLATE
 def test_a_cdac_without_units_fails(netlists, tmp_path):
     path = tmp_path / "cdac.spice"
     path.write_text("\n".join(line for line in (netlists / "cdac.spice").read_text().splitlines()
@@ -341,7 +332,6 @@ def test_a_cdac_without_units_fails(netlists, tmp_path):
         weights.measure(path, work=tmp_path / "work")
 
 
-@CDAC_TEMPLATE
 def test_a_cdac_with_an_empty_bit_line_fails(netlists, tmp_path):
     path = tmp_path / "cdac.spice"
     path.write_text("\n".join(line for line in (netlists / "cdac.spice").read_text().splitlines()
@@ -359,7 +349,6 @@ def test_a_missing_netlist_fails_and_writes_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("command", ["weights", "codes"])
-@CDAC_TEMPLATE
 def test_an_ngspice_failure_fails_and_writes_nothing(netlists, tmp_path, command):
     header = tmp_path / "broken.spice"
     header.write_text(FAKE_KIT.replace("{2f * w * l}", "{2f * w * undefined_term}"))
@@ -373,7 +362,6 @@ def test_an_ngspice_failure_fails_and_writes_nothing(netlists, tmp_path, command
 
 # Runs in ngspice
 
-@CDAC_TEMPLATE
 def test_weights_on_the_fake_kit_come_out_as_a_file_that_the_mapping_reads(netlists, tmp_path, fake_header, root):
     out = tmp_path / "weights.json"
     done = run_cli("weights", netlists / "cdac.spice", "--header", fake_header, "--out", out, "--work",
@@ -385,7 +373,6 @@ def test_weights_on_the_fake_kit_come_out_as_a_file_that_the_mapping_reads(netli
     assert "written to" in done.stdout.splitlines()[-1]
 
 
-@CDAC_TEMPLATE
 def test_codes_on_the_fake_kit_prints_its_figures(netlists, tmp_path, fake_header):
     done = run_cli("codes", netlists / "sar_core.spice", "--header", fake_header, "--work", tmp_path / "work")
     assert done.returncode == 0, done.stderr
@@ -412,7 +399,6 @@ def test_codes_prints_the_count_of_missing_codes_beside_nmc(monkeypatch, capsys)
 
 
 @pytest.mark.slow
-@CDAC_TEMPLATE
 def test_weights_of_the_cdac_schematic_at_tt_agree_with_its_unit_counts(netlists, tmp_path):
     """The second calculation of the weights: the drawn units of each capacitor, within 0.02 LSB."""
     result = weights.measure(netlists / "cdac.spice", work=tmp_path / "work")
@@ -422,7 +408,6 @@ def test_weights_of_the_cdac_schematic_at_tt_agree_with_its_unit_counts(netlists
 
 
 @pytest.mark.slow
-@CDAC_TEMPLATE
 def test_the_512_raised_alone_reads_low_on_sar_core(netlists, tmp_path):
     """Near vcm the 512 reads its drawn units; raised alone it reads some 3 LSB low (finding 11)."""
     result = weights.measure(netlists / "sar_core.spice", work=tmp_path / "work", alone=["512"])

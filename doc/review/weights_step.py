@@ -1,9 +1,10 @@
-"""Weights of sar_core with the bench's time step and window against the finer ones it had before.
+"""Weights of sar_core with the bench's time step, window and waits against finer steps and longer waits.
 
 The bench read each level over the last 1 ns of a word with steps of at most 0.5 ns until commit
-ddbe1f4, which took 2 ns for both. For each corner and mismatch draw the script runs the bench both
-ways on the same netlist and header, and prints the largest difference of a weight and each run's
-seconds.
+ddbe1f4, which took 2 ns for both. Its waits after each word grew when seacdac size made the drivers
+narrower. For each corner and mismatch draw the script runs the bench three ways on the same netlist
+and header, as it is, with the finer step and window, and with waits of 300, 400 and 600 ns, and
+prints the largest difference of a weight from each and each run's seconds.
 """
 
 import argparse
@@ -27,6 +28,10 @@ DRAWS = (1, 2, 3, 4)
 FINE = (0.5, 1.0)
 COARSE = (weights.STEP_NS, weights.WINDOW_NS)
 
+# waits after a step, a swap and a capacitor raised alone, in ns
+BENCH_WAITS = (weights.SETTLE_NS, weights.SWAP_SETTLE_NS, weights.ALONE_SETTLE_NS)
+LONG_WAITS = (300.0, 400.0, 600.0)
+
 
 def load(path):
     spec = importlib.util.spec_from_file_location(path.stem, path)
@@ -35,8 +40,9 @@ def load(path):
     return module
 
 
-def measure(netlist, header, folder, step_ns, window_ns):
+def measure(netlist, header, folder, step_ns, window_ns, waits=BENCH_WAITS):
     weights.STEP_NS, weights.WINDOW_NS = step_ns, window_ns
+    weights.SETTLE_NS, weights.SWAP_SETTLE_NS, weights.ALONE_SETTLE_NS = waits
     try:
         start = time.monotonic()
         result = weights.measure(netlist, "sar_core", header, folder)
@@ -44,6 +50,7 @@ def measure(netlist, header, folder, step_ns, window_ns):
         return result.weights, time.monotonic() - start, [labels[bit] for bit in range(len(labels))]
     finally:
         weights.STEP_NS, weights.WINDOW_NS = COARSE
+        weights.SETTLE_NS, weights.SWAP_SETTLE_NS, weights.ALONE_SETTLE_NS = BENCH_WAITS
 
 
 def cases(runner, folder):
@@ -69,14 +76,18 @@ def main():
     folder = folder.resolve()
 
     runner = load(ROOT / "tests/ngspice_run.py")
-    lines = [f"{'case':<14}  {'largest difference LSB':>22}  {'of':>4}  {'fine s':>6}  {'coarse s':>8}"]
+    lines = [f"{'case':<14}  {'from fine LSB':>13}  {'of':>4}  {'from long LSB':>13}  {'of':>4}  {'bench s':>7}  "
+             f"{'fine s':>6}  {'long s':>6}"]
     try:
         for name, header in cases(runner, folder):
             fine, fine_s, labels = measure(arguments.netlist, header, folder / "fine", *FINE)
             coarse, coarse_s, _ = measure(arguments.netlist, header, folder / "coarse", *COARSE)
-            difference = coarse - fine
-            worst = int(abs(difference).argmax())
-            lines.append(f"{name:<14}  {difference[worst]:+22.5f}  {labels[worst]:>4}  {fine_s:6.1f}  {coarse_s:8.1f}")
+            long, long_s, _ = measure(arguments.netlist, header, folder / "long", *COARSE, LONG_WAITS)
+            step = coarse - fine
+            wait = coarse - long
+            worst_step, worst_wait = int(abs(step).argmax()), int(abs(wait).argmax())
+            lines.append(f"{name:<14}  {step[worst_step]:+13.5f}  {labels[worst_step]:>4}  {wait[worst_wait]:+13.5f}  "
+                         f"{labels[worst_wait]:>4}  {coarse_s:7.1f}  {fine_s:6.1f}  {long_s:6.1f}")
     except SeacdacError as error:
         print(f"weights_step: {error}", file=sys.stderr)
         return 1

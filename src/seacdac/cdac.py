@@ -11,10 +11,11 @@ SWITCH = {
     # Width of each input-gate and driver device per unit of the bit's weight, which seacdac size
     # picks from the on-resistance in data/switch.json.
     "input_unit_w": None,
-    "driver_unit_w": None,
+    "up_unit_w": None,
+    "down_unit_w": None,
     # Width of each device of a bit's NAND and NOR per logic_units units of weight, at least one.
     "logic_w": 0.42,
-    "logic_units": 8,
+    "logic_units": 64,
     "l": 0.5,
     # Widest finger of a wide device.
     "finger_w": 5.0,

@@ -45,7 +45,7 @@ WEIGHT_KEYS = {
 }
 # Widths per unit of weight, which may be narrower than a device, since each device is at least
 # MINIMUM_FINGER_UM wide.
-PER_UNIT_KEYS = ("input_unit_w", "driver_unit_w")
+PER_UNIT_KEYS = ("input_unit_w", "up_unit_w", "down_unit_w")
 SWITCH_PARTS = {
     "top": "the top-plate gate to vcm",
     "sample": "the inverter of sample",
@@ -56,7 +56,8 @@ SWITCH_PARTS = {
 }
 SWITCH_KEYS = {
     "input_unit_w": "the width of each input-gate device per unit of weight in um",
-    "driver_unit_w": "the width of each driver device per unit of weight in um",
+    "up_unit_w": "the width of each up driver, a pfet, per unit of weight in um",
+    "down_unit_w": "the width of each down driver, an nfet, per unit of weight in um",
     "logic_w": "the width of each logic device per logic_units units of weight in um",
     "logic_units": "the units of weight for each logic_w of width",
     "l": "the gate length of every switch device but the delay's in um",

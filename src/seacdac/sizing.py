@@ -59,12 +59,12 @@ ROUNDING = 1e-9
 CLOCK_AFTER_SWITCHING_NS = 280.0
 COMPARATOR_NS = 100.0
 DELAY_AND_LOGIC_NS = 20.0
-
-# Tracking of vin on the bottom plates through the input gates, in ns
-TRACKING_NS = 1000.0
-TOP_PLATE_EDGE_NS = 10.0
-
 SETTLED_LSB = 0.1
+
+# Tracking of a full-scale sine at the Nyquist frequency through the input gates
+SAMPLE_RATE_HZ = 200e3
+SAMPLED_ERROR_LSB = 0.5
+
 SWITCH_MARGIN = 3.0
 SWITCH_GRID_UM = 0.005
 
@@ -128,10 +128,7 @@ class SwitchFit:
 
 @dataclass(frozen=True)
 class SwitchBudget:
-    window_ns: float
-    step_lsb: int
     ohm_um: float
-    time_constants: float
     budget_ns: float
     aim_ns: float
     unit_w_um: float
@@ -140,8 +137,11 @@ class SwitchBudget:
 
 @dataclass(frozen=True)
 class Switches:
-    driver_model: str
-    driver: SwitchBudget
+    settling_ns: float
+    step_lsb: int
+    time_constants: float
+    up: SwitchBudget
+    down: SwitchBudget
     input: SwitchBudget
     capacitance_ff: float
     former_um: tuple
@@ -405,22 +405,30 @@ def unit_width(ohm_um, capacitance_ff, aim_ns):
     return round(math.ceil(exact / SWITCH_GRID_UM * (1 - 1e-12)) * SWITCH_GRID_UM, 6)
 
 
-def switch_budget(window_ns, step_lsb, ohm_um, capacitance_ff):
-    count = math.log(step_lsb / SETTLED_LSB)
-    budget = window_ns / count
-    aim = budget / SWITCH_MARGIN
+def switch_budget(budget_ns, ohm_um, capacitance_ff):
+    aim = budget_ns / SWITCH_MARGIN
     width = unit_width(ohm_um, capacitance_ff, aim)
-    return SwitchBudget(window_ns, step_lsb, ohm_um, count, budget, aim, width,
-                        loop_time_constant(ohm_um, capacitance_ff, width))
+    return SwitchBudget(ohm_um, budget_ns, aim, width, loop_time_constant(ohm_um, capacitance_ff, width))
 
 
-def driver_resistance(fit):
-    """(model, ohm um) of the driver with the larger resistance, the nfet on a tie."""
-    return max(((switch_file.NFET, fit.nfet_ohm_um), (switch_file.PFET, fit.pfet_ohm_um)),
-               key=lambda driver: driver[1])
+def settling_budget(bits):
+    """(window in ns, largest step in LSB, time constants, budget in ns) of the drivers."""
+    window = CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS - DELAY_AND_LOGIC_NS
+    step = 1 << (bits - 1)
+    count = math.log(step / SETTLED_LSB)
+    return window, step, count, window / count
 
 
-def bank_width(steps, input_unit_w, driver_unit_w):
+def tracking_budget(bits, sample_rate_hz=SAMPLE_RATE_HZ):
+    """The input gates' largest time constant in ns.
+
+    A full-scale sine of amplitude A at the Nyquist frequency moves at most pi fs A, and one LSB is
+    2 A / 2^bits, so a delay tau moves the sample by tau pi fs 2^bits / 2 LSB.
+    """
+    return SAMPLED_ERROR_LSB * 2 / ((1 << bits) * math.pi * sample_rate_hz) * 1e9
+
+
+def bank_width(steps, input_unit_w, up_unit_w, down_unit_w):
     """(input gates, drivers) in um of thick-oxide width, each device at least MINIMUM_FINGER_UM wide.
 
     As the template draws them, every capacitor but the redundant one and the terminating unit have
@@ -432,18 +440,19 @@ def bank_width(steps, input_unit_w, driver_unit_w):
 
     gates = sum(2 * device(input_unit_w, step.weight) for step in steps if not step.redundant)
     gates += 2 * device(input_unit_w, 1)
-    drivers = sum(2 * device(driver_unit_w, step.weight) for step in steps) + device(driver_unit_w, 1)
-    return gates, drivers
+    drivers = sum(device(up_unit_w, step.weight) + device(down_unit_w, step.weight) for step in steps)
+    return gates, drivers + device(down_unit_w, 1)
 
 
 def size_switches(fit, plan, capacitance_ff):
-    model, driver_ohm_um = driver_resistance(fit)
-    settling = CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS - DELAY_AND_LOGIC_NS
-    driver = switch_budget(settling, 1 << (plan.bits - 1), driver_ohm_um, capacitance_ff)
-    tracking = switch_budget(TRACKING_NS - TOP_PLATE_EDGE_NS, 1 << plan.bits, fit.input_ohm_um, capacitance_ff)
-    former = bank_width(plan.steps, design_file.MINIMUM_FINGER_UM, design_file.MINIMUM_FINGER_UM)
-    sized = bank_width(plan.steps, tracking.unit_w_um, driver.unit_w_um)
-    return Switches(model, driver, tracking, capacitance_ff, former, sized)
+    window, step, count, settling = settling_budget(plan.bits)
+    up = switch_budget(settling, fit.pfet_ohm_um, capacitance_ff)
+    down = switch_budget(settling, fit.nfet_ohm_um, capacitance_ff)
+    tracking = switch_budget(tracking_budget(plan.bits), fit.input_ohm_um, capacitance_ff)
+    minimum = design_file.MINIMUM_FINGER_UM
+    former = bank_width(plan.steps, minimum, minimum, minimum)
+    sized = bank_width(plan.steps, tracking.unit_w_um, up.unit_w_um, down.unit_w_um)
+    return Switches(window, step, count, up, down, tracking, capacitance_ff, former, sized)
 
 
 # Design file
@@ -481,7 +490,8 @@ def design(matching, plan, switch_fit):
             "ktc_limit_uv": round(noise_limit(plan.bits), 2),
         },
         "unit": {"model": UNIT_MODEL, "w": unit.size_um, "l": unit.size_um, "capacitance_ff": capacitance_ff},
-        "switch": {**SWITCH, "input_unit_w": switches.input.unit_w_um, "driver_unit_w": switches.driver.unit_w_um},
+        "switch": {**SWITCH, "input_unit_w": switches.input.unit_w_um, "up_unit_w": switches.up.unit_w_um,
+                   "down_unit_w": switches.down.unit_w_um},
         "weight": weights(plan.steps),
         "device": devices,
     }
@@ -490,33 +500,35 @@ def design(matching, plan, switch_fit):
 
 def switch_report(fit, switches, switch_path="data/switch.json"):
     """The reasoning of the switch widths as lines of text."""
-    driver, tracking = switches.driver, switches.input
-    settling = CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS
     minimum = design_file.MINIMUM_FINGER_UM
     lines = [f"The switches have L = {fit.l_um:g} um. At {fit.section}, {fit.vdd_v:g} V and {fit.temperature_c:g} C, "
              f"{switch_path} gives {fit.nfet_ohm_um:.5g} ohm um for the nfet driver, {fit.pfet_ohm_um:.5g} ohm um "
              f"for the pfet driver, and {fit.input_ohm_um:.5g} ohm um for the input gate at its worst input of "
-             f"{fit.input_worst_v:g} V. We size the drivers for the larger of the two.",
-             f"The top plate must settle within {SETTLED_LSB:g} LSB {settling:g} ns after a switching, as the "
-             f"clock comes {CLOCK_AFTER_SWITCHING_NS:g} ns after it and the comparator needs the last "
-             f"{COMPARATOR_NS:g} ns. The rising bit's delay and the logic take {DELAY_AND_LOGIC_NS:g} ns of that. "
-             f"The largest step is {driver.step_lsb} LSB, half of full scale.",
-             f"The bottom plates must track vin within {SETTLED_LSB:g} LSB in the {TRACKING_NS:g} ns of tracking, "
-             f"less {TOP_PLATE_EDGE_NS:g} ns for the top-plate gate's edge, from a full-scale step of "
-             f"{tracking.step_lsb} LSB.",
+             f"{fit.input_worst_v:g} V.",
              f"Every switch scales with its weight and the top plate floats. A bit's own switch in series with all "
              f"the others in parallel then drives its capacitor in series with the rest of the array, and the "
              f"time constant is r C_unit / w for every bit, with w the width per unit of weight and C_unit = "
-             f"{switches.capacitance_ff:g} fF. The budget's time constant is the window over "
-             f"ln(step / {SETTLED_LSB:g}). We aim at 1/{SWITCH_MARGIN:g} of it and round w up to "
-             f"{SWITCH_GRID_UM:g} um. A device that this makes narrower than {minimum:g} um keeps that minimum, "
-             "which only shortens its bit's time constant.",
-             f"{'switch':<22}  {'ohm um':>7}  {'window ns':>9}  {'step LSB':>8}  {'time constants':>14}  "
-             f"{'budget ns':>9}  {'aim ns':>7}  {'um/unit':>7}  {'obtained ns':>11}"]
-    for name, budget in ((f"{switches.driver_model} driver", driver), ("input gate", tracking)):
-        lines.append(f"{name:<22}  {budget.ohm_um:7.5g}  {budget.window_ns:9g}  {budget.step_lsb:8d}  "
-                     f"{budget.time_constants:14.3f}  {budget.budget_ns:9.2f}  {budget.aim_ns:7.2f}  "
-                     f"{budget.unit_w_um:7g}  {budget.obtained_ns:11.2f}")
+             f"{switches.capacitance_ff:g} fF. We aim at 1/{SWITCH_MARGIN:g} of each budget's time constant and "
+             f"round w up to {SWITCH_GRID_UM:g} um. A device that this makes narrower than {minimum:g} um keeps "
+             "that minimum, which only shortens its bit's time constant.",
+             f"Drivers: the top plate must settle within {SETTLED_LSB:g} LSB "
+             f"{CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS:g} ns after a switching, as the clock comes "
+             f"{CLOCK_AFTER_SWITCHING_NS:g} ns after it and the comparator needs the last {COMPARATOR_NS:g} ns. "
+             f"The rising bit's delay and the logic take {DELAY_AND_LOGIC_NS:g} ns of that, and the largest step is "
+             f"{switches.step_lsb} LSB, half of full scale, so the budget is {switches.settling_ns:g} ns over "
+             f"ln({switches.step_lsb} / {SETTLED_LSB:g}) = {switches.time_constants:.3f} time constants. Each "
+             "driver is sized from its own resistance, so that the up and down drivers of a bit are equally strong. "
+             "At the hand-over every plate floats until the drivers engage together, and the ratio of their "
+             "strengths then sets how far the array jumps towards a rail.",
+             f"Input gates: their resistance changes several-fold with vin, so their time constant is a delay that "
+             f"depends on the signal. A full-scale sine at the Nyquist frequency of a {SAMPLE_RATE_HZ / 1e3:g} kS/s converter "
+             f"must move the sample by at most {SAMPLED_ERROR_LSB:g} LSB, which allows "
+             f"{switches.input.budget_ns:.3f} ns at the worst input.",
+             f"{'switch':<22}  {'ohm um':>7}  {'budget ns':>9}  {'aim ns':>7}  {'um/unit':>7}  {'obtained ns':>11}"]
+    for name, budget in (("pfet up driver", switches.up), ("nfet down driver", switches.down),
+                         ("input gate", switches.input)):
+        lines.append(f"{name:<22}  {budget.ohm_um:7.5g}  {budget.budget_ns:9.3f}  {budget.aim_ns:7.3f}  "
+                     f"{budget.unit_w_um:7g}  {budget.obtained_ns:11.3f}")
 
     lines += ["",
               f"Thick-oxide width in um of the bank's input gates and drivers, of both polarities on every "

@@ -35,14 +35,16 @@ SCALE_LSB = 8
 # A level further from vcm than its nominal place plus this shows that the cell is no working CDAC.
 PLACE_TOLERANCE_LSB = 16
 
-# Times in ns. A step near vcm settles within 1 uV in about 10 ns. The 512 raised alone takes the
-# top plate near vdd, where the preamplifier's tail needs some 50 ns to follow. A swap settles
-# longer, since the CDAC raises only after its rise delay and the top plate dips meanwhile.
+# Times in ns. With the drivers that seacdac size picks for a time constant of about 6 ns at ss,
+# these waits read every weight at tt within 0.0002 LSB of waits five times as long, where waits of
+# 20 ns and 60 ns read the 512 1.1 LSB high. The 512 raised alone takes the top plate near vdd,
+# where the preamplifier's tail needs some 50 ns to follow. A swap settles longer, since the CDAC
+# raises only after its rise delay and the top plate dips meanwhile.
 SAMPLE_FALL_NS = 2.0
 SAMPLE_D_FALL_NS = 6.0
 EDGE_NS = 0.5
-SETTLE_NS = 20.0
-SWAP_SETTLE_NS = 60.0
+SETTLE_NS = 60.0
+SWAP_SETTLE_NS = 100.0
 ALONE_SETTLE_NS = 200.0
 
 # Steps of up to 2 ns read each weight within 0.001 LSB of 0.5 ns steps, with 30 % fewer points.
