@@ -12,7 +12,7 @@ LAYOUTS = comparator
 # Cores that seacdac match and pytest may use at once, each running one ngspice or Magic at a time.
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup venv jobs match switch plan size netlists layout coverage plots test signoff check clean
+.PHONY: all setup venv jobs match switch plan size netlists layout handover coverage plots test signoff check clean
 
 all: match switch plan size netlists layout
 
@@ -55,6 +55,10 @@ netlists: venv
 layout: netlists
 	$(SEACDAC) layout --design $(DESIGN) $(LAYOUTS)
 
+# The CDAC's input gates must open before its drivers engage, and close after they let go.
+handover: netlists
+	$(SEACDAC) handover build/netlists/cdac.spice
+
 # The CDAC as the template built it must reach every code with the 128 at 134 LSB, the paper's case.
 coverage: netlists
 	$(SEACDAC) plan --from build/netlists/cdac.spice --error 128=+6 --every-code --plot build/plots/coverage.png
@@ -70,7 +74,7 @@ test: venv jobs
 signoff:
 	signoff run signoff/sar_core.toml -v
 
-check: test netlists layout signoff
+check: test netlists layout handover signoff
 
 clean:
 	rm -rf build

@@ -22,13 +22,17 @@ CDAC top-plate settling and charge over seven conversions of 333 ns cycles
 .csparam start = {track + gap + 0.5n}
 .csparam conversion = {length}
 .csparam stop = {7*length}
-.csparam sampling = {track + 0.5n}
+.csparam sampling = {track - 0.5n}
 .csparam reference = 6
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vrefp vrefp 0 {vdd}
 Vcm vcm 0 {vdd/2}
+
+* vin and vrefp come through 50 ohm each, as from an input driver and a reference buffer
+Vreference reference 0 {vdd}
+Rreference reference vrefp 50
+Rinput source vin 50
 
 * sample falls gap before sample_d, and both rise together at the start of a conversion
 Vsample sample 0 pwl(0 {vdd}
@@ -49,9 +53,9 @@ Vsample_d sample_d 0 pwl(0 {vdd}
 + {at(6,0)} {vdd} {at(6,0)+1n} 0)
 
 * vin and the word change 10 ns into each tracking phase
-Vin vin 0 pwl(0 {0.3*input_lsb}
-+ {2*length+10n} {0.3*input_lsb} {2*length+11n} {1023.7*input_lsb}
-+ {4*length+10n} {1023.7*input_lsb} {4*length+11n} {341.7*input_lsb}
+Vinput source 0 pwl(0 {0.3*input_lsb}
++ {2*length+10n} {0.3*input_lsb} {2*length+11n} {1026.7*input_lsb}
++ {4*length+10n} {1026.7*input_lsb} {4*length+11n} {341.7*input_lsb}
 + {6*length+10n} {341.7*input_lsb} {6*length+11n} {512.3*input_lsb})
 
 * The edges of switching k of conversion n start at at(n, k), in the search order 512, 256,
@@ -63,8 +67,8 @@ Vin vin 0 pwl(0 {0.3*input_lsb}
 * | conversion | vin         | edges   | kept, from the 512 to the 2  | sum up at the end |
 * | 0          | 0.3 LSB     | ahead   | none                         | 1                 |
 * | 1          | 0.3 LSB     | behind  | none                         | 1                 |
-* | 2          | 1023.7 LSB  | ahead   | all but the 16r              | 1023              |
-* | 3          | 1023.7 LSB  | behind  | all but the 16r              | 1023              |
+* | 2          | 1026.7 LSB  | ahead   | all but the 8 and the 4      | 1027              |
+* | 3          | 1026.7 LSB  | behind  | all but the 8 and the 4      | 1027              |
 * | 4          | 341.7 LSB   | ahead   | 256 64 16 4                  | 341               |
 * | 5          | 341.7 LSB   | behind  | 256 64 16 4                  | 341               |
 * | 6          | 512.3 LSB   | at once | 512                          | 513               |
@@ -135,9 +139,9 @@ Vb4 b[4] 0 pwl(0 0
 Vb5 b[5] 0 pwl(0 0
 + {at(0,6)-skew} 0 {at(0,6)-skew+1n} {vdd} {at(0,7)} {vdd} {at(0,7)+1n} 0
 + {at(1,6)} 0 {at(1,6)+1n} {vdd} {at(1,7)-skew} {vdd} {at(1,7)-skew+1n} 0
-+ {at(2,6)} 0 {at(2,6)+1n} {vdd} {at(2,7)} {vdd} {at(2,7)+1n} 0
-+ {at(3,6)} 0 {at(3,6)+1n} {vdd} {at(3,7)-skew} {vdd} {at(3,7)-skew+1n} 0
-+ {at(4,6)} 0 {at(4,6)+1n} {vdd} {at(4,7)} {vdd} {at(4,7)+1n} 0
++ {at(2,6)} 0 {at(2,6)+1n} {vdd}
++ {3*length+10n} {vdd} {3*length+11n} 0 {at(3,6)} 0 {at(3,6)+1n} {vdd}
++ {4*length+10n} {vdd} {4*length+11n} 0 {at(4,6)} 0 {at(4,6)+1n} {vdd} {at(4,7)} {vdd} {at(4,7)+1n} 0
 + {at(5,6)} 0 {at(5,6)+1n} {vdd} {at(5,7)-skew} {vdd} {at(5,7)-skew+1n} 0
 + {at(6,6)} 0 {at(6,6)+1n} {vdd} {at(6,7)} {vdd} {at(6,7)+1n} 0)
 
@@ -145,9 +149,9 @@ Vb5 b[5] 0 pwl(0 0
 Vb3 b[3] 0 pwl(0 0
 + {at(0,7)-skew} 0 {at(0,7)-skew+1n} {vdd} {at(0,8)} {vdd} {at(0,8)+1n} 0
 + {at(1,7)} 0 {at(1,7)+1n} {vdd} {at(1,8)-skew} {vdd} {at(1,8)-skew+1n} 0
-+ {at(2,7)-skew} 0 {at(2,7)-skew+1n} {vdd}
-+ {3*length+10n} {vdd} {3*length+11n} 0 {at(3,7)} 0 {at(3,7)+1n} {vdd}
-+ {4*length+10n} {vdd} {4*length+11n} 0 {at(4,7)-skew} 0 {at(4,7)-skew+1n} {vdd} {at(4,8)} {vdd} {at(4,8)+1n} 0
++ {at(2,7)} 0 {at(2,7)+1n} {vdd} {at(2,8)} {vdd} {at(2,8)+1n} 0
++ {at(3,7)} 0 {at(3,7)+1n} {vdd} {at(3,8)-skew} {vdd} {at(3,8)-skew+1n} 0
++ {at(4,7)-skew} 0 {at(4,7)-skew+1n} {vdd} {at(4,8)} {vdd} {at(4,8)+1n} 0
 + {at(5,7)} 0 {at(5,7)+1n} {vdd} {at(5,8)-skew} {vdd} {at(5,8)-skew+1n} 0
 + {at(6,7)} 0 {at(6,7)+1n} {vdd} {at(6,8)} {vdd} {at(6,8)+1n} 0)
 
@@ -155,9 +159,9 @@ Vb3 b[3] 0 pwl(0 0
 Vb2 b[2] 0 pwl(0 0
 + {at(0,8)-skew} 0 {at(0,8)-skew+1n} {vdd} {at(0,9)} {vdd} {at(0,9)+1n} 0
 + {at(1,8)} 0 {at(1,8)+1n} {vdd} {at(1,9)-skew} {vdd} {at(1,9)-skew+1n} 0
-+ {at(2,8)} 0 {at(2,8)+1n} {vdd}
-+ {3*length+10n} {vdd} {3*length+11n} 0 {at(3,8)} 0 {at(3,8)+1n} {vdd}
-+ {4*length+10n} {vdd} {4*length+11n} 0 {at(4,8)-skew} 0 {at(4,8)-skew+1n} {vdd}
++ {at(2,8)-skew} 0 {at(2,8)-skew+1n} {vdd} {at(2,9)} {vdd} {at(2,9)+1n} 0
++ {at(3,8)} 0 {at(3,8)+1n} {vdd} {at(3,9)-skew} {vdd} {at(3,9)-skew+1n} 0
++ {at(4,8)-skew} 0 {at(4,8)-skew+1n} {vdd}
 + {5*length+10n} {vdd} {5*length+11n} 0 {at(5,8)} 0 {at(5,8)+1n} {vdd}
 + {6*length+10n} {vdd} {6*length+11n} 0 {at(6,8)} 0 {at(6,8)+1n} {vdd} {at(6,9)} {vdd} {at(6,9)+1n} 0)
 
@@ -165,7 +169,7 @@ Vb2 b[2] 0 pwl(0 0
 Vb1 b[1] 0 pwl(0 0
 + {at(0,9)-skew} 0 {at(0,9)-skew+1n} {vdd} {at(0,10)} {vdd} {at(0,10)+1n} 0
 + {at(1,9)} 0 {at(1,9)+1n} {vdd} {at(1,10)-skew} {vdd} {at(1,10)-skew+1n} 0
-+ {at(2,9)} 0 {at(2,9)+1n} {vdd}
++ {at(2,9)-skew} 0 {at(2,9)-skew+1n} {vdd}
 + {3*length+10n} {vdd} {3*length+11n} 0 {at(3,9)} 0 {at(3,9)+1n} {vdd}
 + {4*length+10n} {vdd} {4*length+11n} 0 {at(4,9)} 0 {at(4,9)+1n} {vdd} {at(4,10)} {vdd} {at(4,10)+1n} 0
 + {at(5,9)} 0 {at(5,9)+1n} {vdd} {at(5,10)-skew} {vdd} {at(5,10)-skew+1n} 0
@@ -205,6 +209,14 @@ let input = vector(7)
 let positive = vector(7)
 let low = vector(7)
 let high = vector(7)
+let moments = vector(168)
+let charge_input = vector(168)
+let charge_reference = vector(168)
+let charge_supply = vector(168)
+let switching_reference = vector(77)
+let kick = vector(7)
+let drawn_reference = vector(7)
+let drawn_supply = vector(7)
 
 * declared here, in the constant plot, so that they outlive each transient's plot
 let cycle = period
@@ -236,6 +248,11 @@ let conversion_word = 0
 let conversion_end = 0
 let conversion_low = 0
 let conversion_high = 0
+let conversion_kick = 0
+let conversion_reference = 0
+let conversion_supply = 0
+let step_reference = 0
+let first = 0
 
 * conversions at the cycle of the converter
 * A step of at most 2 ns, with which a tail of 20 ns still reads about 2 % low at the check.
@@ -301,6 +318,48 @@ while n lt count
   let inside = (time ge at - 0.5n) * (time lt (n + 1)*conversion)
   let low[n] = vecmin(v(top) + 1e3*(1 - inside))
   let high[n] = vecmax(v(top) - 1e3*(1 - inside))
+  let n = n + 1
+end
+
+* Charge that vin, vrefp and vdd deliver, from the integrals of their sources' currents at
+* the start and end of each switching, at the first clock of each conversion, and at the end
+* of each conversion, 0.5 ns before the next one's tracking edges.
+let delivered_input = integ(-i(Vinput))
+let delivered_reference = integ(-i(Vreference))
+let delivered_supply = integ(-i(Vdd))
+let step = 0
+while step lt steps
+  let moments[step] = switching[step] - 1.5n
+  let moments[step + steps] = switching[step] + cycle - 2n
+  let step = step + 1
+end
+let n = 0
+while n lt count
+  let moments[154 + n] = switching[11*n] + clock
+  let moments[161 + n] = (n + 1)*conversion - 0.5n
+  let n = n + 1
+end
+let point = 0
+while point lt 168
+  let at = moments[point]
+  let index = floor(mean(time lt at)*length(time) + 0.5) - 1
+  let after = index + 1
+  let charge_input[point] = delivered_input[index] + (delivered_input[after] - delivered_input[index])*(at - time[index])/(time[after] - time[index])
+  let charge_reference[point] = delivered_reference[index] + (delivered_reference[after] - delivered_reference[index])*(at - time[index])/(time[after] - time[index])
+  let charge_supply[point] = delivered_supply[index] + (delivered_supply[after] - delivered_supply[index])*(at - time[index])/(time[after] - time[index])
+  let point = point + 1
+end
+let switching_reference = charge_reference[77,153] - charge_reference[0,76]
+let n = 0
+while n lt count
+  let first = 11*n
+  let kick[n] = charge_input[154 + n] - charge_input[first]
+  let drawn_reference[n] = charge_reference[161 + n]
+  let drawn_supply[n] = charge_supply[161 + n]
+  if n gt 0
+    let drawn_reference[n] = drawn_reference[n] - charge_reference[160 + n]
+    let drawn_supply[n] = drawn_supply[n] - charge_supply[160 + n]
+  end
   let n = n + 1
 end
 
@@ -381,7 +440,8 @@ while step lt steps
   let step_word = word[step]
   let step_low = lowest[step]
   let step_high = highest[step]
-  echo switching $&step error $&step_error LSB settling $&step_settling ns drift $&step_drift LSB word $&step_word low $&step_low V high $&step_high V
+  let step_reference = 1e12*switching_reference[step]
+  echo switching $&step error $&step_error LSB settling $&step_settling ns drift $&step_drift LSB word $&step_word low $&step_low V high $&step_high V vrefp $&step_reference pC
   let step = step + 1
 end
 
@@ -396,7 +456,10 @@ while n lt count
   let conversion_end = 1000*(final[last] - middle)
   let conversion_low = low[n]
   let conversion_high = high[n]
-  echo conversion $&n input $&conversion_input V vrefp $&conversion_vrefp V word $&conversion_word end $&conversion_end mV from vcm low $&conversion_low V high $&conversion_high V
+  let conversion_kick = 1e12*kick[n]
+  let conversion_reference = 1e12*drawn_reference[n]
+  let conversion_supply = 1e12*drawn_supply[n]
+  echo conversion $&n input $&conversion_input V vrefp $&conversion_vrefp V word $&conversion_word end $&conversion_end mV from vcm low $&conversion_low V high $&conversion_high V charge vin $&conversion_kick pC vrefp $&conversion_reference pC vdd $&conversion_supply pC
   let n = n + 1
 end
 let last = 11*reference

@@ -11,9 +11,13 @@
 
 Vvdd vdd 0 {{ vdd }}
 Vvss vss 0 0
-Vvrefp vrefp 0 {{ vdd }}
 Vvcm vcm 0 {{ vcm }}
-Vvin vin 0 dc 0
+
+* vin and vrefp come through 50 ohm each, as from an input driver and a reference buffer
+Vvrefp reference 0 {{ vdd }}
+Rvrefp reference vrefp 50
+Vvin source 0 dc 0
+Rvin source vin 50
 {% if "ibias" in ports %}
 Ibias vdd ibias {{ ibias }}
 {% endif %}

@@ -23,7 +23,7 @@ VCM = VDD / 2
 SCALE = VDD / TOTAL
 
 # Input in LSB, and which edge leads where one capacitor falls as another rises.
-CONVERSIONS = [(0.3, "ahead"), (0.3, "behind"), (1023.7, "ahead"), (1023.7, "behind"), (341.7, "ahead"),
+CONVERSIONS = [(0.3, "ahead"), (0.3, "behind"), (1026.7, "ahead"), (1026.7, "behind"), (341.7, "ahead"),
                (341.7, "behind"), (512.3, None)]
 SKEW_NS = 1.0
 UNIT_FARAD = 10e-15
@@ -145,8 +145,8 @@ def test_sequence_model():
     switchings = steps()
     assert len(switchings) == 77
     first = switchings[22][0][1]
-    assert first[10] == pytest.approx(0.3 / 1024) and first[5] == 0
-    assert {branch for branch, value in first.items() if value == pytest.approx(-1023.7 / 1024)} == \
+    assert first[10] == pytest.approx(-2.7 / 1024) and first[5] == 0
+    assert {branch for branch, value in first.items() if value == pytest.approx(-1026.7 / 1024)} == \
         set(WEIGHTS) - {10, 5} | {"terminator"}
     # a slow 256 is worst where the 512 falls as it rises, and more so with the 512 falling first
     tau = 10.0
@@ -158,7 +158,7 @@ def test_sequence_model():
 
 
 def test_the_search_of_each_conversion_ends_near_vcm():
-    ends = {0.3: 1, 1023.7: 1023, 341.7: 341, 512.3: 513}
+    ends = {0.3: 1, 1026.7: 1027, 341.7: 341, 512.3: 513}
     for input_lsb, end in ends.items():
         kept = decisions(input_lsb)
         assert sum(WEIGHTS[bit] for bit in ORDER[:-1] if kept[bit]) + 1 == end
@@ -177,13 +177,13 @@ def test_fast_array_settles_in_nanoseconds(fast):
 def test_fast_array_prints_the_words_and_levels_of_each_conversion(fast):
     printed = settling.parse(fast, 77)
     words = [conversion.word for conversion in printed.conversions]
-    assert words == [1, 1, 2015, 2015, 661, 661, 1025]
+    assert words == [1, 1, 2035, 2035, 661, 661, 1025]
     for conversion, (input_lsb, _) in zip(printed.conversions, CONVERSIONS):
         assert conversion.input_v == pytest.approx(input_lsb * VDD / 1024, rel=1e-5)
         assert conversion.vrefp_v == VDD
     assert printed.reference == 6 and printed.reference_word == 1024
     assert printed.reference_level_v == pytest.approx(level(512, 512.3) - VCM, abs=1e-6)
-    assert printed.conversions[2].end_v == pytest.approx(level(1023, 1023.7) - VCM, abs=1e-6)
+    assert printed.conversions[2].end_v == pytest.approx(level(1027, 1026.7) - VCM, abs=1e-6)
 
 
 @pytest.mark.xdist_group("settling_fast")
@@ -193,8 +193,8 @@ def test_fast_array_swings_as_the_skewed_edges_take_it(fast):
     assert conversions[0].high_v == pytest.approx(level(768, 0.3), abs=0.05)
     # the 512 falling first, where the first trial is the highest
     assert conversions[1].high_v == pytest.approx(level(512, 0.3), abs=1e-3)
-    # the first trial at vin = 1023.7 LSB, and the 512 falling ahead of the 256 at 341.7 LSB
-    assert conversions[2].low_v == pytest.approx(level(512, 1023.7), abs=1e-3)
+    # the first trial at vin = 1026.7 LSB, and the 512 falling ahead of the 256 at 341.7 LSB
+    assert conversions[2].low_v == pytest.approx(level(512, 1026.7), abs=1e-3)
     assert conversions[5].low_v == pytest.approx(level(0, 341.7), abs=0.05)
 
 
@@ -215,7 +215,7 @@ def test_charge_error_of_a_cdac_that_samples_more_than_vin(tmp_path):
     _, charge = settling.figures(printed, [WEIGHTS[bit] for bit in range(11)], SCALE, 10, VDD)
     hand = [(gain - 1) * (512.3 - input_lsb) for input_lsb, _ in CONVERSIONS]
     assert charge.errors == pytest.approx(hand, abs=0.005)
-    assert hand[2] == pytest.approx(-0.5114)
+    assert hand[2] == pytest.approx(-0.5144)
 
 
 @pytest.mark.parametrize("error", [0.095, 0.105])

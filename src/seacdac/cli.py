@@ -139,6 +139,12 @@ def _settling(arguments):
     settling.main(arguments)
 
 
+def _handover(arguments):
+    from seacdac import settling
+
+    settling.handover_main(arguments)
+
+
 class Version(argparse.Action):
     """Looks the version up only when asked, so that a source tree without installed metadata still runs."""
 
@@ -346,8 +352,18 @@ def parser():
                          help="schematic or extracted netlist of cdac, such as build/netlists/cdac.spice")
     command.add_argument("--header", help="SPICE file of models, temperature, seed and .param vdd, such as "
                                           "$SIGNOFF_HEADER (default: the kit's tt section at 27 C and 3.3 V)")
-    command.add_argument("--work", default="build/settling", help="folder of the two ngspice runs")
+    command.add_argument("--work", default="build/settling", help="folder of the ngspice runs")
     command.set_defaults(run=_settling)
+
+    command = commands.add_parser("handover", help="run benches/handover.sp on cdac at each corner of the "
+                                                   "specification, and fail unless the input gates open 0.2 ns to "
+                                                   "2 ns before the drivers engage and close after they let go")
+    command.add_argument("netlist", metavar="NETLIST",
+                         help="schematic or extracted netlist of cdac, such as build/netlists/cdac.spice")
+    command.add_argument("--corner", action="append", help="corner of signoff/sar_core.limits.toml, again for "
+                                                           "more (default: every corner)")
+    command.add_argument("--work", default="build/handover", help="folder of the ngspice runs, one for each corner")
+    command.set_defaults(run=_handover)
     return top
 
 

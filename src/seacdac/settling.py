@@ -1,13 +1,16 @@
 """Settling and charge of the CDAC's top plate, from the conversions of benches/settling.sp.
 
 The deck gives how far the top plate is from its final value at each check, where each
-conversion ends, and how far the plate swings. We measure the weights and the top plate's scale
-near vcm with the weights bench, predict from them where charge conservation puts the end of
-each conversion, and report the largest difference as the charge error.
+conversion ends, how far the plate swings, and the charge that vin, vrefp and vdd deliver. We
+measure the weights and the top plate's scale near vcm with the weights bench, predict from them
+where charge conservation puts the end of each conversion, and report the largest difference as
+the charge error. benches/handover.sp then times the input gates against the drivers.
 """
 import math
 import re
+import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +21,11 @@ CELL = "cdac"
 
 # The deck is read in place from the project's root, two folders above the package.
 DECK = Path(__file__).resolve().parents[2] / "benches" / "settling.sp"
+HANDOVER_DECK = DECK.with_name("handover.sp")
+LIMITS = DECK.parents[1] / "signoff" / "sar_core.limits.toml"
+
+# Resistor and capacitor corners, and their names in the kit's rescap files
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 CONVERSIONS = 7
 LOG = "deck.log"
@@ -31,12 +39,18 @@ VREFP_TOLERANCE = 1e-6
 
 VSS = 0.0
 SETTLING_FIGURES = ("top_lsb_mv", "settling_error_lsb", "settling_time_ns", "hold_drift_lsb")
+HANDOVER_FIGURES = ("inputs_off_ns", "handover_gap_ns", "handover_skew_ns", "release_gap_ns", "release_skew_ns")
+
+# Non-overlap of the input gates and the drivers. Under 0.2 ns the slowest input gate may still
+# conduct as the first driver turns on, and over 2 ns the first trial loses settling time for nothing.
+GAP_LEAST_NS = 0.2
+GAP_MOST_NS = 2.0
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SWITCHING = re.compile(r"^switching (\d+) error (\S+) LSB settling (\S+) ns drift (\S+) LSB word (\d+) "
-                       r"low (\S+) V high (\S+) V$")
+                       r"low (\S+) V high (\S+) V vrefp (\S+) pC$")
 CONVERSION = re.compile(r"^conversion (\d+) input (\S+) V vrefp (\S+) V word (\d+) end (\S+) mV from vcm "
-                        r"low (\S+) V high (\S+) V$")
+                        r"low (\S+) V high (\S+) V charge vin (\S+) pC vrefp (\S+) pC vdd (\S+) pC$")
 REFERENCE = re.compile(r"^reference conversion (\d+) first trial word (\d+) level (\S+) mV from vcm$")
 KEYWORDS = ("switching ", "conversion ", "reference conversion")
 
@@ -50,6 +64,9 @@ class Conversion:
     end_v: float
     low_v: float
     high_v: float
+    kick_pc: float
+    reference_pc: float
+    supply_pc: float
 
 
 @dataclass(frozen=True)
@@ -115,7 +132,8 @@ def parse(text, switchings, conversions=CONVERSIONS):
         if match:
             index = int(match.group(1))
             _once(switching_lines, index, f"switching {index}")
-            for group, what in zip(match.groups()[1:], ("error", "settling", "drift", "word", "low", "high")):
+            for group, what in zip(match.groups()[1:],
+                                   ("error", "settling", "drift", "word", "low", "high", "vrefp charge")):
                 _number(group, f"the {what} of switching {index}")
             switching_lines[index] = line
             continue
@@ -123,10 +141,12 @@ def parse(text, switchings, conversions=CONVERSIONS):
         if match:
             index = int(match.group(1))
             _once(conversion_lines, index, f"conversion {index}")
+            names = ("input", "vrefp", "word", "end", "low", "high", "charge from vin", "charge from vrefp",
+                     "charge from vdd")
             values = [_number(group, f"the {what} of conversion {index}")
-                      for group, what in zip(match.groups()[1:], ("input", "vrefp", "word", "end", "low", "high"))]
+                      for group, what in zip(match.groups()[1:], names)]
             conversion_lines[index] = Conversion(index, values[0], values[1], int(match.group(4)), values[3] / 1e3,
-                                                 values[4], values[5])
+                                                 *values[4:])
             continue
         match = REFERENCE.match(line)
         if match:
@@ -198,6 +218,12 @@ def excursion(printed, vdd):
     return low, high, max(0.0, VSS - low, high - vdd)
 
 
+def input_kick(printed):
+    """(the conversion, its charge in pC) whose charge from vin at the hand-over is largest in size."""
+    worst = max(printed.conversions, key=lambda conversion: abs(conversion.kick_pc))
+    return worst.index, worst.kick_pc
+
+
 def check_vrefp(printed, vdd):
     for conversion in printed.conversions:
         if abs(conversion.vrefp_v - vdd) > VREFP_TOLERANCE * vdd:
@@ -210,10 +236,44 @@ def figures(printed, weights_by_bit, scale_v, bits, vdd):
     check_vrefp(printed, vdd)
     found = charge(printed, weights_by_bit, scale_v, bits)
     low, high, beyond = excursion(printed, vdd)
+    _, kick = input_kick(printed)
     result = dict(printed.figures)
     result.update(charge_error_lsb=max(abs(error) for error in found.errors), top_low_v=low, top_high_v=high,
-                  excursion_v=beyond)
+                  excursion_v=beyond, input_kick_pc=abs(kick),
+                  vrefp_charge_pc=max(conversion.reference_pc for conversion in printed.conversions),
+                  vdd_charge_pc=max(conversion.supply_pc for conversion in printed.conversions))
     return result, found
+
+
+# Hand-over
+
+def parse_handover(text):
+    """The hand-over deck's figures by name, or SeacdacError for one that is missing, twice or garbled."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match.group(1) in HANDOVER_FIGURES:
+            name = match.group(1)
+            if name in found:
+                raise SeacdacError(f"the hand-over bench printed the figure {name} twice")
+            found[name] = _number(match.group(2), name)
+    for name in HANDOVER_FIGURES:
+        if name not in found:
+            raise SeacdacError(f"the hand-over bench printed no figure {name}")
+    return {name: found[name] for name in HANDOVER_FIGURES}
+
+
+def handover_faults(found):
+    """What breaks the hand-over's break before make, one sentence each, none when it holds."""
+    faults = []
+    gap = found["handover_gap_ns"]
+    if not GAP_LEAST_NS <= gap <= GAP_MOST_NS:
+        faults.append(f"the drivers engage {gap:.3f} ns after the input gates open, outside {GAP_LEAST_NS:g} ns to "
+                      f"{GAP_MOST_NS:g} ns")
+    release = found["release_gap_ns"]
+    if release < GAP_LEAST_NS:
+        faults.append(f"the input gates close {release:.3f} ns after the drivers let go, under {GAP_LEAST_NS:g} ns")
+    return faults
 
 
 # Running
@@ -228,8 +288,8 @@ def deck_text(header_lines, paths, deck=DECK):
     return f"{title}\n{header_lines}\n{includes}\n{body}"
 
 
-def run(path, header=None, work="build/settling", deck=DECK):
-    """(the weights Result, the Printed, the bench's seconds, vdd) of a netlist of cdac."""
+def run(path, header=None, work="build/settling", deck=DECK, handover_deck=HANDOVER_DECK):
+    """(the weights Result, the Printed, the hand-over figures, the benches' seconds, vdd) of a netlist of cdac."""
     result = weights.measure(path, CELL, header, Path(work) / "weights")
     paths, _, _, _ = weights.read_cell(path, CELL)
     header_lines, vdd = weights.header_text(header)
@@ -239,12 +299,18 @@ def run(path, header=None, work="build/settling", deck=DECK):
     seconds = time.monotonic() - start
     log = files.read_text(folder / LOG, "log of the settling bench", "an ngspice log")
     printed = parse(log, CONVERSIONS * len(result.steps))
-    return result, printed, seconds, vdd
+
+    folder = Path(work) / "handover"
+    start = time.monotonic()
+    matching._simulate(deck_text(header_lines, paths, handover_deck), folder, f"the hand-over bench on {CELL} in {path}")
+    seconds += time.monotonic() - start
+    handover = parse_handover(files.read_text(folder / LOG, "log of the hand-over bench", "an ngspice log"))
+    return result, printed, handover, seconds, vdd
 
 
-def report(result, printed, found, path, header, seconds):
+def report(result, printed, found, handover, path, header, seconds):
     models = f"the header {header}" if header else f"the kit's {weights.SECTION} section"
-    lines = [f"settling of {CELL} in {path}, with {models}: the weights in {result.seconds:.1f} s and the bench in "
+    lines = [f"settling of {CELL} in {path}, with {models}: the weights in {result.seconds:.1f} s and the benches in "
              f"{seconds:.1f} s",
              f"top plate near vcm: {result.scale_v * 1e3:.5f} mV for each LSB of input",
              "weights near vcm in LSB: " + ", ".join(f"{step.label} {result.weights[step.bit]:.5f}"
@@ -257,14 +323,82 @@ def report(result, printed, found, path, header, seconds):
         lines.append(f"conversion {conversion.index}: input {_input_lsb(conversion, bits):.3f} LSB, word "
                      f"{conversion.word}, residue {residue:+.4f} LSB, end {conversion.end_v * 1e3:+.5f} mV from vcm, "
                      f"charge error {error:+.4f} LSB, top plate from {conversion.low_v:.4f} V to "
-                     f"{conversion.high_v:.4f} V")
+                     f"{conversion.high_v:.4f} V, {conversion.kick_pc:+.4f} pC from vin at the hand-over, "
+                     f"{conversion.reference_pc:+.3f} pC from vrefp and {conversion.supply_pc:+.3f} pC from vdd")
+    worst, kick = input_kick(printed)
+    lines.append(f"largest charge from vin at the hand-over: {kick:+.4f} pC in conversion {worst}")
+    lines.append(f"hand-over: input gates open {handover['inputs_off_ns']:.3f} ns after sample_d falls, drivers engage "
+                 f"{handover['handover_gap_ns']:.3f} ns later within {handover['handover_skew_ns']:.3f} ns; at the "
+                 f"rising edge the input gates close {handover['release_gap_ns']:.3f} ns after the drivers let go "
+                 f"within {handover['release_skew_ns']:.3f} ns")
+    faults = handover_faults(handover)
+    lines += [f"hand-over fault: {fault}" for fault in faults] or ["hand-over: break before make at both edges"]
     return lines
 
 
+def corners(limits=LIMITS):
+    """{name: (process, vdd, temperature, resistor and capacitor corner)} of the specification's corners."""
+    text = files.read_text(limits, "limits file", "a TOML file of the specification")
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SeacdacError(f"{limits}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            rescap = entry.get("res", "nom")
+            if entry.get("cap", "nom") != rescap or rescap not in RESCAP:
+                raise SeacdacError(f"{limits}: corner {entry['name']} has res {rescap!r} and cap "
+                                   f"{entry.get('cap', 'nom')!r}, where the kit takes both nom, high or low")
+            found[entry["name"]] = (entry["process"], float(entry["vdd"]), float(entry["temp"]), rescap)
+        except (KeyError, TypeError, ValueError):
+            raise SeacdacError(f"{limits}: a [[corner]] without a name, process, vdd and temp: {entry!r}") from None
+    if not found:
+        raise SeacdacError(f"{limits}: no [[corner]]")
+    return found
+
+
+def corner_header(process, vdd, temperature, rescap="nom"):
+    """The kit's section of the process with the corner's resistors, capacitors, temperature and supply."""
+    models = matching.section_lines(matching.kit_library(), process)
+    for old, new in (("parameters_res_nom", f"parameters_res_{rescap}"),
+                     ("parameters_cap_nom", f"parameters_cap_{rescap}"),
+                     ("res_typical__cap_typical", f"res_{RESCAP[rescap]}__cap_{RESCAP[rescap]}")):
+        if old not in models:
+            raise SeacdacError(f"the kit's section {process} has no {old}, where the corner takes {new}")
+        models = models.replace(old, new)
+    return f"{models}\n.temp {temperature:g}\n.param vdd={vdd:g}"
+
+
+def handover_main(arguments):
+    """Run the hand-over bench at each corner, print its figures, and fail when a corner breaks before make late or not at all."""
+    table = corners()
+    names = arguments.corner or list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise SeacdacError(f"no corner {unknown[0]} in {LIMITS}; the corners are {', '.join(table)}")
+    paths, _, _, _ = weights.read_cell(arguments.netlist, CELL)
+    broken = []
+    for name in names:
+        folder = Path(arguments.work) / name
+        matching._simulate(deck_text(corner_header(*table[name]), paths, HANDOVER_DECK), folder,
+                           f"the hand-over bench on {CELL} in {arguments.netlist} at {name}")
+        found = parse_handover(files.read_text(folder / LOG, "log of the hand-over bench", "an ngspice log"))
+        faults = handover_faults(found)
+        print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
+        for fault in faults:
+            print(f"{name}: hand-over fault: {fault}")
+        broken += faults
+    if broken:
+        sys.exit(1)
+    print(f"hand-over: break before make at both edges at {', '.join(names)}")
+
+
 def main(arguments):
-    result, printed, seconds, vdd = run(arguments.netlist, arguments.header, arguments.work)
+    result, printed, handover, seconds, vdd = run(arguments.netlist, arguments.header, arguments.work)
     found, charges = figures(printed, list(result.weights), result.scale_v, result.bits, vdd)
-    lines = report(result, printed, charges, arguments.netlist, arguments.header, seconds)
+    lines = report(result, printed, charges, handover, arguments.netlist, arguments.header, seconds)
+    found.update(handover)
     lines += [f"{name} = {value:.6g}" for name, value in found.items()]
     lines.append(f"simulation_s = {result.seconds + seconds:.1f}")
     print("\n".join(lines))
