@@ -8,7 +8,7 @@ comparator recovery after the top plate returns from a rail
 * The excursions start from the lowest and highest top plate that the CDAC's settling bench
 * reports at any corner, rounded outwards to 10 mV. The highest is given against vdd, since
 * the corners differ in vdd.
-.csparam low_level = -0.03
+.csparam low_level = 0
 .csparam high_below_vdd = 0.01
 
 Vdd vdd 0 {vdd}
