@@ -2,21 +2,26 @@ Sizing
 ======
 
 ``seacdac size`` picks the unit capacitor of the CDAC and the input pair of the comparator from the
-fits that ``seacdac match`` writes to ``data/matching.json``, and carries the weights of
-``design/sar10.plan.toml`` over unchanged. It sizes the input pair for the offset target that the
-plan file carries, and writes ``design/sar10.toml`` for the templates and the layout. The code is in
-``src/seacdac/sizing.py`` and ``src/seacdac/design.py``, and its tests are in ``tests/test_sizing.py``
+fits that ``seacdac match`` writes to ``data/matching.json``, and the widths of the CDAC's
+bottom-plate switches from the on-resistance that ``seacdac switch`` writes to ``data/switch.json``.
+It carries the weights of ``design/sar10.plan.toml`` over unchanged, sizes the input pair for the
+offset target that the plan file carries, and writes ``design/sar10.toml`` for the templates and the
+layout. The code is in ``src/seacdac/sizing.py``, ``src/seacdac/switch.py`` and
+``src/seacdac/design.py``, and its tests are in ``tests/test_sizing.py``, ``tests/test_switch.py``
 and ``tests/test_design.py``.
 
 
 Design
 ------
 
-The sizing makes two choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps the
-planned array free of missing codes and whose kT/C noise stays small against the quantization noise.
-The input pair is the polarity with enough tail headroom and the smaller gate area, sized for its
-share of the offset budget (Design of the block, Budgets). Every other comparator device keeps the
-size that ``src/seacdac/comparator.py`` gives it.
+The sizing makes three choices. The unit is the smallest square cap_mim_m3_1 whose mismatch keeps
+the planned array free of missing codes and whose kT/C noise stays small against the quantization
+noise. The input pair is the polarity with enough tail headroom and the smaller gate area, sized for
+its share of the offset budget (Design of the block, Budgets). The CDAC's input gates, up drivers and
+down drivers each take a width per unit of weight from their own on-resistance at ss, the drivers
+for the settling of the top plate and the input gates for the delay of the sample. Every other
+comparator device keeps the size that ``src/seacdac/comparator.py`` gives it, and every other device
+of the CDAC the size that ``src/seacdac/cdac.py`` gives it.
 
 The design file's first line names ``seacdac size`` as its generator, and the matching data and the
 plan that it sized from. It holds the following tables.
@@ -45,6 +50,13 @@ plan that it sized from. It holds the following tables.
    * - ``[unit]``
      - model, w, l, capacitance_ff
      - cap_mim_m3_1, the unit's sides in µm, and its capacitance
+   * - ``[switch]``
+     - input_unit_w, up_unit_w, down_unit_w
+     - the width per unit of weight in µm of each input-gate device, each up driver and each down
+       driver
+   * -
+     - logic_w, logic_units, l, and the other sizes of the CDAC
+     - as ``src/seacdac/cdac.py`` gives them
    * - ``[[weight]]``, one per capacitor in search order
      - bit, weight, label
      - as in the plan
@@ -55,7 +67,10 @@ plan that it sized from. It holds the following tables.
 ``design.check`` refuses a design file without a ``[unit]`` table, with a model other than
 cap_mim_m3_1, with a unit that is not square, or with a side under the 2 µm that the kit's generator
 draws. It also refuses an input pair in any model but nfet_g5v0d10v5, as the comparator template's
-preamplifier is an NMOS pair.
+preamplifier is an NMOS pair. In the ``[switch]`` table it refuses a missing or unknown key, a size
+that is not a positive number, a length under 0.5 µm, and a width under the kit's 0.42 µm other than
+the three widths per unit of weight. Those three may be narrower, since each device is at least
+0.42 µm wide.
 
 
 Unit
@@ -107,6 +122,136 @@ Of the polarities that qualify, we take the one with the smaller gate area W L, 
 The comparator template builds only an NMOS pair, so a chosen pfet stops the sizing with an error.
 
 
+Switches
+--------
+
+Every bottom-plate switch of the CDAC scales with its bit's weight, so the design file holds a width
+per unit of weight for each kind of switch. The up drivers are pfets to ``vrefp`` and the down
+drivers nfets to ground. Each input gate is an nfet and a pfet in parallel, both of its width.
+
+``seacdac switch`` measures the on-resistance on the kit's models in one ngspice run at the slow
+corner of the specification, the kit's ss section at 3.0 V and 125 C, with every device at the
+switches' L of 0.5 µm. Each switch has its gate at a rail and 10 mV across it. The drivers pull to
+their rail, and the input gate is measured at 31 inputs from 0 V to 3.0 V with its drain 10 mV
+towards vdd/2. Each switch is drawn 10 µm wide in 2 fingers, as the CDAC template draws it, and again
+20 µm wide in 4 fingers. The two must agree within 3 %, which shows that the resistance scales with
+the width. The command writes resistance times width in ohm µm to ``data/switch.json``. It stops and
+writes nothing when ngspice fails, when the kit's section lacks a device, when a switch passes no
+current or passes it the wrong way, and when the two widths disagree.
+
+``seacdac switch`` wrote the following figures to ``data/switch.json`` at commit a9eef2d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - 10 µm in 2 fingers (ohm µm)
+     - 20 µm in 4 fingers (ohm µm)
+   * - nfet driver
+     - 3255.4
+     - 3254.6
+   * - pfet driver
+     - 9957.1
+     - 9954.2
+   * - input gate at its worst input, 1.9 V
+     - 19958
+     - 19927
+
+The input gate has the nfet driver's resistance at 0 V and the pfet driver's at 3.0 V, and is
+weakest at 1.9 V. In ``tests/test_switch.py`` a DC sweep written by hand on the kit agreed with the
+command within 0.5 %, where the test allows 5 %, and on level-1 stand-in devices the command agrees
+with the textbook triode current within 0.1 %.
+
+The top plate floats while the switches act. A bit's own switch, in series with all the others in
+parallel, then drives its capacitor in series with the rest of the array. With r the resistance times
+width, w the width per unit of weight and C_unit the unit's 9.244 fF, every bit therefore has the
+same time constant r C_unit / w. We aim each kind of switch at a third of its budget and round w up
+to 0.005 µm. A device that comes out narrower than the kit's 0.42 µm keeps that minimum, which only
+shortens its bit's time constant.
+
+The drivers must settle the top plate within 0.1 LSB 180 ns after a switching, since the clock comes
+280 ns after the switching and the comparator needs the last 100 ns (CDAC, Settling). The rising
+bit's delay and the logic take 20 ns of that. The largest step is 512 LSB, so the budget is
+160 ns / ln(5120) = 18.733 ns, and the aim 6.244 ns.
+
+The input gate's resistance changes several-fold with ``vin``, so its time constant is a delay that
+depends on the signal. At a sample rate fs, a full-scale sine of amplitude A at the Nyquist
+frequency moves at most pi fs A. One LSB is 2 A / 2^10, so a delay tau moves the sample by
+tau pi fs 2^10 / 2 LSB. At 200 kS/s, half an LSB allows 1.554 ns at the worst input, and the aim is
+0.518 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Resistance (ohm µm)
+     - Budget (ns)
+     - Aim (ns)
+     - Width per unit (µm)
+     - Time constant (ns)
+   * - up driver, pfet
+     - 9957.1
+     - 18.733
+     - 6.244
+     - 0.015
+     - 6.136
+   * - down driver, nfet
+     - 3255.4
+     - 18.733
+     - 6.244
+     - 0.005
+     - 6.019
+   * - input gate, each device
+     - 19958
+     - 1.554
+     - 0.518
+     - 0.36
+     - 0.512
+
+The table below gives the thick-oxide width of the bank's input gates and drivers, of both
+polarities on every capacitor and the terminating unit, each device at least 0.42 µm wide. The 16r
+has no input gate, and the terminating unit has no up driver. Before this sizing every switch was
+0.42 µm a unit of weight, the kit's minimum device scaled up (Design review, finding 19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - At 0.42 µm a unit (µm)
+     - As sized (µm)
+   * - input gates
+     - 860.16
+     - 737.52
+   * - drivers
+     - 873.18
+     - 25.66
+   * - total
+     - 1733.34
+     - 763.18
+
+The widths, the time constants and the bank's width come from the report of ``make size`` at commit
+b0702f2, on the resistances above.
+
+We size each driver from its own resistance, so that a bit's up and down drivers are equally strong.
+The hand-over breaks before it makes (CDAC, Hand-over). Every input gate opens first, so every
+bottom plate and the top plate float for about a nanosecond, and then all the drivers engage
+together. The ratio of up to down strength then sets how far the whole floating array jumps towards
+a rail. In trials at tt on a scratch netlist, which we did not commit, drivers of equal width, where
+the pfet is three times weaker, took the top plate to -0.79 V at an input near ``vrefp`` and lost
+18 LSB of charge. With the pfets about 3.5 times wider than the nfets the top plate stayed at
+-0.07 V.
+
+We size the input gates for the delay at the Nyquist frequency rather than for a static criterion.
+Tracking a full-scale step within 0.1 LSB in 1 µs gave 0.01 µm a unit and a time constant near
+18 ns, and a delay of tens of nanoseconds that depends on the signal would distort an input at the
+Nyquist frequency by several LSB. The specification has no dynamic row yet, since the ENOB stretch
+row is pending, so this budget is our reading of what the sampling switch needs.
+
+Each bit's NAND and NOR, which drive its drivers, grow by one 0.42 µm device for each 64 units of
+weight, where they grew for each 8 units when the drivers were 0.42 µm a unit. That ratio is set in
+``src/seacdac/cdac.py`` and not by the sizing.
+
+
 Failures
 --------
 
@@ -135,12 +280,21 @@ The sizing stops with an error and writes nothing in the following cases.
      - the template's NMOS preamplifier
    * - the plan missing or garbled
      - the plan file and the fault
+   * - ``data/switch.json`` missing, not JSON, or not written by ``seacdac switch``
+     - the file and the fault
+   * - a resistance, the worst input, the section, temperature, supply or length missing or not a
+       number, or a resistance or the supply not positive
+     - the file and the field
+   * - the input gate's worst input outside 0 V to vdd
+     - the input and vdd
+   * - the switches measured at another L than the template's 0.5 µm
+     - both lengths
 
 
 Results
 -------
 
-``seacdac size`` at commit a9fbad6, on the ``data/matching.json`` of ``doc/matching.rst``::
+``seacdac size`` at commit a9fbad6, on the ``data/matching.json`` of Matching, Results::
 
    cap_mim_m3_1 unit, 1040 of them on the top plate, needing 99.9 % of 1000 draws (seed 1) free of missing codes, and kT/C noise at 125 C under 0.25 of the quantization noise at vdd 3 V
     size um   sigma %        yield   kT/C uV  limit uV
@@ -178,10 +332,13 @@ Results
      - nfet_g5v0d10v5, W = 80 µm, L = 1 µm, 1.284 mV
 
 The smallest unit that the kit's generator draws already meets both limits, so the walk tries no
-other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 % and 98.8 %
-at 1 % (``doc/planner.rst``), so the limit falls between about two and four times the unit's sigma. The pfet also has
-headroom at tt, and the nfet wins on its smaller gate area, which ``doc/design_review.rst`` records
-under "Finding of the sizing work".
+other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 %
+and 98.8 % at 1 % (Planner, Yield), so the limit falls between about two and four times the unit's
+sigma. The pfet also has headroom at tt, and the nfet wins on its smaller gate area, as Design
+review, Finding of the sizing work records.
+
+``make size`` at commit b0702f2 wrote the same unit and input pair into ``design/sar10.toml``, and
+its report goes on with the switch widths and the bank's width of Switches.
 
 The yield limit counts draws, so 999 of 1000 passing shows the limit met on those draws and not a
 yield of 99.9 % with confidence. The kT/C figure covers the array alone, and the switches and the

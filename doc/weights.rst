@@ -19,16 +19,24 @@ The bench takes a netlist of ``sar_core`` or ``cdac``. It reads the capacitors w
 netlist reader, arranges them in search order, and runs one ngspice run with a short transient for
 each measurement. Between transients it changes the input and the bit lines with ``alter``. Each
 transient samples the input with ``sample`` and ``sample_d`` high, lets ``sample_d`` fall onto a first
-word, and then switches to a second word. The top-plate level of each word is its mean over the last
-nanosecond of its hold, which lasts 20 ns. On ``sar_core`` the comparator takes 2.5 uA on ``ibias``
-with ``clk`` low, so its input pair loads the top plate as in a conversion.
+word, and then switches to a second word. The top-plate level of each word is its mean over the end
+of its hold, which lasts 60 ns. The bench drives ``vin`` and ``vrefp`` through 50 Ω each, as from an
+input driver and a reference buffer, as the settling bench does. On ``sar_core`` the comparator takes
+2.5 uA on ``ibias`` with ``clk`` low, so its input pair loads the top plate as in a conversion.
 
-A weight of 32 and above is raised while smaller capacitors fall, and its words are held for 60 ns.
+A weight of 32 and above is raised while smaller capacitors fall, and its words are held for 100 ns.
 The CDAC lowers the falling capacitors first and raises the weight only after its rise delay
 (CDAC, Design). For that delay the top plate lies about the weight below vcm, for the 512 near
 ground, and on ``sar_core`` the comparator's preamplifier must come back from there before the level
 is read (Design of the block, Comparator). A capacitor raised alone is held for 200 ns, since the 512
 then takes the top plate near vdd.
+
+The holds were 20 ns and 60 ns until commit b0702f2. They grew because the drivers that ``seacdac
+size`` now picks settle with a time constant of about 6 ns at ss (Sizing, Switches). In a trial on
+the ``cdac`` schematic at tt, a scratch run that we did not commit, holds of 20 ns and 60 ns read the
+512 at 513.14 LSB, 1.1 LSB high, and holds of 40 ns and 80 ns at 512.017 LSB. Holds of 60 ns and
+100 ns read every weight within 0.0002 LSB of holds of 300 ns, 400 ns and 600 ns. The capacitor
+raised alone kept its 200 ns throughout.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +81,10 @@ reaches the 512 sixteen times over.
 The deck steps at most 2 ns, reads each level as the mean over the last 2 ns of its word, and
 saves the top plate alone. Until commit ddbe1f4 it stepped at most 0.5 ns over a 1 ns window.
 ``.venv/bin/python doc/review/weights_step.py build/netlists/sar_core.spice`` runs the bench both
-ways at each corner and at four mismatch draws at tt. At commit ddbe1f4 the largest difference of a
-weight was 0.00093 LSB, on the 512 at ff.
+ways at each corner and at four mismatch draws at tt. At commit ddbe1f4, with ideal sources and the
+earlier holds, the largest difference of a weight was 0.00093 LSB, on the 512 at ff. Since commit
+b0702f2 the script also runs the bench with holds of 300 ns, 400 ns and 600 ns at each corner and
+draw, and prints the largest difference of a weight from the bench's own holds.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +107,9 @@ weight was 0.00093 LSB, on the 512 at ff.
 
 The kit's models come from the tt section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
 at 27 C and 3.3 V, or from a header that ``--header`` names, such as ``$SIGNOFF_HEADER``. The header
-must set ``.param vdd``, and ``vrefp`` is tied to vdd and ``vcm`` to vdd/2. The deck includes the
-files of the tt section one by one instead of naming the section with ``.lib``, because ngspice then
-reads every section of the library, which takes about 6 s. The weights come out the same to the
+must set ``.param vdd``. The source behind ``vrefp`` is at vdd, and ``vcm`` is at vdd/2. The deck
+includes the files of the tt section one by one instead of naming the section with ``.lib``, because
+ngspice then reads every section of the library, which takes about 6 s. The weights come out the same to the
 last digit.
 
 A netlist that uses a cell without defining it takes that cell from a file of its name beside it,
@@ -160,12 +170,13 @@ not built yet.
 Results
 -------
 
-All figures below come from commit 58a4b37 on the schematic netlists of ``make netlists``. The
-cells have no layout yet, so no extracted netlist has been measured.
+The cells have no layout yet, so no extracted netlist has been measured, and every figure below
+comes from the schematic netlists of ``make netlists``.
 
-Schematic weights at tt without mismatch, from
-``seacdac weights build/netlists/cdac.spice`` and
-``seacdac weights build/netlists/sar_core.spice --alone 512``:
+The schematic weights at tt without mismatch come from ``seacdac weights build/netlists/cdac.spice``
+and ``seacdac weights build/netlists/sar_core.spice --alone 512`` at commit 58a4b37. That commit's
+CDAC had switches of 0.42 µm a unit of weight, and its bench drove ``vin`` and ``vrefp`` from ideal
+sources with the earlier holds.
 
 .. list-table::
    :header-rows: 1
@@ -231,34 +242,31 @@ Every weight lies within 0.01 LSB of its drawn units, which is the second calcul
 tests hold to 0.02 LSB. Raised alone, the 512 of ``sar_core`` reads 2.89 LSB low, as finding 11
 says.
 
-Forty mismatch samples at tt, from
-``signoff sim -j 4 signoff/sar_core.toml codes --schematic --corner tt --samples 40``:
+Forty mismatch samples at tt come from ``signoff sim -j 4 signoff/sar_core.toml codes --schematic``
+at commit 726e810, with the switches of ``seacdac size``, the 50 Ω sources and the holds above.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Least
-     - Median
      - Greatest
    * - ``nmc``
      - 1
      - 1
-     - 1
    * - ``least_rk_lsb``
-     - -0.0299
-     - -0.0086
-     - -0.0013
+     - -0.038
+     - -0.0018
    * - ``dnl_max_lsb``
-     - 0.013
-     - 0.069
-     - 0.153
+     - 0.020
+     - 0.206
    * - ``weight_512_lsb``
-     - 511.955
-     - 512.015
-     - 512.073
+     - 511.93
+     - 512.10
+   * - ``weight_1_lsb``
+     - 0.995
+     - 1.003
 
-The mean of ``nmc`` is 1, which meets the row on the schematic, while the row itself stays open until
-``sar_core`` has a layout. The 512 spreads with a sigma of 0.028 LSB.
-
-Each sample's ngspice run took 14 s to 24 s of one core, and the 40 runs took 777 s in all.
+The item no_missing_codes/schematic is met, with no missing code in any of the 40 samples, while the
+row itself stays open until ``sar_core`` has a layout. The 512 spreads with a sigma of 0.036 LSB.
+Each sample took 9.3 s to 15 s.
