@@ -1,9 +1,10 @@
 """Hand figures of the charge that vin and vrefp deliver in the settling bench's conversions.
 
-When the input gates open, half of the channel charge of the device that conducts goes back into
-vin, so the charge from vin at the hand-over is about half of Cox W L (vdd - |Vt|) of the nfets at
-an input near ground, or of the pfets at an input near vrefp. Raising the 512 alone from ground to
-vrefp draws its capacitance times the step across it, which is vrefp less the top plate's rise.
+When the input gates open, the channel charge Cox W L (vdd - |Vt|) of the device that conducts, the
+nfets near ground and the pfets near vrefp, leaves through both ends. Half goes back into vin where
+both ends are held alike, and all of it where the bottom plates float, as they do once the top
+plate has opened, and the gate's overlap onto vin adds its own charge. Raising the 512 alone from
+ground to vrefp draws its capacitance times vrefp less the top plate's rise.
 """
 
 import argparse
@@ -16,10 +17,11 @@ FIXTURE = ROOT / "tests/fixtures/settling_charges.txt"
 
 EPSILON_OX = 3.9 * 8.854e-12
 
-# Oxide thickness in m and threshold in V of the tt model cards of sky130_fd_pr, first bin
+# Oxide thickness in m, threshold in V and gate-source overlap in F/m of the tt model cards of
+# sky130_fd_pr, first bin
 MODELS = {
-    "nfet_g5v0d10v5": (1.16e-8, 0.789),
-    "pfet_g5v0d10v5": (1.175e-8, 1.011),
+    "nfet_g5v0d10v5": (1.16e-8, 0.789, 2.755e-10),
+    "pfet_g5v0d10v5": (1.175e-8, 1.011, 1.942e-10),
 }
 
 INPUT = re.compile(r"^Xinput_[np]\w* \S+ \S+ vin \S+ sky130_fd_pr__(\w+) w=(\S+) l=(\S+) ", re.M)
@@ -58,10 +60,15 @@ def units(netlist):
 
 
 def kick_pc(model, width_um, length_um, vdd):
-    """Half the channel charge of the input gates of one polarity, fully on at the rail, in pC."""
-    oxide, threshold = MODELS[model]
-    farad = EPSILON_OX / oxide * width_um * length_um * 1e-12
-    return 0.5 * farad * (vdd - threshold) * 1e12
+    """(least, most) charge in pC that the input gates of one polarity, fully on at the rail, return to vin.
+
+    The least is half the channel charge, and the most the whole of it with the overlap of a gate
+    edge of vdd.
+    """
+    oxide, threshold, overlap = MODELS[model]
+    channel = EPSILON_OX / oxide * width_um * length_um * 1e-12 * (vdd - threshold)
+    edge = overlap * width_um * 1e-6 * vdd
+    return 0.5 * channel * 1e12, (channel + edge) * 1e12
 
 
 def reference_pc(weight_units, total_units, unit_ff, vrefp):
@@ -87,8 +94,9 @@ def main():
 
     total = sum(counts.values()) + 1
     for model, (width, length) in gates.items():
-        print(f"{model} input gates: {width:.3f} um at L = {length:g} um, half their channel charge "
-              f"{kick_pc(model, width, length, arguments.vdd):.4f} pC")
+        least, most = kick_pc(model, width, length, arguments.vdd)
+        print(f"{model} input gates: {width:.3f} um at L = {length:g} um, from {least:.4f} pC to {most:.4f} pC "
+              f"back into vin")
     largest = max(counts)
     print(f"raising the {counts[largest]} units of b[{largest}] from ground: "
           f"{reference_pc(counts[largest], total, arguments.unit_ff, arguments.vdd):.3f} pC from vrefp")

@@ -74,6 +74,7 @@ def main():
         (ROOT / "build/review").mkdir(parents=True, exist_ok=True)
         folder = Path(tempfile.mkdtemp(prefix="weights-step-", dir=ROOT / "build/review"))
     folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
 
     runner = load(ROOT / "tests/ngspice_run.py")
     lines = [f"{'case':<14}  {'from fine LSB':>13}  {'of':>4}  {'from long LSB':>13}  {'of':>4}  {'bench s':>7}  "
