@@ -48,22 +48,33 @@ devices on the top plate, switched on the opposite phase, against charge injecti
 ``vin``, each bit through its input gate, a transmission gate. ``sample`` falls before ``sample_d``,
 so the top plate floats with the sampled charge before any bottom plate moves.
 
-The cell makes the enables of its drivers from the falling edge of ``sample_d``, which drives only
-the inverter that gives ``enable``. ``enable_b`` is one inverter after it. Each bit's up driver, a
-pfet to vrefp, is gated by a NAND of ``late[i]`` and ``enable``, and its down driver, an nfet to vss,
-by a NOR of ``late[i]`` and ``enable_b``, where ``late[i]`` is b[i] after its rise delay. On the
-falling edge of ``sample_d`` each plate therefore goes straight from ``vin`` to its first-trial
-level, with the 512 already raised by the register (Design review, finding 1). The up
-drivers see their enable one inverter before the down drivers see theirs.
+Each bit's up driver, a pfet to vrefp, is gated by a NAND of ``late[i]`` and ``enable``, and its
+down driver, an nfet to vss, by a NOR of ``late[i]`` and ``enable_b``, where ``late[i]`` is b[i] after
+its rise delay. The register presents the first trial's word, with only the 512 raised, while
+``sample_d`` is high, so on the hand-over each plate goes straight from ``vin`` to its first-trial
+level (Design review, finding 1).
 
-The input gates take ``hold`` and ``hold_b``, which follow ``enable_b`` through two minimum-size
-inverters and two wide buffers, so they open after the drivers' gates have switched. For that
-overlap a plate is driven both by its input gate and by its driver, and ``vin`` and the references
-drive current into each other through the two switches. We accept that current, because a plate
-that nothing drives follows the other plates through the top plate. At the hand-over such a plate
-took the top plate below ground, where the top-plate nfet conducts and the sampled charge leaks away
-(Design review, finding 14). The overlap comes after ``sample`` has fallen, so it does not
-touch the charge on the floating top plate.
+The hand-over breaks before it makes. A two-phase generator of cross-coupled NOR gates makes
+``hold`` and ``hold_b`` for the input gates and ``engage`` for the drivers. On the falling edge of
+``sample_d`` the input gates open first, and ``engage`` rises only once ``hold`` has fallen. On the
+rising edge ``engage`` falls at once, and ``hold`` rises only after a two-inverter copy of
+``enable`` has fallen, so the drivers let go before the input gates close. ``enable`` and
+``enable_b`` come from ``engage`` through matched paths, an inverter against an always-on
+transmission gate of the same devices, each followed by a like inverter, so that the up and down
+drivers engage together. ``vin`` therefore never drives into a reference, and ``make handover``
+holds the timing at every corner (Hand-over below).
+
+Between the input gates opening and the drivers engaging, every bottom plate and the top plate
+float together, and nothing moves. When the drivers engage, the plates that fall and those that
+rise pull the floating array in opposite directions, and the ratio of their drivers' strengths sets
+how far the whole array jumps before it settles. Near vrefp the 512 barely moves while 528 units
+fall, so weak up drivers let the array follow the falling plates and take the top plate below
+ground. Each up driver is therefore as strong as its down driver, which makes the pfet three times
+wider (Sizing, Switches). With equal widths the top plate fell to -0.79 V at vin = 1026.7 LSB and tt
+and lost 18 LSB of charge, in a trial on a scratch netlist at input gates of 0.02 µm and drivers of
+0.04 µm a unit. The input gates' channel charge also shifts the floating array as they open, which
+takes the 512's bottom plate to -0.39 V at vin = 0 and tt and the top plate with it to 1.26 V,
+without touching the charge on the top plate (Top of the range below).
 
 A rising bit reaches its drivers only after a delay, and a falling bit at once, so that in every
 switching the plates that fall move before those that rise. Where the search drops one capacitor
@@ -79,12 +90,19 @@ first trial waits for the delay, which shows in its settling time.
 The 16r has no input gate. Its driver is an inverter on its NAND, with both the pfet to vrefp and
 the nfet to vss on ``up_b[5]``, so its plate sits at vss until ``sample_d`` falls and b[5] is high,
 and never floats. The terminating unit samples ``vin`` through its own input gate and falls to vss
-through an nfet on ``enable``, with the same overlap as the bits.
+through an nfet on ``enable``, with the same timing as the bits.
 
-Every switch grows with its bit's weight, so that every bottom plate sees the same RC and every
-bit settles alike. The smallest bit has the kit's minimum device, 0.42 µm by 0.5 µm. The delay and
-the inverter after it are the same in every bit. The sizes live in the ``[switch]`` table of the
-design file, which ``src/seacdac/cdac.py`` fills.
+Every switch grows with its bit's weight, so that every bottom plate sees the same RC and every bit
+settles alike, down to the kit's minimum device of 0.42 µm by 0.5 µm, which the small bits keep.
+``seacdac size`` picks the width of each kind of switch per unit of weight from its budget at ss,
+3.0 V and 125 C with three times margin on the time constant. The drivers settle the top plate
+within 0.1 LSB 180 ns after a switching, and the input gates track a full-scale sine at the Nyquist
+frequency with a delay that moves the sample by at most 0.5 LSB (Sizing, Switches). The switches
+were 0.42 µm a unit of weight before, scaled up from the kit's minimum (Design review, finding 19).
+The bank's input gates and drivers now hold 763 µm of thick-oxide width against 1733 µm, from the
+report of ``make size`` at commit b0702f2. The delay and the inverter after it are the same in every
+bit. The sizes live in the ``[switch]`` table of the design file, which ``src/seacdac/cdac.py`` and
+``seacdac size`` fill.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +111,16 @@ design file, which ``src/seacdac/cdac.py`` fills.
      - Width
      - Length
    * - input gate, nfet and pfet, per bit and for the terminating unit
-     - 0.42 µm a unit of weight
+     - 0.36 µm a unit of weight
      - 0.5 µm
-   * - driver, nfet and pfet, per bit and for the terminating unit
-     - 0.42 µm a unit of weight
+   * - up driver, pfet, per bit
+     - 0.015 µm a unit of weight
+     - 0.5 µm
+   * - down driver, nfet, per bit and for the terminating unit
+     - 0.005 µm a unit of weight
      - 0.5 µm
    * - NAND and NOR devices, per bit
-     - 0.42 µm for each 8 units, at least 0.42 µm
+     - 0.42 µm for each 64 units
      - 0.5 µm
    * - delay, nfet per bit
      - 0.42 µm
@@ -119,15 +140,24 @@ design file, which ``src/seacdac/cdac.py`` fills.
    * - complement of sample, nfet and pfet
      - 2 µm and 4 µm
      - 0.5 µm
+   * - complement of sample_d, the inverter of enable_head, the inverters of the delayed copy of
+       enable, nfet and pfet
+     - 0.42 µm and 0.84 µm
+     - 0.5 µm
+   * - NOR gates of hold and engage, nfet and pfet
+     - 0.42 µm and 1.68 µm
+     - 0.5 µm
+   * - always-on transmission gate to enable_b, nfet and pfet
+     - 0.42 µm and 0.84 µm
+     - 0.5 µm
    * - inverters of enable and enable_b, nfet and pfet
      - 4 µm and 8 µm
-     - 0.5 µm
-   * - first two stages of hold, nfet and pfet
-     - 0.42 µm and 0.84 µm
      - 0.5 µm
    * - buffers of hold_b and hold, nfet and pfet
      - 20 µm and 40 µm
      - 0.5 µm
+
+A device that its width per unit makes narrower than 0.42 µm keeps that minimum.
 
 Every device is an nfet_g5v0d10v5, a pfet_g5v0d10v5 or a cap_mim_m3_1 unit, and every logic level
 of ``sample``, ``sample_d`` and ``b[10:0]`` is at vdd. The enables and complements are made inside
@@ -143,9 +173,8 @@ properties, and ``signoff run signoff/sar_core.toml --only lvs`` passed on the c
 a97ff59.
 
 The settling bench (Settling below) gives these figures for the CDAC as built, from
-``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f. The same command
-at commit 513f4cd printed the same figures but for its run times, and the first trials' times come
-from its log of each switching.
+``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit 726e810, with ``vin`` and
+``vrefp`` through 50 Ω. The first trials' times come from its log of each switching.
 
 .. list-table::
    :header-rows: 1
@@ -155,38 +184,55 @@ from its log of each switching.
      - ss, 3.0 V, 125 C
      - ff, 3.6 V, -40 C
    * - Error at the check (LSB)
-     - 0.00034
-     - 0.0058
+     - 0.00036
+     - 0.0072
      - 0.00032
    * - Slowest settling time (ns)
-     - 7.21
-     - 12.32
-     - 4.49
+     - 36.6
+     - 53.3
+     - 22.6
    * - Slowest first trial (ns)
-     - 3.62
-     - 5.26
-     - 2.71
+     - 30.8
+     - 33.9
+     - 19.6
    * - Charge error (LSB)
-     - 0.0101
-     - 0.0106
-     - 0.0076
+     - 0.0073
+     - 0.0253
+     - 0.0064
    * - Lowest top plate (V)
-     - -0.021
-     - -0.026
-     - -0.009
+     - 0.0081
+     - 0.0171
+     - 0.0024
    * - Highest top plate (V)
-     - 3.287
-     - 2.988
-     - 3.585
+     - 3.2856
+     - 2.9898
+     - 3.5844
+   * - Largest charge from vin at the hand-over (pC)
+     - 1.146
+     - 1.039
+     - 1.277
+   * - Largest charge from vrefp in a conversion (pC)
+     - 26.4
+     - 28.6
+     - 24.0
+   * - Largest charge from vdd in a conversion (pC)
+     - 12.6
+     - 11.9
+     - 14.4
    * - One LSB on the top plate (mV)
      - 3.160
      - 2.874
      - 3.444
 
-The rows ``settling``, ``charge`` and ``excursion`` are met on the schematic at every corner, and the
-excursion is the lowest top plate's depth below ground. The slowest switching is the 512's fall and
-the 256's rise at 0.3 LSB with the rising edge behind, where the 256 waits for its delay after its
-edge. Each corner took about 2 minutes of one core.
+The rows ``settling``, ``charge``, ``excursion`` and ``input_kick`` are met on the schematic at every
+corner, and the top plate stays between the rails. The slowest switching is the 512's fall and the
+256's rise at 341.7 LSB at tt and ff, and the 64's fall and the 32's rise at 512.3 LSB at ss. Each
+corner took about 2 minutes of one core, 6 s to 8 s of it for the weights.
+
+The narrower switches settle more slowly than the 0.42 µm a unit before, whose slowest switching took
+7.2 ns at tt, 12.3 ns at ss and 4.5 ns at ff with ideal sources (the same command at commit c0f041f).
+That is still less than a third of the 180 ns to the check. At 200 kS/s the largest charges from vrefp
+and vdd are 5.7 uA at ss and 2.9 uA at ff.
 
 ``sar_core`` puts the top plate on the comparator's inn and vcm on its inp, with the ports of
 Design of the block, Cells and ports.
@@ -213,8 +259,10 @@ step (Design of the block, Comparator), so a plate that still moves then shifts 
 floating top plate must also keep the charge that it sampled. A review of the schematic of commit
 3b7d460 found that it lost charge during a switching. At the hand-over a bottom plate floated and
 the top plate dipped below ground, and when a rising plate led a falling one the top plate overshot
-vdd. Design describes the repair. One bench covers all of this, and three of the project's rows in
-``signoff/sar_core.toml`` judge its figures on the cell ``cdac``.
+vdd. Design describes the repair. A later review found that the input gates then overlapped the
+drivers, so that ``vin`` drove into the references at the hand-over (Design review, finding 17). One
+bench covers all of this, and four of the project's rows in ``signoff/sar_core.toml`` judge its
+figures on the cell ``cdac``.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +279,9 @@ vdd. Design describes the repair. One bench covers all of this, and three of the
    * - ``excursion``
      - ``settling.excursion_v``
      - at most 0.3 V
+   * - ``input_kick``
+     - ``settling.input_kick_pc``
+     - at most 5 pC
 
 Bench
 ~~~~~
@@ -238,12 +289,15 @@ Bench
 The bench is a command bench of signoff. For each corner it runs ``seacdac settling`` on the cell's
 netlist and signoff's header, which measures the weights and the top plate's scale near vcm as the
 weights bench does (Capacitor weights and the codes bench, Design), and then runs
-``benches/settling.sp`` on the same netlist and header in a folder of its own with one thread. It
-puts the deck together as signoff does, with the deck's title line, then the header, then the cell
-netlist, then the deck's body. The code is in ``src/seacdac/settling.py``.
+``benches/settling.sp`` and ``benches/handover.sp`` on the same netlist and header, each in a folder of
+its own with one thread. It puts each deck together as signoff does, with the deck's title line, then
+the header, then the cell netlist, then the deck's body. The code is in ``src/seacdac/settling.py``.
 
-The deck drives ``cdac`` with ideal sources through seven conversions of 333 ns cycles. ``vrefp``
-equals ``vdd`` and ``vcm`` is ``vdd/2``, and one LSB of input is vrefp/1024. Each conversion tracks
+The deck drives ``cdac`` through seven conversions of 333 ns cycles. ``vin`` and ``vrefp`` come
+through 50 Ω each, as from an input driver and a reference buffer (Design of the block,
+Converter), so that a switching that draws current where it should not moves them. ``vrefp``
+equals ``vdd`` and ``vcm`` is ``vdd/2`` from an ideal source, and one LSB of input is vrefp/1024. Each
+conversion tracks
 for 300 ns, ``sample`` falls 5 ns before ``sample_d``, and the word follows an ideal search of a
 fixed input in the order 512, 256, 128, 64, 32, 16, 16r, 8, 4, 2, 1. A conversion has 11
 switchings, the first trial on the falling edge of ``sample_d`` and one for each later step of the
@@ -269,10 +323,11 @@ one.
      - none
      - the first trial from the bottom of the range, and each capacitor falling as the next rises
    * - 2, 3
-     - 1023.7
+     - 1026.7
      - ahead, behind
-     - all but the 16r
-     - the first trial from the top of the range, and the 16r falling as the 8 rises
+     - all but the 8 and the 4
+     - the first trial from 3 LSB over full scale, as the range rows convert it (Design review,
+       finding 18), and the 8 falling as the 4 rises
    * - 4, 5
      - 341.7
      - ahead, behind
@@ -294,8 +349,15 @@ held for 1 us. The final value of a switching is the plate at the end of its 333
 change that the long hold adds after the same time. Both parts are differences within one transient.
 We do not compare the two transients directly, because the solver loses slightly different charge
 from the floating top plate in each, which read as up to 0.02 LSB in our trials at tt. One LSB on
-the top plate is the difference between the first trials at 0.3 LSB and at 1023.7 LSB over the
+the top plate is the difference between the first trials at 0.3 LSB and at 1026.7 LSB over the
 difference of their inputs, so it includes the top plate's parasitic capacitance.
+
+The charge that a source delivers is the integral of its current. The deck takes it from ``vin``
+from 1.5 ns before the fall of ``sample_d`` to the first clock, 280 ns later, which is the row
+``input_kick``. It takes the charge from ``vrefp`` over each switching and over each conversion, and
+that from ``vdd`` over each conversion, from 0.5 ns before the rise of ``sample`` to 0.5 ns before
+the next one. Conversion 0 starts in tracking, so its charge from ``vdd`` leaves out the gates'
+rising edges.
 
 The deck prints its settling figures, then a line for each switching and for each conversion, and
 one for the reference. ``seacdac settling`` reads them all.
@@ -307,11 +369,12 @@ one for the reference. ``seacdac settling`` reads them all.
      - Gives
    * - switching
      - the error at the check, settling time and drift of the switching, the word at the end of its
-       cycle, and the lowest and highest top plate from 1.5 ns before it to the end of its cycle
+       cycle, the lowest and highest top plate from 1.5 ns before it to the end of its cycle, and
+       the charge from ``vrefp`` over the same time
    * - conversion
-     - the input and vrefp at the fall of ``sample``, the word at the end read back from the bit
-       sources, the settled level of the last switching, and the lowest and highest top plate from
-       the fall of ``sample`` to the end of the conversion
+     - the input and vrefp 0.5 ns before the fall of ``sample``, the word at the end read back from
+       the bit sources, the settled level of the last switching, the lowest and highest top plate
+       from then to the end of the conversion, and the charges from ``vin``, ``vrefp`` and ``vdd``
    * - reference
      - the word and the settled level of the reference conversion's first trial
 
@@ -346,8 +409,14 @@ switching and each conversion with its charge error.
    * - ``excursion_v``
      - how far the top plate goes beyond a rail, the largest of 0, vss less ``top_low_v`` and
        ``top_high_v`` less vdd
+   * - ``input_kick_pc``
+     - the largest size of the charge from ``vin`` at the hand-over over the seven conversions
+   * - ``vrefp_charge_pc``, ``vdd_charge_pc``
+     - the largest charge from ``vrefp`` and from ``vdd`` in a conversion
+   * - ``inputs_off_ns`` and the four figures of the hand-over
+     - from ``benches/handover.sp``, in Hand-over below
    * - ``simulation_s``
-     - the seconds of the two ngspice runs
+     - the seconds of the three ngspice runs
 
 The charge figure compares levels near vcm only. The first trial of the reference conversion gives
 the level at zero residue, and each conversion's end level should lie the scale times its residue
@@ -385,7 +454,8 @@ Results
 
 Each figure comes from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit
 88a6d88, on the netlist of ``make netlists``, which is the CDAC of commit 3b7d460 before any repair.
-The figures of the CDAC as built are in Design.
+That bench drove ``vin`` and ``vrefp`` from ideal sources and converted up to 1023.7 LSB. The
+figures of the CDAC as built are in Design.
 
 .. list-table::
    :header-rows: 1
@@ -510,91 +580,212 @@ alone. Its step of 1 LSB settles in ln(10) = 2.3 time constants, so the delay ma
 figure.
 
 The hand figures come from ``.venv/bin/python doc/review/settling_rc.py --corner CORNER`` at commit
-8f3191d. The bench's figures come from ``signoff sim -j 3 signoff/sar_core.toml settling
---schematic`` at commit c0f041f, and each switching's settling time from the log of the same command
-at commit 513f4cd, which has the same CDAC and bench and printed the same figures.
+413b23c, and the bench's from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at
+commit 726e810, whose logs ``doc/review/settling_fixtures.sh`` keeps in
+``tests/fixtures/settling_schematic.txt`` and ``tests/fixtures/settling_switchings.txt``. The
+script compares the bench's slowest switching with the delay plus the time constants of the rising
+bit's pfet for its step, and the slowest lone rise of the 1 with the delay plus ln(10) of its
+pfet's time constants.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - slow[i] (fF)
-     - Threshold (V)
-     - Long nfet (uA)
-     - Delay (ns)
-     - 256's pfet (ns)
-     - 1's pfet (ns)
-   * - tt
-     - 56.0
-     - 1.516
-     - 24.5
-     - 4.09
-     - 0.153
-     - 0.158
-   * - ss_3v0_125c
-     - 55.6
-     - 1.418
-     - 12.0
-     - 7.31
-     - 0.266
-     - 0.296
-   * - ff_3v6_m40c
-     - 56.6
-     - 1.642
-     - 46.1
-     - 2.41
-     - 0.091
-     - 0.088
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 256 rising, hand (ns)
-     - 256 rising, bench (ns)
+     - Slowest switching
+     - Hand (ns)
+     - Bench (ns)
      - Bench over hand
      - 1 rising alone, hand (ns)
      - 1 rising alone, bench (ns)
      - Bench over hand
    * - tt
-     - 5.29
-     - 7.21
-     - 1.36
+     - the 256 rising as the 512 falls, 341.7 LSB
+     - 38.18
+     - 36.60
+     - 0.96
      - 4.45
-     - 5.44
-     - 1.22
+     - 6.83
+     - 1.53
    * - ss_3v0_125c
-     - 9.40
-     - 12.32
-     - 1.31
+     - the 32 rising as the 64 falls, 512.3 LSB
+     - 54.99
+     - 53.31
+     - 0.97
      - 8.00
-     - 9.55
-     - 1.19
+     - 11.82
+     - 1.48
    * - ff_3v6_m40c
-     - 3.12
-     - 4.49
-     - 1.44
+     - the 256 rising as the 512 falls, 341.7 LSB
+     - 22.66
+     - 22.56
+     - 1.00
      - 2.61
-     - 3.29
-     - 1.26
+     - 4.20
+     - 1.61
 
-The bench is slower than the hand figure at every corner. The hand figure leaves out the 1 ns edge
-of b[i], from whose middle the bench counts, and the end of the swing, where the long nfet leaves
-saturation. It also leaves out the late inverter's own delay into its bit's NAND and NOR, whose
-gates grow with the weight, and the NAND or NOR that turns on the switch. The growing gates are why
-the 256 lies further from its hand figure than the 1. At ff the 256 takes 1.44 times its hand
-figure, outside a factor of 1.4.
+The slowest switching now lies within 4 % of its hand figure at every corner, since the narrower
+drivers make the time constants, which the hand figure has exactly, most of it. The lone rise of the
+1 takes 1.48 to 1.61 times its hand figure, outside a factor of 1.4, where it took 1.19 to 1.26
+times with the wider switches. Its own switch is the kit's minimum device as before, and we have not
+traced what adds the time. ``tests/test_review.py`` holds the slowest switching at ss within a
+factor of 1.4 and keeps the comparison of the 1 as a listed miss. A test holds that the slowest
+switching of the second fixture takes the time of the first at every corner.
 
-The delay plus ln(5120) time constants of the slowest switch, the earlier form of the hand figure,
-gives 5.46 ns at tt, 9.84 ns at ss and 3.21 ns at ff. The bench's slowest switching takes 1.32, 1.25
-and 1.40 times as long, but that figure describes no switching of the bench, and no test holds it.
+Hand-over
+~~~~~~~~~
 
-``tests/test_review.py`` holds both comparisons at ss within a factor of 1.4. A delay off by a
-factor of 2 either way fails the comparison of the 1. The comparison of the 256 alone would let a
-delay twice too long pass, at 0.74. The bench's figures are kept in
-``tests/fixtures/settling_schematic.txt`` and each switching's in
-``tests/fixtures/settling_switchings.txt``, and a test holds that the slowest switching of the
-second takes the time of the first at every corner.
+``benches/handover.sp`` holds the first trial's word, with only the 512 up, and ``vin`` at vdd/2,
+takes ``sample_d`` low at 20 ns and high again at 70 ns, and reads where the inner nets cross vdd/2.
+The gap at the hand-over runs from the later of ``hold`` falling and ``hold_b`` rising to the first
+driver's gate, of the 512's ``up_b`` and the other bits' ``down`` and ``enable`` for the terminating
+unit. The skew is the spread of those drivers. At the rising edge the gap runs from the last driver
+letting go to the first input gate closing. ``seacdac handover`` runs the deck at each corner and
+exits 1 unless the hand-over's gap lies between 0.2 ns and 2 ns and the rising edge's is at least
+0.2 ns. Under 0.2 ns the slowest input gate may still conduct as the first driver engages, and over
+2 ns the first trial loses settling time for nothing. ``make check`` runs it as ``make handover``,
+and ``seacdac settling`` prints the same figures.
+
+The figures come from the logs of ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at
+commit 726e810, in ns from the middle of the edge of ``sample_d``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - tt
+     - ss_3v0_125c
+     - ff_3v6_m40c
+   * - input gates open
+     - 1.82
+     - 2.62
+     - 1.41
+   * - gap to the first driver
+     - 0.77
+     - 1.11
+     - 0.56
+   * - spread of the drivers
+     - 0.07
+     - 0.11
+     - 0.07
+   * - gap from the last driver letting go to the first input gate closing
+     - 1.64
+     - 2.30
+     - 1.24
+   * - spread of the drivers letting go
+     - 0.28
+     - 0.37
+     - 0.20
+
+The 50 % points stand for the devices' thresholds. An input nfet at ``vin`` = 0 stops conducting
+only when ``hold`` falls below its threshold, some 0.6 V, and a driver's pfet starts when ``up_b``
+falls 0.8 V or so below vrefp, so the devices' own gap is shorter than the table's by part of an
+edge. We did not measure it at the thresholds.
+
+Charges against hand figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the input gates open, the channel charge Cox W L (vdd - |Vt|) of the device that conducts
+leaves through both ends, the nfets' near ground and the pfets' near vrefp, which have the same
+widths. Half of it goes back into ``vin`` where both ends are held alike, and all of it where the
+bottom plates float, as they do once the top plate has opened, and the gate's overlap onto ``vin``
+adds the overlap capacitance times vdd. ``doc/review/charges.py`` takes the input gates' widths
+from the rendered netlist and the oxide thickness, threshold and overlap from the first bin of the
+kit's tt model cards, and gives that range. Raising the 512 alone from ground draws from vrefp its
+capacitance times vrefp less the top plate's rise, 512/1040 of vrefp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Hand
+     - Bench
+   * - charge from vin at the hand-over, vin = 0.3 LSB, nfets (pC)
+     - 0.689 to 1.713
+     - 1.146
+   * - charge from vin at the hand-over, vin = 1026.7 LSB, pfets (pC)
+     - -0.620 to -1.477
+     - -0.858
+   * - charge from vrefp as the 512 rises at vin = 0.3 LSB (pC)
+     - 7.93
+     - 8.55
+
+The bench's figures come from ``tests/fixtures/settling_charges.txt``, which
+``doc/review/settling_fixtures.sh`` wrote from the same run at commit 726e810, and the hand figures
+from ``.venv/bin/python doc/review/charges.py build/netlists/cdac.spice`` at commit 6c2113f. Each
+bench figure lies in its range with its sign, positive where the nfets
+return electrons to ``vin`` and negative where the pfets return holes. The range is about 2.4 times
+wide, so half or twice the bench's figure falls outside it. The charge from vrefp lies 8 % above
+the hand figure, since the 512's bottom plate adds its junctions. ``tests/test_review.py`` holds the
+charges from ``vin`` in their ranges and the charge from vrefp within a factor of 1.4, where half or
+twice it would fail.
+
+Top of the range
+~~~~~~~~~~~~~~~~
+
+The first trials near vrefp lie below the line through mid-range first trials, because the
+top-plate gate's half-size dummies turn on and off as the top plate crosses their thresholds, a
+capacitance that depends on the voltage (Design review, finding 20). ``doc/review/switching.py`` at
+commit 726e810 at tt gives the first trial's distance from the line through the trials at 0.375
+and 0.625 of vrefp, on ``build/netlists/cdac.spice`` and on a copy without the two dummies
+(``grep -v top_dummy``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vin over vrefp
+     - With the dummies (LSB)
+     - Without them (LSB)
+   * - 0
+     - -0.04
+     - -0.02
+   * - 0.25
+     - -0.03
+     - -0.00
+   * - 0.875
+     - -0.27
+     - -0.01
+   * - 0.99
+     - -0.40
+     - -0.01
+   * - 1
+     - -0.41
+     - -0.01
+
+Decisions near vcm see the same charge as at sampling, so the codes and the row ``charge`` do not
+move. We keep the dummies, which cancel the top-plate gate's charge injection, and the comparator's
+input pair, which adds the same kind of capacitance in ``sar_core``, is to be measured the same way
+once the block is laid out.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two planted faults of ``signoff/sar_core.toml`` guard the switching order (Design review, finding
+21). Each is a patch of the template under ``tests/faults/``, and we ran each on the schematic at
+commit 726e810 through ``seacdac settling`` with signoff's headers and ``seacdac handover``, on
+netlists rendered from the patched template.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it changes
+     - Caught by
+     - Figures at tt, ss and ff
+   * - ``reversed_delay``
+     - the long nfet and the wide pfet of every bit's delay swap places, so the rising plate leads
+     - the row ``charge``
+     - charge error 1.57, 3.63 and 2.17 LSB, excursion 0.76, 0.68 and 0.84 V, settling row met
+   * - ``overlapping_handover``
+     - ``engage`` no longer waits for ``hold``, and ``hold`` waits for the delayed copy of
+       ``enable`` alone, so the input gates open after the drivers engage
+     - ``make handover``, which must print "hand-over fault: the drivers engage"
+     - gap -1.25, -1.83 and -0.97 ns
+
+The overlapping hand-over no longer fails any row. At ff it draws 1.33 pC from ``vin``, against
+1.28 pC without the fault, since the narrow drivers pass little current in a nanosecond of
+overlap, and the top plate stays between the rails. The overlap that drew 66 pC to 80 pC came with
+drivers of 0.42 µm a unit. The row ``input_kick`` therefore no longer tells the two hand-overs
+apart, and the hand-over's own check guards the order.
 
 Tests
 ~~~~~
@@ -615,7 +806,7 @@ the word sequence, so the test knows each figure beforehand.
        below 0.005 LSB with the stand-in's exact weights and scale
    * - every bottom plate sampling 1.001 vin
      - each conversion's charge error within 0.005 LSB of the hand figure 0.001 (512.3 - vin), which
-       is -0.511 LSB at 1023.7 LSB
+       is -0.514 LSB at 1026.7 LSB
    * - the 256 slow enough for 0.095 LSB, and for 0.105 LSB, at the check
      - the figure within 3 % on either side of the limit
    * - the 512 slow, worst at the second switching, and the 1 slow, worst at the last
@@ -646,7 +837,7 @@ the reading of the log and the figures on logs written by the test.
      - the lowest, the highest and the excursion
    * - a top plate within both rails
      - an excursion of 0, never negative
-   * - the 16r left up at 1023.7 LSB, a word beyond the capacitors, vrefp other than vdd
+   * - the 8 left up at 1026.7 LSB, a word beyond the capacitors, vrefp other than vdd
      - a failure
    * - a figure or line missing, printed twice or garbled, a number that is not finite, no
        reference line or two, and an empty log
@@ -655,6 +846,22 @@ the reading of the log and the figures on logs written by the test.
      - exit status 2, or the error of the run
    * - the command on a written log, with the weights of the design
      - every figure printed once as ``name = number``, in order, and the log of each conversion
+   * - a charge from vin of 4.999 pC and 5.001 pC, of either sign
+     - ``input_kick_pc`` on the right side of 5 pC
+   * - charges from vin of unequal size and opposite sign on two conversions, in both orders
+     - the conversion with the larger size found, with its sign
+   * - a hand-over gap of 0.199, 0.201, 1.999 and 2.001 ns, and a gap at the rising edge of 0.199 and
+       0.201 ns
+     - a hand-over fault past each bound and none inside
+   * - a hand-over log with a figure missing, printed twice or garbled, and an ngspice error in the
+       hand-over bench
+     - a failure naming the figure, or the error of the run
+   * - ``seacdac handover`` on written logs, with a gap past a bound at one corner, and an unknown
+       corner
+     - exit status 1 with the fault of that corner, or a failure naming the corner
+   * - a limits file that is missing, garbled, without a corner's supply or with unlike resistor
+       and capacitor corners
+     - a failure
 
 ``tests/test_settling.py`` takes about 35 s on one core, where the three conversions of the earlier
 bench took 10 s, and ``tests/test_settling_figures.py`` takes 3 s.
@@ -663,8 +870,9 @@ Limits
 ~~~~~~
 
 The top plate carries no comparator here, so the comparator's input capacitance and kickback are
-missing, and the row ``kickback`` covers the latter. ``vrefp`` and ``vcm`` are ideal sources, and a
-reference with output impedance would slow the large steps. The schematic has no wiring resistance,
+missing, and the row ``kickback`` covers the latter. ``vin`` and ``vrefp`` come through 50 Ω, a
+resistance and no more, while a real buffer has its own bandwidth, and ``vcm`` is an ideal source.
+The tracking phase is 300 ns, shorter than the converter's 1 us. The schematic has no wiring resistance,
 which the extracted CDAC will add. The words follow an ideal search, not the comparator's
 decisions. The check at 180 ns assumes that the register switches the word 53 ns after the clock
 edge. The skew of 1 ns is an assumption about the register, whose layout does not exist yet. The

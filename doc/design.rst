@@ -26,9 +26,9 @@ decisions and the output. In each cycle the comparator has 20 ns to decide, the 
 settle, and the register the rest.
 
 A real input driver and reference buffer have an output impedance, and a switching that draws
-current where it should not disturbs the plates only through that impedance. The benches should
-therefore drive ``vin`` and ``vrefp`` through 50 Ω each, as such a driver would. The settling bench
-still drives them from ideal sources (CDAC, Limits).
+current where it should not disturbs the plates only through that impedance. The settling, weights
+and codes benches therefore drive ``vin`` and ``vrefp`` through 50 Ω each, as such a driver would
+(CDAC, Settling).
 
 
 Cells and ports
@@ -259,10 +259,12 @@ plate stays within vcm ± vdd/2. If every plate fell to ``vss`` first, the top p
 vcm - vin, which is 1.6 V below ground at full scale. The top-plate gate and its junctions would
 conduct there, and the sampled charge would leak away (Design review, finding 1).
 
-The hand-over is to be break-before-make. Every input gate opens first, and after a non-overlap of about
-0.5 ns every up and down driver engages at once, with both enables taken from one edge through
-matched paths. No plate is then driven while another floats, and ``vin`` never drives into a
-reference (Design review, findings 14 and 17). The CDAC as built does not do this yet.
+The hand-over breaks before it makes. Every input gate opens first, and after a non-overlap of 0.56 ns
+to 1.11 ns over the corners every up and down driver engages at once, with both enables taken from
+one node through matched paths. No plate is then driven while another floats, and ``vin`` never
+drives into a reference (Design review, findings 14 and 17). While every plate floats, the ratio of
+the up to the down drivers' strength sets how far the array jumps when they engage, so each up
+driver is as strong as its down driver (CDAC, Design).
 
 In every later switching the plates that fall move before those that rise. The CDAC enforces this
 order itself, with a delay on each rising bit, because a register built from standard cells behind
@@ -270,14 +272,14 @@ level shifters may skew its outputs, which we take as up to 1 ns in either order
 finding 15).
 
 Each bottom-plate switch scales with its capacitor's weight, so that every bit settles alike. The
-width for each unit of weight should come from the settling budget at ss with about three times
-margin, and not from the kit's minimum device (Design review, finding 19).
+width for each unit of weight comes from its budget at ss with three times margin on the time
+constant, and not from the kit's minimum device (Design review, finding 19). The drivers settle the
+top plate within 0.1 LSB 180 ns after a switching, and the input gates track a full-scale sine at
+the Nyquist frequency with a delay worth at most 0.5 LSB (Sizing, Switches).
 
-The project's rows settling, charge and excursion hold the switching on the cell ``cdac``
-(Corners and specification). The CDAC as built sends the first trial out with the hand-over and
-lowers plates before it raises others. Its input gates still open after the drivers engage, and its
-switches are the kit's minimum device scaled with the weight (CDAC, Design), so findings 17 and 19
-stay open.
+The project's rows settling, charge, excursion and input_kick hold the switching on the cell
+``cdac`` (Corners and specification), and ``make handover`` holds the non-overlap between 0.2 ns and
+2 ns at every corner. The CDAC as built meets all four rows on the schematic (CDAC, Design).
 
 
 Layout
@@ -307,8 +309,10 @@ estimates, which the documents of the parts compare with the circuits as built.
    * - Area
      - The CDAC array of 35 by 35 sites at a pitch of 3 µm to 5 µm takes 11,000 µm² to
        30,600 µm², and the capm spacing of 0.84 µm sets the floor near 3 µm. The comparator takes
-       the 3,446 µm² of its layout. The switch bank takes 6,000 µm² to 9,000 µm² with its guard rings at 0.42 µm a
-       unit of weight, and less when its switches are sized from the settling budget.
+       the 3,446 µm² of its layout. The switch bank took 6,000 µm² to 9,000 µm² with its guard rings
+       at 0.42 µm a unit of weight, for 1733 µm of input gates and drivers. Sized, those hold
+       763 µm, most of it in the input gates, so the bank takes somewhat less than half of that
+       area.
      - 50,000 µm²
    * - Supply current at 200 kS/s
      - The preamplifier takes 15 µA, the CDAC's switching about 7 µA (about 1.4 C V² f), and the
@@ -457,10 +461,10 @@ The project adds rows of its own, which the sign-off judges in the same way.
      - at most 0.3 V
      - how far the top plate goes beyond a rail in any switching
    * - input_kick
-     - not yet printed
+     - ``settling.input_kick_pc``
      - cdac
      - at most 5 pC
-     - charge drawn from ``vin`` at the hand-over, a row that the configuration does not have yet
+     - largest charge that ``vin`` delivers from the fall of ``sample_d`` to the first clock
 
 
 Verification
@@ -599,12 +603,12 @@ bug. The sign-off applies it, rebuilds, and requires the check to fail.
      - not written
    * - reversed_delay
      - the rise delay moved onto the falling path
-     - rows charge and excursion
-     - not written
+     - row charge
+     - in the sign-off
    * - overlapping_handover
      - the input gates left on after the drivers engage
-     - the settling bench
-     - not written
+     - ``make handover``, which must report the drivers engaging before the input gates open
+     - in the sign-off
 
 Own checks
 ~~~~~~~~~~
@@ -620,7 +624,7 @@ Continuous integration
 ~~~~~~~~~~~~~~~~~~~~~~
 
 ``.ci/run`` installs the Python packages, prints ``signoff/pending`` and runs ``make check``, which
-runs pytest, builds every netlist and layout from source, and runs the sign-off. CI fails when the
+runs pytest, builds every netlist and layout from source, runs ``make handover`` and the sign-off. CI fails when the
 sign-off says FAIL, and it must end within 60 minutes on two cores. Each issue that adds a bench
 reports the time of the whole run, and a step over its budget is shortened before anything else is
 added.

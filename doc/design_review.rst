@@ -9,7 +9,7 @@ block describes, first as a plan and again as the comparator and the CDAC schema
 keep its findings in our own words and under its own numbers, 1 to 21.
 
 At present the project builds the comparator, the planner, the conversion mapping, the behavioural
-model, the matching and sizing of the unit and the input pair, and the schematics of the CDAC and
+model, the matching and sizing of the unit, the input pair and the CDAC's switches, and the schematics of the CDAC and
 sar_core with their weights, codes and settling benches. For the comparator that is its template,
 the offset, decision and recovery benches, its layout, and the small_input_pair planted fault, which
 cuts the input pair's W to a quarter at the same L. The layouts of the CDAC and sar_core, the
@@ -21,7 +21,7 @@ Findings of the design review
 -----------------------------
 
 The numbers are those of the design review. Findings 9 to 12 came from a second reading, and findings
-17 to 21 have a table of their own below, since we have not acted on them yet.
+17 to 21, which came after the repair of the switching, have a table of their own below.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
        from vin = 0.3 LSB and vin = 1023.7 LSB on the schematic at every corner and prints the top
        plate's lowest and highest voltage under the row ``excursion``. The conversion bench will
        cover the codes under ``sar_core:spec:range_codes``.
-     - first trial settles within 5.3 ns at every corner on the schematic
+     - first trial settles within 33.9 ns at every corner on the schematic
    * - 2
      - Without a cascode the preamplifier outputs swing as the latch fires, the pair's Cgd carries
        that onto the top plate, and a latch small enough for the kickback limit pushes the offset
@@ -71,9 +71,9 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
      - The weights that plan proposes and the extracted weights have no writer before they are read,
        so a clean checkout fails the conversion bench.
      - medium
-     - The order is match, plan, size, netlist, layout. The conversion bench measures each step in
+     - The order is match, switch, plan, size, netlist, layout. The conversion bench measures each step in
        its own run, and ``make views`` extracts and runs ``seacdac weights`` first.
-     - ``make all`` runs match, plan, size, netlist and layout, and ``tests/test_sizing.py`` holds the
+     - ``make all`` runs match, switch, plan, size, netlist and layout, and ``tests/test_sizing.py`` holds the
        design file to the committed plan. The extracted weights are not built yet (rows
        ``seacdac:mapping:extracted_weights`` and ``seacdac:view:veriloga``).
      - plan and size built, extraction not built
@@ -126,18 +126,17 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
        top-plate nfet conducts. The first trial then lay several LSB off the line through mid-range
        inputs, an error of the sampled charge that no redundancy recovers.
      - high
-     - No plate is ever left floating. sample_d drives one inverter, which makes enable, and
-       enable_b follows one inverter later, so every driver's enable comes from one edge. The input
-       gates open some inverters after enable_b, so each plate is held by its input gate until its
-       driver has taken over. The top plate must stay within 0.3 V of the rails, the project's row
-       ``excursion``.
-     - ``tests/test_cdac.py`` holds the chain of enables and the gate that each device takes. The
-       settling bench's first trials from 0.3 LSB and 1023.7 LSB fall under the rows ``charge`` and
+     - No plate floats while another is driven. The first repair held each plate by its input gate
+       until its driver had taken over, which finding 17 replaced by a break-before-make hand-over,
+       where every plate floats for about a nanosecond and then every driver engages together. The
+       top plate must stay within 0.3 V of the rails, the project's row ``excursion``.
+     - ``tests/test_cdac.py`` holds the two-phase generator and the gate that each device takes. The
+       settling bench's first trials from 0.3 LSB and 1026.7 LSB fall under the rows ``charge`` and
        ``excursion``, which stay open under ``sar_core:spec:charge`` and
        ``sar_core:spec:excursion`` until the CDAC has a layout. ``doc/review/switching.py`` records
        the hand-over at seven inputs, and ``tests/test_review.py`` holds its two fixtures to the
        line fit and the repaired record inside the margin of the row ``excursion``.
-     - excursion 0.026 V at ss on the schematic
+     - top plate from 0.0024 V to vdd - 0.0102 V over the corners on the schematic
    * - 15
      - A rising plate can lead a falling one. At vin = 0 the search rejects the 512 and raises the
        256 in one step, and with b[9] 1 ns ahead of b[10] the top plate went above vdd, where the
@@ -150,7 +149,7 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
        directly. The settling bench skews the word's edges by 1 ns either way under the rows
        ``charge`` and ``excursion``. ``doc/review/switching.py`` switches with b[9] 1 ns and 0.25 ns
        ahead, together and 1 ns behind.
-     - charge error 0.011 LSB at ss on the schematic
+     - charge error 0.025 LSB at ss on the schematic
    * - 16
      - The settling bench took each switching's final value from the same transient, so a switching
        that lost charge settled to a wrong level and still passed.
@@ -165,11 +164,10 @@ The numbers are those of the design review. Findings 9 to 12 came from a second 
        those extremes, and ``tests/test_benches.py`` takes its levels from the deck.
      - 55.1 LSB of charge lost at ff on the CDAC of commit 3b7d460, where the settling row was met
 
-Findings 9 to 12 are the four cases of the second review below. The figures of rows 14 and 15 come
-from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit c0f041f, and that of
-row 16 from the same command at commit 88a6d88 (``doc/cdac.rst``, Settling). The same command at
-commit 513f4cd, whose CDAC is that of c0f041f, printed the same figures but for its run times, and
-row 1's figure comes from its log of each switching, where the slowest first trial is at ss.
+Findings 9 to 12 are the four cases of the second review below. The figures of rows 1, 14 and 15
+come from ``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit 726e810, row 1's
+from its log of each switching, where the slowest first trial is at ss, and that of row 16 from the
+same command at commit 88a6d88 (CDAC, Settling).
 
 Finding 13 in figures
 ~~~~~~~~~~~~~~~~~~~~~
@@ -353,73 +351,107 @@ and 1 ns behind it, as the top plate's highest voltage and its settled level aga
 Before the repair b[9] only 0.25 ns ahead already lost 22.5 LSB at ff. After it, every lead of the
 record, from 1 ns ahead to 1 ns behind, settles within 0.005 LSB of the reference at every corner.
 
-The recovery bench of finding 13 now starts from -0.03 V and vdd - 0.01 V instead of 0.05 V and
-vdd - 0.05 V. These are the lowest and highest top plate that the settling bench reports at any
-corner, rounded outwards to 10 mV, and the highest is taken against vdd since the corners differ in
-vdd. Its figures are in the closing table.
+The recovery bench of finding 13 started from -0.03 V and vdd - 0.01 V after this repair, instead of
+0.05 V and vdd - 0.05 V, and starts from 0 V and vdd - 0.01 V since finding 18. These are the lowest
+and highest top plate that the settling bench reports at any corner, rounded outwards to 10 mV, and
+the highest is taken against vdd since the corners differ in vdd. Its figures are in the closing
+table.
 
 
 Findings 17 to 21
 ~~~~~~~~~~~~~~~~~
 
-The design review's last five findings came after the repair of the switching. We have not acted on
-them yet. ``signoff/pending`` cannot hold them, since its locked list names neither the two
-planted faults of finding 21 nor a row input_kick before the configuration has one, so this table
-keeps them open. The figures in the table are those of the
-review's own runs, which we have not repeated.
+The design review's last five findings came after the repair of the switching. The failing cases
+give the review's own figures, on the CDAC of commit f96c2b1 with switches of 0.42 µm a unit of
+weight, which we have not repeated. The figures of the fixes come from
+``signoff sim -j 3 signoff/sar_core.toml settling --schematic`` at commit 726e810 unless the row
+names another run (CDAC, Settling).
 
 .. list-table::
    :header-rows: 1
-   :widths: 3 37 32 28
+   :widths: 3 24 7 26 28 12
 
    * - #
      - Failing case
-     - Fix that the review asks for
-     - What stands now
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Figure
    * - 17
      - The input gates open after the drivers engage, so for 1 ns to 2.4 ns every plate is driven by
        vin and by a reference at once. On the CDAC schematic that draws 66 pC to 80 pC a conversion
        between vin and the references, a waste of reference current and a kick on the input driver
        that depends on the signal. With 50 Ω in series with vin and vrefp the top plate falls to
        -0.57 V at ff. Every bench drives from ideal sources, so none sees it.
-     - A break-before-make hand-over (Design of the block, Switching), benches that drive vin and
-       vrefp through 50 Ω, and the row input_kick on the charge drawn from vin at the hand-over.
-     - The CDAC keeps the overlap (CDAC, Design), its benches use ideal sources, and the
-       configuration has no row input_kick.
+     - high
+     - A break-before-make hand-over. A two-phase generator of cross-coupled NOR gates opens every
+       input gate before the drivers engage, and lets the drivers go before the input gates close,
+       and ``enable`` and ``enable_b`` come from one node through matched paths. The settling, codes
+       and weights benches drive vin and vrefp through 50 Ω. Every plate then floats for about a
+       nanosecond, and the up and down drivers are sized alike in strength so that the floating
+       array's jump stays between the rails (CDAC, Design).
+     - The project's row ``input_kick``, at most 5 pC, open as ``sar_core:spec:input_kick`` until
+       the CDAC has a layout. ``make handover`` fails unless the gap lies between 0.2 ns and 2 ns at
+       every corner, and ``tests/test_settling_figures.py`` holds its bounds. The charge from vin
+       lies between half and all of the input gates' channel charge at tt, which
+       ``tests/test_review.py`` holds.
+     - gap 0.56 ns to 1.11 ns, 1.04 pC to 1.28 pC from vin, top plate within the rails
    * - 18
      - The range rows convert 3 LSB over full scale, and that hand-over takes the top plate to
        -0.036 V at ss, below the -0.03 V from which the recovery bench starts, because the settling
        bench converts nothing above 1023.7 LSB.
-     - The settling bench converts up to 3 LSB over full scale, and the recovery bench starts from
-       the extremes of that run.
-     - The settling bench stops at 1023.7 LSB.
+     - medium
+     - The settling bench converts 1026.7 LSB, and the recovery bench starts from the lowest and
+       highest top plate of that run, rounded outwards to 10 mV, now 0 V and vdd - 0.01 V.
+     - ``tests/test_benches.py`` holds the recovery bench's levels beyond the renewed fixture
+       ``tests/fixtures/settling_schematic.txt``. The row ``recovery`` on the extracted comparator,
+       from ``signoff sim -j 3 signoff/sar_core.toml recovery`` at commit 413b23c.
+     - lowest top plate 0.0024 V at ff, recovery 0.108 LSB at ss
    * - 19
      - The bottom-plate switches are about four times larger than settling needs. Their width was
        scaled up from the kit's minimum device rather than down from a budget, and it sets the peak
        currents of the hand-over, the gate charge that vdd delivers each conversion and several
        thousand µm² of the switch bank.
-     - ``seacdac size`` picks the width for each unit of weight from the settling budget at ss with
-       about three times margin, and the template takes it from the design file.
-     - The switches are 0.42 µm a unit of weight.
+     - medium
+     - ``seacdac switch`` measures the switches' resistance at ss, 3.0 V and 125 C, and ``seacdac
+       size`` picks three widths per unit of weight with three times margin on the time constant.
+       The drivers settle within 0.1 LSB 180 ns after a switching, each from its own resistance, and
+       the input gates track a full-scale sine at the Nyquist frequency within 0.5 LSB. The drivers
+       shrank about 30 times. The input gates shrank little, since a static tracking budget would
+       have let a signal-dependent delay of tens of ns distort the input (Sizing, Switches).
+     - ``tests/test_sizing.py`` holds the budgets by hand, a resistance just past each grid point and
+       the bank's width, and the row ``settling`` on the schematic at every corner.
+     - 1733 µm of input gates and drivers down to 763 µm, slowest settling 53.3 ns at ss
    * - 20
      - The first trials near vrefp lie below the line through mid-range first trials, because the
        half-size dummies of the top-plate gate turn on and off as the top plate crosses their
        thresholds, a capacitance that depends on the voltage. At 1023.7 LSB and tt the first trial
        lies 0.40 LSB below the line with the dummies and 0.011 LSB without them. Decisions near vcm
        see the same charge as at sampling, so the codes and the row charge do not move.
-     - None in the circuit. The CDAC's document names the cause with a run, and the comparator's
-       input pair, which adds the same kind of capacitance in sar_core, is measured the same way once
-       the block is laid out.
-     - Findings 14 to 16 in figures record the offset and leave its cause untraced.
+     - low
+     - None in the circuit, since the dummies cancel the top-plate gate's charge injection. The
+       CDAC's document names the cause with a run, and the comparator's input pair, which adds the
+       same kind of capacitance in sar_core, is to be measured the same way once the block is laid
+       out.
+     - ``doc/review/switching.py`` at commit 726e810 at tt on the netlist and on a copy without the
+       dummies (CDAC, Top of the range). The layout of sar_core is not built yet
+       (``seacdac:layout:sar_core``).
+     - -0.40 LSB at 0.99 vrefp with the dummies, -0.01 LSB without
    * - 21
      - Nothing planted proves that the rows charge and excursion guard the switching order. With the
        rise delay moved onto the falling path in a copy of the template, the settling bench reads a
        charge error of 5.9 LSB at tt and 7.2 LSB at ff and an excursion of 0.77 V and 0.84 V, while
        the row settling still passes. Only a run outside CI shows it.
-     - Planted faults reversed_delay, which moves the delay onto the falling path, and
-       overlapping_handover, which leaves the input gates on after the drivers engage, each caught by
-       the sign-off in CI.
-     - Neither fault is written.
+     - medium
+     - Planted faults ``reversed_delay``, which swaps the delay's long nfet and wide pfet, and
+       ``overlapping_handover``, which lets the input gates open after the drivers engage. At the
+       sized switches the overlap draws 1.33 pC at ff against 1.28 pC without it and breaks no row,
+       so ``make handover`` catches it instead of the row ``input_kick``.
+     - The sign-off's ``[[fault]]`` entries, ``reversed_delay`` failing ``spec:charge`` and
+       ``overlapping_handover`` failing ``make handover`` with "hand-over fault: the drivers engage".
+       Runs of ``seacdac settling`` and ``seacdac handover`` on the patched netlists at commit
+       726e810 (CDAC, Planted faults).
+     - charge error 1.57 LSB to 3.63 LSB, gap -0.97 ns to -1.83 ns
 
 
 Finding of the sizing work
@@ -738,7 +770,8 @@ Closing table
 
 These figures come from the sign-off run inside ``.ci/run`` at commit fb762eb, on the extracted
 comparator, except the recovery. That comes from ``signoff sim -j 3 signoff/sar_core.toml recovery``
-at commit 58a4b37 on the extracted comparator, from the levels of finding 16. The repeat search
+at commit 413b23c on the extracted comparator, from the levels of finding 18, 0 V and vdd - 0.01 V,
+and gave the same figures as the levels of finding 16 at commit 58a4b37. The repeat search
 comes from ``tests/test_benches.py`` on the schematic.
 
 .. list-table::
