@@ -684,7 +684,7 @@ edge. We did not measure it at the thresholds.
 Charges against hand figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-When the input gates open, the channel charge Cox W L (vdd - |Vt|) of the device that conducts
+When the input gates open, the channel charge ``Cox W L (vdd - |Vt|)`` of the device that conducts
 leaves through both ends, the nfets' near ground and the pfets' near vrefp, which have the same
 widths. Half of it goes back into ``vin`` where both ends are held alike, and all of it where the
 bottom plates float, as they do once the top plate has opened, and the gate's overlap onto ``vin``
