@@ -362,6 +362,19 @@ def replace(value, *keys):
 CAP = ("capacitors", "cap_mim_m3_1")
 
 
+def write_data(path, content, table):
+    """Write bytes or text as they are, or a copy of table() with content applied to it, or nothing for None."""
+    if isinstance(content, bytes):
+        path.write_bytes(content)
+    elif isinstance(content, str):
+        path.write_text(content)
+    elif content is not None:
+        changed = copy.deepcopy(table())
+        content(changed)
+        path.write_text(json.dumps(changed))
+    return path
+
+
 @pytest.mark.parametrize("content, message", [
     (None, "cannot read the matching data"),
     ("{\"generator\": \"seacdac match\", ", "not a JSON file"),
@@ -392,15 +405,7 @@ CAP = ("capacitors", "cap_mim_m3_1")
     (replace(-30.0, *CAP, "corner_ff"), "the capacitance fit gives -20.8 fF for a 2 um unit"),
 ])
 def test_bad_matching_data_fails_and_writes_nothing(tmp_path, capsys, content, message):
-    matching = tmp_path / "matching.json"
-    if isinstance(content, bytes):
-        matching.write_bytes(content)
-    elif isinstance(content, str):
-        matching.write_text(content)
-    elif content is not None:
-        table = copy.deepcopy(matching_table())
-        content(table)
-        matching.write_text(json.dumps(table))
+    matching = write_data(tmp_path / "matching.json", content, matching_table)
     design_path = earlier_design(tmp_path)
 
     assert cli.main(["size", "--switch", str(switch_file(tmp_path)), "--matching", str(matching), "--design", str(design_path),
@@ -599,15 +604,7 @@ def test_committed_design_has_the_switch_widths_of_the_budget(root):
     (replace(1.0, "l_um"), "measured at L = 1 um, where the switches have L = 0.5 um"),
 ])
 def test_bad_switch_data_fails_and_writes_nothing(tmp_path, capsys, content, message):
-    path = tmp_path / "switch.json"
-    if isinstance(content, bytes):
-        path.write_bytes(content)
-    elif isinstance(content, str):
-        path.write_text(content)
-    elif content is not None:
-        table = copy.deepcopy(switch_table())
-        content(table)
-        path.write_text(json.dumps(table))
+    path = write_data(tmp_path / "switch.json", content, switch_table)
     design_path = earlier_design(tmp_path)
 
     assert cli.main(["size", "--switch", str(path), "--matching", str(matching_file(tmp_path)), "--design",

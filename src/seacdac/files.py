@@ -1,5 +1,6 @@
 """Reading an input file and writing a generated file in one step."""
 
+import json
 import math
 import os
 from pathlib import Path
@@ -40,6 +41,18 @@ def read_text(path, what, kind, hint=""):
         raise SeacdacError(f"{path}: cannot read the {what} ({error.strerror}){hint}") from None
     except UnicodeDecodeError:
         raise SeacdacError(f"{path}: not {kind} (not a text file)") from None
+
+
+def read_generated(path, what, generator):
+    """The JSON table that generator wrote at path, or SeacdacError for a file that it did not write."""
+    text = read_text(path, what, "a JSON file")
+    try:
+        table = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise SeacdacError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
+    if not isinstance(table, dict) or table.get("generator") != generator:
+        raise SeacdacError(f"{path}: not written by {generator}")
+    return table
 
 
 def number(text, what):

@@ -636,14 +636,7 @@ def _curves(entries, path, coefficient_key, sigma_key, error_key):
 
 def read_table(path):
     """The matching table that seacdac match wrote, as a dict."""
-    text = files.read_text(path, "matching data", "a JSON file")
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
-    if not isinstance(table, dict) or table.get("generator") != "seacdac match":
-        raise SeacdacError(f"{path}: not written by seacdac match")
-    return table
+    return files.read_generated(path, "matching data", "seacdac match")
 
 
 def read_fits(path):

@@ -209,14 +209,7 @@ def summary(table):
 
 def read_table(path):
     """The switch table that seacdac switch wrote, as a dict."""
-    text = files.read_text(path, "switch data", "a JSON file")
-    try:
-        table = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SeacdacError(f"{path}: not a JSON file ({error.msg} at line {error.lineno})") from None
-    if not isinstance(table, dict) or table.get("generator") != GENERATOR:
-        raise SeacdacError(f"{path}: not written by {GENERATOR}")
-    return table
+    return files.read_generated(path, "switch data", GENERATOR)
 
 
 def main(arguments):
