@@ -175,8 +175,8 @@ def test_the_handover_log_gives_every_figure():
     ("", "no figure inputs_off_ns"),
     (handover_log().replace("release_skew_ns = 0.3\n", ""), "no figure release_skew_ns"),
     (handover_log() + "handover_gap_ns = 0.6\n", "handover_gap_ns twice"),
-    (handover_log(handover_gap_ns="nan"), "not a finite number"),
-    (handover_log(release_gap_ns="1.0.0"), "not a number"),
+    (handover_log(handover_gap_ns="nan"), "hand-over bench printed nan for handover_gap_ns, which is not a finite"),
+    (handover_log(release_gap_ns="1.0.0"), "hand-over bench printed '1.0.0' for release_gap_ns, which is not a number"),
 ])
 def test_a_missing_twice_printed_or_garbled_handover_log_fails(text, message):
     with pytest.raises(SeacdacError, match=message):

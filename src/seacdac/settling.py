@@ -90,13 +90,13 @@ class Charge:
 
 # Reading the deck's output
 
-def _number(text, what):
+def _number(text, what, bench="settling bench"):
     try:
         value = float(text)
     except ValueError:
-        raise SeacdacError(f"the settling bench printed {text!r} for {what}, which is not a number") from None
+        raise SeacdacError(f"the {bench} printed {text!r} for {what}, which is not a number") from None
     if not math.isfinite(value):
-        raise SeacdacError(f"the settling bench printed {text} for {what}, which is not a finite number")
+        raise SeacdacError(f"the {bench} printed {text} for {what}, which is not a finite number")
     return value
 
 
@@ -256,7 +256,7 @@ def parse_handover(text):
             name = match.group(1)
             if name in found:
                 raise SeacdacError(f"the hand-over bench printed the figure {name} twice")
-            found[name] = _number(match.group(2), name)
+            found[name] = _number(match.group(2), name, "hand-over bench")
     for name in HANDOVER_FIGURES:
         if name not in found:
             raise SeacdacError(f"the hand-over bench printed no figure {name}")
