@@ -80,30 +80,42 @@ reaches the 512 sixteen times over.
 
 The deck steps at most 2 ns, reads each level as the mean over the last 2 ns of its word, and
 saves the top plate alone. Until commit ddbe1f4 it stepped at most 0.5 ns over a 1 ns window.
-``.venv/bin/python doc/review/weights_step.py build/netlists/sar_core.spice`` runs the bench both
-ways at each corner and at four mismatch draws at tt. At commit ddbe1f4, with ideal sources and the
-earlier holds, the largest difference of a weight was 0.00093 LSB, on the 512 at ff. Since commit
-b0702f2 the script also runs the bench with holds of 300 ns, 400 ns and 600 ns at each corner and
-draw, and prints the largest difference of a weight from the bench's own holds.
+``.venv/bin/python doc/review/weights_step.py build/netlists/sar_core.spice`` runs the bench three
+ways at each corner and at four mismatch draws at tt, as it is, with the finer step and window, and
+with holds of 300 ns, 400 ns and 600 ns. At commit ddbe1f4, with ideal sources and the earlier holds,
+the largest difference from the finer step was 0.00093 LSB, on the 512 at ff. The table gives the
+run at commit 6c2113f, with 50 Ω sources and the holds of 60 ns and 100 ns. Each largest difference
+falls on the 512.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
-     - Largest difference (LSB)
-     - On the
+     - From the finer step (LSB)
+     - From the longer holds (LSB)
+     - Bench (s)
    * - tt
-     - -0.00012
-     - 256
+     - +0.00047
+     - +0.00155
+     - 9.0
    * - ss, 3.0 V, 125 C
-     - +0.00019
-     - 256
+     - -0.01797
+     - +0.04678
+     - 6.1
    * - ff, 3.6 V, -40 C
-     - +0.00093
-     - 512
+     - -0.00105
+     - -0.00051
+     - 8.0
    * - tt, draws 1 to 4
-     - -0.00035, +0.00035, +0.00042, +0.00038
-     - 512
+     - -0.00058, -0.00560, -0.00394, -0.00246
+     - +0.00008, -0.00017, +0.00057, +0.00065
+     - 10.8 to 14.4
+
+At tt, where the codes bench runs, every weight lies within 0.006 LSB of both. At ss the holds read
+the 512 0.047 LSB off the longer ones. The comparator's preamplifier follows the top plate slowly
+there, and the narrower drivers settle more slowly too. That error enters the charge figure of the
+settling bench at ss, which reads 0.025 LSB against a limit of 0.25 LSB, and we have kept the
+shorter holds for the time that they save.
 
 The kit's models come from the tt section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
 at 27 C and 3.3 V, or from a header that ``--header`` names, such as ``$SIGNOFF_HEADER``. The header
