@@ -651,8 +651,10 @@ Measured times
 ^^^^^^^^^^^^^^
 
 We ran ``.ci/run`` on two clean clones with an empty HOME at the same time on one machine, commit
-f96c2b1 under ``taskset -c 2,3`` and commit 6b96f3d under ``taskset -c 0,1``. Both ended in SIGNOFF
-OPEN with every failing item on a pending row.
+f96c2b1 under ``taskset -c 2,3`` and commit 6b96f3d under ``taskset -c 0,1``. Later we ran commit
+d9471bb, with the break-before-make hand-over, the sized switches and the two faults of the
+switching order, on a clean clone under ``taskset -c 0,1`` while other work used the machine's other
+cores. Each ended in SIGNOFF OPEN with every failing item on a pending row.
 
 .. list-table::
    :header-rows: 1
@@ -660,32 +662,45 @@ OPEN with every failing item on a pending row.
    * - Part
      - f96c2b1
      - 6b96f3d
+     - d9471bb
    * - installation
      - 29 s
      - 31 s
+     - 34 s
    * - pytest
      - 271 s on one core
      - 146 s on two workers
+     - 156 s on two workers
    * - netlists and layout
      - 5 s
      - 4 s
+     - 3 s
+   * - ``make handover``
+     -
+     -
+     - 32 s
    * - sign-off, DRC, LVS, extraction and LEF
      - 9 s
      - 9 s
+     - 8 s
    * - sign-off, spec group
      - 912 s
      - 718 s
+     - 698 s
    * - sign-off, faults
      - 608 s
      - 236 s
+     - 363 s
    * - whole run
      - 30 min 25 s
      - 18 min 56 s
+     - 21 min 28 s
 
 In the spec group of 6b96f3d the offset bench's 40 samples took 2 min 19 s, the codes bench's 40
 samples 4 min 10 s, and the decision, recovery and settling benches at three corners about 5 min
 together, most of it the settling bench's 110 s a corner. The faults are mostly the offset bench
-again, with the small input pair.
+again, with the small input pair. At d9471bb the settling bench runs the hand-over deck too and
+takes about 115 s a corner, and the fault reversed_delay runs it again at three corners.
 
 Coming benches
 ^^^^^^^^^^^^^^
@@ -717,12 +732,12 @@ whole run stays under 50 minutes, with room under the limit of 60 minutes for a 
        supply_current
      - 10 min
      - nothing
-   * - the planted faults of the layout rules and of the switching order
-     - 4 min
+   * - the planted faults of the layout rules
+     - 2 min
      - nothing
 
-Less the two schematic runs that they replace, these add about 27 minutes to the 19 minutes of
-commit 6b96f3d, which makes about 46 minutes. The run then no longer meets our goal of 30 minutes,
+Less the two schematic runs that they replace, these add about 25 minutes to the 21.5 minutes of
+commit d9471bb, which makes about 47 minutes. The run then no longer meets our goal of 30 minutes,
 which holds for the benches built so far.
 
 
