@@ -495,6 +495,17 @@ def read_plan(path):
     return bits, steps
 
 
+def _plan_table(table, name, keys, path):
+    """The plan file's [name] table, or SeacdacError when it or one of its keys is missing."""
+    found = table.get(name)
+    if not isinstance(found, dict):
+        raise SeacdacError(f"{path}: no [{name}] table")
+    lacking = [key for key in keys if key not in found]
+    if lacking:
+        raise SeacdacError(f"{path}: [{name}] has no {lacking[0]}")
+    return found
+
+
 def read_plan_file(path):
     """(the [plan] and [comparator] tables, bits, steps in search order) of a plan file, checked as read_plan
     checks it."""
@@ -507,18 +518,8 @@ def read_plan_file(path):
     except tomllib.TOMLDecodeError as error:
         raise SeacdacError(f"{path}: not a TOML file ({error})") from None
 
-    plan = table.get("plan")
-    if not isinstance(plan, dict):
-        raise SeacdacError(f"{path}: no [plan] table")
-    lacking = [key for key in PLAN_KEYS if key not in plan]
-    if lacking:
-        raise SeacdacError(f"{path}: [plan] has no {lacking[0]}")
-    comparator = table.get("comparator")
-    if not isinstance(comparator, dict):
-        raise SeacdacError(f"{path}: no [comparator] table")
-    lacking = [key for key in COMPARATOR_KEYS if key not in comparator]
-    if lacking:
-        raise SeacdacError(f"{path}: [comparator] has no {lacking[0]}")
+    plan = _plan_table(table, "plan", PLAN_KEYS, path)
+    comparator = _plan_table(table, "comparator", COMPARATOR_KEYS, path)
     entries = table.get("step")
     if not isinstance(entries, list) or not entries:
         raise SeacdacError(f"{path}: no [[step]] tables")
