@@ -533,7 +533,7 @@ def test_the_budgets_follow_the_plans_bits(tmp_path):
     fit = switch_fit()
     plan = sizing.read_plan(plan_file(tmp_path, bits=6))
     switches = sizing.size_switches(fit, plan, 9.244)
-    assert (switches.settling_ns, switches.step_lsb) == (160.0, 32)
+    assert (switches.window_ns, switches.step_lsb) == (160.0, 32)
     assert switches.input.budget_ns == pytest.approx(1.554 * 1024 / 64, abs=0.01)
 
 

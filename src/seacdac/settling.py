@@ -288,6 +288,12 @@ def deck_text(header_lines, paths, deck=DECK):
     return f"{title}\n{header_lines}\n{includes}\n{body}"
 
 
+def run_handover(header_lines, paths, folder, where, deck=HANDOVER_DECK):
+    """The hand-over deck's figures, from one run in folder."""
+    matching._simulate(deck_text(header_lines, paths, deck), folder, f"the hand-over bench on {CELL} in {where}")
+    return parse_handover(files.read_text(Path(folder) / LOG, "log of the hand-over bench", "an ngspice log"))
+
+
 def run(path, header=None, work="build/settling", deck=DECK, handover_deck=HANDOVER_DECK):
     """(the weights Result, the Printed, the hand-over figures, the benches' seconds, vdd) of a netlist of cdac."""
     result = weights.measure(path, CELL, header, Path(work) / "weights")
@@ -300,11 +306,9 @@ def run(path, header=None, work="build/settling", deck=DECK, handover_deck=HANDO
     log = files.read_text(folder / LOG, "log of the settling bench", "an ngspice log")
     printed = parse(log, CONVERSIONS * len(result.steps))
 
-    folder = Path(work) / "handover"
     start = time.monotonic()
-    matching._simulate(deck_text(header_lines, paths, handover_deck), folder, f"the hand-over bench on {CELL} in {path}")
+    handover = run_handover(header_lines, paths, Path(work) / "handover", path, handover_deck)
     seconds += time.monotonic() - start
-    handover = parse_handover(files.read_text(folder / LOG, "log of the hand-over bench", "an ngspice log"))
     return result, printed, handover, seconds, vdd
 
 
@@ -328,7 +332,7 @@ def report(result, printed, found, handover, path, header, seconds):
     worst, kick = input_kick(printed)
     lines.append(f"largest charge from vin at the hand-over: {kick:+.4f} pC in conversion {worst}")
     lines.append(f"hand-over: input gates open {handover['inputs_off_ns']:.3f} ns after sample_d falls, drivers engage "
-                 f"{handover['handover_gap_ns']:.3f} ns later within {handover['handover_skew_ns']:.3f} ns; at the "
+                 f"{handover['handover_gap_ns']:.3f} ns later within {handover['handover_skew_ns']:.3f} ns. At the "
                  f"rising edge the input gates close {handover['release_gap_ns']:.3f} ns after the drivers let go "
                  f"within {handover['release_skew_ns']:.3f} ns")
     faults = handover_faults(handover)
@@ -371,7 +375,7 @@ def corner_header(process, vdd, temperature, rescap="nom"):
 
 
 def handover_main(arguments):
-    """Run the hand-over bench at each corner, print its figures, and fail when a corner breaks before make late or not at all."""
+    """Run the hand-over bench at each corner, print its figures, and exit 1 when a gap lies outside its bounds."""
     table = corners()
     names = arguments.corner or list(table)
     unknown = [name for name in names if name not in table]
@@ -380,10 +384,8 @@ def handover_main(arguments):
     paths, _, _, _ = weights.read_cell(arguments.netlist, CELL)
     broken = []
     for name in names:
-        folder = Path(arguments.work) / name
-        matching._simulate(deck_text(corner_header(*table[name]), paths, HANDOVER_DECK), folder,
-                           f"the hand-over bench on {CELL} in {arguments.netlist} at {name}")
-        found = parse_handover(files.read_text(folder / LOG, "log of the hand-over bench", "an ngspice log"))
+        found = run_handover(corner_header(*table[name]), paths, Path(arguments.work) / name,
+                             f"{arguments.netlist} at {name}")
         faults = handover_faults(found)
         print(f"{name}: " + ", ".join(f"{key} {value:.4g}" for key, value in found.items()))
         for fault in faults:

@@ -4,7 +4,7 @@
 and the weights and the input pair's offset target of `seacdac plan`. It takes the smallest MIM unit
 whose mismatch keeps the plan free of missing codes and whose kT/C noise stays small against the
 quantization noise, the input pair's polarity and W for the target, and the widths of the switches
-per unit of weight from the settling budget. It writes the design file that the templates and the
+per unit of weight from their budgets. It writes the design file that the templates and the
 layout read.
 """
 
@@ -137,7 +137,7 @@ class SwitchBudget:
 
 @dataclass(frozen=True)
 class Switches:
-    settling_ns: float
+    window_ns: float
     step_lsb: int
     time_constants: float
     up: SwitchBudget
@@ -515,7 +515,7 @@ def switch_report(fit, switches, switch_path="data/switch.json"):
              f"{CLOCK_AFTER_SWITCHING_NS - COMPARATOR_NS:g} ns after a switching, as the clock comes "
              f"{CLOCK_AFTER_SWITCHING_NS:g} ns after it and the comparator needs the last {COMPARATOR_NS:g} ns. "
              f"The rising bit's delay and the logic take {DELAY_AND_LOGIC_NS:g} ns of that, and the largest step is "
-             f"{switches.step_lsb} LSB, half of full scale, so the budget is {switches.settling_ns:g} ns over "
+             f"{switches.step_lsb} LSB, half of full scale, so the budget is {switches.window_ns:g} ns over "
              f"ln({switches.step_lsb} / {SETTLED_LSB:g}) = {switches.time_constants:.3f} time constants. Each "
              "driver is sized from its own resistance, so that the up and down drivers of a bit are equally strong. "
              "At the hand-over every plate floats until the drivers engage together, and the ratio of their "

@@ -35,9 +35,10 @@ SCALE_LSB = 8
 # A level further from vcm than its nominal place plus this shows that the cell is no working CDAC.
 PLACE_TOLERANCE_LSB = 16
 
-# Times in ns. With the drivers that seacdac size picks for a time constant of about 6 ns at ss,
-# these waits read every weight at tt within 0.0002 LSB of waits five times as long, where waits of
-# 20 ns and 60 ns read the 512 1.1 LSB high. The 512 raised alone takes the top plate near vdd,
+# Times in ns. The drivers that seacdac size picks have a time constant of about 6 ns at ss. In a
+# trial on the cdac schematic at tt these waits read every weight within 0.0002 LSB of waits of 300,
+# 400 and 600 ns, where waits of 20 ns and 60 ns read the 512 1.1 LSB high. doc/review/weights_step.py
+# compares them at every corner. The 512 raised alone takes the top plate near vdd,
 # where the preamplifier's tail needs some 50 ns to follow. A swap settles longer, since the CDAC
 # raises only after its rise delay and the top plate dips meanwhile.
 SAMPLE_FALL_NS = 2.0
