@@ -158,9 +158,11 @@ current or passes it the wrong way, and when the two widths disagree.
      - 19927
 
 The input gate has the nfet driver's resistance at 0 V and the pfet driver's at 3.0 V, and is
-weakest at 1.9 V. In ``tests/test_switch.py`` a DC sweep written by hand on the kit agreed with the
-command within 0.5 %, where the test allows 5 %, and on level-1 stand-in devices the command agrees
-with the textbook triode current within 0.1 %.
+weakest at 1.9 V. ``tests/test_switch.py`` sweeps the drain of each driver and the input of the gate
+on the kit in a deck of its own. Run with ``pytest -s`` at commit bd931eb, the sweep gave
+3270.2 ohm µm for the nfet, 9987.0 ohm µm for the pfet and 19958.3 ohm µm for the gate at 1.9 V,
+within 0.5 % of the command, where the test allows 5 %. On level-1 stand-in devices the test holds
+the command to the textbook triode current within 0.1 %.
 
 The top plate floats while the switches act. A bit's own switch, in series with all the others in
 parallel, then drives its capacitor in series with the rest of the array. With r the resistance times

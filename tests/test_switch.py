@@ -222,7 +222,7 @@ DEVICE = "w=10 l=0.5 nf=2"
 @pytest.mark.slow
 @pytest.mark.xdist_group("switch_kit")
 def test_kit_measurement_against_a_dc_sweep(kit_table, tmp_path):
-    """The drain swept over 20 mV by hand on a 10 um device, the slope's resistance within 5 %."""
+    """A DC sweep of the drain over 20 mV on a 10 um device, whose slope gives the resistance within 5 %."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     circuits = {
         "nfet_g5v0d10v5": f"Vread d 0 0\nXn d high 0 0 sky130_fd_pr__nfet_g5v0d10v5 {DEVICE}\nVhigh high 0 3",
