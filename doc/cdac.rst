@@ -74,7 +74,8 @@ wider (Sizing, Switches). With equal widths the top plate fell to -0.79 V at vin
 and lost 18 LSB of charge, in a trial on a scratch netlist at input gates of 0.02 µm and drivers of
 0.04 µm a unit. The input gates' channel charge also shifts the floating array as they open, which
 takes the 512's bottom plate to -0.39 V at vin = 0 and tt and the top plate with it to 1.26 V,
-without touching the charge on the top plate (Top of the range below).
+without touching the charge on the top plate, in the run of ``doc/review/switching.py`` at commit
+726e810 (Top of the range below).
 
 A rising bit reaches its drivers only after a delay, and a falling bit at once, so that in every
 switching the plates that fall move before those that rise. Where the search drops one capacitor
@@ -677,9 +678,9 @@ commit 726e810, in ns from the middle of the edge of ``sample_d``.
      - 0.20
 
 The 50 % points stand for the devices' thresholds. An input nfet at ``vin`` = 0 stops conducting
-only when ``hold`` falls below its threshold, some 0.6 V, and a driver's pfet starts when ``up_b``
-falls 0.8 V or so below vrefp, so the devices' own gap is shorter than the table's by part of an
-edge. We did not measure it at the thresholds.
+only when ``hold`` falls below its threshold, 0.79 V in the first bin of the tt model card, and a
+driver's pfet starts when ``up_b`` falls 1.01 V below vrefp, so the devices' own gap is shorter than
+the table's by part of an edge. We did not measure it at the thresholds.
 
 Charges against hand figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -784,8 +785,10 @@ netlists rendered from the patched template.
 The overlapping hand-over no longer fails any row. At ff it draws 1.33 pC from ``vin``, against
 1.28 pC without the fault, since the narrow drivers pass little current in a nanosecond of
 overlap, and the top plate stays between the rails. The overlap that drew 66 pC to 80 pC came with
-drivers of 0.42 µm a unit. The row ``input_kick`` therefore no longer tells the two hand-overs
-apart, and the hand-over's own check guards the order.
+drivers of 0.42 µm a unit (Design review, finding 17). The row ``input_kick`` therefore no longer
+tells the two hand-overs apart, and the hand-over's own check guards the order. The sign-off inside
+``.ci/run`` at commit ed3a315 caught both faults, reversed_delay with ``charge/schematic`` at
+3.63 LSB at ss, and overlapping_handover with "hand-over fault: the drivers engage".
 
 Tests
 ~~~~~
