@@ -260,7 +260,7 @@ vcm - vin, which is 1.6 V below ground at full scale. The top-plate gate and its
 conduct there, and the sampled charge would leak away (Design review, finding 1).
 
 The hand-over breaks before it makes. Every input gate opens first, and after a non-overlap of 0.56 ns
-to 1.11 ns over the corners every up and down driver engages at once, with both enables taken from
+to 1.11 ns over the corners (CDAC, Hand-over) every up and down driver engages at once, with both enables taken from
 one node through matched paths. No plate is then driven while another floats, and ``vin`` never
 drives into a reference (Design review, findings 14 and 17). While every plate floats, the ratio of
 the up to the down drivers' strength sets how far the array jumps when they engage, so each up

@@ -419,7 +419,7 @@ names another run (CDAC, Settling).
        the input gates track a full-scale sine at the Nyquist frequency within 0.5 LSB. The drivers
        shrank about 30 times. The input gates shrank little, since a static tracking budget would
        have let a signal-dependent delay of tens of ns distort the input (Sizing, Switches).
-     - ``tests/test_sizing.py`` holds the budgets by hand, a resistance just past each grid point and
+     - ``tests/test_sizing.py`` holds the budgets to hand figures, a resistance just past each grid point and
        the bank's width, and the row ``settling`` on the schematic at every corner.
      - 1733 µm of input gates and drivers down to 763 µm, slowest settling 53.3 ns at ss
    * - 20
