@@ -226,9 +226,11 @@ The settling bench (Settling below) gives these figures for the CDAC as built, f
      - 3.444
 
 The rows ``settling``, ``charge``, ``excursion`` and ``input_kick`` are met on the schematic at every
-corner, and the top plate stays between the rails. The slowest switching is the 512's fall and the
-256's rise at 341.7 LSB at tt and ff, and the 64's fall and the 32's rise at 512.3 LSB at ss. Each
-corner took about 2 minutes of one core, 6 s to 8 s of it for the weights.
+corner, and with ``vin`` held still the top plate stays between the rails. When tracking starts after
+``vin`` has moved by much of full scale, it does not (Design of the block, Sampling). The slowest
+switching is the 512's fall and the 256's rise at 341.7 LSB at tt and ff, and the 64's fall and the
+32's rise at 512.3 LSB at ss. Each corner took about 2 minutes of one core, 6 s to 8 s of it for the
+weights.
 
 The narrower switches settle more slowly than the 0.42 µm a unit before, whose slowest switching took
 7.2 ns at tt, 12.3 ns at ss and 4.5 ns at ff with ideal sources (the same command at commit c0f041f).

@@ -474,10 +474,10 @@ The ss and ff sigmas come from ``signoff sim -j 2 signoff/sar_core.toml offset -
 schematic's, because the extracted netlist holds the devices in another order. The fault is caught
 by a margin of only 0.10 mV on these fixed draws.
 
-The largest kickback, 0.083 mV at ff, is 0.026 LSB of 3.22 mV, within its budget of 0.05 LSB (Design
-of the block, Budgets). It fell from 0.192 mV at ff at commit e7e4d33, while the schematic's
-kickback stayed near 0.024 mV at ff, so the change came with the new layout. We have not traced it
-further.
+The largest kickback on the decision bench's ideal 9.9 pF capacitor, 0.083 mV at ff, is 0.026 LSB
+of 3.22 mV, within its budget of 0.05 LSB (Design of the block, Budgets). It fell from 0.192 mV at
+ff at commit e7e4d33, while the schematic's kickback stayed near 0.024 mV at ff, so the change came
+with the new layout. We have not traced it further.
 
 
 Benches

@@ -248,6 +248,13 @@ The 16r stays at ``vss`` while the input is sampled. The input charge therefore 
 1024 units, while the DAC reaches 1039, which leaves 15 LSB of range above full scale for the
 redundancy.
 
+When tracking starts after ``vin`` has moved by much of full scale, or ``vin`` steps that far early
+in tracking, the input gates move the bottom plates faster than the top plate's transmission gate can
+hold the top plate at ``vcm``. The top plate follows the bottom plates beyond a rail, further than
+the row excursion allows, until the drain junctions of that gate clamp it. The codes are not
+affected, since the top plate is back at ``vcm`` long before tracking ends, and the row excursion
+covers only the switchings of a conversion with ``vin`` held still (Corners and specification).
+
 
 Switching
 ---------
@@ -326,7 +333,10 @@ estimates, which the documents of the parts compare with the circuits as built.
      - The preamplifier takes 3 ns, and the latch regenerates from 4 mV in about 3 ns at ss.
      - 20 ns
    * - Kickback
-     - Under 0.05 LSB at ff from either clock edge, with the cascode holding the pair's drains.
+     - Under 0.05 LSB at ff from either clock edge for the comparator on an ideal capacitor near
+       ``vcm``, with the cascode holding the pair's drains. In ``sar_core`` the top plate sits
+       behind the drivers' resistance and moves further, so that the row fails at ss_3v0_125c with
+       the top plate near a rail.
      - 0.25 LSB
    * - kT/C noise
      - Under a quarter of the quantization noise (Sizing).
@@ -459,7 +469,8 @@ The project adds rows of its own, which the sign-off judges in the same way.
      - ``settling.excursion_v``
      - cdac
      - at most 0.3 V
-     - how far the top plate goes beyond a rail in any switching
+     - how far the top plate goes beyond a rail in the switchings of a conversion, with ``vin``
+       held still
    * - input_kick
      - ``settling.input_kick_pc``
      - cdac

@@ -3,7 +3,7 @@ Design review
 
 seacdac sizes the redundant CDAC and the comparator of a 10-bit, 3.3 V, 200 kS/s SAR ADC on SKY130's
 thick-oxide devices and proves them in ngspice and in layout. This document keeps the findings of the
-design review, a finding of the sizing work and the cases of a review of the comparator as built, each
+design review, two findings outside it and the cases of a review of the comparator as built, each
 with its fix and the test or run that covers it. The design review read the design that Design of the
 block describes, first as a plan and again as the comparator and the CDAC schematic were built. We
 keep its findings in our own words and under its own numbers, 1 to 21.
@@ -454,10 +454,11 @@ names another run (CDAC, Settling).
      - charge error 1.57 LSB to 3.63 LSB, gap -0.97 ns to -1.83 ns
 
 
-Finding of the sizing work
---------------------------
+Findings outside the design review
+----------------------------------
 
-The sizing of the input pair raised one more finding, which does not belong to the design review.
+The sizing of the input pair raised the first finding below, and runs of ``sar_core`` outside the
+project's benches raised the second. Neither belongs to the design review.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +478,12 @@ The sizing of the input pair raised one more finding, which does not belong to t
        the nfet against 176 µm² for the pfet. The headroom at ss and 125 C is not checked.
      - ``tests/test_sizing.py``, and the printed table of ``seacdac size`` at commit a9fbad6
      - nfet 0.755 V, pfet 0.484 V
+   * - Tracking after a large move of vin takes the top plate past a rail, and kickback near a rail
+       fails at ss. Two statements of the documents said otherwise.
+     - medium
+     - Documents corrected.
+     - Not built, row ``sar_core:spec:kickback``.
+     - none from our runs
 
 
 Second review

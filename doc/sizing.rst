@@ -337,7 +337,7 @@ The smallest unit that the kit's generator draws already meets both limits, so t
 other side. The yield limit is far from binding. The plan yields 100.0 % at a unit sigma of 0.5 %
 and 98.8 % at 1 % (Planner, Yield), so the limit falls between about two and four times the unit's
 sigma. The pfet also has headroom at tt, and the nfet wins on its smaller gate area, as Design
-review, Finding of the sizing work records.
+review, Findings outside the design review records.
 
 ``make size`` at commit b0702f2 wrote the same unit and input pair into ``design/sar10.toml``, and
 its report goes on with the switch widths and the bank's width of Switches.
