@@ -253,7 +253,7 @@ in tracking, the input gates move the bottom plates faster than the top plate's 
 hold the top plate at ``vcm``. The top plate follows the bottom plates beyond a rail, further than
 the row excursion allows, until the drain junctions of that gate clamp it. The codes are not
 affected, since the top plate is back at ``vcm`` long before tracking ends, and the row excursion
-covers only the switchings of a conversion with ``vin`` held still (Corners and specification).
+does not cover tracking (Corners and specification).
 
 
 Switching
